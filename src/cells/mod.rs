@@ -1,0 +1,3 @@
+//! Cells of the DAC
+
+pub mod holdcaps;

@@ -1,0 +1,374 @@
+//! Layout check of a capacitor array
+
+use std::collections::{BTreeMap, HashMap};
+use std::fmt::Write;
+
+use crate::layout::gds::FlatLayout;
+use crate::layout::geometry::{Nm, Rect};
+use crate::layout::rules::Layer;
+
+/// Largest distance, on either axis, of a capacitor's centroid from the array's centre
+pub const CENTROID_TOLERANCE: Nm = 50;
+pub const GROUND: &str = "VSS";
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Unit {
+    pub capm: Rect,
+    pub top: Option<String>,
+    pub bottom: Option<String>,
+    pub dummy: bool,
+    /// Grid column and row, counted from the lower left unit
+    pub col: usize,
+    pub row: usize,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CapacitorCentroid {
+    pub name: String,
+    pub units: usize,
+    pub area: i128,
+    /// Offset of the centroid from the array's centre, in nm
+    pub dx: f64,
+    pub dy: f64,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Report {
+    pub cell: String,
+    pub units: Vec<Unit>,
+    pub cols: usize,
+    pub rows: usize,
+    pub capacitors: Vec<CapacitorCentroid>,
+    pub failures: Vec<String>,
+}
+
+impl Report {
+    pub fn passed(&self) -> bool {
+        self.failures.is_empty()
+    }
+
+    /// Largest centroid offset on either axis, with the capacitor that has it
+    pub fn worst_centroid(&self) -> Option<(&str, f64)> {
+        self.capacitors
+            .iter()
+            .map(|c| (c.name.as_str(), c.dx.abs().max(c.dy.abs())))
+            .fold(None, |worst, (name, offset)| match worst {
+                Some((_, w)) if w >= offset => worst,
+                _ => Some((name, offset)),
+            })
+    }
+
+    pub fn summary(&self) -> String {
+        let mut text = String::new();
+        let dummies = self.units.iter().filter(|u| u.dummy).count();
+        writeln!(
+            text,
+            "{}: {} units on a {} x {} grid, {} active in {} capacitors, {} dummies",
+            self.cell,
+            self.units.len(),
+            self.cols,
+            self.rows,
+            self.units.len() - dummies,
+            self.capacitors.len(),
+            dummies
+        )
+        .unwrap();
+        for c in &self.capacitors {
+            writeln!(
+                text,
+                "  {:<10} {} units, {:.1} um2, centroid offset x {:+.1} nm, y {:+.1} nm",
+                c.name,
+                c.units,
+                c.area as f64 * 1e-6,
+                c.dx,
+                c.dy
+            )
+            .unwrap();
+        }
+        if let Some((name, offset)) = self.worst_centroid() {
+            writeln!(text, "  worst centroid offset {offset:.1} nm ({name}), tolerance {CENTROID_TOLERANCE} nm").unwrap();
+        }
+        for failure in &self.failures {
+            writeln!(text, "FAIL {failure}").unwrap();
+        }
+        writeln!(text, "{}", if self.passed() { "layout check PASS" } else { "layout check FAIL" }).unwrap();
+        text
+    }
+}
+
+struct Nets {
+    parent: Vec<usize>,
+}
+
+impl Nets {
+    fn new(count: usize) -> Nets {
+        Nets { parent: (0..count).collect() }
+    }
+
+    fn find(&mut self, mut item: usize) -> usize {
+        while self.parent[item] != item {
+            self.parent[item] = self.parent[self.parent[item]];
+            item = self.parent[item];
+        }
+        item
+    }
+
+    fn join(&mut self, a: usize, b: usize) {
+        let (a, b) = (self.find(a), self.find(b));
+        if a != b {
+            self.parent[a] = b;
+        }
+    }
+}
+
+fn overlaps(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
+/// Connectivity of the metals, capm and vias: joins shapes on one layer that touch, and the
+/// shapes that a via cut lands on. A via3 cut inside capm joins capm, not met3, to met4.
+fn connect(layout: &FlatLayout, failures: &mut Vec<String>) -> Nets {
+    let shapes = &layout.shapes;
+    let mut nets = Nets::new(shapes.len());
+    let mut by_layer: HashMap<Layer, Vec<usize>> = HashMap::new();
+    for (index, shape) in shapes.iter().enumerate() {
+        by_layer.entry(shape.layer).or_default().push(index);
+    }
+    let empty = Vec::new();
+    let on = |layer: Layer| by_layer.get(&layer).unwrap_or(&empty);
+
+    for layer in [Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5, Layer::Capm] {
+        let members = on(layer);
+        for (k, &a) in members.iter().enumerate() {
+            for &b in &members[k + 1..] {
+                if shapes[a].rect.touches(&shapes[b].rect) {
+                    nets.join(a, b);
+                }
+            }
+        }
+    }
+
+    for (cut_layer, below, above) in [
+        (Layer::Via2, Layer::Met2, Layer::Met3),
+        (Layer::Via3, Layer::Met3, Layer::Met4),
+        (Layer::Via4, Layer::Met4, Layer::Met5),
+    ] {
+        for &cut in on(cut_layer) {
+            let rect = shapes[cut].rect;
+            let lower = if cut_layer == Layer::Via3 && on(Layer::Capm).iter().any(|&c| overlaps(&shapes[c].rect, &rect)) {
+                Layer::Capm
+            } else {
+                below
+            };
+            for layer in [lower, above] {
+                let landing: Vec<usize> = on(layer).iter().copied().filter(|&m| shapes[m].rect.contains(&rect)).collect();
+                if landing.is_empty() {
+                    failures.push(format!(
+                        "{cut_layer:?} cut at ({:.3}, {:.3}) um has no {layer:?} over it",
+                        rect.x0 as f64 / 1000.0,
+                        rect.y0 as f64 / 1000.0
+                    ));
+                }
+                for m in landing {
+                    nets.join(cut, m);
+                }
+            }
+        }
+    }
+    nets
+}
+
+/// Group sorted coordinates that lie within `gap` of their neighbour, and give each value its group
+fn clusters(values: &[Nm], gap: Nm) -> (usize, Vec<usize>) {
+    let mut sorted: Vec<Nm> = values.to_vec();
+    sorted.sort();
+    sorted.dedup();
+    let mut group_of: BTreeMap<Nm, usize> = BTreeMap::new();
+    let mut group = 0;
+    for (k, value) in sorted.iter().enumerate() {
+        if k > 0 && value - sorted[k - 1] > gap {
+            group += 1;
+        }
+        group_of.insert(*value, group);
+    }
+    let count = if sorted.is_empty() { 0 } else { group + 1 };
+    (count, values.iter().map(|v| group_of[v]).collect())
+}
+
+/// Check a flattened array: every active unit has a unit on each side, the outer ring is all
+/// dummies with both plates on VSS, and every capacitor's centroid is at the array's centre
+pub fn check(layout: &FlatLayout) -> Report {
+    let mut report = Report { cell: layout.cell.clone(), ..Report::default() };
+    let failures = &mut report.failures;
+    let mut nets = connect(layout, failures);
+    let shapes = &layout.shapes;
+
+    // name the nets from their labels
+    let mut names: HashMap<usize, String> = HashMap::new();
+    for label in &layout.labels {
+        let holder = shapes
+            .iter()
+            .position(|s| s.layer == label.layer && s.rect.contains_point(label.x, label.y));
+        let Some(holder) = holder else {
+            failures.push(format!("label {} on {:?} is on no metal", label.text, label.layer));
+            continue;
+        };
+        let net = nets.find(holder);
+        match names.get(&net) {
+            Some(existing) if existing != &label.text => {
+                failures.push(format!("nets {existing} and {} are shorted", label.text));
+            }
+            _ => {
+                names.insert(net, label.text.clone());
+            }
+        }
+    }
+
+    // find each unit's plates
+    let mut units = Vec::new();
+    for (index, shape) in shapes.iter().enumerate().filter(|(_, s)| s.layer == Layer::Capm) {
+        let capm = shape.rect;
+        let at = format!("({:.3}, {:.3}) um", capm.x0 as f64 / 1000.0, capm.y0 as f64 / 1000.0);
+        let top = names.get(&nets.find(index)).cloned();
+        let plate = shapes.iter().position(|s| s.layer == Layer::Met3 && s.rect.contains(&capm));
+        let bottom = match plate {
+            Some(plate) => names.get(&nets.find(plate)).cloned(),
+            None => {
+                failures.push(format!("capm at {at} has no met3 plate under it"));
+                None
+            }
+        };
+        if plate.is_some_and(|p| nets.find(p) == nets.find(index)) && top.as_deref() != Some(GROUND) {
+            failures.push(format!("unit at {at} has its plates shorted to each other"));
+        }
+        let dummy = top.as_deref() == Some(GROUND) && bottom.as_deref() == Some(GROUND);
+        if !dummy {
+            match (&top, &bottom) {
+                (Some(t), Some(b)) if t != GROUND && b != GROUND => {}
+                _ => failures.push(format!(
+                    "unit at {at} has plates on {} and {}; a unit is active (two signal nets) or a dummy (both on {GROUND})",
+                    top.as_deref().unwrap_or("no named net"),
+                    bottom.as_deref().unwrap_or("no named net")
+                )),
+            }
+        }
+        units.push(Unit { capm, top, bottom, dummy, col: 0, row: 0 });
+    }
+    if units.is_empty() {
+        failures.push("the layout has no capm".to_string());
+        report.units = units;
+        return report;
+    }
+
+    // place the units on a grid
+    let narrowest = units.iter().map(|u| u.capm.width().min(u.capm.height())).min().unwrap();
+    let xs: Vec<Nm> = units.iter().map(|u| u.capm.centre2().0).collect();
+    let ys: Vec<Nm> = units.iter().map(|u| u.capm.centre2().1).collect();
+    let (cols, col_of) = clusters(&xs, narrowest);
+    let (rows, row_of) = clusters(&ys, narrowest);
+    let mut grid: HashMap<(usize, usize), usize> = HashMap::new();
+    for (index, unit) in units.iter_mut().enumerate() {
+        unit.col = col_of[index];
+        unit.row = row_of[index];
+        if grid.insert((unit.col, unit.row), index).is_some() {
+            failures.push(format!("two units share grid place ({}, {})", unit.col, unit.row));
+        }
+    }
+
+    // the outer ring must be complete and all dummies
+    for col in 0..cols {
+        for row in 0..rows {
+            if col != 0 && row != 0 && col != cols - 1 && row != rows - 1 {
+                continue;
+            }
+            match grid.get(&(col, row)) {
+                None => failures.push(format!("the outer ring has no unit at grid place ({col}, {row})")),
+                Some(&index) if !units[index].dummy => {
+                    failures.push(format!("the outer ring holds an active unit at grid place ({col}, {row})"))
+                }
+                _ => {}
+            }
+        }
+    }
+
+    // every active unit needs a unit on each side
+    for unit in units.iter().filter(|u| !u.dummy) {
+        let (col, row) = (unit.col as i64, unit.row as i64);
+        for (side, dc, dr) in [("left", -1, 0), ("right", 1, 0), ("below", 0, -1), ("above", 0, 1)] {
+            let (c, r) = (col + dc, row + dr);
+            let present = c >= 0 && r >= 0 && grid.contains_key(&(c as usize, r as usize));
+            if !present {
+                failures.push(format!("active unit at grid place ({col}, {row}) has no unit {side} it"));
+            }
+        }
+    }
+
+    // each capacitor's centroid against the array's centre
+    let bbox = units.iter().skip(1).fold(units[0].capm, |b, u| b.union(&u.capm));
+    let (centre_x, centre_y) = (bbox.centre2().0 as f64 / 2.0, bbox.centre2().1 as f64 / 2.0);
+    let mut capacitors: BTreeMap<String, (usize, i128, f64, f64)> = BTreeMap::new();
+    for unit in units.iter().filter(|u| !u.dummy) {
+        let (Some(top), Some(bottom)) = (&unit.top, &unit.bottom) else { continue };
+        let entry = capacitors.entry(format!("{top}/{bottom}")).or_insert((0, 0, 0.0, 0.0));
+        let area = unit.capm.area();
+        let (cx2, cy2) = unit.capm.centre2();
+        entry.0 += 1;
+        entry.1 += area;
+        entry.2 += area as f64 * cx2 as f64 / 2.0;
+        entry.3 += area as f64 * cy2 as f64 / 2.0;
+    }
+    for (name, (count, area, mx, my)) in capacitors {
+        let dx = mx / area as f64 - centre_x;
+        let dy = my / area as f64 - centre_y;
+        for (axis, offset) in [("x", dx), ("y", dy)] {
+            if offset.abs() > CENTROID_TOLERANCE as f64 {
+                failures.push(format!(
+                    "capacitor {name} has its centroid {offset:+.1} nm off the array centre in {axis}, over the {CENTROID_TOLERANCE} nm tolerance"
+                ));
+            }
+        }
+        report.capacitors.push(CapacitorCentroid { name, units: count, area, dx, dy });
+    }
+    if report.capacitors.is_empty() {
+        report.failures.push("the layout has no active unit".to_string());
+    }
+    if let Some(first) = report.capacitors.first() {
+        let area = first.area;
+        for c in &report.capacitors {
+            if c.area != area {
+                report.failures.push(format!(
+                    "capacitor {} has {:.2} um2 of capm and {} has {:.2} um2",
+                    c.name,
+                    c.area as f64 * 1e-6,
+                    first.name,
+                    area as f64 * 1e-6
+                ));
+            }
+        }
+    }
+    report.units = units;
+    report.cols = cols;
+    report.rows = rows;
+    report
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn clusters_tolerate_small_shifts() {
+        let (count, groups) = clusters(&[0, 10_000, 10_200, 20_000, 0], 5000);
+        assert_eq!(count, 3);
+        assert_eq!(groups, vec![0, 1, 1, 2, 0]);
+    }
+
+    #[test]
+    fn worst_centroid_is_the_largest_in_either_order() {
+        let c = |name: &str, dx: f64, dy: f64| CapacitorCentroid { name: name.into(), units: 4, area: 1, dx, dy };
+        let mut report = Report { capacitors: vec![c("a", 30.0, -10.0), c("b", 5.0, -60.0)], ..Report::default() };
+        assert_eq!(report.worst_centroid(), Some(("b", 60.0)));
+        report.capacitors.reverse();
+        assert_eq!(report.worst_centroid(), Some(("b", 60.0)));
+    }
+}

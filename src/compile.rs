@@ -1,0 +1,131 @@
+//! The compile command
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::cells::holdcaps::{self, Plan};
+use crate::layout::{gds, lef};
+
+pub const MIN_BITS: u32 = 6;
+pub const MAX_BITS: u32 = 12;
+
+#[derive(Clone, Debug)]
+pub struct Options {
+    pub channels: usize,
+    pub bits: u32,
+    pub out: PathBuf,
+}
+
+/// A file to write, held in memory until every file of the run is ready
+struct Output {
+    path: PathBuf,
+    bytes: Vec<u8>,
+}
+
+fn check_out_folder(out: &Path) -> Result<(), String> {
+    if out.as_os_str().is_empty() {
+        return Err("the output folder is empty; give --out DIR".to_string());
+    }
+    if out.exists() {
+        if !out.is_dir() {
+            return Err(format!("output {} exists and is not a folder", out.display()));
+        }
+        return Ok(());
+    }
+    let parent = match out.parent() {
+        Some(p) if !p.as_os_str().is_empty() => p.to_path_buf(),
+        _ => PathBuf::from("."),
+    };
+    if !parent.is_dir() {
+        return Err(format!(
+            "the output folder's parent {} does not exist; create it first",
+            parent.display()
+        ));
+    }
+    Ok(())
+}
+
+/// Build every cell in memory, then write the files, so that an error leaves no file half-made
+pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
+    if !(MIN_BITS..=MAX_BITS).contains(&options.bits) {
+        return Err(format!("--bits must be {MIN_BITS} to {MAX_BITS}, not {}", options.bits));
+    }
+    if !(holdcaps::MIN_CHANNELS..=holdcaps::MAX_CHANNELS).contains(&options.channels) {
+        return Err(format!(
+            "--channels must be {} to {}, not {}",
+            holdcaps::MIN_CHANNELS,
+            holdcaps::MAX_CHANNELS,
+            options.channels
+        ));
+    }
+    check_out_folder(&options.out)?;
+
+    // hold-capacitor array
+    let plan = Plan::new(options.channels, holdcaps::DEFAULT_HOLD_CAP)?;
+    let library = holdcaps::layout(&plan)?;
+    let mut gds_bytes = Vec::new();
+    gds::to_gds(&library, holdcaps::CELL)?
+        .write(&mut gds_bytes)
+        .map_err(|e| format!("cannot encode GDS: {e}"))?;
+    let lef_text = lef::to_text(&lef::abstract_of(&library, holdcaps::CELL)?)?;
+    let title = format!(
+        "{}: hold-capacitor array, {} channels, {} units of {:.2} um a capacitor ({:.3} pF nominal)",
+        holdcaps::CELL,
+        plan.channels,
+        holdcaps::UNITS_PER_CAPACITOR,
+        plan.unit_side as f64 / 1000.0,
+        plan.capacitance() * 1e12
+    );
+    let spice_text = holdcaps::schematic(&plan).to_spice(&title);
+    let bbox = library.bounding_box(holdcaps::CELL)?;
+    println!(
+        "{}: {} channels, {} x {} active units in a dummy ring, {:.1} x {:.1} um, {:.3} pF a capacitor",
+        holdcaps::CELL,
+        plan.channels,
+        plan.cols,
+        plan.rows,
+        bbox.width() as f64 / 1000.0,
+        bbox.height() as f64 / 1000.0,
+        plan.capacitance() * 1e12
+    );
+
+    let out = &options.out;
+    let outputs = vec![
+        Output { path: out.join("spice").join(format!("{}.spice", holdcaps::CELL)), bytes: spice_text.into_bytes() },
+        Output { path: out.join("gds").join(format!("{}.gds", holdcaps::CELL)), bytes: gds_bytes },
+        Output { path: out.join("lef").join(format!("{}.lef", holdcaps::CELL)), bytes: lef_text.into_bytes() },
+    ];
+    write_all(&outputs)
+}
+
+fn write_all(outputs: &[Output]) -> Result<Vec<PathBuf>, String> {
+    let suffix = format!(".part-{}", std::process::id());
+    let part = |path: &Path| {
+        let mut name = path.as_os_str().to_os_string();
+        name.push(&suffix);
+        PathBuf::from(name)
+    };
+    let mut written: Vec<PathBuf> = Vec::new();
+    let result = (|| {
+        for output in outputs {
+            let folder = output.path.parent().expect("outputs lie in a folder");
+            fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+            let temporary = part(&output.path);
+            written.push(temporary.clone());
+            fs::write(&temporary, &output.bytes).map_err(|e| format!("cannot write {}: {e}", temporary.display()))?;
+        }
+        Ok(())
+    })();
+    if let Err(e) = result {
+        for temporary in &written {
+            let _ = fs::remove_file(temporary);
+        }
+        return Err(e);
+    }
+    for output in outputs {
+        fs::rename(part(&output.path), &output.path)
+            .map_err(|e| format!("cannot move {} into place: {e}", output.path.display()))?;
+        println!("wrote {}", output.path.display());
+    }
+    Ok(outputs.iter().map(|o| o.path.clone()).collect())
+}

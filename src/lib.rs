@@ -1,0 +1,8 @@
+//! panramp: sizing tool and array compiler for a shared-ramp multi-channel DAC on SKY130
+
+pub mod cells;
+pub mod checks;
+pub mod compile;
+pub mod layout;
+pub mod netlist;
+pub mod spice;

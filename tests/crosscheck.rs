@@ -116,3 +116,27 @@ fn broken_deck_fails() {
     let deck = "broken deck\n.lib /no/such/library.spice tt\nr1 a 0 1k\n.control\nop\n.endc\n.end\n";
     assert!(spice::run(&scratch("broken"), "broken", deck).is_err());
 }
+
+/// Differential change of a sampled capacitor whose plates both float, when a neighbour's net
+/// coupled to its top plate moves by `step`
+fn floating_disturbance(hold: f64, top: f64, bottom: f64, coupling: f64, step: f64) -> f64 {
+    coupling * step * bottom / (hold * (top + coupling + bottom) + (top + coupling) * bottom)
+}
+
+#[test]
+fn floating_disturbance_agrees_with_ngspice() {
+    spice::pdk_root().expect("the check needs the kit");
+    let (hold, top, bottom, coupling, step) = (2.095e-12, 49e-15, 57e-15, 0.43e-15, 0.8);
+    let hand = floating_disturbance(hold, top, bottom, coupling, step);
+    let deck = format!(
+        "floating hold capacitor disturbed through a coupling capacitance\n\
+         chold t b {hold}\nctop t 0 {top}\ncbottom b 0 {bottom}\nccouple t bus {coupling}\n\
+         vbus bus 0 pwl(0 0 10u {step})\n\
+         .control\ntran 10n 10u uic\nlet diff = v(t) - v(b)\nlet disturbance = diff[length(diff) - 1]\nprint disturbance\n.endc\n.end\n"
+    );
+    let output = spice::run(&scratch("floating"), "floating", &deck).unwrap();
+    let simulated = spice::printed_values(&output)["disturbance"];
+    println!("floating disturbance: hand {:.2} uV, ngspice {:.2} uV", hand * 1e6, simulated * 1e6);
+    assert!((hand - simulated).abs() < 0.02 * simulated.abs(), "hand {hand} against ngspice {simulated}");
+    assert!(hand > 0.0 && hand < 0.1e-3);
+}

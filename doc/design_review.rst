@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan of the DAC was reviewed twice before design work. The first review found R1 to R8, and a second reading of the plan and the specification found S1 and S2. Each finding below has the case that fails, its severity, the fix that the design follows, and the test or run that covers it. A row whose test or run is not built yet stands on signoff/pending under ``panramp:review``.
+
+Severity is *blocking* where a binding row or CI cannot pass, *major* where a check or a row can fail at some corners, and *stretch* where only a stretch row is at risk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A native follower in a loop needs its gate below VSS hot and within 0.15 V of VDDA cold at 1.6 V, so the bus clips at one end of the ramp.
+     - blocking
+     - Two-stage ramp buffer with a native folded-cascode input pair and a PMOS common-source output stage. The sizer checks saturation of every buffer device at both ramp ends and both temperature ends.
+     - Sizer test at ss/-55 C/1.6 V and ff/125 C/1.6 V with the bus at VRL and 1.25 V, and the ramp_deviation row at every corner. Not built yet.
+   * - R2
+     - Code 1023 was sampled on the edge that also swapped the capacitors and reset the ramp, so the sample saw the swap through unmatched delay chains.
+     - blocking
+     - EOC, the swap and RAMP_RST move to cycle 1042, two cycles after the last sample.
+     - Sequencer RTL frame test, the STA order check, and code 1023 in the checked conversions. Not built yet.
+   * - R3
+     - A bus gate narrow enough to kick little lags the ramp by 0.55 LSB at ss/-55 C/1.6 V, and one wide enough to track kicks the bus by 4.5 to 15 LSB.
+     - blocking
+     - Bus gate sized for lag at ss/-55 C/1.6 V, and a ramp buffer that recovers with a time constant of 15 ns or less into the full bus load.
+     - AMU transfer bench on the 10 mV/us ramp, and a checked frame with codes c and c+1 on neighbouring channels. Not built yet.
+   * - R4
+     - The extracted top is flat, so CI cannot replace its sequencer with d_cosim, and three transistor-level frames take hours.
+     - blocking
+     - CI conversions use the extracted ramp, AMU and hold-capacitor cells with the sequencer in d_cosim. The extracted top runs outside CI.
+     - The CI conversion bench with its frame time printed, and the outside-CI report. Not built yet.
+   * - R5
+     - Three or four switch diffusions on the inverting input leak 21 to 56 pA at ff/125 C, against 7.8 pA for 0.5 LSB of droop in 100 us at 2 pF.
+     - stretch
+     - 14 pA budgeted per diffusion, AD, AS, PD and PS in every schematic, and C_h, switch widths and a matched leakage return traded against droop by the sizer.
+     - The droop row at ff/125 C on the extracted AMU, and a netlister test that every diffusion carries its area. Not built yet.
+   * - R6
+     - A regular-Vt inverting-input switch of 170 to 260 kOhm at ss and fs, -55 C, costs 35 to 47 degrees of phase margin in the hold loop.
+     - major
+     - lvt switches of 10 kOhm or less at fs/-55 C/1.6 V, and phase margin checked in the flip-around loop.
+     - A loop-gain bench of the AMU in hold at fs/-55 C/1.6 V, and the settling row. Not built yet.
+   * - R7
+     - Outputs were undefined until the second EOC, so three of the nine checked codes had no defined result.
+     - major
+     - While RST_N is low, RAMP_RST is held, capacitor A tracks and capacitor B is in feedback. The first EOC delivers the first frame.
+     - The conversion bench checks the first frame after reset. Not built yet.
+   * - R8
+     - No cascoded source at 0.40 uA keeps 1.1 GOhm up to 1.25 V at 1.6 V, so a sizer held to that rule finds no solution.
+     - blocking
+     - The source is sized by the ramp deviation computed from its simulated I(V) over each corner's window. R_out is quoted at mid-window, tt/27 C.
+     - A sizer test that the chosen source meets 0.15 LSB at the low-capacitance corners, and the prediction check on R_out. Not built yet.
+   * - S1
+     - Two channels on the same code with 0.9 ns of allowed skew: at ff/1.95 V/-55 C the first channel's top switch opens about 0.5 ns after its bottom switch and kicks the bus by several LSB before the late channel's bottom switch opens, and the buffer needs 15 ns to recover.
+     - blocking
+     - The shortest bottom-to-top delay at every corner must exceed the worst channel-to-channel skew, delay-chain mismatch of the AMU included, with margin.
+     - A delay check of the AMU's driver chain against the STA skew limit at every corner, and a frame with two channels on equal codes at that skew. Not built yet.
+   * - S2
+     - With RST_N held low for 1 s at 125 C, leakage into the inverting input, which has no DC path in reset, drives OUT to a rail in about 0.1 s. The loop loses control, and the first EOC output is about 300 LSB high.
+     - blocking
+     - A switch from OUT to the inverting input, closed while RST_N is low and until the first SOC, with its leakage counted in the droop budget.
+     - A first-frame bench from the fully drifted reset state. Not built yet.
+
+Runs behind the findings
+------------------------
+
+S2 was checked at one corner with ``make review-leakage``. A 1/0.15 um lvt NMOS switch with both diffusions at 0.75 V and its gate low leaks 14.2 pA per diffusion at ff/125 C (operating point). The two diffusions of one switch move a 2 pF feedback capacitor by 14 V/s, so OUT reaches a rail within 0.1 s, as the case says.
+
+S1 was not simulated, because the AMU's driver chain and the sequencer are not built. The case holds for the plan on its figures. The plan's skew budget counts 1 ns of skew only as ramp motion (0.013 LSB), while the kick of an earlier top switch can land inside that skew.

@@ -3,19 +3,31 @@
 CHANNELS ?= 3
 BITS ?= 10
 BUILD ?= build
+JOBS ?= $(shell nproc)
+DEVICES := nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt
+CORNERS := tt,ss,ff,sf,fs
+TEMPS := -55,27,125
 PANRAMP := target/release/panramp
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef
 
-.PHONY: all test unit-tests check-layout signoff views plots clean review-leakage
+.PHONY: all test unit-tests check-layout signoff views plots clean review-leakage cases
 
-all: $(BUILD)/gds/holdcaps.gds
+all: tables/nfet_01v8_lvt/tt_27.csv $(BUILD)/gds/holdcaps.gds
 
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
 $(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef &: $(PANRAMP)
 	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/
+
+# gm/ID tables of every device, corner and temperature
+tables/nfet_01v8_lvt/tt_27.csv: $(PANRAMP)
+	$(PANRAMP) tables --devices $(DEVICES) --corners $(CORNERS) --temps $(TEMPS) -j $(JOBS) --out tables --runs $(BUILD)/tables-run
+
+# the tt, 27 C tables that the tests read
+cases: $(PANRAMP)
+	$(PANRAMP) tables --devices $(DEVICES) --corners tt --temps 27 --out tests/cases/tables --runs $(BUILD)/cases-run
 
 unit-tests:
 	cargo test --release --locked
@@ -34,12 +46,13 @@ test: unit-tests all check-layout signoff
 views: all
 	for view in $(VIEWS); do cp $(BUILD)/$$view views/$$view; done
 
-# layout picture for the documentation
+# pictures for the documentation; the table plot needs matplotlib
 plots: all
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/holdcaps.gds -rd png=doc/holdcaps.png
+	python3 scripts/plot_tables.py tables tt 27 0.8 doc/gmid_tt_27.png
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) tables
 
 # leakage behind the reset-drift case of the second plan review
 review-leakage:

@@ -6,3 +6,4 @@ pub mod compile;
 pub mod layout;
 pub mod netlist;
 pub mod spice;
+pub mod tables;

@@ -2,13 +2,13 @@
 
 panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits, 0.35 to 1.15 V at 10 kS/s per channel.
 
-This version builds the first cell, the AMU hold-capacitor array. Everything else of the design is listed as open in signoff/pending.
+This version builds the gm/ID tables that the sizer will stand on, and the first cell, the AMU hold-capacitor array. Everything else of the design is listed as open in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | Builds panramp and compiles every built cell of the default 3-channel, 10-bit DAC into build/ |
+| `make` | Builds panramp and the gm/ID tables, and compiles every built cell of the default 3-channel, 10-bit DAC into build/ |
 | `make test` | Runs the unit tests and the cross-checks, the layout check and `signoff run signoff/dac10.toml`, then prints signoff/pending |
 
 The project needs `signoff`, the sign-off command of this machine, to judge what it builds. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending.
@@ -20,15 +20,31 @@ Other targets:
 | `make check-layout` | Runs the layout check on build/gds/holdcaps.gds |
 | `make signoff` | `signoff run signoff/dac10.toml` alone |
 | `make views` | Copies the built SPICE and LEF views over the committed ones in views/ |
-| `make plots` | Draws doc/holdcaps.png from the built GDS |
+| `make cases` | Rebuilds the tt, 27 C tables in tests/cases/tables that the tests read |
+| `make plots` | Draws doc/holdcaps.png from the built GDS and doc/gmid_tt_27.png from the tables (needs matplotlib) |
 | `make review-leakage` | Runs the switch leakage deck behind the reset-drift case of the design review |
 
 The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`.
 
 ## panramp
 
+    panramp tables --devices nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt --corners tt,ss,ff,sf,fs --temps -55,27,125
     panramp compile --channels 3 --bits 10 --out build/
     panramp check-layout build/gds/holdcaps.gds
+
+`tables` runs one single-threaded ngspice process per corner on the kit's combined model library, up to `-j` processes side by side (default: the cores available), each in its own folder under build/tables-run. The process's control script loops over temperatures, devices, drain voltages and lengths, and sweeps VGS in 25 mV steps with source and body tied. It writes tables/DEVICE/CORNER_TEMP.csv. A device or corner that the kit lacks fails before any process starts, and an ngspice error or a bad row fails the command with no table written.
+
+| Device | W | L (um) | VGS (V) | VDS (V) |
+|---|---|---|---|---|
+| nfet_01v8_lvt | 10 um | 0.15, 0.3, 0.6, 1, 2, 4 | 0 to 1.95 | 0.1, 0.4, 0.8, 1.2 |
+| pfet_01v8_lvt | 10 um | 0.35, 0.6, 1, 2, 4, 8 | 0 to 1.95 (magnitudes) | 0.1, 0.4, 0.8, 1.2 |
+| nfet_03v3_nvt | 10 um | 0.5 to 0.9 in 0.1 steps | -0.5 to 1.95 | 0.1, 0.4, 0.8, 1.2 |
+
+The columns are L(m), VDS(V), VGS(V), ID/W(A/m), gm/W(S/m), gds/W(S/m), gm/ID(1/V), gm/gds(1), fT(Hz), Vth(V) and Cgg/W(F/m). gm, gds, Cgg and Vth are the model's operating-point parameters. Cgg is BSIM4's intrinsic cgg, without overlap capacitance, so fT is the intrinsic fT. At L = 0.15 um the gate capacitance of an AC run is 1.70 times cgg, and at L = 1 um 1.09 times (test `table_cgg_leaves_out_the_overlap_capacitance`). The reader in the crate (`tables::reader::Table`) interpolates any column against VGS or gm/ID at a given L and VDS, and refuses a device, corner, temperature, L or VDS outside the tables.
+
+The whole command above took 5.8 s of wall time on this 8-core machine with 5 processes, and 12.7 s with `-j 2`, measured with `/usr/bin/time -f "wall %e s" make tables/nfet_01v8_lvt/tt_27.csv` and `time panramp tables ... -j 2`.
+
+![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
 `compile` takes 1 to 16 channels and 6 to 12 bits. It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
 

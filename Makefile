@@ -9,17 +9,25 @@ CORNERS := tt,ss,ff,sf,fs
 TEMPS := -55,27,125
 PANRAMP := target/release/panramp
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
-VIEWS := spice/holdcaps.spice lef/holdcaps.lef
+VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice
 
-.PHONY: all test unit-tests check-layout signoff views plots clean review-leakage cases
+.PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases
 
-all: tables/nfet_01v8_lvt/tt_27.csv $(BUILD)/gds/holdcaps.gds
+all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
-$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef &: $(PANRAMP)
-	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/
+$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice &: $(PANRAMP) sizes.toml
+	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
+
+# every cell again from the sizes as they are, without sizing again
+layouts: $(PANRAMP)
+	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
+
+# ramp generator sizes from the typical tables, checked over the locked corners in ngspice
+sizes.toml: spec/dac10.toml signoff/dac10.limits.toml tables/nfet_01v8_lvt/tt_27.csv $(PANRAMP)
+	$(PANRAMP) size spec/dac10.toml --tables tables --out sizes.toml --runs $(BUILD)/size-run -j $(JOBS)
 
 # gm/ID tables of every device, corner and temperature
 tables/nfet_01v8_lvt/tt_27.csv: $(PANRAMP)
@@ -35,10 +43,17 @@ unit-tests:
 check-layout: $(BUILD)/gds/holdcaps.gds
 	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds
 
+check-predictions: sizes.toml
+	$(PANRAMP) check-predictions sizes.toml --runs $(BUILD)/predictions-run --report $(BUILD)/predictions.md
+
+# the prediction check's table for the documentation
+doc/predictions.md: sizes.toml
+	$(PANRAMP) check-predictions sizes.toml --runs $(BUILD)/predictions-run --report doc/predictions.md
+
 signoff: all
 	signoff run signoff/dac10.toml
 
-test: unit-tests all check-layout signoff
+test: all unit-tests check-layout check-predictions signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the DAC was reviewed twice before design work. The first review found R1 to R8, and a second reading of the plan and the specification found S1 and S2. Each finding below has the case that fails, its severity, the fix that the design follows, and the test or run that covers it. A row whose test or run is not built yet stands on signoff/pending under ``panramp:review``.
+Two readings of the plan before design work found R1 to R8, and a second reading of the plan and the specification found S1 and S2. Each finding below has the case that fails, its severity, the fix that the design follows, and the test or run that covers it. A row whose test or run is not built yet stands on signoff/pending under ``panramp:review``.
 
 Severity is *blocking* where a binding row or CI cannot pass, *major* where a check or a row can fail at some corners, and *stretch* where only a stretch row is at risk.
 
@@ -18,7 +18,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - A native follower in a loop needs its gate below VSS hot and within 0.15 V of VDDA cold at 1.6 V, so the bus clips at one end of the ramp.
      - blocking
      - Two-stage ramp buffer with a native folded-cascode input pair and a PMOS common-source output stage. The sizer checks saturation of every buffer device at both ramp ends and both temperature ends.
-     - Sizer test at ss/-55 C/1.6 V and ff/125 C/1.6 V with the bus at VRL and 1.25 V, and the ramp_deviation row at every corner. Not built yet.
+     - Sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` at ss/-55 C/1.6 V and ff/125 C/1.6 V with the bus at VRL and at the top of the low-capacitance ramp (1.259 V), which the sizer also runs at the other two 1.6 V corners. The ramp_deviation row at every corner is not built yet.
    * - R2
      - Code 1023 was sampled on the edge that also swapped the capacitors and reset the ramp, so the sample saw the swap through unmatched delay chains.
      - blocking
@@ -38,7 +38,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - Three or four switch diffusions on the inverting input leak 21 to 56 pA at ff/125 C, against 7.8 pA for 0.5 LSB of droop in 100 us at 2 pF.
      - stretch
      - 14 pA budgeted per diffusion, AD, AS, PD and PS in every schematic, and C_h, switch widths and a matched leakage return traded against droop by the sizer.
-     - The droop row at ff/125 C on the extracted AMU, and a netlister test that every diffusion carries its area. Not built yet.
+     - The droop row at ff/125 C on the extracted AMU, not built yet, and the netlister test ``every_transistor_carries_its_diffusions``, built for the ramp generator.
    * - R6
      - A regular-Vt inverting-input switch of 170 to 260 kOhm at ss and fs, -55 C, costs 35 to 47 degrees of phase margin in the hold loop.
      - major
@@ -53,7 +53,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - No cascoded source at 0.40 uA keeps 1.1 GOhm up to 1.25 V at 1.6 V, so a sizer held to that rule finds no solution.
      - blocking
      - The source is sized by the ramp deviation computed from its simulated I(V) over each corner's window. R_out is quoted at mid-window, tt/27 C.
-     - A sizer test that the chosen source meets 0.15 LSB at the low-capacitance corners, and the prediction check on R_out. Not built yet.
+     - The same sizer test holds the chosen source to 0.15 LSB at the low-capacitance corners, and the prediction check holds R_out at mid-window, tt/27 C, to its prediction within 25%. Both are built and run in CI.
    * - S1
      - Two channels on the same code with 0.9 ns of allowed skew: at ff/1.95 V/-55 C the first channel's top switch opens about 0.5 ns after its bottom switch and kicks the bus by several LSB before the late channel's bottom switch opens, and the buffer needs 15 ns to recover.
      - blocking

@@ -4,7 +4,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::cells::holdcaps::{self, Plan};
+use crate::cells::ramp;
 use crate::layout::{gds, lef};
+use crate::size::sizes::Sizes;
 
 pub const MIN_BITS: u32 = 6;
 pub const MAX_BITS: u32 = 12;
@@ -14,6 +16,8 @@ pub struct Options {
     pub channels: usize,
     pub bits: u32,
     pub out: PathBuf,
+    /// Sizes written by panramp size, for the ramp generator's schematic
+    pub sizes: PathBuf,
 }
 
 /// A file to write, held in memory until every file of the run is ready
@@ -59,6 +63,7 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         ));
     }
     check_out_folder(&options.out)?;
+    let sizes = Sizes::load(&options.sizes).map_err(|e| format!("{e}; run panramp size first, or give --sizes"))?;
 
     // hold-capacitor array
     let plan = Plan::new(options.channels, holdcaps::DEFAULT_HOLD_CAP)?;
@@ -89,8 +94,13 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         plan.capacitance() * 1e12
     );
 
+    // ramp generator schematic
+    let ramp_text = ramp::to_spice(&sizes);
+    println!("{}: {} devices from {}", ramp::CELL, sizes.device.len(), options.sizes.display());
+
     let out = &options.out;
     let outputs = vec![
+        Output { path: out.join("spice").join(format!("{}.spice", ramp::CELL)), bytes: ramp_text.into_bytes() },
         Output { path: out.join("spice").join(format!("{}.spice", holdcaps::CELL)), bytes: spice_text.into_bytes() },
         Output { path: out.join("gds").join(format!("{}.gds", holdcaps::CELL)), bytes: gds_bytes },
         Output { path: out.join("lef").join(format!("{}.lef", holdcaps::CELL)), bytes: lef_text.into_bytes() },

@@ -5,5 +5,7 @@ pub mod checks;
 pub mod compile;
 pub mod layout;
 pub mod netlist;
+pub mod size;
+pub mod spec;
 pub mod spice;
 pub mod tables;

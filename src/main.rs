@@ -30,6 +30,9 @@ enum Command {
         /// Output folder; it is created if its parent exists
         #[arg(long)]
         out: PathBuf,
+        /// Sizes file written by panramp size
+        #[arg(long, default_value = "sizes.toml")]
+        sizes: PathBuf,
     },
     /// Sweep the kit's devices in ngspice and write gm/ID tables
     Tables {
@@ -52,6 +55,34 @@ enum Command {
         #[arg(short, long)]
         jobs: Option<usize>,
     },
+    /// Size the ramp generator from the gm/ID tables and check it in ngspice
+    Size {
+        /// Design specification
+        spec: PathBuf,
+        /// Folder of the gm/ID tables
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        /// Sizes file to write
+        #[arg(long, default_value = "sizes.toml")]
+        out: PathBuf,
+        /// Folder of the ngspice run folders
+        #[arg(long, default_value = "build/size-run")]
+        runs: PathBuf,
+        /// ngspice processes side by side (default: the cores available)
+        #[arg(short, long)]
+        jobs: Option<usize>,
+    },
+    /// Simulate the sized ramp generator at tt, 27 C and hold the sizer's predictions to it
+    CheckPredictions {
+        /// Sizes file written by panramp size
+        sizes: PathBuf,
+        /// Folder of the ngspice run folders
+        #[arg(long, default_value = "build/predictions-run")]
+        runs: PathBuf,
+        /// Also write the table of figures to this Markdown file
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
     /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS
     CheckLayout {
         gds: PathBuf,
@@ -64,7 +95,7 @@ enum Command {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Command::Compile { channels, bits, out } => match compile::compile(&Options { channels, bits, out }) {
+        Command::Compile { channels, bits, out, sizes } => match compile::compile(&Options { channels, bits, out, sizes }) {
             Ok(_) => ExitCode::SUCCESS,
             Err(e) => {
                 eprintln!("panramp compile: error: {e}");
@@ -83,6 +114,42 @@ fn main() -> ExitCode {
                 }
             }
         }
+        Command::Size { spec, tables, out, runs, jobs } => {
+            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            match panramp::size::ramp::run(&panramp::size::ramp::Options { spec, tables, out, runs, jobs }) {
+                Ok(_) => ExitCode::SUCCESS,
+                Err(e) => {
+                    eprintln!("panramp size: error: {e}");
+                    ExitCode::from(2)
+                }
+            }
+        }
+        Command::CheckPredictions { sizes, runs, report } => match panramp::checks::predictions::run(&sizes, &runs) {
+            Ok(result) => {
+                print!("{}", result.summary());
+                if let Some(path) = report {
+                    let command = std::env::args().collect::<Vec<_>>().join(" ");
+                    let text = format!(
+                        "# Prediction check\n\nThe sizer's hand predictions against ngspice at tt, 27 C, from `{command}`.\n\n{}",
+                        result.summary()
+                    );
+                    if let Err(e) = std::fs::write(&path, text) {
+                        eprintln!("panramp check-predictions: error: cannot write {}: {e}", path.display());
+                        return ExitCode::from(2);
+                    }
+                }
+                if result.passed() {
+                    ExitCode::SUCCESS
+                } else {
+                    ExitCode::FAILURE
+                }
+            }
+            Err(e) => {
+                eprintln!("panramp check-predictions: error: {e}");
+                eprintln!("prediction check FAIL");
+                ExitCode::from(2)
+            }
+        },
         Command::CheckLayout { gds: path, cell } => match gds::read_flat(&path, cell.as_deref()) {
             Ok(flat) => {
                 let report = layout::check(&flat);

@@ -40,15 +40,25 @@ fn table() -> Table {
     Table::parse(&synthetic(), "synthetic", "tt", 27).unwrap()
 }
 
+/// Positive columns change exponentially with VGS and VDS, so the reader blends them
+/// geometrically; a midpoint is the geometric mean of its two neighbours
 #[test]
 fn interpolates_between_two_rows() {
     let t = table();
-    let id = t.value(1e-6, 0.2, "ID/W", Against::Vgs, 0.55).unwrap();
-    assert!((id - (1.0 + 1.0 + 0.2 + 0.55)).abs() < 1e-12, "{id}");
-    let id = t.value(1e-6, 0.2, "ID/W(A/m)", Against::GmId, 17.0).unwrap();
-    assert!((id - (1.0 + 1.0 + 0.2 + 0.65)).abs() < 1e-12, "{id}");
-    let id = t.value(1.5e-6, 0.4, "ID/W", Against::Vgs, 0.7).unwrap();
-    assert!((id - (1.0 + 1.5 + 0.4 + 0.7)).abs() < 1e-12, "{id}");
+    let id = |l: f64, vds: f64, vgs: f64| 1.0 + l * 1e6 + vds + vgs;
+    let value = t.value(1e-6, 0.2, "ID/W", Against::Vgs, 0.55).unwrap();
+    let mean = (id(1.0e-6, 0.2, 0.5) * id(1.0e-6, 0.2, 0.6)).sqrt();
+    assert!((value - mean).abs() < 1e-12, "{value} against {mean}");
+    let value = t.value(1e-6, 0.2, "ID/W(A/m)", Against::GmId, 17.0).unwrap();
+    let mean = (id(1.0e-6, 0.2, 0.6) * id(1.0e-6, 0.2, 0.7)).sqrt();
+    assert!((value - mean).abs() < 1e-12, "{value} against {mean}");
+    let at_row = t.value(1e-6, 0.6, "ID/W", Against::Vgs, 0.7).unwrap();
+    assert!((at_row - id(1e-6, 0.6, 0.7)).abs() < 1e-12);
+    let value = t.value(1.5e-6, 0.6, "ID/W", Against::Vgs, 0.7).unwrap();
+    let mean = (id(1e-6, 0.6, 0.7) * id(2e-6, 0.6, 0.7)).sqrt();
+    assert!((value - mean).abs() < 1e-12, "{value} against {mean}");
+    let vgs = t.value(1e-6, 0.2, "VGS", Against::GmId, 19.0).unwrap();
+    assert!((vgs - 0.55).abs() < 1e-12, "VGS {vgs}");
 }
 
 #[test]

@@ -1,3 +1,4 @@
 //! Cells of the DAC
 
 pub mod holdcaps;
+pub mod ramp;

@@ -1,3 +1,4 @@
 //! The project's own checks
 
 pub mod layout;
+pub mod predictions;

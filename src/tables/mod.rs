@@ -61,7 +61,7 @@ impl DevicePlan {
     }
 }
 
-const DRAIN_VOLTAGES: &[f64] = &[0.1, 0.4, 0.8, 1.2];
+const DRAIN_VOLTAGES: &[f64] = &[0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.8, 1.2];
 
 /// The devices that panramp sweeps. Lengths keep inside each model's range: pfet_01v8_lvt from
 /// 0.35 um and nfet_03v3_nvt from 0.5 to 0.9 um. The native device is swept from below zero
@@ -80,7 +80,7 @@ pub const PLANS: &[DevicePlan] = &[
         name: "pfet_01v8_lvt",
         polarity: Polarity::P,
         width_um: 10.0,
-        lengths_um: &[0.35, 0.6, 1.0, 2.0, 4.0, 8.0],
+        lengths_um: &[0.35, 0.6, 1.0, 2.0, 4.0, 8.0, 16.0],
         vds: DRAIN_VOLTAGES,
         vgs_start: 0.0,
         vgs_stop: 1.95,
@@ -319,7 +319,7 @@ fn table(plan: &DevicePlan, device: usize, corner: &str, temp: i32, run: &Path, 
                     vth,
                     cgg / width,
                 ];
-                let cells: Vec<String> = row.iter().map(|v| format!("{v:.6e}")).collect();
+                let cells: Vec<String> = row.iter().map(|v| format!("{v:.5e}")).collect();
                 writeln!(text, "{}", cells.join(",")).unwrap();
             }
         }
@@ -463,7 +463,7 @@ mod tests {
         let text = deck(&plans, "tt", &[-55, 27], Path::new("/kit/sky130.lib.spice"));
         assert!(text.contains(".lib /kit/sky130.lib.spice tt"));
         assert!(text.contains("foreach celsius -55 27"));
-        assert!(text.contains("foreach vds 0.1 0.4 0.8 1.2"));
+        assert!(text.contains("foreach vds 0.05 0.1 0.15 0.2 0.3 0.5 0.8 1.2"));
         assert!(text.contains("dc vg2 -0.5 1.95 0.025"));
         assert!(text.contains("wrdata sweep_1_{$celsius}_{$vds}_{$length}.txt @m.x1l{$length}.msky130_fd_pr__pfet_01v8_lvt[id]"));
         assert!(text.contains("eg1 gp1 0 g1 0 -1"));

@@ -12,6 +12,8 @@ const MATCH: f64 = 1e-9;
 pub enum Against {
     Vgs,
     GmId,
+    /// Current density ID/W, which rises with VGS
+    IdW,
 }
 
 /// Rows of one length and drain voltage, in rising VGS
@@ -50,6 +52,22 @@ fn bracket(grid: &[f64], value: f64, what: &str) -> Result<(usize, usize, f64), 
     let upper = grid.iter().position(|g| *g > value).unwrap();
     let lower = upper - 1;
     Ok((lower, upper, (value - grid[lower]) / (grid[upper] - grid[lower])))
+}
+
+/// Columns that change exponentially with VGS and VDS: currents, conductances, their ratio, fT
+/// and capacitance
+const GEOMETRIC: [usize; 6] = [3, 4, 5, 7, 8, 10];
+
+/// Interpolate between two values: geometrically for a geometric column whose values are both
+/// positive, and linearly otherwise
+fn blend(a: f64, b: f64, weight: f64, geometric: bool) -> f64 {
+    if weight == 0.0 {
+        a
+    } else if geometric && a > 0.0 && b > 0.0 {
+        (a.ln() * (1.0 - weight) + b.ln() * weight).exp()
+    } else {
+        a + (b - a) * weight
+    }
 }
 
 impl Table {
@@ -146,9 +164,10 @@ impl Table {
         let axis = match against {
             Against::Vgs => 2,
             Against::GmId => 6,
+            Against::IdW => 3,
         };
         let peak = match against {
-            Against::Vgs => 0,
+            Against::Vgs | Against::IdW => 0,
             Against::GmId => (0..curve.rows.len()).fold(0, |best, k| if curve.rows[k][6] > curve.rows[best][6] { k } else { best }),
         };
         let rows = &curve.rows[peak..];
@@ -156,15 +175,23 @@ impl Table {
         if against == Against::GmId && points.windows(2).any(|w| w[1].0 >= w[0].0) {
             return Err(format!("gm/ID does not fall steadily past its peak at L {:e}, VDS {}", curve.length, curve.vds));
         }
+        if against == Against::IdW && points.windows(2).any(|w| w[1].0 <= w[0].0) {
+            return Err(format!("ID/W does not rise steadily with VGS at L {:e}, VDS {}", curve.length, curve.vds));
+        }
         let (low, high) = points.iter().fold((f64::MAX, f64::MIN), |(lo, hi), p| (lo.min(p.0), hi.max(p.0)));
         if x < low || x > high {
-            let name = if against == Against::Vgs { "VGS" } else { "gm/ID" };
+            let name = match against {
+                Against::Vgs => "VGS",
+                Against::GmId => "gm/ID",
+                Against::IdW => "ID/W",
+            };
             return Err(format!("{name} {x} is outside the curve's {low:.4} to {high:.4} at L {:e}, VDS {}", curve.length, curve.vds));
         }
         for pair in points.windows(2) {
             let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
             if (x0 <= x && x <= x1) || (x1 <= x && x <= x0) {
-                return Ok(if x1 == x0 { y0 } else { y0 + (y1 - y0) * (x - x0) / (x1 - x0) });
+                let weight = if x1 == x0 { 0.0 } else { (x - x0) / (x1 - x0) };
+                return Ok(blend(y0, y1, weight, GEOMETRIC.contains(&column)));
             }
         }
         Ok(points[0].1)
@@ -183,11 +210,12 @@ impl Table {
             let curve = self.curve(lengths[l], drains[v]).expect("every curve was checked on reading");
             Table::on_curve(curve, column, against, x)
         };
-        let low = at(l0, v0)? * (1.0 - wv) + if wv > 0.0 { at(l0, v1)? * wv } else { 0.0 };
+        let geometric = GEOMETRIC.contains(&column);
+        let low = if wv > 0.0 { blend(at(l0, v0)?, at(l0, v1)?, wv, geometric) } else { at(l0, v0)? };
         if wl == 0.0 {
             return Ok(low);
         }
-        let high = at(l1, v0)? * (1.0 - wv) + if wv > 0.0 { at(l1, v1)? * wv } else { 0.0 };
-        Ok(low * (1.0 - wl) + high * wl)
+        let high = if wv > 0.0 { blend(at(l1, v0)?, at(l1, v1)?, wv, geometric) } else { at(l1, v0)? };
+        Ok(blend(low, high, wl, geometric))
     }
 }

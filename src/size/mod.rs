@@ -1,0 +1,137 @@
+//! Sizing of the ramp generator from the gm/ID tables
+
+pub mod ramp;
+pub mod sizes;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex};
+
+use crate::spec::Corner;
+use crate::tables::reader::{Against, Table};
+
+/// A device corner of the kit's models and a temperature
+pub const TYPICAL: (&str, i32) = ("tt", 27);
+
+/// Tables of one corner and temperature, loaded as asked
+pub struct Tables {
+    folder: PathBuf,
+    corner: String,
+    temp: i32,
+    loaded: BTreeMap<String, Table>,
+}
+
+/// One table point: a device at a length, drain voltage and gm/ID (or VGS)
+#[derive(Clone, Debug)]
+pub struct Point {
+    pub device: String,
+    pub l_um: f64,
+    pub vds: f64,
+    pub vgs: f64,
+    pub gm_id: f64,
+    pub density: f64,
+    pub gds_density: f64,
+    pub cgg_density: f64,
+    pub label: String,
+}
+
+impl Tables {
+    pub fn new(folder: &Path, corner: &str, temp: i32) -> Tables {
+        Tables { folder: folder.to_path_buf(), corner: corner.to_string(), temp, loaded: BTreeMap::new() }
+    }
+
+    fn table(&mut self, device: &str) -> Result<&Table, String> {
+        if !self.loaded.contains_key(device) {
+            let table = Table::load(&self.folder, device, &self.corner, self.temp)?;
+            self.loaded.insert(device.to_string(), table);
+        }
+        Ok(&self.loaded[device])
+    }
+
+    fn point(&mut self, device: &str, l_um: f64, vds: f64, against: Against, x: f64) -> Result<Point, String> {
+        let (corner, temp) = (self.corner.clone(), self.temp);
+        let table = self.table(device)?;
+        let length = l_um * 1e-6;
+        let value = |column: &str| table.value(length, vds, column, against, x);
+        let point = Point {
+            device: device.to_string(),
+            l_um,
+            vds,
+            vgs: value("VGS")?,
+            gm_id: value("gm/ID")?,
+            density: value("ID/W")?,
+            gds_density: value("gds/W")?,
+            cgg_density: value("Cgg/W")?,
+            label: String::new(),
+        };
+        let label = format!(
+            "{device} {corner}_{temp} L={l_um}u VDS={vds:.3} VGS={:.3} gm/ID={:.2}",
+            point.vgs, point.gm_id
+        );
+        Ok(Point { label, ..point })
+    }
+
+    /// The point where gm/ID is `gm_id`
+    pub fn at_gm_id(&mut self, device: &str, l_um: f64, vds: f64, gm_id: f64) -> Result<Point, String> {
+        self.point(device, l_um, vds, Against::GmId, gm_id)
+    }
+
+    /// The point where VGS is `vgs`
+    pub fn at_vgs(&mut self, device: &str, l_um: f64, vds: f64, vgs: f64) -> Result<Point, String> {
+        self.point(device, l_um, vds, Against::Vgs, vgs)
+    }
+
+    /// The point where the current density is `density`
+    pub fn at_density(&mut self, device: &str, l_um: f64, vds: f64, density: f64) -> Result<Point, String> {
+        self.point(device, l_um, vds, Against::IdW, density)
+    }
+
+    /// A diode-connected device at `density`: VDS equals VGS
+    pub fn diode(&mut self, device: &str, l_um: f64, density: f64) -> Result<Point, String> {
+        let mut vds = 0.5;
+        let mut point = self.at_density(device, l_um, vds, density)?;
+        for _ in 0..20 {
+            if (point.vgs - vds).abs() < 1e-4 {
+                break;
+            }
+            vds = point.vgs.clamp(0.05, 1.2);
+            point = self.at_density(device, l_um, vds, density)?;
+        }
+        Ok(point)
+    }
+}
+
+/// Run `work` on each item, up to `jobs` at a time, and keep the results in the items' order
+pub fn parallel<T: Sync, R: Send>(items: &[T], jobs: usize, work: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let next = Arc::new(Mutex::new(0usize));
+    let results: Arc<Mutex<Vec<Option<R>>>> = Arc::new(Mutex::new((0..items.len()).map(|_| None).collect()));
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.max(1).min(items.len().max(1)) {
+            let (next, results, work) = (Arc::clone(&next), Arc::clone(&results), &work);
+            scope.spawn(move || loop {
+                let index = {
+                    let mut n = next.lock().unwrap();
+                    let index = *n;
+                    *n += 1;
+                    index
+                };
+                if index >= items.len() {
+                    break;
+                }
+                let result = work(&items[index]);
+                results.lock().unwrap()[index] = Some(result);
+            });
+        }
+    });
+    Arc::try_unwrap(results).ok().unwrap().into_inner().unwrap().into_iter().map(Option::unwrap).collect()
+}
+
+/// MIM capacitance per area and side growth at a locked corner's capacitor setting
+/// (SKY130 combined SPICE model library, parameters_cap_low, _nom and _high: sw_cap_mim_ca, sw_cap_mim_dw)
+pub fn mim_parameters(corner: &Corner) -> (f64, f64) {
+    match corner.cap.as_str() {
+        "low" => (2.0e-15 - 2.2e-16, 0.15 - 0.095),
+        "high" => (2.0e-15 + 2.3e-16, 0.15 + 0.095),
+        _ => (2.0e-15, 0.15),
+    }
+}

@@ -1,0 +1,145 @@
+//! Ramp generator sizing: design-review tests R1 and R8, and the hand figures against ngspice
+
+use std::path::{Path, PathBuf};
+
+use panramp::cells::ramp as netlist;
+use panramp::size::ramp::{self, integrate_ramp, residual_lsb, step_tau, Options, SATURATION_MARGIN};
+use panramp::size::sizes::Sizes;
+use panramp::spec::Spec;
+
+const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+fn spec() -> Spec {
+    Spec::load(&Path::new(ROOT).join("spec/dac10.toml")).unwrap()
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("size").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// A source of constant output resistance bows the ramp by S^2 / (12 I R) against its line
+#[test]
+fn integrated_deviation_matches_constant_output_resistance() {
+    let spec = spec();
+    let (current, resistance, capacitance) = (0.4e-6, 1.0e9, 40e-12);
+    let curve: Vec<(f64, f64)> = (0..=300).map(|k| {
+        let v = 0.2 + 0.005 * k as f64;
+        (v, current - (v - spec.vrl) / resistance)
+    }).collect();
+    let ramp = integrate_ramp(&curve, capacitance, &spec).unwrap();
+    let span = ramp.samples[ramp.samples.len() - 1] - ramp.samples[0];
+    let hand = span * span / (12.0 * current * resistance) / ramp.lsb;
+    println!("deviation: integrated {:.4} LSB, hand {:.4} LSB", ramp.deviation_lsb, hand);
+    assert!((ramp.deviation_lsb - hand).abs() < 0.05 * hand);
+    let flat: Vec<(f64, f64)> = curve.iter().map(|(v, _)| (*v, current)).collect();
+    assert!(integrate_ramp(&flat, capacitance, &spec).unwrap().deviation_lsb < 1e-3);
+}
+
+#[test]
+fn integration_refuses_a_bad_curve() {
+    let spec = spec();
+    assert!(integrate_ramp(&[], 40e-12, &spec).is_err());
+    assert!(integrate_ramp(&[(0.2, 0.4e-6), (0.5, 0.4e-6)], 40e-12, &spec).is_err(), "the ramp leaves the curve");
+    assert!(integrate_ramp(&[(0.5, 0.4e-6), (0.2, 0.4e-6)], 40e-12, &spec).is_err());
+}
+
+#[test]
+fn step_time_constant_of_an_exponential() {
+    let tau = 10e-9;
+    let rows: Vec<Vec<f64>> = (0..4000).map(|k| {
+        let t = k as f64 * 0.1e-9;
+        let v = if t < 100e-9 { 0.75 } else { 0.75 + 0.01 * (1.0 - (-(t - 100e-9) / tau).exp()) };
+        vec![t, v]
+    }).collect();
+    let measured = step_tau(&rows, 100e-9).unwrap();
+    assert!((measured - tau).abs() < 0.01 * tau, "{measured}");
+    let flat: Vec<Vec<f64>> = rows.iter().map(|r| vec![r[0], 0.75]).collect();
+    assert!(step_tau(&flat, 100e-9).is_err());
+}
+
+#[test]
+fn residual_of_a_parabola() {
+    // y = x + a (x - m)^2 leaves a residual of a W^2 / 6 at the window's ends
+    let (a, window) = (0.001, (0.35, 1.15));
+    let m = 0.5 * (window.0 + window.1);
+    let rows: Vec<Vec<f64>> = (0..=800).map(|k| {
+        let x = 0.35 + 0.001 * k as f64;
+        vec![x, x + a * (x - m).powi(2)]
+    }).collect();
+    let width: f64 = window.1 - window.0;
+    let hand = a * width * width / 6.0 / (width / 1023.0);
+    let residual = residual_lsb(&rows, window, 1024).unwrap();
+    println!("residual {residual:.4} LSB, hand {hand:.4} LSB");
+    assert!((residual - hand).abs() < 0.03 * hand);
+}
+
+#[test]
+fn every_transistor_carries_its_diffusions() {
+    let sizes = Sizes::load(&Path::new(ROOT).join("sizes.toml")).unwrap();
+    let text = netlist::to_spice(&sizes);
+    let mut transistors = 0;
+    let cards: Vec<String> = text.replace("\n+", " ").lines().map(str::to_string).collect();
+    for card in cards.iter().filter(|c| c.contains("fet_")) {
+        transistors += 1;
+        for key in ["AD=", "AS=", "PD=", "PS="] {
+            assert!(card.contains(key), "{card} has no {key}");
+        }
+        assert!(!card.contains(" m="), "{card}");
+    }
+    assert_eq!(transistors, sizes.device.len());
+    let units = cards.iter().filter(|c| c.starts_with("XCR_")).count();
+    assert_eq!(units as u32, sizes.capacitor.iter().find(|c| c.name == "CR").unwrap().units);
+}
+
+/// One sizing run from the typical tables of tests/cases, shared by the checks below
+#[test]
+fn sizer_meets_r1_and_r8_and_its_hand_figures_hold() {
+    let folder = scratch("run");
+    let options = Options {
+        spec: Path::new(ROOT).join("spec/dac10.toml"),
+        tables: Path::new(ROOT).join("tests/cases/tables"),
+        out: folder.join("sizes.toml"),
+        runs: folder.join("runs"),
+        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+    };
+    let sizes = ramp::run(&options).expect("the sizer fails its own checks");
+    assert_eq!(Sizes::load(&options.out).unwrap(), sizes);
+    let spec = spec();
+
+    // R1: every buffer device saturated with the bus at VRL and at the top of the
+    // low-capacitance ramp, at ss/-55 C/1.6 V and ff/125 C/1.6 V
+    for corner in ["ss_cold_lv", "ff_hot_lv"] {
+        let conditions: Vec<_> = sizes.buffer_saturation.iter().filter(|f| f.corner.starts_with(corner)).collect();
+        assert_eq!(conditions.len(), 2, "{corner}: both bus ends");
+        assert!(conditions.iter().any(|f| f.corner.contains("bus 0.337 V")));
+        assert!(conditions.iter().any(|f| f.corner.contains("bus 1.25")));
+        for figure in conditions {
+            println!("R1 {}: {:+.0} mV ({})", figure.corner, figure.value * 1e3, figure.note);
+            assert!(figure.value >= SATURATION_MARGIN, "{} at {}", figure.note, figure.corner);
+        }
+    }
+
+    // R8: the chosen source keeps 0.15 LSB of deviation at the low-capacitance corners
+    let low: Vec<_> = spec.corners.iter().filter(|c| c.cap == "low").collect();
+    assert!(low.len() >= 2);
+    for corner in low {
+        let figure = sizes.source_deviation.iter().find(|f| f.corner == corner.name).unwrap();
+        println!("R8 {}: {:.3} LSB", corner.name, figure.value);
+        assert!(figure.value <= 0.15);
+    }
+
+    // the hand figures against ngspice at tt
+    let tt = spec.corners.iter().find(|c| c.name == "tt").unwrap();
+    let (gain, gbw, phase) = ramp::loop_gain(&sizes, tt, &folder.join("loop")).unwrap();
+    let tau = sizes.buffer_tau.iter().find(|f| f.corner == "tt").unwrap().value;
+    let p = &sizes.predictions;
+    println!("gain {gain:.0} (hand {:.0}), GBW {:.2} MHz (hand {:.2}), phase margin {phase:.0} (hand {:.0}), tau {:.1} ns (hand {:.1})",
+        p.buffer_gain.value, gbw / 1e6, p.buffer_gbw.value / 1e6, p.buffer_phase_margin.value, tau * 1e9, p.buffer_tau.value * 1e9);
+    assert!((p.buffer_gbw.value / gbw - 1.0).abs() < 0.3);
+    assert!((p.buffer_phase_margin.value - phase).abs() < 15.0);
+    assert!((p.buffer_tau.value / tau - 1.0).abs() < 0.4);
+    assert!((p.buffer_gain.value / gain - 1.0).abs() < 0.25);
+}

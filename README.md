@@ -2,14 +2,14 @@
 
 panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits, 0.35 to 1.15 V at 10 kS/s per channel.
 
-This version builds the gm/ID tables that the sizer will stand on, and the first cell, the AMU hold-capacitor array. Everything else of the design is listed as open in signoff/pending.
+This version builds the gm/ID tables, sizes and netlists the ramp generator, and draws the first cell, the AMU hold-capacitor array. Everything else of the design is listed as open in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | Builds panramp and the gm/ID tables, and compiles every built cell of the default 3-channel, 10-bit DAC into build/ |
-| `make test` | Runs the unit tests and the cross-checks, the layout check and `signoff run signoff/dac10.toml`, then prints signoff/pending |
+| `make` | Builds panramp and the gm/ID tables, sizes the ramp generator into sizes.toml, and compiles every built cell of the default 3-channel, 10-bit DAC into build/ |
+| `make test` | Runs the unit tests and the cross-checks, the layout check, the prediction check and `signoff run signoff/dac10.toml`, then prints signoff/pending |
 
 The project needs `signoff`, the sign-off command of this machine, to judge what it builds. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending.
 
@@ -18,6 +18,8 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make check-layout` | Runs the layout check on build/gds/holdcaps.gds |
+| `make check-predictions` | Simulates the sized ramp generator at tt, 27 C and holds the sizer's predictions to it |
+| `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
 | `make signoff` | `signoff run signoff/dac10.toml` alone |
 | `make views` | Copies the built SPICE and LEF views over the committed ones in views/ |
 | `make cases` | Rebuilds the tt, 27 C tables in tests/cases/tables that the tests read |
@@ -29,16 +31,18 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A ki
 ## panramp
 
     panramp tables --devices nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt --corners tt,ss,ff,sf,fs --temps -55,27,125
+    panramp size spec/dac10.toml
     panramp compile --channels 3 --bits 10 --out build/
+    panramp check-predictions sizes.toml
     panramp check-layout build/gds/holdcaps.gds
 
 `tables` runs one single-threaded ngspice process per corner on the kit's combined model library, up to `-j` processes side by side (default: the cores available), each in its own folder under build/tables-run. The process's control script loops over temperatures, devices, drain voltages and lengths, and sweeps VGS in 25 mV steps with source and body tied. It writes tables/DEVICE/CORNER_TEMP.csv. A device or corner that the kit lacks fails before any process starts, and an ngspice error or a bad row fails the command with no table written.
 
 | Device | W | L (um) | VGS (V) | VDS (V) |
 |---|---|---|---|---|
-| nfet_01v8_lvt | 10 um | 0.15, 0.3, 0.6, 1, 2, 4 | 0 to 1.95 | 0.1, 0.4, 0.8, 1.2 |
-| pfet_01v8_lvt | 10 um | 0.35, 0.6, 1, 2, 4, 8 | 0 to 1.95 (magnitudes) | 0.1, 0.4, 0.8, 1.2 |
-| nfet_03v3_nvt | 10 um | 0.5 to 0.9 in 0.1 steps | -0.5 to 1.95 | 0.1, 0.4, 0.8, 1.2 |
+| nfet_01v8_lvt | 10 um | 0.15, 0.3, 0.6, 1, 2, 4 | 0 to 1.95 | 0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.8, 1.2 |
+| pfet_01v8_lvt | 10 um | 0.35, 0.6, 1, 2, 4, 8, 16 | 0 to 1.95 (magnitudes) | 0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.8, 1.2 |
+| nfet_03v3_nvt | 10 um | 0.5 to 0.9 in 0.1 steps | -0.5 to 1.95 | 0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 0.8, 1.2 |
 
 The columns are L(m), VDS(V), VGS(V), ID/W(A/m), gm/W(S/m), gds/W(S/m), gm/ID(1/V), gm/gds(1), fT(Hz), Vth(V) and Cgg/W(F/m). gm, gds, Cgg and Vth are the model's operating-point parameters. Cgg is BSIM4's intrinsic cgg, without overlap capacitance, so fT is the intrinsic fT. At L = 0.15 um the gate capacitance of an AC run is 1.70 times cgg, and at L = 1 um 1.09 times (test `table_cgg_leaves_out_the_overlap_capacitance`). The reader in the crate (`tables::reader::Table`) interpolates any column against VGS or gm/ID at a given L and VDS, and refuses a device, corner, temperature, L or VDS outside the tables.
 
@@ -46,9 +50,33 @@ The whole command above took 5.8 s of wall time on this 8-core machine with 5 pr
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
-`compile` takes 1 to 16 channels and 6 to 12 bits. It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
+`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds, build/lef/holdcaps.lef and the ramp generator's schematic build/spice/ramp.spice. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
 
 `check-layout` reads a GDS, traces the nets of the MIM plates from their labels, and fails when an active unit lacks a unit on any side, when the outer ring is not all dummies with both plates on VSS, when two labelled nets are shorted, or when a capacitor's centroid lies more than 50 nm off the array's centre on either axis.
+
+## Ramp generator
+
+The ramp generator is sized by `panramp size spec/dac10.toml` from the tt, 27 C tables and written to sizes.toml, with every device's W, L and fingers, its current and the table point that its gm and ro come from. The design conditions are in spec/dac10.toml, whose quantities carry their units ("1.6 V") and whose limits are read from the locked limits file that it names. A missing key, a wrong unit or an impossible value stops the sizer with the key's name.
+
+| Block | Design |
+|---|---|
+| Bias | IBIAS into a cascoded NMOS diode stack (L = 2 um, gm/ID 20). The legs that feed the ramp source are cascoded as well, so their VDS equals the diode's. |
+| Ramp source | Cascoded PMOS mirror, 2:5 from IBIAS for 0.40 uA. The reference has its own cascode on the source cascode's gate, so both mirror devices see the same VSD. The source's length, the cascode's length and its VSD are chosen among 18 candidates by the ramp deviation that each gives, integrated onto C_R over every corner's own window. |
+| Ramp capacitor | 40 cap_mim_m3_1 units of 22.21 um, 40.0 pF, bottom plate on VSS |
+| Reset switch | nfet_01v8_lvt, 1/0.15 um, from the ramp node to VRL |
+| Buffer | Native nfet_03v3_nvt input pair (L = 0.8 um) into a folded cascode with PMOS cascodes whose bodies sit on their sources, an NMOS cascode mirror, a PMOS common-source output stage with an NMOS sink, and a Miller capacitor (MIM) with a res_high_po nulling resistor |
+
+The sizer then simulates the whole generator at every locked corner and refuses a sizing that fails any of these checks:
+
+| Check | Limit | Worst of the locked corners |
+|---|---|---|
+| Source alone, ramp deviation | 0.15 LSB (its allotment) | 0.073 LSB (ss_cold_lv) |
+| Buffer transfer, residual against its line | 0.05 LSB (its allotment) | 0.034 LSB (ff_hot_hv) |
+| Closed-loop time constant, 10 mV step into the bus load | 15 ns | 13.8 ns (ff_hot_lv) |
+| Phase margin of the buffer's loop | 50 degrees | 57 degrees (ff_hot_hv) |
+| Every buffer device's VDS over vdsat, bus at VRL and at 1.259 V, at the four 1.6 V corners | 20 mV | 27 mV (ff_hot_lv bus 0.337 V, M5) |
+
+These figures are from `make` (`panramp size spec/dac10.toml`) on this machine. sizes.toml holds them for each corner, with the hand predictions: gm and ro of every device, the source's output impedance at mid-window, the buffer's DC gain, unity-gain frequency, phase margin and time constant, and the supply current (183 uA, IBIAS included). `panramp check-predictions sizes.toml` simulates the sized schematic at tt, 27 C and requires gm, ro, the source's output impedance and the buffer's DC gain to agree with the predictions within 25%. doc/predictions.md holds its table.
 
 ## Hold-capacitor array
 

@@ -92,6 +92,11 @@ enum Command {
     },
 }
 
+/// One ngspice process for each core available
+fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
@@ -103,7 +108,7 @@ fn main() -> ExitCode {
             }
         },
         Command::Tables { devices, corners, temps, out, runs, jobs } => {
-            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            let jobs = jobs.unwrap_or_else(default_jobs);
             let command = std::env::args().collect::<Vec<_>>().join(" ");
             let options = tables::Options { devices, corners, temps, out, runs, jobs, command };
             match tables::run(&options) {
@@ -115,7 +120,7 @@ fn main() -> ExitCode {
             }
         }
         Command::Size { spec, tables, out, runs, jobs } => {
-            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            let jobs = jobs.unwrap_or_else(default_jobs);
             match panramp::size::ramp::run(&panramp::size::ramp::Options { spec, tables, out, runs, jobs }) {
                 Ok(_) => ExitCode::SUCCESS,
                 Err(e) => {

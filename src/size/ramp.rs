@@ -452,7 +452,6 @@ fn design_once(tables: &mut Tables, spec: &Spec, vdda: f64, mid: f64, source: &S
     let bias_density = spec.ibias / (bias_finger * per_unit as f64 * 1e-6);
     let nbias = tables.diode(NMOS, BIAS_L, bias_density)?.vgs;
     let cascode = tables.diode(NMOS, BIAS_L, bias_density)?.vgs;
-    let ibias_node = nbias + cascode;
     let bias = |units: u32| (bias_finger * (units * per_unit) as f64, units * per_unit);
     let (one_w, one_fingers) = bias(1);
 
@@ -573,7 +572,6 @@ fn design_once(tables: &mut Tables, spec: &Spec, vdda: f64, mid: f64, source: &S
         device(tables, "MB3", top, NMOS, ["pb", "nbias", "VSS", "VSS"], pb_leg_w, BIAS_L, pb_leg_fingers, pb_current, vdda - pb_vsg)?,
         device(tables, "MB4", top, NMOS, ["pc2", "nbias", "VSS", "VSS"], one_w, BIAS_L, one_fingers, pc2_guess, pc2_node)?,
     ]);
-    let _ = ibias_node;
 
     // reset switch: off in the operating point, so it carries no small-signal prediction
     devices.push(Device {
@@ -639,7 +637,6 @@ fn design_once(tables: &mut Tables, spec: &Spec, vdda: f64, mid: f64, source: &S
     };
 
     let predictions = hand_predictions(&devices, spec, load, &miller_cap, &rz, gate_cap);
-    let _ = out1;
     Ok(Sizes {
         design: Design {
             spec: spec.path.display().to_string(),

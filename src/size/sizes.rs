@@ -60,7 +60,7 @@ pub struct Resistor {
     pub ohms: f64,
 }
 
-/// A figure predicted by hand, with where it came from
+/// A figure predicted from the tables and the design equations, with where it came from
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct Prediction {
     pub value: f64,

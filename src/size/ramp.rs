@@ -803,6 +803,9 @@ pub struct CornerResult {
     pub margins: Vec<(String, f64, String)>,
     pub residual_lsb: f64,
     pub phase_margin: f64,
+    /// Loop gain at 10 Hz and unity-gain frequency of the buffer
+    pub gain: f64,
+    pub gbw: f64,
 }
 
 /// Ramp levels of the samples of code 0 and of the last code at a corner, for an ideal source
@@ -879,8 +882,8 @@ fn corner_checks(sizes: &Sizes, spec: &Spec, corner: &Corner, runs: &Path, top: 
     let rows = read_columns(&folder.join("step.txt"), 2)?;
     let tau = step_tau(&rows, step_at + 0.5e-9)?;
     let residual = residual_lsb(&read_columns(&folder.join("transfer.txt"), 2)?, window, spec.codes())?;
-    let (_, _, phase_margin) = loop_gain(sizes, corner, &runs.join("loop").join(&corner.name))?;
-    Ok(CornerResult { tau, margins, residual_lsb: residual, phase_margin })
+    let (gain, gbw, phase_margin) = loop_gain(sizes, corner, &runs.join("loop").join(&corner.name))?;
+    Ok(CornerResult { tau, margins, residual_lsb: residual, phase_margin, gain, gbw })
 }
 
 /// Time from the step to 63.2% of the settled change
@@ -994,8 +997,12 @@ pub fn run(options: &Options) -> Result<Sizes, String> {
         corner_checks(&sizes, &spec, corner, &options.runs, top)
     });
     let mut failures = Vec::new();
+    let mut typical_loop = None;
     for (corner, result) in spec.corners.iter().zip(results) {
-        let CornerResult { tau, margins, residual_lsb, phase_margin } = result?;
+        let CornerResult { tau, margins, residual_lsb, phase_margin, gain, gbw } = result?;
+        if corner.name == typical.name {
+            typical_loop = Some((gain, gbw, phase_margin));
+        }
         if residual_lsb > spec.buffer_residual {
             failures.push(format!("buffer residual {residual_lsb:.3} LSB at {} is over its {} LSB allotment", corner.name, spec.buffer_residual));
         }
@@ -1020,7 +1027,7 @@ pub fn run(options: &Options) -> Result<Sizes, String> {
             failures.push(format!("source deviation {:.3} LSB at {} is over its {budget} LSB allotment", deviation.value, deviation.corner));
         }
     }
-    let (gain, gbw, phase) = loop_gain(&sizes, &typical, &options.runs.join("loop"))?;
+    let (gain, gbw, phase) = typical_loop.ok_or("the buffer checks gave no result at tt")?;
     println!(
         "size: buffer at tt: DC gain {:.1} dB (hand {:.1} dB), GBW {:.1} MHz (hand {:.1} MHz), phase margin {:.0} (hand {:.0}) degrees",
         20.0 * gain.log10(),

@@ -158,7 +158,7 @@ impl Table {
         self.curves.iter().find(|c| c.length == length && c.vds == vds)
     }
 
-    /// `column` at `x` on one curve, with x a VGS or a gm/ID. Against gm/ID, only the part of
+    /// `column` at `x` on one curve, with x a VGS, a gm/ID or an ID/W. Against gm/ID, only the part of
     /// the curve from its gm/ID peak towards strong inversion is used, where gm/ID falls.
     fn on_curve(curve: &Curve, column: usize, against: Against, x: f64) -> Result<f64, String> {
         let axis = match against {

@@ -4,7 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::cells::holdcaps::{self, Plan};
-use crate::cells::ramp;
+use crate::cells::{ramp, ramp_layout};
 use crate::layout::{gds, lef};
 use crate::size::sizes::Sizes;
 
@@ -94,13 +94,29 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         plan.capacitance() * 1e12
     );
 
-    // ramp generator schematic
+    // ramp generator schematic and layout
     let ramp_text = ramp::to_spice(&sizes);
-    println!("{}: {} devices from {}", ramp::CELL, sizes.device.len(), options.sizes.display());
+    let ramp_library = ramp_layout::layout(&sizes)?;
+    let mut ramp_gds = Vec::new();
+    gds::to_gds(&ramp_library, ramp::CELL)?
+        .write(&mut ramp_gds)
+        .map_err(|e| format!("cannot encode GDS: {e}"))?;
+    let ramp_lef = lef::to_text(&lef::abstract_of(&ramp_library, ramp::CELL)?)?;
+    let ramp_box = ramp_library.bounding_box(ramp::CELL)?;
+    println!(
+        "{}: {} devices from {}, {:.1} x {:.1} um",
+        ramp::CELL,
+        sizes.device.len(),
+        options.sizes.display(),
+        ramp_box.width() as f64 / 1000.0,
+        ramp_box.height() as f64 / 1000.0
+    );
 
     let out = &options.out;
     let outputs = vec![
         Output { path: out.join("spice").join(format!("{}.spice", ramp::CELL)), bytes: ramp_text.into_bytes() },
+        Output { path: out.join("gds").join(format!("{}.gds", ramp::CELL)), bytes: ramp_gds },
+        Output { path: out.join("lef").join(format!("{}.lef", ramp::CELL)), bytes: ramp_lef.into_bytes() },
         Output { path: out.join("spice").join(format!("{}.spice", holdcaps::CELL)), bytes: spice_text.into_bytes() },
         Output { path: out.join("gds").join(format!("{}.gds", holdcaps::CELL)), bytes: gds_bytes },
         Output { path: out.join("lef").join(format!("{}.lef", holdcaps::CELL)), bytes: lef_text.into_bytes() },

@@ -23,11 +23,11 @@ fn compile(out: &Path, channels: &str) -> Output {
 }
 
 #[test]
-fn compile_writes_three_views() {
+fn compile_writes_every_view() {
     let out = scratch("good").join("build");
     let output = compile(&out, "3");
     assert!(output.status.success(), "{}", text(&output));
-    for view in ["spice/holdcaps.spice", "gds/holdcaps.gds", "lef/holdcaps.lef"] {
+    for view in ["spice/holdcaps.spice", "gds/holdcaps.gds", "lef/holdcaps.lef", "spice/ramp.spice", "gds/ramp.gds", "lef/ramp.lef"] {
         assert!(out.join(view).is_file(), "{view} missing");
     }
     let spice = std::fs::read_to_string(out.join("spice/holdcaps.spice")).unwrap();
@@ -80,8 +80,9 @@ fn failed_run_keeps_the_earlier_views() {
     let before = std::fs::read(out.join("gds/holdcaps.gds")).unwrap();
     assert!(!compile(&out, "17").status.success());
     assert_eq!(std::fs::read(out.join("gds/holdcaps.gds")).unwrap(), before);
-    let leftovers: Vec<_> = std::fs::read_dir(out.join("gds")).unwrap().collect();
-    assert_eq!(leftovers.len(), 1);
+    let mut names: Vec<String> = std::fs::read_dir(out.join("gds")).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+    names.sort();
+    assert_eq!(names, vec!["holdcaps.gds", "ramp.gds"]);
 }
 
 #[test]

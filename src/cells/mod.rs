@@ -2,3 +2,4 @@
 
 pub mod holdcaps;
 pub mod ramp;
+pub mod ramp_layout;

@@ -2,7 +2,11 @@
 
 pub mod gds;
 pub mod geometry;
+pub mod guard;
 pub mod lef;
 pub mod mim;
+pub mod mos;
+pub mod resistor;
+pub mod route;
 pub mod rules;
 pub mod vias;

@@ -1,11 +1,11 @@
 //! Vias and via stacks
 
 use super::geometry::{Nm, Rect, Shape};
-use super::rules::{metal_area, on_grid_up, Layer, ViaRule, VIA2, VIA3, VIA4};
+use super::rules::{metal_area, on_grid_up, Layer, ViaRule, MCON, VIA1, VIA2, VIA3, VIA4};
 
 /// The via level whose metal below is `layer`
 pub fn rule_above(layer: Layer) -> Option<ViaRule> {
-    [VIA2, VIA3, VIA4].into_iter().find(|v| v.below == layer)
+    [MCON, VIA1, VIA2, VIA3, VIA4].into_iter().find(|v| v.below == layer)
 }
 
 /// One cut centred at (cx, cy) with square landing pads on both metals

@@ -1,0 +1,515 @@
+//! Ramp generator layout
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use super::ramp::{self, BUFFER_CELL, BUFFER_PORTS, SOURCE_CELL, SOURCE_PORTS};
+use crate::layout::geometry::{Cell, Library, Nm, Rect, Shape, Transform};
+use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
+use crate::layout::mim::{self, UnitKind};
+use crate::layout::mos::{self, Finger, Flavour, Row, RowSpec, Segment, Track};
+use crate::layout::resistor::{self, ResistorSpec};
+use crate::layout::route::{self, Trunks};
+use crate::layout::rules::{self, Layer, VIA3};
+use crate::layout::vias;
+use crate::size::sizes::{Device, Sizes};
+
+pub const RAMP_CAP_UNIT_CELL: &str = "ramp_cr_unit";
+pub const MILLER_CAP_UNIT_CELL: &str = "ramp_cc_unit";
+
+/// Gap between the rows, and between rows and rings
+const ROW_GAP: Nm = 600;
+const RING_GAP: Nm = 1500;
+/// Gap between MIM units on the ramp capacitor's shared bottom plate
+const UNIT_GAP: Nm = 1200;
+const STRAP_WIDTH: Nm = 2000;
+const PIN_LENGTH: Nm = 1000;
+/// Clearance kept around a tab's via stack in the trunk column
+const TAB_CLEARANCE: Nm = 1500;
+/// Kept on top of the nwell spacing between the n+ ring and the wells inside it
+const WELL_MARGIN: Nm = 100;
+
+/// Nets of the ramp cell's own devices, with the subcells' ports replaced by the nets that
+/// they meet and their inner nets named after their instance
+pub fn top_net(cell: &str, net: &str) -> String {
+    let (instance, ports, nodes): (&str, &[&str], Vec<&str>) = match cell {
+        SOURCE_CELL => (ramp::SOURCE_INSTANCE, &SOURCE_PORTS, vec!["VDDA", "pbias", "pcb", ramp::RAMP_NODE]),
+        BUFFER_CELL => (ramp::BUFFER_INSTANCE, &BUFFER_PORTS, vec!["VDDA", "VSS", ramp::RAMP_NODE, "RAMP", "RAMP", "nbias", "pb", "pc2"]),
+        _ => return net.to_string(),
+    };
+    match ports.iter().position(|p| *p == net) {
+        Some(k) => nodes[k].to_string(),
+        None => format!("{instance}_{net}"),
+    }
+}
+
+/// Check that the ramp cell's instances meet the subcells as `top_net` assumes
+fn check_instances(sizes: &Sizes) -> Result<(), String> {
+    let cells = ramp::schematic(sizes);
+    let top = cells.last().ok_or("the ramp schematic is empty")?;
+    for card in top.devices.iter().filter(|d| d.model == SOURCE_CELL || d.model == BUFFER_CELL) {
+        let ports: &[&str] = if card.model == SOURCE_CELL { &SOURCE_PORTS } else { &BUFFER_PORTS };
+        for (port, node) in ports.iter().zip(&card.nodes) {
+            if &top_net(&card.model, port) != node {
+                return Err(format!("instance {} meets {port} with {node}; the layout assumes {}", card.name, top_net(&card.model, port)));
+            }
+        }
+    }
+    Ok(())
+}
+
+struct Parts<'a> {
+    sizes: &'a Sizes,
+}
+
+impl Parts<'_> {
+    fn device(&self, name: &str) -> Result<&Device, String> {
+        self.sizes.device.iter().find(|d| d.name == name).ok_or_else(|| format!("sizes.toml has no device {name}"))
+    }
+
+    /// Every finger of a device, source on the left
+    fn fingers(&self, name: &str) -> Result<Vec<Finger>, String> {
+        let device = self.device(name)?;
+        let w = rules::on_grid((device.w_um * 1000.0 / device.fingers as f64).round() as Nm);
+        let l = rules::on_grid((device.l_um * 1000.0).round() as Nm);
+        let finger = Finger {
+            device: device.name.clone(),
+            left: top_net(&device.cell, &device.source),
+            gate: top_net(&device.cell, &device.gate),
+            right: top_net(&device.cell, &device.drain),
+            w,
+            l,
+            dummy: false,
+        };
+        Ok(vec![finger; device.fingers as usize])
+    }
+
+    fn body(&self, name: &str) -> Result<String, String> {
+        let device = self.device(name)?;
+        Ok(top_net(&device.cell, &device.body))
+    }
+
+    fn flavour(&self, name: &str) -> Result<Flavour, String> {
+        Flavour::from_model(&self.device(name)?.model)
+    }
+}
+
+/// A dummy finger like `like`, every terminal on `body`
+fn dummy(like: &Finger, body: &str) -> Finger {
+    Finger { device: format!("dummy_{body}"), left: body.into(), gate: body.into(), right: body.into(), w: like.w, l: like.l, dummy: true }
+}
+
+/// Fingers of several devices in the order a pattern of their letters gives
+fn interleave(pattern: &str, groups: &[(char, Vec<Finger>)]) -> Result<Vec<Finger>, String> {
+    let mut left: BTreeMap<char, Vec<Finger>> = groups.iter().map(|(c, f)| (*c, f.clone())).collect();
+    let mut out = Vec::new();
+    for letter in pattern.chars() {
+        let pool = left.get_mut(&letter).ok_or_else(|| format!("pattern {pattern} names no group {letter}"))?;
+        out.push(pool.pop().ok_or_else(|| format!("pattern {pattern} asks more fingers of {letter} than there are"))?);
+    }
+    if let Some((letter, rest)) = left.iter().find(|(_, f)| !f.is_empty()) {
+        return Err(format!("pattern {pattern} leaves {} fingers of {letter}", rest.len()));
+    }
+    Ok(out)
+}
+
+/// Segment with a dummy at each end
+fn dummied(body: &str, fingers: Vec<Finger>, before: bool, after: bool) -> Segment {
+    let mut all = Vec::new();
+    if before {
+        all.push(dummy(&fingers[0], body));
+    }
+    let last = fingers[fingers.len() - 1].clone();
+    all.extend(fingers);
+    if after {
+        all.push(dummy(&last, body));
+    }
+    Segment { body: body.into(), fingers: all }
+}
+
+enum Part {
+    Mos(RowSpec),
+    Resistor(ResistorSpec),
+}
+
+/// The rows from bottom to top: NMOS rows first, then the PMOS rows inside the n+ ring
+fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
+    let parts = Parts { sizes };
+    let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments });
+    let fingers = |name: &str| parts.fingers(name);
+    let repeat = |pattern: &str, times: usize| pattern.repeat(times);
+
+    // output sink, its bias diode and the reset switch
+    let mut output = fingers("MSINK")?;
+    output.extend(fingers("MNS")?);
+    output.extend(fingers("MRST")?);
+
+    // bias stacks, the PMOS bias legs and the tail
+    let mut bias = Vec::new();
+    for name in ["MB0C", "MB0", "MB1", "MB1C", "MB2C", "MB2", "MB4", "MB3", "MTAIL"] {
+        bias.extend(fingers(name)?);
+    }
+
+    // native input pair on a shared tail, each beside a dummy on its own diffusion
+    let native = [fingers("M1")?, fingers("M2")?].concat();
+    let sink = interleave("ABBAAB", &[('A', fingers("M9")?), ('B', fingers("M10")?)])?;
+    let mirror = interleave("ABBA", &[('A', fingers("M7")?), ('B', fingers("M8")?)])?;
+
+    // PMOS rows
+    let mut output_p = fingers("MOUT")?;
+    output_p.extend(fingers("MPC2")?);
+    output_p.extend(fingers("MPCB")?);
+    let fold_cascodes = (fingers("M5")?, fingers("M6")?);
+    let fold = [fingers("MPB")?, interleave(&repeat("AABBBBAA", 5), &[('A', fingers("M3")?), ('B', fingers("M4")?)])?, fingers("MPNS")?].concat();
+    let reference_cascode = fingers("MP0C")?;
+    let source_cascode = fingers("MCAS")?;
+    let source = interleave("AABABAA", &[('A', fingers("MP0")?), ('B', fingers("MSRC")?)])?;
+    let split = |fingers: &[Finger], counts: &[usize]| -> Result<Vec<Vec<Finger>>, String> {
+        if counts.iter().sum::<usize>() != fingers.len() {
+            return Err(format!("{} fingers of {} cannot be split as {counts:?}", fingers.len(), fingers[0].device));
+        }
+        let mut out = Vec::new();
+        let mut start = 0;
+        for &count in counts {
+            out.push(fingers[start..start + count].to_vec());
+            start += count;
+        }
+        Ok(out)
+    };
+    let reference_parts = split(&reference_cascode, &[6, 6, 7, 6])?;
+    let source_parts = split(&source_cascode, &[5, 5])?;
+    let reference_body = parts.body("MP0C")?;
+    let source_body = parts.body("MCAS")?;
+    let cascode_row = |name: &str, left: &[Finger], middle: &[Finger], right: &[Finger]| {
+        mos(
+            name,
+            Flavour::PLvt,
+            vec![
+                dummied(&reference_body, left.to_vec(), true, false),
+                Segment { body: source_body.clone(), fingers: middle.to_vec() },
+                dummied(&reference_body, right.to_vec(), false, true),
+            ],
+        )
+    };
+
+    let resistor = sizes.resistor.iter().find(|r| r.name == "RZ").ok_or("sizes.toml has no resistor RZ")?;
+    let resistor = ResistorSpec {
+        name: resistor.name.clone(),
+        w: rules::on_grid((resistor.w_um * 1000.0).round() as Nm),
+        l: rules::on_grid((resistor.l_um * 1000.0).round() as Nm),
+        a: top_net(&resistor.cell, &resistor.a),
+        b: top_net(&resistor.cell, &resistor.b),
+        body: top_net(&resistor.cell, &resistor.body),
+    };
+
+    let vss = "VSS";
+    let vdda = "VDDA";
+    let n_rows = vec![
+        mos("output", parts.flavour("MSINK")?, vec![Segment { body: vss.into(), fingers: output }]),
+        Part::Resistor(resistor),
+        mos("bias", parts.flavour("MTAIL")?, vec![dummied(vss, bias, true, true)]),
+        mos("native", parts.flavour("M1")?, vec![dummied(vss, native, true, true)]),
+        mos("sink_mirror", parts.flavour("M9")?, vec![dummied(vss, sink, true, true)]),
+        mos("mirror", parts.flavour("M7")?, vec![dummied(vss, mirror, true, true)]),
+    ];
+    // a tall row sits under a wider one, whose tap keeps its diffusion within the latch-up distance
+    let p_rows = vec![
+        mos("output_p", parts.flavour("MOUT")?, vec![Segment { body: vdda.into(), fingers: output_p }]),
+        mos("fold", parts.flavour("M3")?, vec![dummied(vdda, fold, true, true)]),
+        mos(
+            "fold_cascode",
+            Flavour::PLvt,
+            vec![dummied(&parts.body("M5")?, fold_cascodes.0, true, false), dummied(&parts.body("M6")?, fold_cascodes.1, false, true)],
+        ),
+        cascode_row("cascode_b", &reference_parts[2], &source_parts[1], &reference_parts[3]),
+        cascode_row("cascode_a", &reference_parts[0], &source_parts[0], &reference_parts[1]),
+        mos("source", parts.flavour("MP0")?, vec![dummied(vdda, source, true, true)]),
+    ];
+    let n_count = n_rows.len();
+    Ok((n_rows.into_iter().chain(p_rows).collect(), n_count))
+}
+
+/// Free intervals of y in the trunk column, between the met2 that crosses it
+fn free_spans(tracks: &[Track], y0: Nm, y1: Nm) -> Vec<(Nm, Nm)> {
+    let mut busy: Vec<(Nm, Nm)> = tracks
+        .iter()
+        .map(|t| (t.y - t.width / 2 - TAB_CLEARANCE, t.y + t.width / 2 + TAB_CLEARANCE))
+        .collect();
+    busy.sort();
+    let mut spans = Vec::new();
+    let mut y = y0;
+    for (b0, b1) in busy {
+        if b0 > y {
+            spans.push((y, b0.min(y1)));
+        }
+        y = y.max(b1);
+    }
+    if y < y1 {
+        spans.push((y, y1));
+    }
+    spans.into_iter().filter(|(a, b)| b > a).collect()
+}
+
+/// A point in a free span nearest to `want`
+fn free_y(spans: &[(Nm, Nm)], want: Nm, taken: &[Nm]) -> Result<Nm, String> {
+    let mut best: Option<Nm> = None;
+    for &(a, b) in spans {
+        let mut y = rules::on_grid(want.clamp(a, b));
+        while y <= b && taken.iter().any(|t| (t - y).abs() < 3 * TAB_CLEARANCE) {
+            y += TAB_CLEARANCE;
+        }
+        if y > b {
+            continue;
+        }
+        if best.is_none_or(|best| (best - want).abs() > (y - want).abs()) {
+            best = Some(y);
+        }
+    }
+    best.ok_or_else(|| "no free height in the trunk column for a capacitor's tab".to_string())
+}
+
+/// The ramp generator's layout
+pub fn layout(sizes: &Sizes) -> Result<Library, String> {
+    check_instances(sizes)?;
+    let (parts, n_count) = rows(sizes)?;
+    let mut drawn: Vec<(String, Row)> = Vec::new();
+    for part in &parts {
+        match part {
+            Part::Mos(spec) => drawn.push((spec.name.clone(), mos::row(spec)?)),
+            Part::Resistor(spec) => drawn.push((format!("resistor_{}", spec.name.to_lowercase()), resistor::row(spec)?)),
+        }
+    }
+
+    // nets that need a trunk: more than one track, a port, or a capacitor plate
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    for (_, row) in &drawn {
+        for track in &row.tracks {
+            *count.entry(track.net.clone()).or_default() += 1;
+        }
+    }
+    let cr = sizes.capacitor.iter().find(|c| c.name == "CR").ok_or("sizes.toml has no capacitor CR")?;
+    let cc = sizes.capacitor.iter().find(|c| c.name == "CC").ok_or("sizes.toml has no capacitor CC")?;
+    let cap_nets: Vec<String> = vec![top_net(&cr.cell, &cr.top), top_net(&cr.cell, &cr.bottom), top_net(&cc.cell, &cc.top), top_net(&cc.cell, &cc.bottom)];
+    let mut order: Vec<String> = vec!["VSS".into(), "VDDA".into()];
+    let mut wanted: BTreeSet<String> = count.iter().filter(|(_, &n)| n > 1).map(|(net, _)| net.clone()).collect();
+    wanted.extend(ramp::PORTS.iter().map(|p| p.to_string()));
+    wanted.extend(cap_nets.iter().cloned());
+    for net in wanted {
+        if !order.contains(&net) {
+            order.push(net);
+        }
+    }
+    for net in ramp::PORTS {
+        if !count.contains_key(net) {
+            return Err(format!("port {net} reaches no device"));
+        }
+    }
+
+    // place the trunk column, then the rows above each other
+    let ring = RING_TAP_WIDTH + rules::IMPLANT_ENCLOSURE;
+    let mut trunks = Trunks::new(&order, ring + RING_GAP);
+    let n_ring_space = rules::NWELL_ENCLOSURE + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH + RING_GAP;
+    let rows_x0 = rules::on_grid_up(trunks.x1 + n_ring_space + RING_GAP);
+    let mut top = Cell::new(ramp::CELL);
+    let mut library = Library::default();
+    let mut tracks: Vec<Track> = Vec::new();
+    let mut y = ring + RING_GAP;
+    let rows_y0 = y;
+    let mut p_y0 = 0;
+    let mut p_y1 = 0;
+    let mut rows_x1 = rows_x0;
+    let mut wells: Vec<Vec<(String, Rect)>> = Vec::new();
+    for (k, (name, row)) in drawn.iter().enumerate() {
+        if k == n_count {
+            y += n_ring_space;
+            p_y0 = y;
+        }
+        let cell_name = format!("ramp_row_{name}");
+        let mut cell = Cell::new(&cell_name);
+        cell.add_all(row.shapes.iter().cloned());
+        library.cells.push(cell);
+        let dy = y + if k >= n_count { rules::NWELL_ENCLOSURE } else { 0 };
+        top.place(format!("row_{name}"), &cell_name, Transform::shift(rows_x0, dy));
+        for track in &row.tracks {
+            tracks.push(Track { y: track.y + dy, x0: track.x0 + rows_x0, x1: track.x1 + rows_x0, ..track.clone() });
+        }
+        rows_x1 = rows_x1.max(rows_x0 + row.width);
+        wells.push(row.wells.iter().map(|(net, r)| (net.clone(), r.translate(rows_x0, dy))).collect());
+        y = dy + row.height + ROW_GAP;
+        if k >= n_count {
+            p_y1 = y - ROW_GAP + rules::NWELL_ENCLOSURE;
+        }
+    }
+    let rows_y1 = p_y1;
+    top.add_all(trunks.join(&tracks)?);
+
+    // join the wells of neighbouring rows on one net, so that each well's taps reach the
+    // diffusion of both rows within the latch-up distance
+    for pair in wells.windows(2) {
+        for (net, below) in &pair[0] {
+            for (other, above) in &pair[1] {
+                let (x0, x1) = (below.x0.max(above.x0), below.x1.min(above.x1));
+                if net == other && x1 - x0 >= rules::NWELL_WIDTH {
+                    top.add(Layer::Nwell, Rect::new(x0, below.y1, x1, above.y0));
+                } else if below.x0 < above.x1 && above.x0 < below.x1 && above.y0 - below.y1 < rules::NWELL_SPACE {
+                    return Err(format!("wells on {net} and {other} of neighbouring rows lie closer than the nwell spacing"));
+                }
+            }
+        }
+    }
+
+    // n+ ring on VDDA around the PMOS rows, tied where a VDDA track crosses its left side
+    let n_outer = Rect::new(
+        trunks.x1 + RING_GAP,
+        p_y0 - rules::NWELL_SPACE - WELL_MARGIN - rules::NWELL_ENCLOSURE - RING_TAP_WIDTH,
+        rows_x1 + rules::NWELL_ENCLOSURE + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH,
+        p_y1 + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH,
+    );
+    let n_ring = Ring::new(RingKind::N, n_outer, "VDDA")?;
+    top.add_all(n_ring.shapes());
+    let vdda_track = tracks
+        .iter()
+        .filter(|t| t.net == "VDDA" && t.y > n_outer.y0 && t.y < n_outer.y1)
+        .min_by_key(|t| t.y)
+        .ok_or("no VDDA track crosses the n+ ring")?;
+    let tie_x = n_outer.x0 + RING_TAP_WIDTH / 2;
+    top.add_all(n_ring.tie(Side::Left, vdda_track.y - 400, vdda_track.y + 400));
+    mos::shapes_via(&mut top.shapes, tie_x, vdda_track.y);
+
+    // capacitors over the rows: the ramp capacitor on one VSS plate, the Miller capacitor below it
+    let side = rules::on_grid((cr.unit_w_um * 1000.0).round() as Nm);
+    let pitch = side + UNIT_GAP;
+    let area_x0 = rows_x0 + RING_GAP;
+    let columns = ((rows_x1 - area_x0 + UNIT_GAP) / pitch).max(1);
+    let unit_rows = (cr.units as Nm + columns - 1) / columns;
+    let array_y1 = rows_y1 - RING_GAP;
+    if array_y1 - unit_rows * pitch + UNIT_GAP < rows_y0 {
+        return Err(format!("{} ramp capacitor units do not fit over the rows", cr.units));
+    }
+    library.cells.push(mim::mim_unit(RAMP_CAP_UNIT_CELL, side, side, UnitKind::Active)?);
+    let mut placed = 0;
+    let mut units: Vec<Rect> = Vec::new();
+    for row in 0..unit_rows {
+        for col in 0..columns {
+            if placed == cr.units as Nm {
+                break;
+            }
+            let x = area_x0 + col * pitch;
+            let y = array_y1 - (row + 1) * pitch + UNIT_GAP;
+            top.place(format!("cr_{placed}"), RAMP_CAP_UNIT_CELL, Transform::shift(x, y));
+            units.push(Rect::new(x, y, x + side, y + side));
+            placed += 1;
+        }
+    }
+    let plate = units.iter().skip(1).fold(units[0], |b, u| b.union(u)).grow(rules::CAPM_MET3_ENCLOSURE);
+    top.add(Layer::Met3, plate);
+    for unit in &units {
+        let right = Rect::new(unit.x1, (unit.y0 + unit.y1) / 2 - STRAP_WIDTH / 2, unit.x1 + UNIT_GAP, (unit.y0 + unit.y1) / 2 + STRAP_WIDTH / 2);
+        if units.iter().any(|u| u.x0 == unit.x1 + UNIT_GAP && u.y0 == unit.y0) {
+            top.add(Layer::Met4, right);
+        }
+        let up = Rect::new((unit.x0 + unit.x1) / 2 - STRAP_WIDTH / 2, unit.y1, (unit.x0 + unit.x1) / 2 + STRAP_WIDTH / 2, unit.y1 + UNIT_GAP);
+        if unit.x0 == area_x0 && units.iter().any(|u| u.x0 == unit.x0 && u.y0 == unit.y1 + UNIT_GAP) {
+            top.add(Layer::Met4, up);
+        }
+    }
+    let cc_side = rules::on_grid((cc.unit_w_um * 1000.0).round() as Nm);
+    library.cells.push(mim::mim_unit(MILLER_CAP_UNIT_CELL, cc_side, cc_side, UnitKind::Active)?);
+    let cc_x = area_x0;
+    let cc_y = plate.y0 - rules::CAPM_BOTTOM_PLATE_SPACE - 2 * rules::CAPM_MET3_ENCLOSURE - 400 - cc_side;
+    if cc_y < rows_y0 {
+        return Err("the Miller capacitor does not fit under the ramp capacitor".to_string());
+    }
+    top.place("cc_0", MILLER_CAP_UNIT_CELL, Transform::shift(cc_x, cc_y));
+    let cc_rect = Rect::new(cc_x, cc_y, cc_x + cc_side, cc_y + cc_side);
+
+    // tabs from each plate to its trunk, at heights where no track crosses the trunk column
+    let spans = free_spans(&tracks, rows_y0, rows_y1);
+    let mut taken: Vec<Nm> = Vec::new();
+    let mut tab = |net: &str, want: Nm, layer: Layer, from_x: Nm, top: &mut Cell, trunks: &mut Trunks| -> Result<Nm, String> {
+        let y = free_y(&spans, want, &taken)?;
+        taken.push(y);
+        let x = trunks.x[net];
+        top.add_all(vias::stack(Layer::Met1, layer, x, y)?);
+        let half = if layer == Layer::Met3 { 1000 } else { STRAP_WIDTH / 2 };
+        top.add(layer, Rect::new(x - half, y - half, from_x, y + half));
+        trunks.reach(net, y);
+        Ok(y)
+    };
+    let first = units[0];
+    let cr_top = top_net(&cr.cell, &cr.top);
+    let cr_bottom = top_net(&cr.cell, &cr.bottom);
+    let cc_top = top_net(&cc.cell, &cc.top);
+    let cc_bottom = top_net(&cc.cell, &cc.bottom);
+    let y_top = tab(&cr_top, (first.y0 + first.y1) / 2, Layer::Met4, first.x0 + VIA3.size, &mut top, &mut trunks)?;
+    if y_top < first.y0 + STRAP_WIDTH || y_top > first.y1 - STRAP_WIDTH {
+        let column: Vec<&Rect> = units.iter().filter(|u| u.x0 == first.x0).collect();
+        if !column.iter().any(|u| y_top > u.y0 + STRAP_WIDTH && y_top < u.y1 - STRAP_WIDTH) {
+            return Err("the ramp capacitor's top-plate tab lands beside its units".to_string());
+        }
+    }
+    tab(&cr_bottom, plate.y0 + 2 * TAB_CLEARANCE, Layer::Met3, plate.x0 + 1000, &mut top, &mut trunks)?;
+    let y_cc = tab(&cc_top, (cc_rect.y0 + cc_rect.y1) / 2 + 3000, Layer::Met4, cc_rect.x0 + VIA3.size, &mut top, &mut trunks)?;
+    if y_cc < cc_rect.y0 + STRAP_WIDTH || y_cc > cc_rect.y1 - STRAP_WIDTH {
+        return Err("the Miller capacitor's top-plate tab lands beside it".to_string());
+    }
+    let y_ccb = tab(&cc_bottom, (cc_rect.y0 + cc_rect.y1) / 2 - 6000, Layer::Met3, cc_rect.x0, &mut top, &mut trunks)?;
+    if y_ccb < cc_rect.y0 || y_ccb > cc_rect.y1 {
+        return Err("the Miller capacitor's bottom-plate tab lands beside it".to_string());
+    }
+
+    // port channel above the rows: a met2 track from each port's trunk to the cell's edge
+    let mut port_y = rows_y1 + n_ring_space + RING_GAP;
+    let p_outer_x1 = rows_x1.max(n_outer.x1) + RING_GAP + ring;
+    let mut pins: Vec<(String, Rect)> = Vec::new();
+    for port in ramp::PORTS {
+        let w = route::trunk_width(port).min(mos::SUPPLY_TRACK_WIDTH);
+        let x = trunks.x[port];
+        let y = port_y + w / 2;
+        let right = port == "RAMP";
+        let (x0, x1) = if right { (x - mos::PAD_HEIGHT / 2, p_outer_x1 + PIN_LENGTH) } else { (-PIN_LENGTH, x + mos::PAD_HEIGHT / 2) };
+        top.add(Layer::Met2, Rect::new(x0, y - w / 2, x1, y - w / 2 + w));
+        mos::shapes_via(&mut top.shapes, x, y);
+        trunks.reach(port, y);
+        let pin = if right { Rect::new(x1 - PIN_LENGTH, y - w / 2, x1, y - w / 2 + w) } else { Rect::new(x0, y - w / 2, x0 + PIN_LENGTH, y - w / 2 + w) };
+        pins.push((port.to_string(), pin));
+        port_y += w + 2 * mos::TRACK_SPACE;
+    }
+    let port_top = port_y;
+
+    // p+ ring on VSS around everything, tied where the VSS trunk crosses its bottom and top
+    let p_outer = Rect::new(ring - RING_TAP_WIDTH - rules::IMPLANT_ENCLOSURE + rules::IMPLANT_ENCLOSURE, ring - RING_TAP_WIDTH, p_outer_x1 - rules::IMPLANT_ENCLOSURE, port_top + RING_GAP + RING_TAP_WIDTH);
+    let p_ring = Ring::new(RingKind::P, p_outer, "VSS")?;
+    top.add_all(p_ring.shapes());
+    let vss_x = trunks.x["VSS"];
+    let half = route::SUPPLY_TRUNK_WIDTH / 2;
+    top.add_all(p_ring.tie(Side::Bottom, vss_x - half, vss_x + half));
+    top.add_all(p_ring.tie(Side::Top, vss_x - half, vss_x + half));
+    trunks.reach("VSS", p_outer.y0 + RING_TAP_WIDTH / 2);
+    trunks.reach("VSS", p_outer.y1 - RING_TAP_WIDTH / 2);
+    top.add_all(trunks.shapes());
+
+    for (name, rect) in pins {
+        top.add_pin(name, Layer::Met2, rect);
+    }
+
+    // move the lower left corner to the origin
+    library.cells.insert(0, top);
+    let bbox = library.bounding_box(ramp::CELL)?;
+    let top = library.cell_mut(ramp::CELL).unwrap();
+    for shape in top.shapes.iter_mut() {
+        shape.rect = shape.rect.translate(-bbox.x0, -bbox.y0);
+    }
+    for pin in top.pins.iter_mut() {
+        pin.rect = pin.rect.translate(-bbox.x0, -bbox.y0);
+    }
+    for instance in top.instances.iter_mut() {
+        instance.transform.dx -= bbox.x0;
+        instance.transform.dy -= bbox.y0;
+    }
+    Ok(library)
+}
+
+/// Shapes of a library's top cell, flattened, for tests
+pub fn flat(library: &Library) -> Result<Vec<Shape>, String> {
+    library.flatten(ramp::CELL)
+}

@@ -6,11 +6,11 @@ use super::geometry::{Nm, Rect, Shape};
 use super::rules::{self, Layer, MCON, VIA1};
 
 /// Contacted source or drain region between two gates, or at a diffusion's end
-pub const REGION: Nm = 290;
+pub const REGION: Nm = rules::LICON_SIZE + 2 * rules::DIFF_LICON_ENCLOSURE;
 /// Height of a tap strip
-pub const TAP_HEIGHT: Nm = 410;
-/// Met2 track width for signals and for the supplies
-pub const TRACK_WIDTH: Nm = 320;
+pub const TAP_HEIGHT: Nm = rules::LICON_SIZE + 2 * rules::TAP_LICON_ENCLOSURE;
+/// Met2 track width for signals, which encloses a via1 on both sides as m2.5 asks on one
+pub const TRACK_WIDTH: Nm = VIA1.size + 2 * VIA1.enclosure_above;
 pub const SUPPLY_TRACK_WIDTH: Nm = 800;
 /// Gap between neighbouring met2 tracks
 pub const TRACK_SPACE: Nm = 280;
@@ -18,9 +18,9 @@ pub const TRACK_SPACE: Nm = 280;
 pub const TAP_OVERHANG: Nm = 900;
 pub const TIE_INSET: Nm = 300;
 /// Met1 over a source or drain column, and the pad that lands a via1
-pub const STRIP_WIDTH: Nm = 230;
-pub const PAD_WIDTH: Nm = 260;
-pub const PAD_HEIGHT: Nm = 320;
+pub const STRIP_WIDTH: Nm = MCON.size + 2 * rules::MET1_MCON_ENCLOSURE;
+pub const PAD_WIDTH: Nm = VIA1.size + 2 * rules::MET1_VIA1_ENCLOSURE;
+pub const PAD_HEIGHT: Nm = VIA1.size + 2 * VIA1.enclosure_below;
 /// Distance from a channel's last track to the diffusion or contacts beside it
 pub const CHANNEL_MARGIN: Nm = 400;
 
@@ -190,7 +190,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
             return Err(format!("row {}: finger of {} is off the {} nm grid", spec.name, finger.device, rules::GRID));
         }
         let least_l = if flavour == Flavour::Native { rules::NATIVE_MIN_LENGTH } else { rules::POLY_WIDTH };
-        if finger.l < least_l || finger.w < 420 {
+        if finger.l < least_l || finger.w < rules::MOS_MIN_WIDTH {
             return Err(format!("row {}: finger of {} is {} by {} nm, under the least size", spec.name, finger.device, finger.w, finger.l));
         }
     }
@@ -354,7 +354,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
         }
         let m1_x0 = mcons[0] - MCON.enclosure_above;
         let m1_x1 = mcons[mcons.len() - 1] + MCON.size + MCON.enclosure_above;
-        add(Layer::Met1, Rect::new(m1_x0, y0 - 30, m1_x1, y1 + 30));
+        add(Layer::Met1, Rect::new(m1_x0, y0 - rules::MET1_MCON_ENCLOSURE, m1_x1, y1 + rules::MET1_MCON_ENCLOSURE));
 
         // one stub a finger, on the finger's centre
         let track = gate_y[&run.net];
@@ -364,7 +364,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
             .filter(|&c| c >= run.x0 && c <= run.x1)
             .collect();
         for c in stubs {
-            add(Layer::Met1, Rect::new(c - STRIP_WIDTH / 2, y0 - 30, c + STRIP_WIDTH / 2, track + PAD_HEIGHT / 2));
+            add(Layer::Met1, Rect::new(c - STRIP_WIDTH / 2, y0 - rules::MET1_MCON_ENCLOSURE, c + STRIP_WIDTH / 2, track + PAD_HEIGHT / 2));
             vias.entry(run.net.clone()).or_default().push((c, track));
         }
     }
@@ -493,6 +493,16 @@ mod tests {
 
     fn finger(device: &str, left: &str, gate: &str, right: &str) -> Finger {
         Finger { device: device.into(), left: left.into(), gate: gate.into(), right: right.into(), w: 2000, l: 500, dummy: false }
+    }
+
+    #[test]
+    fn derived_sizes_keep_their_rules() {
+        assert!(REGION >= rules::LICON_SIZE + 2 * rules::LICON_GATE_SPACE);
+        assert!(REGION >= rules::DIFF_PAST_GATE);
+        assert!(TAP_HEIGHT >= rules::DIFF_WIDTH);
+        assert!(PAD_WIDTH >= VIA1.size + 2 * rules::MET1_VIA1_ENCLOSURE);
+        assert!(STRIP_WIDTH >= rules::metal_width(Layer::Met1));
+        assert!(TRACK_SPACE >= rules::metal_space(Layer::Met2));
     }
 
     #[test]

@@ -293,6 +293,10 @@ pub const POLY_LICON_DIFF_SPACE: Nm = 235;
 pub const NPC_LICON_ENCLOSURE: Nm = 100;
 /// npc spacing, below which two npc shapes must be merged (npc.2)
 pub const NPC_SPACE: Nm = 270;
+/// met1 enclosure of an mcon (m1.4); 0.06 um in one direction (m1.5)
+pub const MET1_MCON_ENCLOSURE: Nm = 30;
+/// met1 enclosure of a via1 (via.4a); 0.085 um in one direction (via.5a)
+pub const MET1_VIA1_ENCLOSURE: Nm = 55;
 /// li1 enclosure of a contact in one direction (li.5)
 pub const LI_LICON_ENCLOSURE: Nm = 80;
 /// Implant enclosure of diffusion and tap (nsd.5a, psd.5a), width and spacing (nsd.1, nsd.2)
@@ -316,6 +320,8 @@ pub const HVI_WIDTH: Nm = 600;
 pub const HVI_SPACE: Nm = 700;
 /// areaid.lvNative enclosure of a native gate, as Magic's generator draws it
 pub const LVID_GATE_ENCLOSURE: Nm = 100;
+/// Smallest transistor width that the kit's models bin
+pub const MOS_MIN_WIDTH: Nm = 420;
 /// Native transistor's smallest length in the kit's models
 pub const NATIVE_MIN_LENGTH: Nm = 500;
 

@@ -40,8 +40,9 @@ cases: $(PANRAMP)
 unit-tests:
 	cargo test --release --locked
 
-check-layout: $(BUILD)/gds/holdcaps.gds
+check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds
 	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds
+	$(PANRAMP) check-layout $(BUILD)/gds/ramp.gds --ring p:VSS --ring n:VDDA
 
 check-predictions: sizes.toml
 	$(PANRAMP) check-predictions sizes.toml --runs $(BUILD)/predictions-run --report $(BUILD)/predictions.md

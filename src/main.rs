@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use panramp::checks::layout;
+use panramp::checks::{layout, rings};
 use panramp::compile::{self, Options};
 use panramp::layout::gds;
 use panramp::tables;
@@ -83,12 +83,28 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
     },
-    /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS
+    /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS, or with
+    /// --ring the cell's guard rings instead
+    #[command(long_about = "Check a layout in its GDS.\n\n\
+Without --ring, the cell is taken as a hold-capacitor array: every active unit must have a unit \
+on each side, the outer ring must be all dummies with both plates on VSS, no two labelled nets \
+may be shorted, and each capacitor's centroid must lie within 50 nm of the array's centre.\n\n\
+With --ring, the array checks are skipped and each ring is checked instead. The ring is the tap \
+of its kind (p: tap under psdm, n: tap under nsdm) and must form a closed loop, lie wholly under \
+its implant (and an n ring inside nwell), and reach a label of its net, through licon, li1, mcon, \
+met1 and the vias, and no label of another net. Every diff, poly and capm shape must lie inside a \
+p ring, and every p+ diff inside an n ring.\n\n\
+The summary ends in \"layout check PASS\" or \"layout check FAIL\". The exit code is 1 on a failed \
+check and 2 when the GDS or an argument cannot be read.")]
     CheckLayout {
+        /// GDS file to check
         gds: PathBuf,
         /// Cell to check (default: the file's only top cell)
         #[arg(long)]
         cell: Option<String>,
+        /// Guard ring to check, as KIND:NET (p:VSS, n:VDDA); repeat for each ring
+        #[arg(long = "ring", value_name = "KIND:NET")]
+        rings: Vec<String>,
     },
 }
 
@@ -155,21 +171,37 @@ fn main() -> ExitCode {
                 ExitCode::from(2)
             }
         },
-        Command::CheckLayout { gds: path, cell } => match gds::read_flat(&path, cell.as_deref()) {
-            Ok(flat) => {
-                let report = layout::check(&flat);
-                print!("{}", report.summary());
-                if report.passed() {
-                    ExitCode::SUCCESS
-                } else {
-                    ExitCode::FAILURE
+        Command::CheckLayout { gds: path, cell, rings } => {
+            let rings = match rings::parse_rings(&rings) {
+                Ok(rings) => rings,
+                Err(e) => {
+                    eprintln!("panramp check-layout: error: {e}");
+                    eprintln!("layout check FAIL");
+                    return ExitCode::from(2);
+                }
+            };
+            match gds::read_flat(&path, cell.as_deref()) {
+                Ok(flat) => {
+                    let (summary, passed) = if rings.is_empty() {
+                        let report = layout::check(&flat);
+                        (report.summary(), report.passed())
+                    } else {
+                        let report = rings::check_rings(&flat, &rings);
+                        (report.summary(), report.passed())
+                    };
+                    print!("{summary}");
+                    if passed {
+                        ExitCode::SUCCESS
+                    } else {
+                        ExitCode::FAILURE
+                    }
+                }
+                Err(e) => {
+                    eprintln!("panramp check-layout: error: {e}");
+                    eprintln!("layout check FAIL");
+                    ExitCode::from(2)
                 }
             }
-            Err(e) => {
-                eprintln!("panramp check-layout: error: {e}");
-                eprintln!("layout check FAIL");
-                ExitCode::from(2)
-            }
-        },
+        }
     }
 }

@@ -1,14 +1,18 @@
 //! Layout check on drawn and damaged arrays
 
-use std::path::PathBuf;
-use std::process::Command;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
 
 use panramp::cells::holdcaps::{self, Plan, PlacedUnit};
+use panramp::cells::{ramp, ramp_layout};
 use panramp::checks::layout::{check, Report, CENTROID_TOLERANCE};
-use panramp::layout::geometry::{Library, Nm, Rect};
+use panramp::checks::rings::{check_rings, parse_rings, RingReport};
+use panramp::layout::geometry::{Cell, Library, Nm, Rect};
 use panramp::layout::gds;
+use panramp::layout::guard::{Ring, RingKind, Side};
 use panramp::layout::mim::UnitKind;
-use panramp::layout::rules::{self, Layer};
+use panramp::layout::rules::{self, Layer, IMPLANT_ENCLOSURE};
+use panramp::size::sizes::Sizes;
 
 fn scratch(name: &str) -> PathBuf {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("layout_check");
@@ -183,12 +187,21 @@ fn active_unit_in_the_ring_fails() {
     assert!(has(&report, "a unit is active (two signal nets) or a dummy"));
 }
 
-fn command_fails(path: &std::path::Path) -> String {
-    let output = Command::new(env!("CARGO_BIN_EXE_panramp")).arg("check-layout").arg(path).output().unwrap();
-    assert!(!output.status.success());
+fn check_layout(path: &Path, extra: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_panramp")).arg("check-layout").arg(path).args(extra).output().unwrap()
+}
+
+fn command_fails_with(path: &Path, extra: &[&str]) -> (Option<i32>, String) {
+    let output = check_layout(path, extra);
     let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    print!("{text}");
+    assert!(!output.status.success());
     assert!(text.contains("layout check FAIL"), "{text}");
-    text
+    (output.status.code(), text)
+}
+
+fn command_fails(path: &Path) -> String {
+    command_fails_with(path, &[]).1
 }
 
 #[test]
@@ -229,4 +242,178 @@ fn drawn_array_passes_through_the_command() {
     let output = Command::new(env!("CARGO_BIN_EXE_panramp")).arg("check-layout").arg(&path).output().unwrap();
     assert!(output.status.success());
     assert!(String::from_utf8_lossy(&output.stdout).contains("layout check PASS"));
+}
+
+const RING_CELL: &str = "rings";
+const BOTH: [&str; 2] = ["p:VSS", "n:VDDA"];
+
+/// A p ring on VSS around an n ring on VDDA, each tied to a labelled met1 pad, with a p+
+/// diffusion in the n ring and an n+ device and a MIM plate between the rings
+struct Rings {
+    cell: Cell,
+    p_ring: Ring,
+}
+
+impl Rings {
+    fn new() -> Rings {
+        let mut cell = Cell::new(RING_CELL);
+        let p_ring = Ring::new(RingKind::P, Rect::new(0, 0, 40_000, 30_000), "VSS").unwrap();
+        let n_ring = Ring::new(RingKind::N, Rect::new(5000, 5000, 25_000, 20_000), "VDDA").unwrap();
+        for (ring, side, label) in [(&p_ring, Side::Bottom, "VSS"), (&n_ring, Side::Left, "VDDA")] {
+            cell.add_all(ring.shapes());
+            let tie = ring.tie(side, 10_000, 12_000);
+            let pad = tie.iter().find(|s| s.layer == Layer::Met1).unwrap().rect;
+            cell.add_all(tie);
+            cell.add_pin(label, Layer::Met1, pad);
+        }
+
+        // p+ diffusion in its well inside the n ring
+        let pdiff = Rect::new(10_000, 10_000, 12_000, 11_000);
+        cell.add(Layer::Diff, pdiff);
+        cell.add(Layer::Psdm, pdiff.grow(IMPLANT_ENCLOSURE));
+        cell.add(Layer::Nwell, pdiff.grow(1000));
+
+        // n+ device and a MIM plate between the rings
+        let ndiff = Rect::new(30_000, 10_000, 32_000, 11_000);
+        cell.add(Layer::Diff, ndiff);
+        cell.add(Layer::Nsdm, ndiff.grow(IMPLANT_ENCLOSURE));
+        cell.add(Layer::Poly, Rect::new(30_900, 9800, 31_050, 11_200));
+        cell.add(Layer::Met3, Rect::new(27_860, 20_860, 33_140, 26_140));
+        cell.add(Layer::Capm, Rect::new(28_000, 21_000, 33_000, 26_000));
+        Rings { cell, p_ring }
+    }
+
+    /// Write the cell, read it back and check the rings
+    fn check(self, name: &str, rings: &[&str]) -> RingReport {
+        let path = scratch(name);
+        gds::write(&Library { cells: vec![self.cell] }, RING_CELL, &path).unwrap();
+        let specs = parse_rings(&rings.iter().map(|r| r.to_string()).collect::<Vec<_>>()).unwrap();
+        let report = check_rings(&gds::read_flat(&path, None).unwrap(), &specs);
+        print!("{}", report.summary());
+        report
+    }
+}
+
+fn fails_with(report: &RingReport, words: &str) -> bool {
+    !report.passed() && report.failures.iter().any(|f| f.contains(words))
+}
+
+#[test]
+fn drawn_rings_pass() {
+    let report = Rings::new().check("rings_clean", &BOTH);
+    assert!(report.passed(), "{:?}", report.failures);
+    for (ring, net, checked) in [(&report.rings[0], "VSS", 4), (&report.rings[1], "VDDA", 1)] {
+        assert!(ring.hole.is_some());
+        assert_eq!(ring.tie, vec![net.to_string()]);
+        assert_eq!((ring.inside, ring.checked), (checked, checked));
+    }
+}
+
+#[test]
+fn a_ring_with_a_gap_must_fail() {
+    let mut rings = Rings::new();
+    let bottom = rings.p_ring.shapes()[0].rect;
+    let shape = rings.cell.shapes.iter_mut().find(|s| s.layer == Layer::Tap && s.rect == bottom).unwrap();
+    shape.rect = Rect::new(bottom.x0, bottom.y0, 20_000, bottom.y1);
+    rings.cell.add(Layer::Tap, Rect::new(20_300, bottom.y0, bottom.x1, bottom.y1));
+    let report = rings.check("rings_gap", &BOTH);
+    assert!(fails_with(&report, "p ring on VSS: the p+ tap closes no loop"), "{:?}", report.failures);
+    assert_eq!(report.failures.len(), 1, "{:?}", report.failures);
+}
+
+#[test]
+fn ring_tied_to_no_net_fails() {
+    let mut rings = Rings::new();
+    rings.cell.pins.retain(|p| p.name != "VSS");
+    let report = rings.check("rings_untied", &BOTH);
+    assert!(fails_with(&report, "p ring on VSS: the ring is tied to no labelled net"), "{:?}", report.failures);
+}
+
+#[test]
+fn ring_tied_to_the_wrong_net_fails() {
+    let report = Rings::new().check("rings_wrong_net", &["p:VDDA", "n:VSS"]);
+    assert!(fails_with(&report, "p ring on VDDA: the ring is tied to VSS, not VDDA"), "{:?}", report.failures);
+    assert!(fails_with(&report, "n ring on VSS: the ring is tied to VDDA, not VSS"), "{:?}", report.failures);
+}
+
+#[test]
+fn ring_shorted_to_another_net_fails() {
+    let mut rings = Rings::new();
+    let pads: Vec<Rect> = rings.cell.pins.iter().map(|p| p.rect).collect();
+    rings.cell.add(Layer::Met1, Rect::new(pads[0].x0, pads[0].y0, pads[1].x1, pads[0].y0 + 300));
+    rings.cell.add(Layer::Met1, Rect::new(pads[1].x0, pads[0].y0, pads[1].x1, pads[1].y1));
+    let report = rings.check("rings_short", &BOTH);
+    assert!(fails_with(&report, "the ring reaches VDDA besides VSS"), "{:?}", report.failures);
+}
+
+#[test]
+fn diffusion_outside_the_p_ring_fails() {
+    let mut rings = Rings::new();
+    rings.cell.add(Layer::Diff, Rect::new(45_000, 10_000, 46_000, 11_000));
+    let report = rings.check("rings_outside", &BOTH);
+    assert!(fails_with(&report, "p ring on VSS: 1 of 5 diff, poly and capm shapes lie outside the ring (Diff at (45.000, 10.000) um)"), "{:?}", report.failures);
+}
+
+#[test]
+fn p_diffusion_outside_the_n_ring_fails() {
+    let mut rings = Rings::new();
+    let pdiff = Rect::new(30_000, 14_000, 32_000, 15_000);
+    rings.cell.add(Layer::Diff, pdiff);
+    rings.cell.add(Layer::Psdm, pdiff.grow(IMPLANT_ENCLOSURE));
+    let report = rings.check("rings_pdiff_outside", &BOTH);
+    assert!(fails_with(&report, "n ring on VDDA: 1 of 2 p+ diff shapes lie outside the ring"), "{:?}", report.failures);
+}
+
+#[test]
+fn ring_without_its_implant_or_well_fails() {
+    for (layer, name) in [(Layer::Psdm, "p"), (Layer::Nwell, "n")] {
+        let mut rings = Rings::new();
+        let first = rings.cell.shapes.iter().position(|s| s.layer == layer).unwrap();
+        let rect = rings.cell.shapes[first].rect;
+        rings.cell.shapes[first].rect = Rect::new(rect.x0, rect.y0, (rect.x0 + rect.x1) / 2, rect.y1);
+        let report = rings.check(&format!("rings_bare_{name}"), &BOTH);
+        assert!(fails_with(&report, &format!("tap shapes are not wholly under {layer:?}")), "{:?}", report.failures);
+    }
+}
+
+#[test]
+fn rings_of_a_missing_or_garbled_file_fail() {
+    let (code, text) = command_fails_with(&scratch("no_such_ring_file"), &["--ring", "p:VSS"]);
+    assert_eq!(code, Some(2));
+    assert!(text.contains("no such GDS file"));
+
+    let path = scratch("garbled_rings");
+    std::fs::write(&path, b"this is not a GDS stream\n".repeat(20)).unwrap();
+    let (code, _) = command_fails_with(&path, &["--ring", "p:VSS", "--ring", "n:VDDA"]);
+    assert_eq!(code, Some(2));
+}
+
+#[test]
+fn malformed_ring_argument_fails() {
+    let (_, library) = array(1);
+    let path = scratch("ring_argument");
+    gds::write(&library, holdcaps::CELL, &path).unwrap();
+    for ring in ["q:VSS", "p", "p:"] {
+        let (code, text) = command_fails_with(&path, &["--ring", ring]);
+        assert_eq!(code, Some(2), "{text}");
+    }
+}
+
+#[test]
+fn ramp_cell_rings_pass() {
+    let sizes = Sizes::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("sizes.toml")).unwrap();
+    let library = ramp_layout::layout(&sizes).unwrap();
+    let path = scratch("ramp");
+    gds::write(&library, ramp::CELL, &path).unwrap();
+
+    let output = check_layout(&path, &["--ring", "p:VSS", "--ring", "n:VDDA"]);
+    let text = String::from_utf8_lossy(&output.stdout);
+    print!("{text}{}", String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success());
+    assert!(text.contains("p ring on VSS") && text.contains("n ring on VDDA"));
+    assert!(text.ends_with("layout check PASS\n"));
+
+    // the array checks stay off: the ramp capacitor has no dummies
+    let output = check_layout(&path, &[]);
+    assert_eq!(output.status.code(), Some(1));
 }

@@ -96,7 +96,8 @@ impl Report {
     }
 }
 
-struct Nets {
+/// Union-find over the shapes of a layout and the conducting pieces cut from them
+pub(crate) struct Nets {
     parent: Vec<usize>,
 }
 
@@ -105,7 +106,7 @@ impl Nets {
         Nets { parent: (0..count).collect() }
     }
 
-    fn find(&mut self, mut item: usize) -> usize {
+    pub(crate) fn find(&mut self, mut item: usize) -> usize {
         while self.parent[item] != item {
             self.parent[item] = self.parent[self.parent[item]];
             item = self.parent[item];
@@ -121,47 +122,182 @@ impl Nets {
     }
 }
 
-fn overlaps(a: &Rect, b: &Rect) -> bool {
+/// True where the two share area, not only an edge
+pub(crate) fn overlaps(a: &Rect, b: &Rect) -> bool {
     a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
 }
 
-/// Connectivity of the metals, capm and vias: joins shapes on one layer that touch, and the
-/// shapes that a via cut lands on. A via3 cut inside capm joins capm, not met3, to met4.
-fn connect(layout: &FlatLayout, failures: &mut Vec<String>) -> Nets {
+fn at_um(rect: &Rect) -> String {
+    format!("({:.3}, {:.3}) um", rect.x0 as f64 / 1000.0, rect.y0 as f64 / 1000.0)
+}
+
+/// Parts of `base` that no cutter covers, as rectangles that touch where the parts are joined
+fn pieces(base: &Rect, cutters: &[Rect]) -> Vec<Rect> {
+    let cutters: Vec<Rect> = cutters
+        .iter()
+        .filter(|c| overlaps(c, base))
+        .map(|c| Rect::new(c.x0.max(base.x0), c.y0.max(base.y0), c.x1.min(base.x1), c.y1.min(base.y1)))
+        .collect();
+    if cutters.is_empty() {
+        return vec![*base];
+    }
+    let mut xs: Vec<Nm> = cutters.iter().flat_map(|c| [c.x0, c.x1]).chain([base.x0, base.x1]).collect();
+    let mut ys: Vec<Nm> = cutters.iter().flat_map(|c| [c.y0, c.y1]).chain([base.y0, base.y1]).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+
+    // merge the free cells of each row into runs
+    let mut out = Vec::new();
+    for row in ys.windows(2) {
+        let mut run: Option<(Nm, Nm)> = None;
+        for col in xs.windows(2) {
+            let cell = Rect::new(col[0], row[0], col[1], row[1]);
+            let free = !cutters.iter().any(|c| c.contains(&cell));
+            run = match (run, free) {
+                (Some((x0, _)), true) => Some((x0, col[1])),
+                (None, true) => Some((col[0], col[1])),
+                (Some((x0, x1)), false) => {
+                    out.push(Rect::new(x0, row[0], x1, row[1]));
+                    None
+                }
+                (None, false) => None,
+            };
+        }
+        if let Some((x0, x1)) = run {
+            out.push(Rect::new(x0, row[0], x1, row[1]));
+        }
+    }
+    out
+}
+
+/// Nodes of one layer sorted by their left edge, to find the nodes near a rectangle quickly
+struct Column {
+    nodes: Vec<usize>,
+    left: Vec<Nm>,
+    widest: Nm,
+}
+
+impl Column {
+    fn new(mut nodes: Vec<usize>, rects: &[Rect]) -> Column {
+        nodes.sort_by_key(|&n| rects[n].x0);
+        let left = nodes.iter().map(|&n| rects[n].x0).collect();
+        let widest = nodes.iter().map(|&n| rects[n].width()).max().unwrap_or(0);
+        Column { nodes, left, widest }
+    }
+
+    /// Nodes whose span in x can meet [x0, x1]
+    fn near(&self, x0: Nm, x1: Nm) -> &[usize] {
+        let first = self.left.partition_point(|&l| l < x0 - self.widest);
+        let last = self.left.partition_point(|&l| l <= x1);
+        &self.nodes[first..last.max(first)]
+    }
+}
+
+/// Connectivity from the taps and diffusion up to met5 and capm: joins shapes on one layer that
+/// touch, and the shapes that a contact or via cut lands on. Diffusion is cut by the gates over
+/// it and poly by resistor bodies, so that a transistor or resistor does not short its
+/// terminals. A via3 cut inside capm joins capm, not met3, to met4. The nets hold a node for
+/// every shape, in the layout's order, followed by the conducting pieces of diffusion and poly.
+pub(crate) fn connect(layout: &FlatLayout, failures: &mut Vec<String>) -> Nets {
     let shapes = &layout.shapes;
-    let mut nets = Nets::new(shapes.len());
+    let mut rects: Vec<Rect> = shapes.iter().map(|s| s.rect).collect();
     let mut by_layer: HashMap<Layer, Vec<usize>> = HashMap::new();
     for (index, shape) in shapes.iter().enumerate() {
         by_layer.entry(shape.layer).or_default().push(index);
     }
-    let empty = Vec::new();
-    let on = |layer: Layer| by_layer.get(&layer).unwrap_or(&empty);
+    let of = |layer: Layer| -> Vec<Rect> {
+        shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+    };
 
-    for layer in [Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5, Layer::Capm] {
-        let members = on(layer);
-        for (k, &a) in members.iter().enumerate() {
-            for &b in &members[k + 1..] {
-                if shapes[a].rect.touches(&shapes[b].rect) {
+    // cut diffusion at the gates and poly at resistor bodies
+    let mut conducting: HashMap<Layer, Vec<usize>> = HashMap::new();
+    for (layer, cutters) in [(Layer::Diff, of(Layer::Poly)), (Layer::Poly, of(Layer::PolyRes))] {
+        let members = by_layer.get(&layer).cloned().unwrap_or_default();
+        for index in members {
+            for piece in pieces(&shapes[index].rect, &cutters) {
+                conducting.entry(layer).or_default().push(rects.len());
+                rects.push(piece);
+            }
+        }
+    }
+    let mut nets = Nets::new(rects.len());
+    let empty = Vec::new();
+    let on = |layer: Layer| -> &Vec<usize> {
+        match layer {
+            Layer::Diff | Layer::Poly => conducting.get(&layer).unwrap_or(&empty),
+            _ => by_layer.get(&layer).unwrap_or(&empty),
+        }
+    };
+    let conductors = [
+        Layer::Tap,
+        Layer::Diff,
+        Layer::Poly,
+        Layer::Li,
+        Layer::Met1,
+        Layer::Met2,
+        Layer::Met3,
+        Layer::Met4,
+        Layer::Met5,
+        Layer::Capm,
+    ];
+    let columns: HashMap<Layer, Column> = conductors.iter().map(|&l| (l, Column::new(on(l).clone(), &rects))).collect();
+
+    // join touching shapes of one layer
+    for layer in conductors {
+        let column = &columns[&layer];
+        for (k, &a) in column.nodes.iter().enumerate() {
+            for &b in &column.nodes[k + 1..] {
+                if rects[b].x0 > rects[a].x1 {
+                    break;
+                }
+                if rects[a].touches(&rects[b]) {
                     nets.join(a, b);
                 }
             }
         }
     }
 
+    // contacts and via1 join whatever they overlap below and above
+    for (cut_layer, below, above) in [
+        (Layer::Licon, &[Layer::Tap, Layer::Diff, Layer::Poly][..], Layer::Li),
+        (Layer::Mcon, &[Layer::Li][..], Layer::Met1),
+        (Layer::Via1, &[Layer::Met1][..], Layer::Met2),
+    ] {
+        for &cut in on(cut_layer) {
+            let rect = rects[cut];
+            let touching = |layer: Layer| -> Vec<usize> {
+                columns[&layer].near(rect.x0, rect.x1).iter().copied().filter(|&m| overlaps(&rects[m], &rect)).collect()
+            };
+            let lower: Vec<usize> = below.iter().flat_map(|&l| touching(l)).collect();
+            let upper = touching(above);
+            if lower.is_empty() {
+                let names: Vec<String> = below.iter().map(|l| format!("{l:?}")).collect();
+                failures.push(format!("{cut_layer:?} cut at {} lands on no {}", at_um(&rect), names.join(" or ")));
+            }
+            if upper.is_empty() {
+                failures.push(format!("{cut_layer:?} cut at {} has no {above:?} over it", at_um(&rect)));
+            }
+            for m in lower.into_iter().chain(upper) {
+                nets.join(cut, m);
+            }
+        }
+    }
+
+    // upper vias must sit wholly inside the metal below and above
     for (cut_layer, below, above) in [
         (Layer::Via2, Layer::Met2, Layer::Met3),
         (Layer::Via3, Layer::Met3, Layer::Met4),
         (Layer::Via4, Layer::Met4, Layer::Met5),
     ] {
         for &cut in on(cut_layer) {
-            let rect = shapes[cut].rect;
-            let lower = if cut_layer == Layer::Via3 && on(Layer::Capm).iter().any(|&c| overlaps(&shapes[c].rect, &rect)) {
-                Layer::Capm
-            } else {
-                below
-            };
+            let rect = rects[cut];
+            let in_capm = columns[&Layer::Capm].near(rect.x0, rect.x1).iter().any(|&c| overlaps(&rects[c], &rect));
+            let lower = if cut_layer == Layer::Via3 && in_capm { Layer::Capm } else { below };
             for layer in [lower, above] {
-                let landing: Vec<usize> = on(layer).iter().copied().filter(|&m| shapes[m].rect.contains(&rect)).collect();
+                let landing: Vec<usize> =
+                    columns[&layer].near(rect.x0, rect.x1).iter().copied().filter(|&m| rects[m].contains(&rect)).collect();
                 if landing.is_empty() {
                     failures.push(format!(
                         "{cut_layer:?} cut at ({:.3}, {:.3}) um has no {layer:?} over it",
@@ -176,6 +312,41 @@ fn connect(layout: &FlatLayout, failures: &mut Vec<String>) -> Nets {
         }
     }
     nets
+}
+
+/// The shape that holds each label, if any
+pub(crate) fn holders(layout: &FlatLayout) -> Vec<Option<usize>> {
+    layout
+        .labels
+        .iter()
+        .map(|label| {
+            layout
+                .shapes
+                .iter()
+                .position(|s| s.layer == label.layer && s.rect.contains_point(label.x, label.y))
+        })
+        .collect()
+}
+
+/// Name the nets from their labels, and report labels on no metal and shorted nets
+pub(crate) fn name_nets(layout: &FlatLayout, nets: &mut Nets, failures: &mut Vec<String>) -> HashMap<usize, String> {
+    let mut names: HashMap<usize, String> = HashMap::new();
+    for (label, holder) in layout.labels.iter().zip(holders(layout)) {
+        let Some(holder) = holder else {
+            failures.push(format!("label {} on {:?} is on no metal", label.text, label.layer));
+            continue;
+        };
+        let net = nets.find(holder);
+        match names.get(&net) {
+            Some(existing) if existing != &label.text => {
+                failures.push(format!("nets {existing} and {} are shorted", label.text));
+            }
+            _ => {
+                names.insert(net, label.text.clone());
+            }
+        }
+    }
+    names
 }
 
 /// Group sorted coordinates that lie within `gap` of their neighbour, and give each value its group
@@ -202,27 +373,7 @@ pub fn check(layout: &FlatLayout) -> Report {
     let failures = &mut report.failures;
     let mut nets = connect(layout, failures);
     let shapes = &layout.shapes;
-
-    // name the nets from their labels
-    let mut names: HashMap<usize, String> = HashMap::new();
-    for label in &layout.labels {
-        let holder = shapes
-            .iter()
-            .position(|s| s.layer == label.layer && s.rect.contains_point(label.x, label.y));
-        let Some(holder) = holder else {
-            failures.push(format!("label {} on {:?} is on no metal", label.text, label.layer));
-            continue;
-        };
-        let net = nets.find(holder);
-        match names.get(&net) {
-            Some(existing) if existing != &label.text => {
-                failures.push(format!("nets {existing} and {} are shorted", label.text));
-            }
-            _ => {
-                names.insert(net, label.text.clone());
-            }
-        }
-    }
+    let names = name_nets(layout, &mut nets, failures);
 
     // find each unit's plates
     let mut units = Vec::new();
@@ -361,6 +512,17 @@ mod tests {
         let (count, groups) = clusters(&[0, 10_000, 10_200, 20_000, 0], 5000);
         assert_eq!(count, 3);
         assert_eq!(groups, vec![0, 1, 1, 2, 0]);
+    }
+
+    #[test]
+    fn gates_split_the_diffusion_under_them() {
+        let diff = Rect::new(0, 0, 1000, 400);
+        let gates = [Rect::new(300, -100, 450, 500), Rect::new(600, -100, 750, 500)];
+        assert_eq!(pieces(&diff, &gates), vec![Rect::new(0, 0, 300, 400), Rect::new(450, 0, 600, 400), Rect::new(750, 0, 1000, 400)]);
+        let notch = [Rect::new(300, 200, 450, 500)];
+        let parts = pieces(&diff, &notch);
+        assert_eq!(parts.iter().map(|p| p.area()).sum::<i128>(), diff.area() - 150 * 200);
+        assert!(parts[1..].iter().all(|part| part.touches(&parts[0])));
     }
 
     #[test]

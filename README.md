@@ -17,7 +17,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make check-layout` | Runs the layout check on build/gds/holdcaps.gds |
+| `make check-layout` | Runs the array check on build/gds/holdcaps.gds and the guard-ring check on build/gds/ramp.gds |
 | `make check-predictions` | Simulates the sized ramp generator at tt, 27 C and holds the sizer's predictions to it |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
 | `make signoff` | `signoff run signoff/dac10.toml` alone |
@@ -35,6 +35,7 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A ki
     panramp compile --channels 3 --bits 10 --out build/
     panramp check-predictions sizes.toml
     panramp check-layout build/gds/holdcaps.gds
+    panramp check-layout build/gds/ramp.gds --ring p:VSS --ring n:VDDA
 
 `tables` runs one single-threaded ngspice process per corner on the kit's combined model library, up to `-j` processes side by side (default: the cores available), each in its own folder under build/tables-run. The process's control script loops over temperatures, devices, drain voltages and lengths, and sweeps VGS in 25 mV steps with source and body tied. It writes tables/DEVICE/CORNER_TEMP.csv. A device or corner that the kit lacks fails before any process starts, and an ngspice error or a bad row fails the command with no table written.
 
@@ -53,6 +54,25 @@ The whole command above took 6.2 s of wall time on this 8-core machine with its 
 `compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds, build/lef/holdcaps.lef and the ramp generator's schematic build/spice/ramp.spice. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
 
 `check-layout` reads a GDS, traces the nets of the MIM plates from their labels, and fails when an active unit lacks a unit on any side, when the outer ring is not all dummies with both plates on VSS, when two labelled nets are shorted, or when a capacitor's centroid lies more than 50 nm off the array's centre on either axis.
+
+With `--ring KIND:NET`, `check-layout` checks the cell's guard rings and leaves out the array checks, so you can run it on a cell such as the ramp generator, whose MIM capacitors have no dummies. Give one `--ring` for each kind of ring, `p` for a p+ tap in the substrate and `n` for an n+ tap in nwell. A ring passes only when every row of this table holds:
+
+| Check | p ring | n ring |
+|---|---|---|
+| Tap of the ring | tap under psdm | tap under nsdm |
+| Closed | the tap encloses a hole | the tap encloses a hole |
+| Implant and well | psdm over the whole tap | nsdm and nwell over the whole tap |
+| Inside the hole | every diff, poly and capm shape of the cell | every p+ diff (diff under psdm) |
+| Tie | reaches a label of NET and of no other net | reaches a label of NET and of no other net |
+
+The loop is found exactly: the tap's rectangles are placed on a grid of their own edges, and the free cells are flooded from outside. Rectangles that meet only at a corner leave the ring open. Where several groups of tap of one kind close a loop, the group that encloses the most area is taken as the ring. The tie is traced from the tap through licon, li1, mcon, met1 and the vias up to met5 and capm. Diffusion conducts only outside the gates over it, and poly only outside a resistor body, because a transistor or resistor must not join its own terminals.
+
+Both forms print a summary that ends in `layout check PASS` or `layout check FAIL`, and exit with 0 on a pass, 1 on a failed check and 2 when the GDS or an argument cannot be read. On build/gds/ramp.gds the ring check prints:
+
+    ramp: 2 guard rings
+      p ring on VSS: tap 411.55 um2, closed around 203.8 x 206.8 um, tied to VSS, 325 of 325 diff, poly and capm shapes inside
+      n ring on VDDA: tap 284.24 um2, closed around 180.3 x 103.0 um, tied to VDDA, 16 of 16 p+ diff shapes inside
+    layout check PASS
 
 ## Ramp generator
 

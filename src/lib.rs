@@ -4,6 +4,7 @@ pub mod cells;
 pub mod checks;
 pub mod compile;
 pub mod layout;
+pub mod linearity;
 pub mod netlist;
 pub mod size;
 pub mod spec;

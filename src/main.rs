@@ -6,8 +6,10 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use panramp::checks::layout;
+use panramp::checks::ramp_line;
 use panramp::compile::{self, Options};
 use panramp::layout::gds;
+use panramp::linearity::Grid;
 use panramp::tables;
 
 #[derive(Parser)]
@@ -83,6 +85,23 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
     },
+    /// Sample a ramp waveform at every code, fit its line and print the ramp figures
+    RampLine {
+        /// Waveform written by wrdata: time and v(RAMP), one pair a line
+        waveform: PathBuf,
+        /// Time of the ramp's release, clock cycle 0, in seconds
+        #[arg(long, allow_hyphen_values = true)]
+        release: f64,
+        /// Counter clock period in seconds
+        #[arg(long)]
+        period: f64,
+        /// Clock cycle after the release at which code 0 is sampled
+        #[arg(long)]
+        first_cycle: u32,
+        /// Number of codes
+        #[arg(long)]
+        codes: u32,
+    },
     /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS
     CheckLayout {
         gds: PathBuf,
@@ -155,6 +174,19 @@ fn main() -> ExitCode {
                 ExitCode::from(2)
             }
         },
+        Command::RampLine { waveform, release, period, first_cycle, codes } => {
+            let grid = Grid { release, period, first_cycle, codes };
+            match ramp_line::run(&waveform, &grid) {
+                Ok(line) => {
+                    print!("{}", line.figures(period));
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("panramp ramp-line: error: {e}");
+                    ExitCode::from(2)
+                }
+            }
+        }
         Command::CheckLayout { gds: path, cell } => match gds::read_flat(&path, cell.as_deref()) {
             Ok(flat) => {
                 let report = layout::check(&flat);

@@ -2,3 +2,4 @@
 
 pub mod layout;
 pub mod predictions;
+pub mod ramp_line;

@@ -9,6 +9,7 @@ use super::sizes::{Capacitor, CornerFigure, Design, Device, Prediction, Predicti
 use super::{mim_parameters, parallel, Point, Tables, TYPICAL};
 use crate::cells::ramp as netlist;
 use crate::layout::mim;
+use crate::linearity::least_squares;
 use crate::spec::{Corner, Spec};
 use crate::spice;
 
@@ -314,21 +315,6 @@ pub fn integrate_ramp(curve: &[(f64, f64)], capacitance: f64, spec: &Spec) -> Re
         .map(|(k, s)| (s - (intercept + slope * k as f64)).abs())
         .fold(0.0, f64::max);
     Ok(RampSamples { deviation_lsb: deviation / slope, lsb: slope, samples })
-}
-
-/// Slope and intercept of the least-squares line through (k, y_k)
-pub fn least_squares(values: &[f64]) -> (f64, f64) {
-    let n = values.len() as f64;
-    let mean_x = (n - 1.0) / 2.0;
-    let mean_y = values.iter().sum::<f64>() / n;
-    let (mut sxy, mut sxx) = (0.0, 0.0);
-    for (k, y) in values.iter().enumerate() {
-        let dx = k as f64 - mean_x;
-        sxy += dx * (y - mean_y);
-        sxx += dx * dx;
-    }
-    let slope = sxy / sxx;
-    (slope, mean_y - slope * mean_x)
 }
 
 /// Ramp capacitance at a corner, from its units

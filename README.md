@@ -35,6 +35,7 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A ki
     panramp compile --channels 3 --bits 10 --out build/
     panramp check-predictions sizes.toml
     panramp check-layout build/gds/holdcaps.gds
+    panramp ramp-line build/signoff/dac10.sim.ramp/spec/ramp/tt/ramp.txt --release 1e-6 --period 78.125e-9 --first-cycle 17 --codes 1024
 
 `tables` runs one single-threaded ngspice process per corner on the kit's combined model library, up to `-j` processes side by side (default: the cores available), each in its own folder under build/tables-run. The process's control script loops over temperatures, devices, drain voltages and lengths, and sweeps VGS in 25 mV steps with source and body tied. It writes tables/DEVICE/CORNER_TEMP.csv. A device or corner that the kit lacks fails before any process starts, and an ngspice error or a bad row fails the command with no table written.
 
@@ -51,6 +52,8 @@ The whole command above took 6.2 s of wall time on this 8-core machine with its 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
 `compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds, build/lef/holdcaps.lef and the ramp generator's schematic build/spice/ramp.spice. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
+
+`ramp-line` takes a waveform that ngspice wrote with wrdata (time and voltage, one pair a line), interpolates it at the sampling instant of every code, release + (first cycle + code) x period, and fits a least-squares line to those samples. It prints the figures of the ramp bench as signoff reads them: deviation_lsb (the largest distance from the line, in LSB of the ramp's own span over the codes), span_v, code0_v and slope_mv_per_us. A missing or empty file, a line that is not two numbers, a time that does not rise, or a waveform that ends before the last code's sample fails the command with no figure printed.
 
 `check-layout` reads a GDS, traces the nets of the MIM plates from their labels, and fails when an active unit lacks a unit on any side, when the outer ring is not all dummies with both plates on VSS, when two labelled nets are shorted, or when a capacitor's centroid lies more than 50 nm off the array's centre on either axis.
 

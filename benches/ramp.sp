@@ -1,0 +1,35 @@
+ramp generator transient into the bus load, sampled at every code
+* The post line of this bench repeats trelease and tclk and the first sample cycle (17): change
+* them there too. The run stops exactly at the code 1023 sample, so a grid that is one cycle late
+* finds no waveform for its last code and fails.
+
+.param tclk = 78.125n
+.param trelease = 1u
+.param tstop = {trelease + 1040 * tclk}
+
+* supplies and references
+vdda vdda 0 {vdd}
+iibias vdda ibias 1u
+vvrl vrl 0 0.337
+vvref vref 0 0.75
+
+* reset from the operating point until cycle 0
+vrst rst 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 100p} 0)
+
+xramp vdda 0 ibias vrl rst ramp ramp
+
+* bus load: every A capacitor tracks, every B capacitor is off the bus
+xcaps ramp vref vref vref ramp vref vref vref ramp vref vref vref 0 holdcaps
+cbus ramp 0 1p
+
+* Tolerances far below the defaults and a 2 ns step limit, so that integration error stays
+* under 1e-4 LSB of the figure that the post line reads.
+.options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 chgtol = 1e-17
+.tran 1n {tstop} 0 2n
+
+.control
+set wr_singlescale
+run
+wrdata ramp.txt v(ramp)
+.endc
+.end

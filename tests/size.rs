@@ -3,7 +3,9 @@
 use std::path::{Path, PathBuf};
 
 use panramp::cells::ramp as netlist;
-use panramp::size::ramp::{self, integrate_ramp, residual_lsb, step_tau, Options, SATURATION_MARGIN};
+use panramp::linearity::{fit, sample};
+use panramp::size::ramp::{self, residual_lsb, step_tau, Options, SATURATION_MARGIN};
+use panramp::size::Tables;
 use panramp::size::sizes::Sizes;
 use panramp::spec::Spec;
 
@@ -22,28 +24,38 @@ fn scratch(name: &str) -> PathBuf {
 
 /// A source of constant output resistance bows the ramp by S^2 / (12 I R) against its line
 #[test]
-fn integrated_deviation_matches_constant_output_resistance() {
+fn sampled_deviation_matches_constant_output_resistance() {
     let spec = spec();
+    let grid = ramp::ramp_grid(&spec);
     let (current, resistance, capacitance) = (0.4e-6, 1.0e9, 40e-12);
-    let curve: Vec<(f64, f64)> = (0..=300).map(|k| {
-        let v = 0.2 + 0.005 * k as f64;
-        (v, current - (v - spec.vrl) / resistance)
+    let tau = resistance * capacitance;
+    let waveform: Vec<(f64, f64)> = (0..=20 * (grid.first_cycle + grid.codes)).map(|k| {
+        let t = k as f64 * grid.period / 20.0;
+        (grid.release + t, spec.vrl + current * resistance * (1.0 - (-t / tau).exp()))
     }).collect();
-    let ramp = integrate_ramp(&curve, capacitance, &spec).unwrap();
-    let span = ramp.samples[ramp.samples.len() - 1] - ramp.samples[0];
-    let hand = span * span / (12.0 * current * resistance) / ramp.lsb;
-    println!("deviation: integrated {:.4} LSB, hand {:.4} LSB", ramp.deviation_lsb, hand);
-    assert!((ramp.deviation_lsb - hand).abs() < 0.05 * hand);
-    let flat: Vec<(f64, f64)> = curve.iter().map(|(v, _)| (*v, current)).collect();
-    assert!(integrate_ramp(&flat, capacitance, &spec).unwrap().deviation_lsb < 1e-3);
+    let line = fit(&sample(&waveform, &grid).unwrap()).unwrap();
+    let hand = line.span * line.span / (12.0 * current * resistance) / line.lsb();
+    println!("deviation: sampled {:.4} LSB, hand {:.4} LSB", line.deviation_lsb, hand);
+    assert!((line.deviation_lsb - hand).abs() < 0.05 * hand);
 }
 
 #[test]
-fn integration_refuses_a_bad_curve() {
+fn candidates_deck_releases_every_candidate_onto_its_capacitor() {
     let spec = spec();
-    assert!(integrate_ramp(&[], 40e-12, &spec).is_err());
-    assert!(integrate_ramp(&[(0.2, 0.4e-6), (0.5, 0.4e-6)], 40e-12, &spec).is_err(), "the ramp leaves the curve");
-    assert!(integrate_ramp(&[(0.5, 0.4e-6), (0.2, 0.4e-6)], 40e-12, &spec).is_err());
+    let mut tables = Tables::new(&Path::new(ROOT).join("tests/cases/tables"), "tt", 27);
+    let candidates = ramp::source_candidates(&mut tables, &spec, 1.8, 0.75).unwrap();
+    let tt = spec.corners.iter().find(|c| c.name == "tt").unwrap();
+    let deck = ramp::candidates_deck(&candidates, tt, Path::new("models.lib"), &spec, 40e-12);
+    let count = |prefix: &str| deck.lines().filter(|l| l.starts_with(prefix)).count();
+    println!("{} candidates, {} capacitors, {} reset switches", candidates.len(), count("cramp_"), count("sreset_"));
+    assert_eq!(count("cramp_"), candidates.len());
+    assert_eq!(count("sreset_"), candidates.len());
+    assert!(deck.contains(&format!("{:e} {}", ramp::RAMP_RELEASE, tt.vdd)), "reset held until the release");
+    let stop = deck.lines().find_map(|l| l.strip_prefix("tran 1n ")).unwrap().split_whitespace().next().unwrap();
+    let grid = ramp::ramp_grid(&spec);
+    assert!((stop.parse::<f64>().unwrap() - grid.end()).abs() < 1e-15, "the run stops at the last sample");
+    let written = deck.lines().find_map(|l| l.strip_prefix("wrdata candidates.txt ")).unwrap();
+    assert_eq!(written.split_whitespace().count(), candidates.len());
 }
 
 #[test]

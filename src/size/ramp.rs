@@ -9,7 +9,7 @@ use super::sizes::{Capacitor, CornerFigure, Design, Device, Prediction, Predicti
 use super::{mim_parameters, parallel, Point, Tables, TYPICAL};
 use crate::cells::ramp as netlist;
 use crate::layout::mim;
-use crate::linearity::least_squares;
+use crate::linearity::{fit, sample, Grid};
 use crate::spec::{Corner, Spec};
 use crate::spice;
 
@@ -77,6 +77,10 @@ const RAMP_UNIT: f64 = 1e-12;
 // high-resistance poly of 0.69 um width: body sheet and one head (SKY130 combined SPICE model
 // library, sky130_fd_pr__res_high_po: sw_sky130_fd_pr__res_high_po_rs and rhead_ps)
 const RZ_WIDTH_UM: f64 = 0.69;
+
+/// Transient tolerances of the ramp runs, tight enough that integration error stays far below
+/// the 0.01 LSB that the ramp deviation is read to
+pub const TRANSIENT_OPTIONS: &str = "reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17";
 
 /// A bus step small enough for the buffer to answer linearly
 const TAU_STEP: f64 = 0.01;
@@ -266,57 +270,6 @@ pub fn source_candidates(tables: &mut Tables, spec: &Spec, vdda: f64, mid: f64) 
     Ok(candidates)
 }
 
-/// Ramp sampled at every code from a source's I(V), integrated onto the ramp capacitor
-pub struct RampSamples {
-    pub samples: Vec<f64>,
-    pub deviation_lsb: f64,
-    pub lsb: f64,
-}
-
-/// Integrate dV/dt = I(V)/C from VRL, sample at each code's cycle, fit a line by least squares
-/// and give the largest residual in LSB of the corner's own span
-pub fn integrate_ramp(curve: &[(f64, f64)], capacitance: f64, spec: &Spec) -> Result<RampSamples, String> {
-    if curve.len() < 2 || curve.windows(2).any(|w| w[1].0 <= w[0].0) {
-        return Err("the I(V) curve is empty or its voltages do not rise".to_string());
-    }
-    let current = |v: f64| -> Result<f64, String> {
-        let k = curve.partition_point(|p| p.0 < v);
-        if k == 0 || k >= curve.len() {
-            return Err(format!("the ramp reaches {v:.3} V, outside the swept {:.3} to {:.3} V", curve[0].0, curve[curve.len() - 1].0));
-        }
-        let ((v0, i0), (v1, i1)) = (curve[k - 1], curve[k]);
-        Ok(i0 + (i1 - i0) * (v - v0) / (v1 - v0))
-    };
-    let period = spec.clock_period();
-    let steps_per_cycle = 20;
-    let dt = period / steps_per_cycle as f64;
-    let mut v = spec.vrl;
-    let mut samples = Vec::with_capacity(spec.codes() as usize);
-    let last = spec.sample_cycle(spec.codes() - 1);
-    for cycle in 1..=last {
-        for _ in 0..steps_per_cycle {
-            let k1 = current(v)? / capacitance;
-            let k2 = current(v + 0.5 * dt * k1)? / capacitance;
-            let k3 = current(v + 0.5 * dt * k2)? / capacitance;
-            let k4 = current(v + dt * k3)? / capacitance;
-            v += dt * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
-        }
-        if cycle >= spec.sample_cycle(0) {
-            samples.push(v);
-        }
-    }
-    let (slope, intercept) = least_squares(&samples);
-    if slope <= 0.0 {
-        return Err("the ramp does not rise".to_string());
-    }
-    let deviation = samples
-        .iter()
-        .enumerate()
-        .map(|(k, s)| (s - (intercept + slope * k as f64)).abs())
-        .fold(0.0, f64::max);
-    Ok(RampSamples { deviation_lsb: deviation / slope, lsb: slope, samples })
-}
-
 /// Ramp capacitance at a corner, from its units
 pub fn ramp_capacitance(capacitor: &Capacitor, corner: &Corner) -> f64 {
     let (per_area, growth) = mim_parameters(corner);
@@ -327,10 +280,28 @@ fn corner_header(corner: &Corner, library: &Path) -> String {
     format!(".lib {} {}\n.temp {}\n", library.display(), corner.process, corner.temp)
 }
 
-/// One deck that sweeps every candidate's output at one corner, with ideal 1 uA bias sinks
-fn candidates_deck(candidates: &[SourceCandidate], corner: &Corner, library: &Path, ibias: f64) -> String {
+/// Time from the operating point to the ramp's release in the transient runs
+pub const RAMP_RELEASE: f64 = 1e-6;
+
+/// Sampling instants of every code after a release at RAMP_RELEASE
+pub fn ramp_grid(spec: &Spec) -> Grid {
+    Grid { release: RAMP_RELEASE, period: spec.clock_period(), first_cycle: spec.sample_cycle(0), codes: spec.codes() }
+}
+
+/// One deck that releases every candidate onto its own ramp capacitor at one corner, with ideal
+/// 1 uA bias sinks. It is a transient and not a DC sweep of I(V), because near the top of the
+/// window the cascode's source node follows the output and its charge bends the ramp.
+pub fn candidates_deck(candidates: &[SourceCandidate], corner: &Corner, library: &Path, spec: &Spec, capacitance: f64) -> String {
     let mut deck = format!("ramp source candidates at {}\n{}", corner.name, corner_header(corner, library));
-    writeln!(deck, "vdda vdda 0 {}\nvsweep sweep 0 0", corner.vdd).unwrap();
+    let vdd = corner.vdd;
+    writeln!(
+        deck,
+        "vdda vdda 0 {vdd}\nvvrl vrl 0 {}\nvrst rst 0 pwl(0 {vdd} {RAMP_RELEASE:e} {vdd} {:e} 0)\n.model reset sw vt={} vh=0 ron=1k roff=1e15",
+        spec.vrl,
+        RAMP_RELEASE + 100e-12,
+        vdd / 2.0
+    )
+    .unwrap();
     for (k, candidate) in candidates.iter().enumerate() {
         for d in &candidate.devices {
             let mut card = netlist::device_card(d);
@@ -343,14 +314,19 @@ fn candidates_deck(candidates: &[SourceCandidate], corner: &Corner, library: &Pa
             let params: Vec<String> = card.params.iter().map(|(a, b)| format!("{a}={b}")).collect();
             writeln!(deck, "{} {} {} {}", card.name, card.nodes.join(" "), card.model, params.join(" ")).unwrap();
         }
-        writeln!(deck, "ireference_{k} pbias_{k} 0 {ibias}\nicascode_{k} pcb_{k} 0 {ibias}\neout_{k} out_{k} 0 sweep 0 1").unwrap();
+        writeln!(
+            deck,
+            "ireference_{k} pbias_{k} 0 {}\nicascode_{k} pcb_{k} 0 {}\ncramp_{k} out_{k} 0 {capacitance:e}\nsreset_{k} out_{k} vrl rst 0 reset",
+            spec.ibias, spec.ibias
+        )
+        .unwrap();
     }
-    let currents: Vec<String> = (0..candidates.len()).map(|k| format!("i(eout_{k})")).collect();
+    let outputs: Vec<String> = (0..candidates.len()).map(|k| format!("v(out_{k})")).collect();
     writeln!(
         deck,
-        ".control\nset wr_singlescale\nset wr_vecnames\ndc vsweep 0.2 {:.3} 0.005\nwrdata candidates.txt {}\n.endc\n.end",
-        corner.vdd - 0.1,
-        currents.join(" ")
+        ".options {TRANSIENT_OPTIONS}\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1n {:e} 0 10n\nwrdata candidates.txt {}\n.endc\n.end",
+        ramp_grid(spec).end(),
+        outputs.join(" ")
     )
     .unwrap();
     deck
@@ -392,16 +368,16 @@ pub fn candidate_deviations(
     let per_corner = parallel(&spec.corners, jobs, |corner| -> Result<Vec<f64>, String> {
         println!("size: source candidates at {}", corner.name);
         let folder = runs.join("candidates").join(&corner.name);
-        let deck = candidates_deck(candidates, corner, &library, spec.ibias);
+        let capacitance = ramp_capacitance(ramp, corner);
+        let deck = candidates_deck(candidates, corner, &library, spec, capacitance);
         spice::run(&folder, "candidates", &deck)?;
         let rows = read_columns(&folder.join("candidates.txt"), candidates.len() + 1)?;
-        let capacitance = ramp_capacitance(ramp, corner);
+        let grid = ramp_grid(spec);
         let mut deviations = Vec::new();
         for k in 0..candidates.len() {
-            // the source's current enters the E source's positive node
-            let curve: Vec<(f64, f64)> = rows.iter().map(|r| (r[0], r[k + 1])).collect();
-            match integrate_ramp(&curve, capacitance, spec) {
-                Ok(ramp) => deviations.push(ramp.deviation_lsb),
+            let waveform: Vec<(f64, f64)> = rows.iter().map(|r| (r[0], r[k + 1])).collect();
+            match sample(&waveform, &grid).and_then(|samples| fit(&samples)) {
+                Ok(line) => deviations.push(line.deviation_lsb),
                 Err(e) => {
                     println!("size:   {} at {}: {e}", candidates[k].label(), corner.name);
                     deviations.push(f64::INFINITY);

@@ -47,7 +47,7 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A ki
 
 The columns are L(m), VDS(V), VGS(V), ID/W(A/m), gm/W(S/m), gds/W(S/m), gm/ID(1/V), gm/gds(1), fT(Hz), Vth(V) and Cgg/W(F/m). gm, gds, Cgg and Vth are the model's operating-point parameters. Cgg is BSIM4's intrinsic cgg, without overlap capacitance, so fT is the intrinsic fT. At L = 0.15 um the gate capacitance of an AC run is 1.70 times cgg, and at L = 1 um 1.09 times (test `table_cgg_leaves_out_the_overlap_capacitance`). The reader in the crate (`tables::reader::Table`) interpolates any column against VGS or gm/ID at a given L and VDS, and refuses a device, corner, temperature, L or VDS outside the tables.
 
-The whole command above took 6.2 s of wall time on this 8-core machine with its five corner processes side by side, and 16.0 s with `-j 2`, each measured once with `/usr/bin/time -f "wall %e s" target/release/panramp tables --devices nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt --corners tt,ss,ff,sf,fs --temps -55,27,125` and the same with `-j 2`. `panramp size spec/dac10.toml -j 2` took 100 s, measured the same way.
+The whole command above took 6.2 s of wall time on this 8-core machine with its five corner processes side by side, and 16.0 s with `-j 2`, each measured once with `/usr/bin/time -f "wall %e s" target/release/panramp tables --devices nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt --corners tt,ss,ff,sf,fs --temps -55,27,125` and the same with `-j 2`. `panramp size spec/dac10.toml -j 2` took 76 s, measured the same way.
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
@@ -64,7 +64,7 @@ The ramp generator is sized by `panramp size spec/dac10.toml` from the tt, 27 C 
 | Block | Design |
 |---|---|
 | Bias | IBIAS into a cascoded NMOS diode stack (L = 2 um, gm/ID 20). The legs that feed the ramp source are cascoded as well, so their VDS equals the diode's. |
-| Ramp source | Cascoded PMOS mirror, 2:5 from IBIAS for 0.40 uA. The reference has its own cascode on the source cascode's gate, so both mirror devices see the same VSD. The source's length, the cascode's length and its VSD are chosen among 18 candidates by the ramp deviation that each gives, integrated onto C_R over every corner's own window. |
+| Ramp source | Cascoded PMOS mirror, 2:5 from IBIAS for 0.40 uA. The reference has its own cascode on the source cascode's gate, so both mirror devices see the same VSD. The source's length, the cascode's length and its VSD are chosen among 18 candidates by the ramp deviation that each gives at every locked corner, in a transient onto that corner's C_R from VRL, sampled at every code. |
 | Ramp capacitor | 40 cap_mim_m3_1 units of 22.21 um, 40.0 pF, bottom plate on VSS |
 | Reset switch | nfet_01v8_lvt, 1/0.15 um, from the ramp node to VRL |
 | Buffer | Native nfet_03v3_nvt input pair (L = 0.8 um) into a folded cascode with PMOS cascodes whose bodies sit on their sources, an NMOS cascode mirror, a PMOS common-source output stage with an NMOS sink, and a Miller capacitor (MIM) with a res_high_po nulling resistor |
@@ -73,7 +73,7 @@ The sizer then simulates the whole generator at every locked corner and refuses 
 
 | Check | Limit | Worst of the locked corners |
 |---|---|---|
-| Source alone, ramp deviation | 0.15 LSB (its allotment) | 0.073 LSB (ss_cold_lv) |
+| Source alone, ramp deviation | 0.15 LSB (its allotment) | 0.143 LSB (ss_cold_lv) |
 | Buffer transfer, residual against its line | 0.05 LSB (its allotment) | 0.034 LSB (ff_hot_hv) |
 | Closed-loop time constant, 10 mV step into the bus load | 15 ns | 13.8 ns (ff_hot_lv) |
 | Phase margin of the buffer's loop | 50 degrees | 57 degrees (ff_hot_hv) |

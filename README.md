@@ -81,6 +81,8 @@ The sizer then simulates the whole generator at every locked corner and refuses 
 
 These figures are from `make` (`panramp size spec/dac10.toml`) on this machine. sizes.toml holds them for each corner, with the hand predictions: gm and ro of every device, the source's output impedance at mid-window, the buffer's DC gain, unity-gain frequency, phase margin and time constant, and the supply current (183 uA, IBIAS included). `panramp check-predictions sizes.toml` simulates the sized schematic at tt, 27 C and requires gm, ro, the source's output impedance and the buffer's DC gain to agree with the predictions within 25%. doc/predictions.md holds its table.
 
+The ramp bench (benches/ramp.sp) releases the generator at cycle 0 of a frame into the full bus load, and its post line, `panramp ramp-line`, fits the line to the 1024 samples and prints ramp.deviation_lsb, span_v, code0_v and slope_mv_per_us. You can run it at one corner with `signoff sim signoff/dac10.toml ramp --schematic --corner tt`, which takes about 6 s. doc/ramp_schematic_runs.md holds its results at the eight locked corners: every corner meets the row ramp_deviation, with 0.179 LSB at ss_cold_lv as the worst.
+
 ## Hold-capacitor array
 
 Each channel has two hold capacitors, A and B, of 2 pF until the sizer chooses them. A capacitor is four cap_mim_m3_1 units of 15.66 um, placed as two vertical pairs in mirrored columns about the array's centre, so that its centroid is the centre. A ring of dummy units, with both plates on VSS, surrounds the array.

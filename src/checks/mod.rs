@@ -3,3 +3,4 @@
 pub mod layout;
 pub mod predictions;
 pub mod rings;
+pub mod ramp_line;

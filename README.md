@@ -36,6 +36,7 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A ki
     panramp check-predictions sizes.toml
     panramp check-layout build/gds/holdcaps.gds
     panramp check-layout build/gds/ramp.gds --ring p:VSS --ring n:VDDA
+    panramp ramp-line build/signoff/dac10.sim.ramp/spec/ramp/tt/ramp.txt --release 1e-6 --period 78.125e-9 --first-cycle 17 --codes 1024
 
 `tables` runs one single-threaded ngspice process per corner on the kit's combined model library, up to `-j` processes side by side (default: the cores available), each in its own folder under build/tables-run. The process's control script loops over temperatures, devices, drain voltages and lengths, and sweeps VGS in 25 mV steps with source and body tied. It writes tables/DEVICE/CORNER_TEMP.csv. A device or corner that the kit lacks fails before any process starts, and an ngspice error or a bad row fails the command with no table written.
 
@@ -47,11 +48,13 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A ki
 
 The columns are L(m), VDS(V), VGS(V), ID/W(A/m), gm/W(S/m), gds/W(S/m), gm/ID(1/V), gm/gds(1), fT(Hz), Vth(V) and Cgg/W(F/m). gm, gds, Cgg and Vth are the model's operating-point parameters. Cgg is BSIM4's intrinsic cgg, without overlap capacitance, so fT is the intrinsic fT. At L = 0.15 um the gate capacitance of an AC run is 1.70 times cgg, and at L = 1 um 1.09 times (test `table_cgg_leaves_out_the_overlap_capacitance`). The reader in the crate (`tables::reader::Table`) interpolates any column against VGS or gm/ID at a given L and VDS, and refuses a device, corner, temperature, L or VDS outside the tables.
 
-The whole command above took 6.2 s of wall time on this 8-core machine with its five corner processes side by side, and 16.0 s with `-j 2`, each measured once with `/usr/bin/time -f "wall %e s" target/release/panramp tables --devices nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt --corners tt,ss,ff,sf,fs --temps -55,27,125` and the same with `-j 2`. `panramp size spec/dac10.toml -j 2` took 100 s, measured the same way.
+The whole command above took 6.2 s of wall time on this 8-core machine with its five corner processes side by side, and 16.0 s with `-j 2`, each measured once with `/usr/bin/time -f "wall %e s" target/release/panramp tables --devices nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt --corners tt,ss,ff,sf,fs --temps -55,27,125` and the same with `-j 2`. `panramp size spec/dac10.toml -j 2` took 76 s, measured the same way.
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
 `compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds, build/lef/holdcaps.lef and the ramp generator's schematic build/spice/ramp.spice. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
+
+`ramp-line` takes a waveform that ngspice wrote with wrdata (time and voltage, one pair a line), interpolates it at the sampling instant of every code, release + (first cycle + code) x period, and fits a least-squares line to those samples. It prints the figures of the ramp bench as signoff reads them: deviation_lsb (the largest distance from the line, in LSB of the ramp's own span over the codes), span_v, code0_v and slope_mv_per_us. A missing or empty file, a line that is not two numbers, a time that does not rise, or a waveform that ends before the last code's sample fails the command with no figure printed.
 
 `check-layout` reads a GDS, traces the nets of the MIM plates from their labels, and fails when an active unit lacks a unit on any side, when the outer ring is not all dummies with both plates on VSS, when two labelled nets are shorted, or when a capacitor's centroid lies more than 50 nm off the array's centre on either axis.
 
@@ -81,7 +84,7 @@ The ramp generator is sized by `panramp size spec/dac10.toml` from the tt, 27 C 
 | Block | Design |
 |---|---|
 | Bias | IBIAS into a cascoded NMOS diode stack (L = 2 um, gm/ID 20). The legs that feed the ramp source are cascoded as well, so their VDS equals the diode's. |
-| Ramp source | Cascoded PMOS mirror, 2:5 from IBIAS for 0.40 uA. The reference has its own cascode on the source cascode's gate, so both mirror devices see the same VSD. The source's length, the cascode's length and its VSD are chosen among 18 candidates by the ramp deviation that each gives, integrated onto C_R over every corner's own window. |
+| Ramp source | Cascoded PMOS mirror, 2:5 from IBIAS for 0.40 uA. The reference has its own cascode on the source cascode's gate, so both mirror devices see the same VSD. The source's length, the cascode's length and its VSD are chosen among 18 candidates by the ramp deviation that each gives at every locked corner, in a transient onto that corner's C_R from VRL, sampled at every code. |
 | Ramp capacitor | 40 cap_mim_m3_1 units of 22.21 um, 40.0 pF, bottom plate on VSS |
 | Reset switch | nfet_01v8_lvt, 1/0.15 um, from the ramp node to VRL |
 | Buffer | Native nfet_03v3_nvt input pair (L = 0.8 um) into a folded cascode with PMOS cascodes whose bodies sit on their sources, an NMOS cascode mirror, a PMOS common-source output stage with an NMOS sink, and a Miller capacitor (MIM) with a res_high_po nulling resistor |
@@ -90,13 +93,15 @@ The sizer then simulates the whole generator at every locked corner and refuses 
 
 | Check | Limit | Worst of the locked corners |
 |---|---|---|
-| Source alone, ramp deviation | 0.15 LSB (its allotment) | 0.073 LSB (ss_cold_lv) |
+| Source alone, ramp deviation | 0.15 LSB (its allotment) | 0.143 LSB (ss_cold_lv) |
 | Buffer transfer, residual against its line | 0.05 LSB (its allotment) | 0.034 LSB (ff_hot_hv) |
 | Closed-loop time constant, 10 mV step into the bus load | 15 ns | 13.8 ns (ff_hot_lv) |
 | Phase margin of the buffer's loop | 50 degrees | 57 degrees (ff_hot_hv) |
 | Every buffer device's VDS over vdsat, bus at VRL and at 1.259 V, at the four 1.6 V corners | 20 mV | 27 mV (ff_hot_lv bus 0.337 V, M5) |
 
 These figures are from `make` (`panramp size spec/dac10.toml`) on this machine. sizes.toml holds them for each corner, with the hand predictions: gm and ro of every device, the source's output impedance at mid-window, the buffer's DC gain, unity-gain frequency, phase margin and time constant, and the supply current (183 uA, IBIAS included). `panramp check-predictions sizes.toml` simulates the sized schematic at tt, 27 C and requires gm, ro, the source's output impedance and the buffer's DC gain to agree with the predictions within 25%. doc/predictions.md holds its table.
+
+The ramp bench (benches/ramp.sp) releases the generator at cycle 0 of a frame into the full bus load, and its post line, `panramp ramp-line`, fits the line to the 1024 samples and prints ramp.deviation_lsb, span_v, code0_v and slope_mv_per_us. You can run it at one corner with `signoff sim signoff/dac10.toml ramp --schematic --corner tt`, which takes about 6 s. doc/ramp_schematic_runs.md holds its results at the eight locked corners: every corner meets the row ramp_deviation, with 0.179 LSB at ss_cold_lv as the worst.
 
 ## Hold-capacitor array
 

@@ -22,10 +22,13 @@ xramp vdda 0 ibias vrl rst ramp ramp
 xcaps ramp vref vref vref ramp vref vref vref ramp vref vref vref 0 holdcaps
 cbus ramp 0 1p
 
-* Tolerances far below the defaults and a 2 ns step limit, so that integration error stays
-* under 1e-4 LSB of the figure that the post line reads.
-.options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 chgtol = 1e-17
-.tran 1n {tstop} 0 2n
+* Tolerances far below the defaults keep integration error under 1e-4 LSB of the figure that the
+* post line reads. A 50 ns step limit gives the same figure as 5 ns on the extracted cell, and
+* KLU solves the extracted netlist about four times faster than the default sparse solver.
+* chgtol stays at its default: at 1e-17 C the step collapsed at the reset release of the
+* extracted cell at fs, -55 C.
+.options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 klu
+.tran 10n {tstop} 0 50n
 
 .control
 set wr_singlescale

@@ -112,6 +112,26 @@ fn interleave(pattern: &str, groups: &[(char, Vec<Finger>)]) -> Result<Vec<Finge
     Ok(out)
 }
 
+/// A symmetric order of `a` fingers of one device and `b` of another, as letters A and B: one
+/// half spreads the fingers evenly, the other mirrors it, and odd ones go to the middle. Fingers
+/// go in pairs that share a drain wherever the counts allow it.
+pub fn centroid_pattern(a: usize, b: usize) -> String {
+    let paired = a % 2 == 0 && b % 2 == 0 && (a / 2 % 2 == 0 || b / 2 % 2 == 0);
+    let unit = if paired { 2 } else { 1 };
+    let (a, b) = (a / unit, b / unit);
+    let (half_a, half_b) = (a / 2, b / 2);
+    let count = half_a + half_b;
+    let mut half = String::new();
+    for k in 0..count {
+        let before = k * half_b / count.max(1);
+        let after = (k + 1) * half_b / count.max(1);
+        half.push(if after > before { 'B' } else { 'A' });
+    }
+    let middle: String = "A".repeat(a % 2) + &"B".repeat(b % 2);
+    let whole: String = half.chars().chain(middle.chars()).chain(half.chars().rev()).collect();
+    whole.chars().flat_map(|c| std::iter::repeat_n(c, unit)).collect()
+}
+
 /// Segment with a dummy at each end
 fn dummied(body: &str, fingers: Vec<Finger>, before: bool, after: bool) -> Segment {
     let mut all = Vec::new();
@@ -136,7 +156,11 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
     let parts = Parts { sizes };
     let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments });
     let fingers = |name: &str| parts.fingers(name);
-    let repeat = |pattern: &str, times: usize| pattern.repeat(times);
+    let matched = |a: &str, b: &str| -> Result<Vec<Finger>, String> {
+        let (a, b) = (fingers(a)?, fingers(b)?);
+        let pattern = centroid_pattern(a.len(), b.len());
+        interleave(&pattern, &[('A', a), ('B', b)])
+    };
 
     // output sink, its bias diode and the reset switch
     let mut output = fingers("MSINK")?;
@@ -151,45 +175,34 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
 
     // native input pair on a shared tail, each beside a dummy on its own diffusion
     let native = [fingers("M1")?, fingers("M2")?].concat();
-    let sink = interleave("ABBAAB", &[('A', fingers("M9")?), ('B', fingers("M10")?)])?;
-    let mirror = interleave("ABBA", &[('A', fingers("M7")?), ('B', fingers("M8")?)])?;
+    let sink = matched("M9", "M10")?;
+    let mirror = matched("M7", "M8")?;
 
     // PMOS rows
     let mut output_p = fingers("MOUT")?;
     output_p.extend(fingers("MPC2")?);
     output_p.extend(fingers("MPCB")?);
     let fold_cascodes = (fingers("M5")?, fingers("M6")?);
-    let fold = [fingers("MPB")?, interleave(&repeat("AABBBBAA", 5), &[('A', fingers("M3")?), ('B', fingers("M4")?)])?, fingers("MPNS")?].concat();
+    let fold = [fingers("MPB")?, matched("M3", "M4")?, fingers("MPNS")?].concat();
+    // the long source and its reference share two rows, each a common-centroid half
+    let (reference, mirrored) = (fingers("MP0")?, fingers("MSRC")?);
+    let halves = |fingers: &[Finger]| (fingers[..fingers.len() / 2].to_vec(), fingers[fingers.len() / 2..].to_vec());
+    let ((reference_a, reference_b), (mirrored_a, mirrored_b)) = (halves(&reference), halves(&mirrored));
+    let source_a = interleave(&centroid_pattern(reference_a.len(), mirrored_a.len()), &[('A', reference_a), ('B', mirrored_a)])?;
+    let source_b = interleave(&centroid_pattern(reference_b.len(), mirrored_b.len()), &[('A', reference_b), ('B', mirrored_b)])?;
+
+    // the cascodes sit in wells on their own sources, so the source's cascode takes the
+    // middle well between two halves of the reference's
     let reference_cascode = fingers("MP0C")?;
     let source_cascode = fingers("MCAS")?;
-    let source = interleave("AABABAA", &[('A', fingers("MP0")?), ('B', fingers("MSRC")?)])?;
-    let split = |fingers: &[Finger], counts: &[usize]| -> Result<Vec<Vec<Finger>>, String> {
-        if counts.iter().sum::<usize>() != fingers.len() {
-            return Err(format!("{} fingers of {} cannot be split as {counts:?}", fingers.len(), fingers[0].device));
-        }
-        let mut out = Vec::new();
-        let mut start = 0;
-        for &count in counts {
-            out.push(fingers[start..start + count].to_vec());
-            start += count;
-        }
-        Ok(out)
-    };
-    let reference_parts = split(&reference_cascode, &[6, 6, 7, 6])?;
-    let source_parts = split(&source_cascode, &[5, 5])?;
+    let half = reference_cascode.len().div_ceil(2);
     let reference_body = parts.body("MP0C")?;
     let source_body = parts.body("MCAS")?;
-    let cascode_row = |name: &str, left: &[Finger], middle: &[Finger], right: &[Finger]| {
-        mos(
-            name,
-            Flavour::PLvt,
-            vec![
-                dummied(&reference_body, left.to_vec(), true, false),
-                Segment { body: source_body.clone(), fingers: middle.to_vec() },
-                dummied(&reference_body, right.to_vec(), false, true),
-            ],
-        )
-    };
+    let cascodes = vec![
+        dummied(&reference_body, reference_cascode[..half].to_vec(), true, false),
+        Segment { body: source_body.clone(), fingers: source_cascode },
+        dummied(&reference_body, reference_cascode[half..].to_vec(), false, true),
+    ];
 
     let resistor = sizes.resistor.iter().find(|r| r.name == "RZ").ok_or("sizes.toml has no resistor RZ")?;
     let resistor = ResistorSpec {
@@ -203,29 +216,72 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
 
     let vss = "VSS";
     let vdda = "VDDA";
+    // the output stage's sink shares a row with the two NMOS mirrors of the fold, each
+    // matched pair between dummies
+    let mut output_mirrors = output;
+    output_mirrors.extend(dummied(vss, mirror, true, true).fingers);
+    output_mirrors.extend(dummied(vss, sink, true, true).fingers);
     let n_rows = vec![
-        mos("output", parts.flavour("MSINK")?, vec![Segment { body: vss.into(), fingers: output }]),
+        mos("output", parts.flavour("MSINK")?, vec![Segment { body: vss.into(), fingers: output_mirrors }]),
         Part::Resistor(resistor),
-        mos("bias", parts.flavour("MTAIL")?, vec![dummied(vss, bias, true, true)]),
         mos("native", parts.flavour("M1")?, vec![dummied(vss, native, true, true)]),
-        mos("sink_mirror", parts.flavour("M9")?, vec![dummied(vss, sink, true, true)]),
-        mos("mirror", parts.flavour("M7")?, vec![dummied(vss, mirror, true, true)]),
+        mos("bias", parts.flavour("MTAIL")?, vec![dummied(vss, bias, true, true)]),
     ];
-    // a tall row sits under a wider one, whose tap keeps its diffusion within the latch-up distance
+
+    // PMOS cascodes of the fold and of the source in one row of wells on their own sources
+    let mut cascode_segments = vec![
+        dummied(&parts.body("M5")?, fold_cascodes.0, true, false),
+        dummied(&parts.body("M6")?, fold_cascodes.1, false, true),
+    ];
+    cascode_segments.extend(cascodes);
     let p_rows = vec![
         mos("output_p", parts.flavour("MOUT")?, vec![Segment { body: vdda.into(), fingers: output_p }]),
         mos("fold", parts.flavour("M3")?, vec![dummied(vdda, fold, true, true)]),
-        mos(
-            "fold_cascode",
-            Flavour::PLvt,
-            vec![dummied(&parts.body("M5")?, fold_cascodes.0, true, false), dummied(&parts.body("M6")?, fold_cascodes.1, false, true)],
-        ),
-        cascode_row("cascode_b", &reference_parts[2], &source_parts[1], &reference_parts[3]),
-        cascode_row("cascode_a", &reference_parts[0], &source_parts[0], &reference_parts[1]),
-        mos("source", parts.flavour("MP0")?, vec![dummied(vdda, source, true, true)]),
+        mos("cascodes", Flavour::PLvt, cascode_segments),
+        mos("source_a", parts.flavour("MP0")?, vec![dummied(vdda, source_a, true, true)]),
+        mos("source_b", parts.flavour("MP0")?, vec![dummied(vdda, source_b, true, true)]),
     ];
     let n_count = n_rows.len();
     Ok((n_rows.into_iter().chain(p_rows).collect(), n_count))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn centroid(pattern: &str, letter: char) -> f64 {
+        let places: Vec<usize> = pattern.chars().enumerate().filter(|(_, c)| *c == letter).map(|(k, _)| k).collect();
+        places.iter().sum::<usize>() as f64 / places.len() as f64
+    }
+
+    #[test]
+    fn patterns_share_one_centroid() {
+        for (a, b) in [(10, 4), (20, 20), (2, 2), (5, 2), (10, 10), (4, 4)] {
+            let pattern = centroid_pattern(a, b);
+            assert_eq!(pattern.matches('A').count(), a, "{pattern}");
+            assert_eq!(pattern.matches('B').count(), b, "{pattern}");
+            assert_eq!(centroid(&pattern, 'A'), centroid(&pattern, 'B'), "{a} and {b}: {pattern}");
+        }
+        assert_eq!(centroid_pattern(20, 20).len(), 40);
+        assert!(centroid_pattern(20, 20).starts_with("AABB"));
+        let odd = centroid_pattern(3, 3);
+        assert!((centroid(&odd, 'A') - centroid(&odd, 'B')).abs() <= 1.0, "{odd}");
+    }
+
+    #[test]
+    fn every_device_is_drawn_once() {
+        let sizes = Sizes::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/sizes.toml"))).unwrap();
+        let (parts, _) = rows(&sizes).unwrap();
+        for device in &sizes.device {
+            let drawn: usize = parts
+                .iter()
+                .filter_map(|p| if let Part::Mos(spec) = p { Some(spec) } else { None })
+                .flat_map(|spec| spec.segments.iter().flat_map(|s| s.fingers.iter()))
+                .filter(|f| f.device == device.name)
+                .count();
+            assert_eq!(drawn, device.fingers as usize, "{}", device.name);
+        }
+    }
 }
 
 /// Free intervals of y in the trunk column, between the met2 that crosses it
@@ -375,55 +431,64 @@ pub fn layout(sizes: &Sizes) -> Result<Library, String> {
     top.add_all(n_ring.tie(Side::Left, vdda_track.y - 400, vdda_track.y + 400));
     mos::shapes_via(&mut top.shapes, tie_x, vdda_track.y);
 
-    // capacitors over the rows: the ramp capacitor on one VSS plate, the Miller capacitor below it
+    // capacitors over the rows: the ramp capacitor on one VSS plate from the bottom row up, the
+    // Miller capacitor above it
     let side = rules::on_grid((cr.unit_w_um * 1000.0).round() as Nm);
     let pitch = side + UNIT_GAP;
     let area_x0 = rows_x0 + RING_GAP;
     let columns = ((rows_x1 - area_x0 + UNIT_GAP) / pitch).max(1);
-    let unit_rows = (cr.units as Nm + columns - 1) / columns;
-    let array_y1 = rows_y1 - RING_GAP;
-    if array_y1 - unit_rows * pitch + UNIT_GAP < rows_y0 {
-        return Err(format!("{} ramp capacitor units do not fit over the rows", cr.units));
-    }
+    let array_y0 = rows_y0 + RING_GAP;
     library.cells.push(mim::mim_unit(RAMP_CAP_UNIT_CELL, side, side, UnitKind::Active)?);
-    let mut placed = 0;
+    let cc_side = rules::on_grid((cc.unit_w_um * 1000.0).round() as Nm);
+    library.cells.push(mim::mim_unit(MILLER_CAP_UNIT_CELL, cc_side, cc_side, UnitKind::Active)?);
+
+    // the last, partial row of units moves right to leave its left slots to the Miller capacitor
+    // where they are wide enough; its tabs then run straight out to the trunk column
+    let full_rows = cr.units as Nm / columns;
+    let rest = cr.units as Nm % columns;
+    let cc_slots = (cc_side + rules::CAPM_BOTTOM_PLATE_SPACE + 2 * rules::CAPM_MET3_ENCLOSURE + UNIT_GAP + pitch - 1) / pitch;
+    let cc_beside = rest > 0 && columns - rest >= cc_slots;
     let mut units: Vec<Rect> = Vec::new();
-    for row in 0..unit_rows {
-        for col in 0..columns {
-            if placed == cr.units as Nm {
-                break;
-            }
-            let x = area_x0 + col * pitch;
-            let y = array_y1 - (row + 1) * pitch + UNIT_GAP;
-            top.place(format!("cr_{placed}"), RAMP_CAP_UNIT_CELL, Transform::shift(x, y));
-            units.push(Rect::new(x, y, x + side, y + side));
-            placed += 1;
+    for index in 0..cr.units as Nm {
+        let (row, mut col) = (index / columns, index % columns);
+        if row == full_rows && cc_beside {
+            col += columns - rest;
         }
+        let x = area_x0 + col * pitch;
+        let y = array_y0 + row * pitch;
+        top.place(format!("cr_{index}"), RAMP_CAP_UNIT_CELL, Transform::shift(x, y));
+        units.push(Rect::new(x, y, x + side, y + side));
     }
-    let plate = units.iter().skip(1).fold(units[0], |b, u| b.union(u)).grow(rules::CAPM_MET3_ENCLOSURE);
-    top.add(Layer::Met3, plate);
+    let bounds = |members: &[Rect]| members.iter().skip(1).fold(members[0], |b, u| b.union(u)).grow(rules::CAPM_MET3_ENCLOSURE);
+    let plate = bounds(&units);
+    let split = (full_rows * columns) as usize;
+    let main_plate = if split > 0 { bounds(&units[..split]) } else { plate };
+    top.add(Layer::Met3, main_plate);
+    if rest > 0 && split > 0 {
+        let partial = bounds(&units[split..]);
+        top.add(Layer::Met3, Rect::new(partial.x0, main_plate.y1 - rules::CAPM_MET3_ENCLOSURE, partial.x1, partial.y1));
+    }
+
+    // join the top plates along each row, and up every column
     for unit in &units {
         let right = Rect::new(unit.x1, (unit.y0 + unit.y1) / 2 - STRAP_WIDTH / 2, unit.x1 + UNIT_GAP, (unit.y0 + unit.y1) / 2 + STRAP_WIDTH / 2);
         if units.iter().any(|u| u.x0 == unit.x1 + UNIT_GAP && u.y0 == unit.y0) {
             top.add(Layer::Met4, right);
         }
         let up = Rect::new((unit.x0 + unit.x1) / 2 - STRAP_WIDTH / 2, unit.y1, (unit.x0 + unit.x1) / 2 + STRAP_WIDTH / 2, unit.y1 + UNIT_GAP);
-        if unit.x0 == area_x0 && units.iter().any(|u| u.x0 == unit.x0 && u.y0 == unit.y1 + UNIT_GAP) {
+        if units.iter().any(|u| u.x0 == unit.x0 && u.y0 == unit.y1 + UNIT_GAP) {
             top.add(Layer::Met4, up);
         }
     }
-    let cc_side = rules::on_grid((cc.unit_w_um * 1000.0).round() as Nm);
-    library.cells.push(mim::mim_unit(MILLER_CAP_UNIT_CELL, cc_side, cc_side, UnitKind::Active)?);
+
     let cc_x = area_x0;
-    let cc_y = plate.y0 - rules::CAPM_BOTTOM_PLATE_SPACE - 2 * rules::CAPM_MET3_ENCLOSURE - 400 - cc_side;
-    if cc_y < rows_y0 {
-        return Err("the Miller capacitor does not fit under the ramp capacitor".to_string());
-    }
+    let cc_y = if cc_beside { main_plate.y1 } else { plate.y1 } + rules::CAPM_BOTTOM_PLATE_SPACE + 2 * rules::CAPM_MET3_ENCLOSURE + UNIT_GAP;
     top.place("cc_0", MILLER_CAP_UNIT_CELL, Transform::shift(cc_x, cc_y));
     let cc_rect = Rect::new(cc_x, cc_y, cc_x + cc_side, cc_y + cc_side);
+    let caps_top = cc_rect.y1.max(plate.y1) + rules::CAPM_MET3_ENCLOSURE;
 
     // tabs from each plate to its trunk, at heights where no track crosses the trunk column
-    let spans = free_spans(&tracks, rows_y0, rows_y1);
+    let spans = free_spans(&tracks, rows_y0, caps_top);
     let mut taken: Vec<Nm> = Vec::new();
     let mut tab = |net: &str, want: Nm, layer: Layer, from_x: Nm, top: &mut Cell, trunks: &mut Trunks| -> Result<Nm, String> {
         let y = free_y(&spans, want, &taken)?;
@@ -458,7 +523,7 @@ pub fn layout(sizes: &Sizes) -> Result<Library, String> {
     }
 
     // port channel above the rows: a met2 track from each port's trunk to the cell's edge
-    let mut port_y = rows_y1 + n_ring_space + RING_GAP;
+    let mut port_y = (rows_y1 + n_ring_space).max(caps_top) + RING_GAP;
     let p_outer_x1 = rows_x1.max(n_outer.x1) + RING_GAP + ring;
     let mut pins: Vec<(String, Rect)> = Vec::new();
     for port in ramp::PORTS {

@@ -12,6 +12,9 @@ pub const TAP_HEIGHT: Nm = rules::LICON_SIZE + 2 * rules::TAP_LICON_ENCLOSURE;
 /// Met2 track width for signals, which encloses a via1 on both sides as m2.5 asks on one
 pub const TRACK_WIDTH: Nm = VIA1.size + 2 * VIA1.enclosure_above;
 pub const SUPPLY_TRACK_WIDTH: Nm = 800;
+/// Farthest that a diffusion edge may lie from the tap strip under it, kept 2 um inside the
+/// 15 um that Magic's rules LU.2 and LU.3 allow between a diffusion and a tap of the other type
+pub const LATCHUP_REACH: Nm = 13_000;
 /// Gap between neighbouring met2 tracks
 pub const TRACK_SPACE: Nm = 280;
 /// Tap strip beyond the diffusion at each end of a segment, and where its tie rises
@@ -272,7 +275,18 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
         gate_y.insert(net.clone(), y + w / 2);
         y += w + TRACK_SPACE;
     }
-    let height = y - TRACK_SPACE + CHANNEL_MARGIN;
+    let mut height = y - TRACK_SPACE + CHANNEL_MARGIN;
+
+    // a row whose far diffusion edge lies beyond the latch-up reach of its tap gets a second tap
+    // strip above the gate channel: a PMOS well counts only its own taps, and an NMOS row's
+    // neighbours may be too short to reach over it
+    let top_tap = if diff_y0 + tallest > LATCHUP_REACH {
+        let y0 = height;
+        height = y0 + TAP_HEIGHT + if flavour.is_p() { rules::NWELL_ENCLOSURE + rules::NWELL_SPACE } else { rules::IMPLANT_ENCLOSURE + CHANNEL_MARGIN };
+        Some(y0)
+    } else {
+        None
+    };
 
     let mut out = Row { width, height, ..Row::default() };
     let shapes = &mut out.shapes;
@@ -381,12 +395,24 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
             add(shape.layer, shape.rect);
         }
         let track = sd_y[&segment.body];
+        let tie_top = match top_tap {
+            Some(y0) => {
+                for shape in tap_strip(tap.translate(0, y0), implant) {
+                    add(shape.layer, shape.rect);
+                }
+                y0 + TAP_HEIGHT / 2
+            }
+            None => track + PAD_HEIGHT / 2,
+        };
         for tie in [tap.x0 + TIE_INSET, tap.x1 - TIE_INSET] {
-            add(Layer::Met1, Rect::new(tie - PAD_WIDTH / 2, TAP_HEIGHT / 2, tie + PAD_WIDTH / 2, track + PAD_HEIGHT / 2));
+            add(Layer::Met1, Rect::new(tie - PAD_WIDTH / 2, TAP_HEIGHT / 2, tie + PAD_WIDTH / 2, tie_top));
             vias.entry(segment.body.clone()).or_default().push((tie, track));
         }
         if flavour.is_p() {
-            let top = diff_y0 + tallest + rules::NWELL_ENCLOSURE;
+            let top = match top_tap {
+                Some(y0) => y0 + TAP_HEIGHT + rules::NWELL_ENCLOSURE,
+                None => diff_y0 + tallest + rules::NWELL_ENCLOSURE,
+            };
             let well = Rect::new(tap.x0 - rules::NWELL_ENCLOSURE, -rules::NWELL_ENCLOSURE, tap.x1 + rules::NWELL_ENCLOSURE, top);
             add(Layer::Nwell, well);
             out.wells.push((segment.body.clone(), well));

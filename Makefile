@@ -65,6 +65,8 @@ views: all
 # pictures for the documentation; the table plot needs matplotlib
 plots: all
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/holdcaps.gds -rd png=doc/holdcaps.png
+	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/ramp.gds -rd png=doc/ramp.png
+	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/ramp.gds -rd png=doc/ramp_rows.png -rd hide=70/20,70/44,71/20,71/44,89/44
 	python3 scripts/plot_tables.py tables tt 27 0.8 doc/gmid_tt_27.png
 
 clean:

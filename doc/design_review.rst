@@ -18,7 +18,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - A native follower in a loop needs its gate below VSS hot and within 0.15 V of VDDA cold at 1.6 V, so the bus clips at one end of the ramp.
      - blocking
      - Two-stage ramp buffer with a native folded-cascode input pair and a PMOS common-source output stage. The sizer checks saturation of every buffer device at both ramp ends and both temperature ends.
-     - Sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` at ss/-55 C/1.6 V and ff/125 C/1.6 V with the bus at VRL and at the top of the low-capacitance ramp (1.259 V), which the sizer also runs at the other two 1.6 V corners. The ramp_deviation row at every corner is not built yet.
+     - Sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` at ss/-55 C/1.6 V and ff/125 C/1.6 V with the bus at VRL and at the top of the low-capacitance ramp (1.259 V), which the sizer also runs at the other two 1.6 V corners. The row ramp_deviation holds on the extracted ramp cell, driving the extracted hold-capacitor array, at all eight locked corners in ``signoff run signoff/dac10.toml`` (worst 0.163 LSB at ss_cold_lv, against 0.25 LSB). Both run in CI.
    * - R2
      - Code 1023 was sampled on the edge that also swapped the capacitors and reset the ramp, so the sample saw the swap through unmatched delay chains.
      - blocking
@@ -52,8 +52,8 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
    * - R8
      - No cascoded source at 0.40 uA keeps 1.1 GOhm up to 1.25 V at 1.6 V, so a sizer held to that rule finds no solution.
      - blocking
-     - The source is sized by the ramp deviation computed from its simulated I(V) over each corner's window. R_out is quoted at mid-window, tt/27 C.
-     - The same sizer test holds the chosen source to 0.15 LSB at the low-capacitance corners, and the prediction check holds R_out at mid-window, tt/27 C, to its prediction within 25%. Both are built and run in CI.
+     - The source is sized by the ramp deviation of a transient that releases each candidate from VRL onto its corner's C_R and samples it at every code. A DC sweep of I(V) missed the charge of the cascode's source node near triode and gave 0.042 LSB at ss_hot_lv where the bench gave 0.172 LSB. R_out is quoted at mid-window, tt/27 C.
+     - The same sizer test holds the chosen source to 0.15 LSB at the low-capacitance corners, and the prediction check holds R_out at mid-window, tt/27 C, to its prediction within 25%. The ramp bench compares the sizer's figures with the schematic and the extracted cell at every locked corner (the ramp generator's document, section Results at the locked corners). All run in CI.
    * - S1
      - Two channels on the same code with 0.9 ns of allowed skew: at ff/1.95 V/-55 C the first channel's top switch opens about 0.5 ns after its bottom switch and kicks the bus by several LSB before the late channel's bottom switch opens, and the buffer needs 15 ns to recover.
      - blocking

@@ -263,10 +263,10 @@ pub fn metal_area(layer: Layer) -> i128 {
     }
 }
 
-/// Diffusion and tap width (difftap.1) and spacing (difftap.3)
+/// Diffusion and tap width (diff/tap.1) and spacing (diff/tap.3)
 pub const DIFF_WIDTH: Nm = 150;
 pub const DIFF_SPACE: Nm = 270;
-/// Spacing of thick-oxide diffusion (difftap.3 inside hvi, as the Magic technology file applies it)
+/// Spacing of thick-oxide diffusion (diff/tap.15a)
 pub const MV_DIFF_SPACE: Nm = 300;
 /// Poly width (poly.1a) and spacing (poly.2)
 pub const POLY_WIDTH: Nm = 150;
@@ -302,19 +302,21 @@ pub const LI_LICON_ENCLOSURE: Nm = 80;
 /// Implant enclosure of diffusion and tap (nsd.5a, psd.5a), width and spacing (nsd.1, nsd.2)
 pub const IMPLANT_ENCLOSURE: Nm = 125;
 pub const IMPLANT_WIDTH: Nm = 380;
-/// nwell width (nwell.1), spacing (nwell.2a) and enclosure of p+ diffusion and n+ tap (difftap.8, difftap.10)
+/// nwell width (nwell.1), spacing (nwell.2a) and enclosure of p+ diffusion and n+ tap (diff/tap.8, diff/tap.10)
 pub const NWELL_WIDTH: Nm = 840;
 pub const NWELL_SPACE: Nm = 1270;
 pub const NWELL_ENCLOSURE: Nm = 180;
-/// nwell spacing to n+ diffusion (difftap.9)
+/// nwell spacing to n+ diffusion (diff/tap.9)
 pub const NWELL_NDIFF_SPACE: Nm = 340;
 /// lvtn enclosure of a gate (lvtn.4b), width (lvtn.1a) and spacing (lvtn.2)
 pub const LVTN_GATE_ENCLOSURE: Nm = 180;
 pub const LVTN_WIDTH: Nm = 380;
-/// hvntm enclosure of thick-oxide n+ diffusion (hvntm.4), width and spacing (hvntm.1, hvntm.2)
+/// hvntm enclosure of thick-oxide n+ diffusion, as Magic's generator draws it, width and
+/// spacing (hvntm.1, hvntm.2)
 pub const HVNTM_ENCLOSURE: Nm = 185;
 pub const HVNTM_WIDTH: Nm = 700;
-/// hvi enclosure of thick-oxide diffusion and tap (hvi.4 with difftap.14), width (hvi.1), spacing (hvi.2a)
+/// hvi enclosure of thick-oxide diffusion and tap, as Magic's generator draws it, width (hvi.1)
+/// and spacing (hvi.2a)
 pub const HVI_ENCLOSURE: Nm = 185;
 pub const HVI_WIDTH: Nm = 600;
 pub const HVI_SPACE: Nm = 700;

@@ -2,7 +2,7 @@
 
 panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits, 0.35 to 1.15 V at 10 kS/s per channel.
 
-This version builds the gm/ID tables, sizes and netlists the ramp generator, and draws the first cell, the AMU hold-capacitor array. Everything else of the design is listed as open in signoff/pending.
+This version builds the gm/ID tables, sizes, netlists and draws the ramp generator, and draws the AMU hold-capacitor array. Everything else of the design is listed as open in signoff/pending.
 
 ## Commands
 
@@ -23,7 +23,7 @@ Other targets:
 | `make signoff` | `signoff run signoff/dac10.toml` alone |
 | `make views` | Copies the built SPICE and LEF views over the committed ones in views/ |
 | `make cases` | Rebuilds the tt, 27 C tables in tests/cases/tables that the tests read |
-| `make plots` | Draws doc/holdcaps.png from the built GDS and doc/gmid_tt_27.png from the tables (needs matplotlib) |
+| `make plots` | Draws doc/holdcaps.png, doc/ramp.png and doc/ramp_rows.png from the built GDS and doc/gmid_tt_27.png from the tables (needs matplotlib) |
 | `make review-leakage` | Runs the switch leakage deck behind the reset-drift case of the design review |
 
 The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`.
@@ -52,7 +52,7 @@ The whole command above took 6.2 s of wall time on this 8-core machine with its 
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
-`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds, build/lef/holdcaps.lef and the ramp generator's schematic build/spice/ramp.spice. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
+`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, and build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
 
 `ramp-line` takes a waveform that ngspice wrote with wrdata (time and voltage, one pair a line), interpolates it at the sampling instant of every code, release + (first cycle + code) x period, and fits a least-squares line to those samples. It prints the figures of the ramp bench as signoff reads them: deviation_lsb (the largest distance from the line, in LSB of the ramp's own span over the codes), span_v, code0_v and slope_mv_per_us. A missing or empty file, a line that is not two numbers, a time that does not rise, or a waveform that ends before the last code's sample fails the command with no figure printed.
 
@@ -101,7 +101,21 @@ The sizer then simulates the whole generator at every locked corner and refuses 
 
 These figures are from `make` (`panramp size spec/dac10.toml`) on this machine. sizes.toml holds them for each corner, with the hand predictions: gm and ro of every device, the source's output impedance at mid-window, the buffer's DC gain, unity-gain frequency, phase margin and time constant, and the supply current (183 uA, IBIAS included). `panramp check-predictions sizes.toml` simulates the sized schematic at tt, 27 C and requires gm, ro, the source's output impedance and the buffer's DC gain to agree with the predictions within 25%. doc/predictions.md holds its table.
 
-The ramp bench (benches/ramp.sp) releases the generator at cycle 0 of a frame into the full bus load, and its post line, `panramp ramp-line`, fits the line to the 1024 samples and prints ramp.deviation_lsb, span_v, code0_v and slope_mv_per_us. You can run it at one corner with `signoff sim signoff/dac10.toml ramp --schematic --corner tt`, which takes about 6 s. doc/ramp_schematic_runs.md holds its results at the eight locked corners: every corner meets the row ramp_deviation, with 0.179 LSB at ss_cold_lv as the worst.
+`panramp compile` draws the generator from sizes.toml with its own MOS, resistor, MIM and guard-ring generators. The transistors stand in rows of fingers, with matched pairs interdigitated or in a common centroid between dummies, and met1 trunks on the left join the rows' met2 tracks. The 40 pF ramp capacitor lies over the rows on one VSS plate. A p+ ring on VSS encloses the cell and an n+ ring on VDDA the PMOS rows. The ports are on met2 at the left edge, and RAMP at the right edge, which faces the AMU slices. doc/ramp.md describes the rows and the figures below in full.
+
+![ramp generator](doc/ramp.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| Outline | 180.8 by 183.3 um, 33,141 um2 | `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` |
+| DRC, LVS, pex, lef | pass | same |
+| Ramp deviation on the extracted cell, worst of the locked corners | 0.163 LSB at ss_cold_lv (row: 0.25 LSB at most) | `signoff run signoff/dac10.toml --only spec` |
+| Ramp deviation on the schematic, worst of the locked corners | 0.179 LSB at ss_cold_lv | `signoff sim signoff/dac10.toml ramp --schematic` |
+| Slope and span at tt, extracted | 9.55 mV/us, 0.764 V from code 0 to code 1023 | `signoff run signoff/dac10.toml --only spec` |
+
+The extracted ramp is 4.5% slower than the schematic's (10.01 mV/us at tt), because Magic extracts 1.93 pF beside the MIM units on the ramp node. doc/ramp.md explains this and the per-corner figures.
+
+The ramp bench (benches/ramp.sp) releases the generator at cycle 0 of a frame into the full bus load, and its post line, `panramp ramp-line`, fits the line to the 1024 samples and prints ramp.deviation_lsb, span_v, code0_v and slope_mv_per_us. You can run it at one corner with `signoff sim signoff/dac10.toml ramp --corner tt`, on the extracted cell, or with `--schematic`.
 
 ## Hold-capacitor array
 

@@ -1,0 +1,161 @@
+# Ramp generator
+
+The ramp generator charges a 40 pF MIM capacitor from a cascoded PMOS source of 0.40 uA and drives the shared ramp bus through a two-stage buffer with a native input pair. The sizer (`panramp size spec/dac10.toml`) chooses every device and writes sizes.toml. `panramp compile` draws the cell from those sizes and writes build/gds/ramp.gds, build/lef/ramp.lef and the schematic build/spice/ramp.spice. The README lists the sizing and the sizer's own checks.
+
+## Layout
+
+The cell is built of rows of fingers. Every row has a tap strip at its bottom, a channel of met2 tracks for the source and drain nets, the fingers, their gate contacts and a channel of met2 tracks for the gate nets. Fingers that share a net share a diffusion, and the diffusion is broken where they do not. Each source or drain column rises on met1 to its track, and each gate to its own. A column of met1 trunks on the left joins each net's tracks across the rows. A row whose diffusion reaches farther than 13 um from its tap gets a second tap strip above its gate channel, so every diffusion stays within the 15 um of Magic's latch-up rules LU.2 and LU.3.
+
+| Row | Devices | Order of the fingers |
+|---|---|---|
+| source_b, source_a | MP0 and MSRC, L = 16 um, half of each in each row | AABABAA in each row, dummies at both ends |
+| cascodes | M5 and M6 in wells on foldp and foldn; MP0C and MCAS in wells on p0c and nsrc, L = 4 um | M5 and M6 side by side, then MP0C, MCAS, MP0C, each in its own well, dummies at the outer ends |
+| fold | MPB, M3 and M4 in pairs that share a drain, MPNS, L = 2 um | M3 and M4 as ABAB...AB BA...BA, a common centroid |
+| output_p | MOUT, MPC2, MPCB | |
+| bias | MB0 to MB4 with their cascodes, MTAIL, L = 2 um | stacks share their middle node, dummies at both ends |
+| native | M1 and M2, nfet_03v3_nvt in hvi, L = 0.8 um | dummy, M1, shared tail, M2, dummy; the dummies sit on diffusions of their own, because a native device with its gate on VSS conducts |
+| resistor_rz | RZ, res_high_po 0.69 by 10.6 um | |
+| output | MSINK, MNS, MRST, then M7 and M8, then M9 and M10 | M7 and M8 as ABBA, M9 and M10 as ABABBA, each pair between dummies |
+
+Matched pairs are in the same row, with the same finger width, length and orientation of their current. The cascodes of the source and of its reference sit in wells on their own sources, so they cannot share a diffusion. The source's cascode takes the middle well between two halves of the reference's. M9 and M10 have three fingers each, for which no one-row order has a common centroid, so they are interdigitated.
+
+A p+ tap ring on VSS encloses the whole cell and is tied where the VSS trunk crosses its bottom and top sides. An n+ tap ring on VDDA, in its own nwell, encloses the PMOS rows and is tied to the lowest VDDA track that crosses its left side. Wells of neighbouring rows on the same net are joined.
+
+The ramp capacitor lies over the rows. Its 40 units of 22.21 um stand on one met3 plate on VSS, which also shields the rows from the top plate. The Miller capacitor (27.24 um, bottom plate on RAMP) takes the left slots of the last, partial row of units. Every plate reaches its trunk through a tab and a via stack at a height where no track crosses the trunk column.
+
+| Port | Edge | Layer |
+|---|---|---|
+| VDDA, VSS, IBIAS, VRL, RAMP_RST | left, top corner | met2 |
+| RAMP | right, top corner | met2 |
+
+The right edge faces the AMU slices and carries only RAMP. The per-channel AMU bias outputs come with the AMU.
+
+![ramp generator](ramp.png)
+
+![ramp generator without the MIM plates](ramp_rows.png)
+
+`make plots` draws both pictures from build/gds/ramp.gds. The second hides met3, met4, their vias and capm.
+
+Figures from `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` on this machine, after `make`:
+
+| Figure | Value |
+|---|---|
+| Outline | 180.8 by 183.3 um |
+| Area | 33,141 um2 (ramp.area_um2) |
+| Extracted wiring capacitance | 4,843 fF (ramp.wiring_fF), of which 1,930 fF lies on the ramp node, 1,865 fF of it to VSS |
+| DRC (KLayout deck and Magic full rules), LVS, pex, lef | pass |
+
+The area is more than half of the 60,000 um2 that the stretch row area allows for the whole 3-channel DAC, and with the hold-capacitor array (22,010 um2) it leaves 4,849 um2 for the three AMU slices and the sequencer. The ramp capacitor alone needs about 22,000 um2 of plate.
+
+`panramp check-layout build/gds/ramp.gds --ring p:VSS --ring n:VDDA` checks both rings: each must be closed, carry its implant (and the n ring its nwell), reach a label of its own net and no other, and enclose every shape it must.
+
+## Extracted ramp node
+
+Magic extracts 1.93 pF from the ramp node to VSS beside the 40 MIM devices, mostly from the edges of the top plates over the shared bottom plate. That is 4.8% of C_R, the same share that the hold-capacitor array shows for its capacitors. The extracted ramp is therefore 4.5% slower than the schematic's: 9.55 mV/us at tt against 10.01 mV/us, and its span from code 0 to code 1023 is 0.764 V instead of 0.800 V. The rows normalise INL and DNL to each corner's own span, so this is a gain error. The sizer does not count this capacitance, and signoff/pending lists the span.
+
+## Ramp bench
+
+benches/ramp.sp releases the ramp generator at cycle 0 of a conversion frame into the load that the bus carries in the top, and reads the buffered ramp at the sampling instant of every code. Its post line fits the least-squares line to those 1024 samples and prints the figures that signoff reads.
+
+| Item | Setting |
+|---|---|
+| VDDA | the corner's supply, {vdd} |
+| IBIAS | 1 uA from VDDA into the pin |
+| VRL | 0.337 V |
+| VREF | 0.75 V |
+| Bus load | cell holdcaps with every A capacitor's top plate on the bus and its bottom plate on VREF, every B capacitor with both plates on VREF, and 1 pF of routing |
+| RAMP_RST | high from the operating point until the release at 1 us (cycle 0), then low after a 100 ps edge |
+| Clock | 78.125 ns (12.8 MHz) |
+| Samples | cycle 17 + c for codes c = 0 to 1023; the run stops at the last sample, cycle 1040 |
+| Transient | reltol 1e-5, abstol 1e-14 A, vntol 1e-8 V, 50 ns step limit, KLU |
+
+The deck writes time and v(RAMP) to ramp.txt in its run folder, and the post line reads it there:
+
+    target/release/panramp ramp-line "$SIGNOFF_DIR/ramp.txt" --release 1e-6 --period 78.125e-9 --first-cycle 17 --codes 1024
+
+| Figure | Meaning |
+|---|---|
+| ramp.deviation_lsb | largest distance of a sample from the line, in LSB of the corner's own span over 1023 codes |
+| ramp.span_v | sample of code 1023 minus sample of code 0 |
+| ramp.code0_v | sample of code 0 |
+| ramp.slope_mv_per_us | slope of the fitted line |
+
+The release time, the clock period and the first sample cycle appear both in the deck and in the post line, so you must change them in both places together.
+
+## Results at the locked corners
+
+The schematic figures are from `signoff sim signoff/dac10.toml ramp --schematic -j 8 --out build/signoff/ramp-schematic`, and the extracted ones from `signoff run signoff/dac10.toml --only spec`, both on this machine with the committed sizes.toml. Source and buffer are the sizer's figures in sizes.toml (source_deviation and buffer_residual), and the sum is the sizer's allotment figure for the row. Deviations are in LSB.
+
+| Corner | Source | Buffer | Sum | Schematic | Extracted | Extracted minus sum | Extracted span (V) | Extracted slope (mV/us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.064 | 0.002 | 0.065 | 0.064 | 0.070 | +0.005 | 0.7636 | 9.554 |
+| ss_cold_lv | 0.143 | 0.031 | 0.174 | 0.179 | 0.163 | -0.010 | 0.8587 | 10.745 |
+| ss_hot_lv | 0.130 | 0.012 | 0.142 | 0.153 | 0.117 | -0.025 | 0.8596 | 10.756 |
+| ff_hot_lv | 0.049 | 0.028 | 0.077 | 0.028 | 0.032 | -0.044 | 0.6843 | 8.562 |
+| ff_hot_hv | 0.039 | 0.034 | 0.073 | 0.012 | 0.021 | -0.052 | 0.6847 | 8.567 |
+| ff_cold_hv | 0.083 | 0.003 | 0.086 | 0.082 | 0.085 | -0.001 | 0.6830 | 8.546 |
+| sf_hot_hv | 0.048 | 0.012 | 0.059 | 0.037 | 0.053 | -0.007 | 0.7639 | 9.558 |
+| fs_cold_lv | 0.101 | 0.019 | 0.121 | 0.131 | 0.130 | +0.010 | 0.7631 | 9.548 |
+
+The row ramp_deviation (0.25 LSB at most) holds on the extracted netlist at every corner, with 0.163 LSB at ss_cold_lv as the worst. In both netlists the residual is a bow, below the line at both ends and above it in the middle. A parabola through all 1024 samples leaves at most 0.032 LSB on the extracted netlist and 0.063 LSB on the schematic, both at ss_hot_lv and code 1023. Extraction moves the figure by -0.036 to +0.016 LSB. At the slow corners the extracted ramp covers a shorter window, because of the extra capacitance on its node, and bows less. At tt, sf_hot_hv and the ff corners it bows more at the bottom of the window.
+
+The extracted figure exceeds the sum of the allotments at tt by 0.005 LSB and at fs_cold_lv by 0.010 LSB. At fs_cold_lv the schematic exceeds the sum by the same amount, for the reasons given below. The sum is 0.2 LSB at most, and the worst extracted corner leaves 0.087 LSB to the row.
+
+At tt the fitted slope of the schematic is 10.007 mV/us, within 0.1% of I_R / C_R = 0.40 uA / 40 pF = 10.0 mV/us.
+
+### Residual against the allotments on the schematic
+
+The sum of the two allotment figures is exact when the source and the buffer bow the same way. At ss_cold_lv, ss_hot_lv and fs_cold_lv both bow downwards at the ends, and the schematic lies 0.005 to 0.011 LSB above the sum. At the ff and sf corners the buffer's DC transfer bows the other way and cancels part of the source's bow, which puts the bench 0.02 to 0.06 LSB under the sum there. A parabola fitted through codes 0 to 700 leaves less than 0.008 LSB at the first 16 codes at every corner, so the reset release has settled by code 0. The MIM model of the kit is a linear capacitor, so the hold capacitors do not bend the ramp.
+
+The excess at the three corners was split by also writing the ramp capacitor's node (xramp.ramp_node) and the source's current from the same run deck:
+
+| Corner | Ramp node (LSB) | Source figure (LSB) | Bus minus node (LSB) | Buffer figure (LSB) | Change of tracking lag (LSB) |
+|---|---|---|---|---|---|
+| ss_cold_lv | 0.146 | 0.143 | 0.033 | 0.031 | 0.001 |
+| ss_hot_lv | 0.134 | 0.130 | 0.019 | 0.012 | 0.006 |
+| fs_cold_lv | 0.110 | 0.101 | 0.021 | 0.019 | 0.001 |
+
+The ramp node lies 0.003 to 0.009 LSB above the source figure because the sizer's candidates run with ideal 1 uA bias sinks and without the buffer's input gate and the reset switch's drain on the node. At fs_cold_lv the source's own current, integrated onto C_R, gives 0.104 LSB with the real NMOS bias legs, and the node 0.110 LSB.
+
+The buffer lags its DC transfer by 0.06 to 0.11 mV at every corner. A constant lag is an offset and does not enter the deviation. At ss_hot_lv the lag grows by 0.011 mV over the top quarter of the window, where the output stage loses gain: the output conductance of MOUT triples between the bottom and the top of the ramp as its VSD shrinks to 0.34 V, while the gm of MOUT and of the input pair stay within 4%. That adds 0.006 LSB to the DC residual.
+
+### Sizer model
+
+The sizer used to integrate each candidate's DC I(V) onto a constant C_R. Near the top of the window at ss_hot_lv the source's cascode approaches triode, its source node follows the output, and the charge of that node adds to C_R. For the source that the sizer had chosen before (source and cascode at L = 8 um, 0.2 V VSD), the small-signal output capacitance at ss_hot_lv rose from 6 fF at 0.35 V to 89 fF at 1.25 V. A DC sweep cannot see this, and the bench gave 0.172 LSB at ss_hot_lv against an allotment sum of 0.054 LSB.
+
+The sizer now releases each candidate from VRL onto its corner's C_R in a transient, samples it at every code on the bench's grid, and fits the same line (`linearity::fit`). For the earlier source the two models and the bench compare as follows:
+
+| Corner | DC model (LSB) | Transient model (LSB) | Bench with buffer (LSB) |
+|---|---|---|---|
+| tt | 0.033 | 0.034 | 0.035 |
+| ss_cold_lv | 0.073 | 0.083 | 0.119 |
+| ss_hot_lv | 0.042 | 0.150 | 0.172 |
+| ff_hot_lv | 0.022 | 0.030 | 0.009 |
+| ff_hot_hv | 0.019 | 0.020 | 0.014 |
+| ff_cold_hv | 0.045 | 0.045 | 0.046 |
+| sf_hot_hv | 0.024 | 0.025 | 0.015 |
+| fs_cold_lv | 0.052 | 0.057 | 0.088 |
+
+Under the transient model the sizer chooses a source of L = 16 um with a cascode of L = 4 um at 0.2 V VSD, whose worst corner is 0.143 LSB (ss_cold_lv). No candidate of the 18 stays under two thirds of the 0.15 LSB allotment, so the sizer takes the one with the lowest worst corner.
+
+### Integration accuracy
+
+The run decks that signoff wrote at three corners, with the bench's earlier options (chgtol 1e-17 C and a 2 ns step limit, no KLU), were run again in ngspice with reltol 1e-6, abstol 1e-15 A, vntol 1e-9 V, chgtol 1e-18 C and a 0.5 ns step limit, and read with the same post line.
+
+| Corner | Bench options (LSB) | Tightened (LSB) | Change (LSB) | Largest change of a sample (LSB) |
+|---|---|---|---|---|
+| tt | 0.064277 | 0.064276 | -5e-7 | 2e-6 |
+| ss_cold_lv | 0.178832 | 0.178832 | 3e-9 | 8e-6 |
+| ss_hot_lv | 0.152629 | 0.152631 | 2e-6 | 7e-6 |
+
+The schematic figures of the table above, made with the present options, agree with these to 2e-5 LSB. On the extracted cell at tt, with the sizes of the earlier source, a 50 ns and a 5 ns step limit gave the same figure to 1e-4 LSB. chgtol stays at its default because at 1e-17 C the step collapsed at the reset release of the extracted cell at fs_cold_lv, and the run did not end.
+
+An extracted run took 16 s of one core at tt, and `signoff run signoff/dac10.toml --only spec` ran all eight corners in 28 s of wall time on this 8-core machine.
+
+## Fault
+
+tests/faults/ramp_cascode_short.patch shorts the source cascode MCAS from drain to source in the schematic and the layout alike, so LVS still matches. signoff plants it, rebuilds with `make layouts` and requires the row ramp_deviation to fail. In `signoff run signoff/dac10.toml --only faults` the row failed at every corner, from 0.346 LSB to 2.194 LSB (ss_cold_lv).
+
+## Corners outside CI
+
+doc/reports/ramp_crossings.md holds the bench on the extracted cell at every crossing that the specification's ranges allow, with the command that made it.

@@ -400,18 +400,7 @@ pub fn layout(plan: &Plan) -> Result<Library, String> {
 
     // move the lower left corner to the origin
     let mut library = Library { cells: vec![top, unit, dummy] };
-    let bbox = library.bounding_box(CELL)?;
-    let top = library.cell_mut(CELL).unwrap();
-    for shape in top.shapes.iter_mut() {
-        shape.rect = shape.rect.translate(-bbox.x0, -bbox.y0);
-    }
-    for pin in top.pins.iter_mut() {
-        pin.rect = pin.rect.translate(-bbox.x0, -bbox.y0);
-    }
-    for instance in top.instances.iter_mut() {
-        instance.transform.dx -= bbox.x0;
-        instance.transform.dy -= bbox.y0;
-    }
+    library.move_to_origin(CELL)?;
     Ok(library)
 }
 

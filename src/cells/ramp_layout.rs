@@ -3,7 +3,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::ramp::{self, BUFFER_CELL, BUFFER_PORTS, SOURCE_CELL, SOURCE_PORTS};
-use crate::layout::geometry::{Cell, Library, Nm, Rect, Shape, Transform};
+use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
 use crate::layout::mim::{self, UnitKind};
 use crate::layout::mos::{self, Finger, Flavour, Row, RowSpec, Segment, Track};
@@ -559,22 +559,6 @@ pub fn layout(sizes: &Sizes) -> Result<Library, String> {
 
     // move the lower left corner to the origin
     library.cells.insert(0, top);
-    let bbox = library.bounding_box(ramp::CELL)?;
-    let top = library.cell_mut(ramp::CELL).unwrap();
-    for shape in top.shapes.iter_mut() {
-        shape.rect = shape.rect.translate(-bbox.x0, -bbox.y0);
-    }
-    for pin in top.pins.iter_mut() {
-        pin.rect = pin.rect.translate(-bbox.x0, -bbox.y0);
-    }
-    for instance in top.instances.iter_mut() {
-        instance.transform.dx -= bbox.x0;
-        instance.transform.dy -= bbox.y0;
-    }
+    library.move_to_origin(ramp::CELL)?;
     Ok(library)
-}
-
-/// Shapes of a library's top cell, flattened, for tests
-pub fn flat(library: &Library) -> Result<Vec<Shape>, String> {
-    library.flatten(ramp::CELL)
 }

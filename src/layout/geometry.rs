@@ -217,6 +217,23 @@ impl Library {
         Ok(())
     }
 
+    /// Shift a top cell's own shapes, pins and instances so that its lower left corner is the origin
+    pub fn move_to_origin(&mut self, top: &str) -> Result<(), String> {
+        let bbox = self.bounding_box(top)?;
+        let cell = self.cell_mut(top).ok_or_else(|| format!("no cell {top}"))?;
+        for shape in cell.shapes.iter_mut() {
+            shape.rect = shape.rect.translate(-bbox.x0, -bbox.y0);
+        }
+        for pin in cell.pins.iter_mut() {
+            pin.rect = pin.rect.translate(-bbox.x0, -bbox.y0);
+        }
+        for instance in cell.instances.iter_mut() {
+            instance.transform.dx -= bbox.x0;
+            instance.transform.dy -= bbox.y0;
+        }
+        Ok(())
+    }
+
     pub fn bounding_box(&self, top: &str) -> Result<Rect, String> {
         let shapes = self.flatten(top)?;
         let mut shapes = shapes.iter();

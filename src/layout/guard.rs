@@ -2,6 +2,7 @@
 
 use super::geometry::{Nm, Rect, Shape};
 use super::rules::{self, Layer, MCON};
+use super::vias::cuts_along;
 
 /// Width of the tap of a ring, wide enough that the nwell of an n+ ring meets nwell.1
 pub const RING_TAP_WIDTH: Nm = 500;
@@ -100,12 +101,12 @@ impl Ring {
             add(Layer::Li, rect);
         }
         for y in [bottom, top] {
-            for x in along(left - half, right + half, pitch) {
+            for x in cuts_along(left - half, right + half, rules::LICON_SIZE, pitch) {
                 add(Layer::Licon, Rect::new(x, y - half, x + rules::LICON_SIZE, y + half));
             }
         }
         for x in [left, right] {
-            for y in along(bottom + half + rules::LICON_SPACE, top - half - rules::LICON_SPACE, pitch) {
+            for y in cuts_along(bottom + half + rules::LICON_SPACE, top - half - rules::LICON_SPACE, rules::LICON_SIZE, pitch) {
                 add(Layer::Licon, Rect::new(x - half, y, x + half, y + rules::LICON_SIZE));
             }
         }
@@ -123,7 +124,7 @@ impl Ring {
         match side {
             Side::Bottom | Side::Top => {
                 let y = if side == Side::Bottom { bottom } else { top };
-                let cuts = along(from, to, pitch);
+                let cuts = cuts_along(from, to, MCON.size, pitch);
                 for &x in &cuts {
                     shapes.push(Shape { layer: Layer::Mcon, rect: Rect::new(x, y - half, x + MCON.size, y + half) });
                 }
@@ -134,7 +135,7 @@ impl Ring {
             }
             Side::Left | Side::Right => {
                 let x = if side == Side::Left { left } else { right };
-                let cuts = along(from, to, pitch);
+                let cuts = cuts_along(from, to, MCON.size, pitch);
                 for &y in &cuts {
                     shapes.push(Shape { layer: Layer::Mcon, rect: Rect::new(x - half, y, x + half, y + MCON.size) });
                 }
@@ -156,17 +157,6 @@ pub enum Side {
     Right,
 }
 
-/// Lower corners of cuts of one contact size along [from, to] at `pitch`, centred
-fn along(from: Nm, to: Nm, pitch: Nm) -> Vec<Nm> {
-    let size = rules::LICON_SIZE;
-    if to - from < size {
-        return Vec::new();
-    }
-    let count = (to - from - size) / pitch + 1;
-    let span = (count - 1) * pitch + size;
-    let start = rules::on_grid(from + (to - from - span) / 2);
-    (0..count).map(|k| start + k * pitch).collect()
-}
 
 #[cfg(test)]
 mod tests {

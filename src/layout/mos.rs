@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 
 use super::geometry::{Nm, Rect, Shape};
 use super::rules::{self, Layer, MCON, VIA1};
+use super::vias::cuts_along;
 
 /// Contacted source or drain region between two gates, or at a diffusion's end
 pub const REGION: Nm = rules::LICON_SIZE + 2 * rules::DIFF_LICON_ENCLOSURE;
@@ -130,16 +131,6 @@ pub fn track_width(net: &str) -> Nm {
     }
 }
 
-/// Cuts of `size` spaced at `pitch` along [from, to], centred, as many as fit
-fn cuts_along(from: Nm, to: Nm, size: Nm, pitch: Nm) -> Vec<Nm> {
-    if to - from < size {
-        return Vec::new();
-    }
-    let count = (to - from - size) / pitch + 1;
-    let span = (count - 1) * pitch + size;
-    let start = rules::on_grid(from + (to - from - span) / 2);
-    (0..count).map(|k| start + k * pitch).collect()
-}
 
 /// Give every finger the orientation that shares a region with the finger before it where it can
 pub fn orient(fingers: &[Finger]) -> Vec<Finger> {
@@ -333,7 +324,8 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
             let before = &gates[k - 1];
             before.0.gate == finger.gate && before.0.w == finger.w && before.0.right == finger.left && gate.x0 - before.1.x1 == REGION
         };
-        let contacts = cuts_along(gate.x0 + rules::POLY_LICON_ENCLOSURE_END.min((gate.width() - rules::LICON_SIZE) / 2).max(0), gate.x1 - rules::POLY_LICON_ENCLOSURE_END.min((gate.width() - rules::LICON_SIZE) / 2).max(0), rules::LICON_SIZE, rules::LICON_SIZE + rules::LICON_SPACE);
+        let inset = rules::POLY_LICON_ENCLOSURE_END.min((gate.width() - rules::LICON_SIZE) / 2).max(0);
+        let contacts = cuts_along(gate.x0 + inset, gate.x1 - inset, rules::LICON_SIZE, rules::LICON_SIZE + rules::LICON_SPACE);
         let contacts = if contacts.is_empty() { vec![(gate.x0 + gate.x1) / 2 - rules::LICON_SIZE / 2] } else { contacts };
         let contacts: Vec<Nm> = contacts.iter().map(|c| c + rules::LICON_SIZE / 2).collect();
         match runs.last_mut() {

@@ -18,6 +18,17 @@ pub fn via(rule: &ViaRule, cx: Nm, cy: Nm) -> Vec<Shape> {
     ]
 }
 
+/// Lower ends of cuts of `size` spaced at `pitch` along [from, to], centred, as many as fit
+pub fn cuts_along(from: Nm, to: Nm, size: Nm, pitch: Nm) -> Vec<Nm> {
+    if to - from < size {
+        return Vec::new();
+    }
+    let count = (to - from - size) / pitch + 1;
+    let span = (count - 1) * pitch + size;
+    let start = super::rules::on_grid(from + (to - from - span) / 2);
+    (0..count).map(|k| start + k * pitch).collect()
+}
+
 /// Cuts of one via level that fit inside `region` at the given pitch, centred in it
 pub fn via_array(rule: &ViaRule, region: &Rect, pitch: Nm) -> Vec<Rect> {
     let pitch = pitch.max(rule.size + rule.space);

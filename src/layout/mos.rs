@@ -559,10 +559,16 @@ mod tests {
     }
 
     #[test]
-    fn short_native_finger_is_refused() {
-        let mut f = finger("A", "S", "G", "D");
-        f.l = 300;
-        let spec = RowSpec { name: "n".into(), flavour: Flavour::Native, segments: vec![Segment { body: "VSS".into(), fingers: vec![f] }] };
-        assert!(row(&spec).is_err());
+    fn fingers_just_under_the_least_size_are_refused() {
+        let native = |w: Nm, l: Nm| {
+            let mut f = finger("A", "S", "G", "D");
+            (f.w, f.l) = (w, l);
+            RowSpec { name: "n".into(), flavour: Flavour::Native, segments: vec![Segment { body: "VSS".into(), fingers: vec![f] }] }
+        };
+        assert!(row(&native(2000, rules::NATIVE_MIN_LENGTH)).is_ok());
+        assert!(row(&native(2000, rules::NATIVE_MIN_LENGTH - rules::GRID)).is_err());
+        assert!(row(&native(rules::MOS_MIN_WIDTH, 800)).is_ok());
+        assert!(row(&native(rules::MOS_MIN_WIDTH - rules::GRID, 800)).is_err());
+        assert!(row(&native(2002, 800)).is_err(), "off the grid");
     }
 }

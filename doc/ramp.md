@@ -51,7 +51,7 @@ The area is more than half of the 60,000 um2 that the stretch row area allows fo
 
 ## Extracted ramp node
 
-Magic extracts 1.93 pF from the ramp node to VSS beside the 40 MIM devices, mostly from the edges of the top plates over the shared bottom plate. That is 4.8% of C_R, the same share that the hold-capacitor array shows for its capacitors. The extracted ramp is therefore 4.5% slower than the schematic's: 9.55 mV/us at tt against 10.01 mV/us, and its span from code 0 to code 1023 is 0.764 V instead of 0.800 V. The rows normalise INL and DNL to each corner's own span, so this is a gain error. The sizer does not count this capacitance, and signoff/pending lists the span.
+Magic extracts 1.93 pF from the ramp node to VSS beside the 40 MIM devices, mostly from the edges of the top plates over the shared bottom plate. That is 4.8% of C_R, the same share that the hold-capacitor array shows for its capacitors. The extracted ramp is therefore 4.5% slower than the schematic's: 9.55 mV/us at tt against 10.01 mV/us, and its span from code 0 to code 1023 is 0.764 V instead of 0.800 V. The two figures agree: the ratio of the slopes, 10.007 / 9.554 = 1.047, matches (40.0 + 1.93) / 40.0 = 1.048. The rows normalise INL and DNL to each corner's own span, so this is a gain error. The sizer does not count this capacitance, and signoff/pending lists the span.
 
 ## Ramp bench
 

@@ -11,7 +11,7 @@ PANRAMP := target/release/panramp
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef
 
-.PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases
+.PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases crossings
 
 all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
@@ -53,6 +53,10 @@ doc/predictions.md: sizes.toml
 
 signoff: all
 	signoff run signoff/dac10.toml
+
+# ramp bench at every crossing of the specification's ranges, outside CI
+crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds
+	python3 scripts/ramp_crossings.py -j $(JOBS) --out $(BUILD)/crossings --reference $(BUILD)/signoff/dac10/spec/ramp
 
 test: all unit-tests check-layout check-predictions signoff
 	@echo "signoff/pending:"

@@ -21,6 +21,7 @@ Other targets:
 | `make check-predictions` | Simulates the sized ramp generator at tt, 27 C and holds the sizer's predictions to it |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
 | `make signoff` | `signoff run signoff/dac10.toml` alone |
+| `make crossings` | Runs the ramp bench on the extracted cells at the 40 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes doc/reports/ramp_crossings.md. It compares the locked corners among them with the runs of `signoff run signoff/dac10.toml --only spec`, so run that first |
 | `make views` | Copies the built SPICE and LEF views over the committed ones in views/ |
 | `make cases` | Rebuilds the tt, 27 C tables in tests/cases/tables that the tests read |
 | `make plots` | Draws doc/holdcaps.png from the built GDS and doc/gmid_tt_27.png from the tables (needs matplotlib) |

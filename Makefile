@@ -39,6 +39,7 @@ cases: $(PANRAMP)
 
 unit-tests:
 	cargo test --release --locked
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds
 	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds

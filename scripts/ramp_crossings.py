@@ -124,6 +124,15 @@ def result_of(corner, runs, said):
     return figures, ""
 
 
+def judge(results, crossing_list, limit):
+    """Crossings with figures, those over the limit, those without a value, and the worst."""
+    measured = {name: figures for name, (figures, _) in results.items() if figures and name != TYPICAL["name"]}
+    failing = [name for name, figures in measured.items() if figures["deviation_lsb"] > limit]
+    empty = [corner["name"] for corner in crossing_list if corner["name"] not in measured]
+    worst = max(measured, key=lambda name: measured[name]["deviation_lsb"]) if measured else None
+    return measured, failing, empty, worst
+
+
 def number(value, digits):
     return f"{value:.{digits}f}"
 
@@ -192,10 +201,7 @@ def main():
         comparisons.append((locked_name, name, ci, ours, agrees))
 
     # judge the crossings
-    measured = {name: figures for name, (figures, _) in results.items() if figures and name != TYPICAL["name"]}
-    failing = [name for name, figures in measured.items() if figures["deviation_lsb"] > limit]
-    empty = [corner["name"] for corner in crossing_list if corner["name"] not in measured]
-    worst = max(measured, key=lambda name: measured[name]["deviation_lsb"]) if measured else None
+    measured, failing, empty, worst = judge(results, crossing_list, limit)
     disagreeing = [locked_name for locked_name, _, _, _, agrees in comparisons if not agrees]
     total_seconds = time.monotonic() - started
 

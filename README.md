@@ -27,7 +27,7 @@ Other targets:
 | `make plots` | Draws doc/holdcaps.png, doc/ramp.png and doc/ramp_rows.png from the built GDS and doc/gmid_tt_27.png from the tables (needs matplotlib) |
 | `make review-leakage` | Runs the switch leakage deck behind the reset-drift case of the design review |
 
-The build needs Rust (cargo), ngspice, Magic, netgen, KLayout and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`.
+The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3 and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`, which must end within 60 minutes on a 2-core machine. On a clean clone of commit 4d32558, pinned to two cores with `taskset -c 6,7` and run with an empty HOME, `.ci/run` took 12.3 minutes (`/usr/bin/time`), of which signoff's benches at the eight locked corners took 78 s and its four fault runs 283 s.
 
 ## panramp
 
@@ -114,7 +114,7 @@ These figures are from `make` (`panramp size spec/dac10.toml`) on this machine. 
 | Ramp deviation on the schematic, worst of the locked corners | 0.179 LSB at ss_cold_lv | `signoff sim signoff/dac10.toml ramp --schematic` |
 | Slope and span at tt, extracted | 9.55 mV/us, 0.764 V from code 0 to code 1023 | `signoff run signoff/dac10.toml --only spec` |
 
-The extracted ramp is 4.5% slower than the schematic's (10.01 mV/us at tt), because Magic extracts 1.93 pF beside the MIM units on the ramp node. doc/ramp.md explains this and the per-corner figures.
+The extracted ramp is 4.5% slower than the schematic's (10.01 mV/us at tt), because Magic extracts 1.93 pF beside the MIM units on the ramp node. doc/ramp.md explains this and the per-corner figures. Outside CI, `make crossings` runs the bench at the 40 crossings of process, supply, temperature and passives that the specification's ranges allow. Every crossing meets the row, and the worst is fs at 1.6 V and 125 C with low passives, 0.177 LSB (doc/reports/ramp_crossings.md).
 
 The ramp bench (benches/ramp.sp) releases the generator at cycle 0 of a frame into the full bus load, and its post line, `panramp ramp-line`, fits the line to the 1024 samples and prints ramp.deviation_lsb, span_v, code0_v and slope_mv_per_us. You can run it at one corner with `signoff sim signoff/dac10.toml ramp --corner tt`, on the extracted cell, or with `--schematic`.
 

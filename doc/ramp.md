@@ -158,4 +158,4 @@ tests/faults/ramp_cascode_short.patch shorts the source cascode MCAS from drain 
 
 ## Corners outside CI
 
-doc/reports/ramp_crossings.md holds the bench on the extracted cell at every crossing that the specification's ranges allow, with the command that made it.
+`make crossings` runs the bench on the extracted cells at the 40 crossings of process (tt, ss, ff, sf, fs), VDDA (1.6 and 1.95 V), temperature (-55 and 125 C) and passives (low and high), and writes doc/reports/ramp_crossings.md with the command and the wall time. Every crossing meets the row. The worst is fs at 1.6 V and 125 C with low passives, 0.177 LSB, which no locked corner covers, and sf at 1.6 V and -55 C with low passives (0.167 LSB) also lies above the worst locked corner (0.163 LSB). At every process the low passives, 1.6 V and -55 C give the larger figures. The five crossings that equal a locked corner, and the typical corner, agree with the CI runs within 1e-4 LSB.

@@ -1,7 +1,7 @@
 Design
 ======
 
-The DAC shares one ramp generator and one Gray code counter between its channels. Each channel's AMU samples the buffered ramp onto one of its two hold capacitors when the count equals its code, and flips that capacitor into the op-amp's feedback at the end of the conversion. This page describes the cells as far as they are built, and the rules that the cells still to be built must follow.
+The DAC shares one ramp generator and one Gray code counter between its channels. Each channel's AMU samples the buffered ramp onto one of its two hold capacitors when the count equals its code, and flips that capacitor into the op-amp's feedback at the end of the conversion. This page describes the hold-capacitor array, and the rules that the cells still to be built must follow. The ramp generator, sized and drawn, has a document of its own (Ramp generator).
 
 Hold-capacitor array
 --------------------

@@ -542,7 +542,7 @@ pub fn layout(sizes: &Sizes) -> Result<Library, String> {
     let port_top = port_y;
 
     // p+ ring on VSS around everything, tied where the VSS trunk crosses its bottom and top
-    let p_outer = Rect::new(ring - RING_TAP_WIDTH - rules::IMPLANT_ENCLOSURE + rules::IMPLANT_ENCLOSURE, ring - RING_TAP_WIDTH, p_outer_x1 - rules::IMPLANT_ENCLOSURE, port_top + RING_GAP + RING_TAP_WIDTH);
+    let p_outer = Rect::new(rules::IMPLANT_ENCLOSURE, rules::IMPLANT_ENCLOSURE, p_outer_x1 - rules::IMPLANT_ENCLOSURE, port_top + RING_GAP + RING_TAP_WIDTH);
     let p_ring = Ring::new(RingKind::P, p_outer, "VSS")?;
     top.add_all(p_ring.shapes());
     let vss_x = trunks.x["VSS"];

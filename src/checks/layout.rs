@@ -102,7 +102,7 @@ pub(crate) struct Nets {
 }
 
 impl Nets {
-    fn new(count: usize) -> Nets {
+    pub(crate) fn new(count: usize) -> Nets {
         Nets { parent: (0..count).collect() }
     }
 
@@ -114,7 +114,7 @@ impl Nets {
         item
     }
 
-    fn join(&mut self, a: usize, b: usize) {
+    pub(crate) fn join(&mut self, a: usize, b: usize) {
         let (a, b) = (self.find(a), self.find(b));
         if a != b {
             self.parent[a] = b;

@@ -4,7 +4,7 @@ use std::collections::BTreeSet;
 use std::fmt::Write;
 use std::str::FromStr;
 
-use super::layout::{connect, holders, name_nets, overlaps};
+use super::layout::{connect, holders, name_nets, overlaps, Nets};
 use crate::layout::gds::FlatLayout;
 use crate::layout::geometry::{Nm, Rect};
 use crate::layout::guard::RingKind;
@@ -257,30 +257,22 @@ fn covered(rect: &Rect, cover: &[Rect]) -> bool {
 
 /// Taps that touch, grouped
 fn groups(taps: &[Rect]) -> Vec<Vec<usize>> {
-    let mut parent: Vec<usize> = (0..taps.len()).collect();
-    fn root(parent: &mut [usize], mut k: usize) -> usize {
-        while parent[k] != k {
-            parent[k] = parent[parent[k]];
-            k = parent[k];
-        }
-        k
-    }
+    let mut nets = Nets::new(taps.len());
     for a in 0..taps.len() {
         for b in a + 1..taps.len() {
             if taps[a].touches(&taps[b]) {
-                let (ra, rb) = (root(&mut parent, a), root(&mut parent, b));
-                parent[ra] = rb;
+                nets.join(a, b);
             }
         }
     }
     let mut out: Vec<Vec<usize>> = Vec::new();
     let mut slot: Vec<Option<usize>> = vec![None; taps.len()];
     for k in 0..taps.len() {
-        let r = root(&mut parent, k);
-        match slot[r] {
+        let root = nets.find(k);
+        match slot[root] {
             Some(s) => out[s].push(k),
             None => {
-                slot[r] = Some(out.len());
+                slot[root] = Some(out.len());
                 out.push(vec![k]);
             }
         }

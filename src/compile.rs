@@ -4,7 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::cells::holdcaps::{self, Plan};
-use crate::cells::{amu, ramp, ramp_layout};
+use crate::cells::{amu, amu_layout, ramp, ramp_layout};
 use crate::layout::{gds, lef};
 use crate::size::sizes::Sizes;
 
@@ -113,13 +113,38 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         ramp_box.height() as f64 / 1000.0
     );
 
-    // AMU schematic
+    // AMU slice and the row of slices, schematic and layout
     let amu_text = amu::to_spice(&sizes);
-    println!("{}: {} devices", amu::CELL, sizes.device.iter().filter(|d| amu::is_amu(d)).count());
+    let slice = amu_layout::slice(&sizes)?;
+    let amu_gds = gds_bytes_of(&slice.library, amu::CELL)?;
+    let amu_lef = lef::to_text(&lef::abstract_of(&slice.library, amu::CELL)?)?;
+    let array_library = amu_layout::array(&slice, options.channels)?;
+    let array_gds = gds_bytes_of(&array_library, amu_layout::ARRAY_CELL)?;
+    let array_lef = lef::to_text(&lef::abstract_of(&array_library, amu_layout::ARRAY_CELL)?)?;
+    let array_text = amu::array_to_spice(&sizes, options.channels);
+    let slice_box = slice.library.bounding_box(amu::CELL)?;
+    let array_box = array_library.bounding_box(amu_layout::ARRAY_CELL)?;
+    println!(
+        "{}: {} devices, {:.1} x {:.1} um at a pitch of {:.2} um; {}: {} slices, {:.1} x {:.1} um",
+        amu::CELL,
+        sizes.device.iter().filter(|d| amu::is_amu(d)).count(),
+        slice_box.width() as f64 / 1000.0,
+        slice_box.height() as f64 / 1000.0,
+        slice.pitch as f64 / 1000.0,
+        amu_layout::ARRAY_CELL,
+        options.channels,
+        array_box.width() as f64 / 1000.0,
+        array_box.height() as f64 / 1000.0
+    );
 
     let out = &options.out;
     let outputs = vec![
         Output { path: out.join("spice").join(format!("{}.spice", amu::CELL)), bytes: amu_text.into_bytes() },
+        Output { path: out.join("gds").join(format!("{}.gds", amu::CELL)), bytes: amu_gds },
+        Output { path: out.join("lef").join(format!("{}.lef", amu::CELL)), bytes: amu_lef.into_bytes() },
+        Output { path: out.join("spice").join(format!("{}.spice", amu_layout::ARRAY_CELL)), bytes: array_text.into_bytes() },
+        Output { path: out.join("gds").join(format!("{}.gds", amu_layout::ARRAY_CELL)), bytes: array_gds },
+        Output { path: out.join("lef").join(format!("{}.lef", amu_layout::ARRAY_CELL)), bytes: array_lef.into_bytes() },
         Output { path: out.join("spice").join(format!("{}.spice", ramp::CELL)), bytes: ramp_text.into_bytes() },
         Output { path: out.join("gds").join(format!("{}.gds", ramp::CELL)), bytes: ramp_gds },
         Output { path: out.join("lef").join(format!("{}.lef", ramp::CELL)), bytes: ramp_lef.into_bytes() },
@@ -128,6 +153,12 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         Output { path: out.join("lef").join(format!("{}.lef", holdcaps::CELL)), bytes: lef_text.into_bytes() },
     ];
     write_all(&outputs)
+}
+
+fn gds_bytes_of(library: &crate::layout::geometry::Library, top: &str) -> Result<Vec<u8>, String> {
+    let mut bytes = Vec::new();
+    gds::to_gds(library, top)?.write(&mut bytes).map_err(|e| format!("cannot encode GDS: {e}"))?;
+    Ok(bytes)
 }
 
 fn write_all(outputs: &[Output]) -> Result<Vec<PathBuf>, String> {

@@ -44,6 +44,36 @@ pub fn to_spice(sizes: &Sizes) -> String {
     text
 }
 
+/// The row of `channels` AMUs: the op-amp and the AMU, then the array that repeats the AMU
+pub fn array_schematic(sizes: &Sizes, channels: usize) -> Vec<Subckt> {
+    let mut cells = schematic(sizes);
+    let mut array = Subckt::new(crate::cells::amu_layout::ARRAY_CELL, crate::cells::amu_layout::array_ports(channels));
+    for k in 0..channels {
+        array.devices.push(Card {
+            name: format!("xa{k}"),
+            nodes: PORTS.iter().map(|p| crate::cells::amu_layout::array_port(p, k)).collect(),
+            model: CELL.to_string(),
+            params: vec![],
+        });
+    }
+    cells.push(array);
+    cells
+}
+
+pub fn array_to_spice(sizes: &Sizes, channels: usize) -> String {
+    let mut text = String::new();
+    for subckt in array_schematic(sizes, channels) {
+        let title = match subckt.name.as_str() {
+            OPAMP_CELL => "amu_opamp: two-stage Miller op-amp, PMOS input pair, NMOS mirror load, NMOS common-source output".to_string(),
+            CELL => "amu: analog memory unit, flip-around hold of two capacitors with its switches, clamp and drivers".to_string(),
+            _ => format!("amu_array: {channels} AMU slices in a row, sharing VDDA, VSS, VREF, BUS and BIAS"),
+        };
+        text.push_str(&subckt.to_spice(&title));
+        text.push('\n');
+    }
+    text
+}
+
 /// ngspice path of a sized device inside an instance `top` of the AMU
 pub fn probe(top: &str, device: &Device, parameter: &str) -> String {
     if device.cell == OPAMP_CELL {

@@ -1,6 +1,8 @@
 //! Cells of the DAC
 
 pub mod amu;
+pub mod amu_layout;
 pub mod holdcaps;
 pub mod ramp;
 pub mod ramp_layout;
+pub mod rows;

@@ -6,12 +6,13 @@ use super::ramp::{self, BUFFER_CELL, BUFFER_PORTS, SOURCE_CELL, SOURCE_PORTS};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
 use crate::layout::mim::{self, UnitKind};
+use super::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, Parts, TAB_CLEARANCE};
 use crate::layout::mos::{self, Finger, Flavour, Row, RowSpec, Segment, Track};
 use crate::layout::resistor::{self, ResistorSpec};
 use crate::layout::route::{self, Trunks};
 use crate::layout::rules::{self, Layer, VIA3};
 use crate::layout::vias;
-use crate::size::sizes::{Device, Sizes};
+use crate::size::sizes::Sizes;
 
 pub const RAMP_CAP_UNIT_CELL: &str = "ramp_cr_unit";
 pub const MILLER_CAP_UNIT_CELL: &str = "ramp_cc_unit";
@@ -23,8 +24,6 @@ const RING_GAP: Nm = 1500;
 const UNIT_GAP: Nm = 1200;
 const STRAP_WIDTH: Nm = 2000;
 const PIN_LENGTH: Nm = 1000;
-/// Clearance kept around a tab's via stack in the trunk column
-const TAB_CLEARANCE: Nm = 1500;
 /// Kept on top of the nwell spacing between the n+ ring and the wells inside it
 const WELL_MARGIN: Nm = 100;
 
@@ -57,95 +56,6 @@ fn check_instances(sizes: &Sizes) -> Result<(), String> {
     Ok(())
 }
 
-struct Parts<'a> {
-    sizes: &'a Sizes,
-}
-
-impl Parts<'_> {
-    fn device(&self, name: &str) -> Result<&Device, String> {
-        self.sizes.device.iter().find(|d| d.name == name).ok_or_else(|| format!("sizes.toml has no device {name}"))
-    }
-
-    /// Every finger of a device, source on the left
-    fn fingers(&self, name: &str) -> Result<Vec<Finger>, String> {
-        let device = self.device(name)?;
-        let w = rules::on_grid((device.w_um * 1000.0 / device.fingers as f64).round() as Nm);
-        let l = rules::on_grid((device.l_um * 1000.0).round() as Nm);
-        let finger = Finger {
-            device: device.name.clone(),
-            left: top_net(&device.cell, &device.source),
-            gate: top_net(&device.cell, &device.gate),
-            right: top_net(&device.cell, &device.drain),
-            w,
-            l,
-            dummy: false,
-        };
-        Ok(vec![finger; device.fingers as usize])
-    }
-
-    fn body(&self, name: &str) -> Result<String, String> {
-        let device = self.device(name)?;
-        Ok(top_net(&device.cell, &device.body))
-    }
-
-    fn flavour(&self, name: &str) -> Result<Flavour, String> {
-        Flavour::from_model(&self.device(name)?.model)
-    }
-}
-
-/// A dummy finger like `like`, every terminal on `body`
-fn dummy(like: &Finger, body: &str) -> Finger {
-    Finger { device: format!("dummy_{body}"), left: body.into(), gate: body.into(), right: body.into(), w: like.w, l: like.l, dummy: true }
-}
-
-/// Fingers of several devices in the order a pattern of their letters gives
-fn interleave(pattern: &str, groups: &[(char, Vec<Finger>)]) -> Result<Vec<Finger>, String> {
-    let mut left: BTreeMap<char, Vec<Finger>> = groups.iter().map(|(c, f)| (*c, f.clone())).collect();
-    let mut out = Vec::new();
-    for letter in pattern.chars() {
-        let pool = left.get_mut(&letter).ok_or_else(|| format!("pattern {pattern} names no group {letter}"))?;
-        out.push(pool.pop().ok_or_else(|| format!("pattern {pattern} asks more fingers of {letter} than there are"))?);
-    }
-    if let Some((letter, rest)) = left.iter().find(|(_, f)| !f.is_empty()) {
-        return Err(format!("pattern {pattern} leaves {} fingers of {letter}", rest.len()));
-    }
-    Ok(out)
-}
-
-/// A symmetric order of `a` fingers of one device and `b` of another, as letters A and B: one
-/// half spreads the fingers evenly, the other mirrors it, and odd ones go to the middle. Fingers
-/// go in pairs that share a drain wherever the counts allow it.
-pub fn centroid_pattern(a: usize, b: usize) -> String {
-    let paired = a % 2 == 0 && b % 2 == 0 && (a / 2 % 2 == 0 || b / 2 % 2 == 0);
-    let unit = if paired { 2 } else { 1 };
-    let (a, b) = (a / unit, b / unit);
-    let (half_a, half_b) = (a / 2, b / 2);
-    let count = half_a + half_b;
-    let mut half = String::new();
-    for k in 0..count {
-        let before = k * half_b / count.max(1);
-        let after = (k + 1) * half_b / count.max(1);
-        half.push(if after > before { 'B' } else { 'A' });
-    }
-    let middle: String = "A".repeat(a % 2) + &"B".repeat(b % 2);
-    let whole: String = half.chars().chain(middle.chars()).chain(half.chars().rev()).collect();
-    whole.chars().flat_map(|c| std::iter::repeat_n(c, unit)).collect()
-}
-
-/// Segment with a dummy at each end
-fn dummied(body: &str, fingers: Vec<Finger>, before: bool, after: bool) -> Segment {
-    let mut all = Vec::new();
-    if before {
-        all.push(dummy(&fingers[0], body));
-    }
-    let last = fingers[fingers.len() - 1].clone();
-    all.extend(fingers);
-    if after {
-        all.push(dummy(&last, body));
-    }
-    Segment { body: body.into(), fingers: all }
-}
-
 enum Part {
     Mos(RowSpec),
     Resistor(ResistorSpec),
@@ -153,7 +63,7 @@ enum Part {
 
 /// The rows from bottom to top: NMOS rows first, then the PMOS rows inside the n+ ring
 fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
-    let parts = Parts { sizes };
+    let parts = Parts { sizes, net: top_net };
     let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments });
     let fingers = |name: &str| parts.fingers(name);
     let matched = |a: &str, b: &str| -> Result<Vec<Finger>, String> {
@@ -200,7 +110,7 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
     let source_body = parts.body("MCAS")?;
     let cascodes = vec![
         dummied(&reference_body, reference_cascode[..half].to_vec(), true, false),
-        Segment { body: source_body.clone(), fingers: source_cascode },
+        Segment::new(&source_body, source_cascode),
         dummied(&reference_body, reference_cascode[half..].to_vec(), false, true),
     ];
 
@@ -222,7 +132,7 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
     output_mirrors.extend(dummied(vss, mirror, true, true).fingers);
     output_mirrors.extend(dummied(vss, sink, true, true).fingers);
     let n_rows = vec![
-        mos("output", parts.flavour("MSINK")?, vec![Segment { body: vss.into(), fingers: output_mirrors }]),
+        mos("output", parts.flavour("MSINK")?, vec![Segment::new(vss, output_mirrors)]),
         Part::Resistor(resistor),
         mos("native", parts.flavour("M1")?, vec![dummied(vss, native, true, true)]),
         mos("bias", parts.flavour("MTAIL")?, vec![dummied(vss, bias, true, true)]),
@@ -235,7 +145,7 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
     ];
     cascode_segments.extend(cascodes);
     let p_rows = vec![
-        mos("output_p", parts.flavour("MOUT")?, vec![Segment { body: vdda.into(), fingers: output_p }]),
+        mos("output_p", parts.flavour("MOUT")?, vec![Segment::new(vdda, output_p)]),
         mos("fold", parts.flavour("M3")?, vec![dummied(vdda, fold, true, true)]),
         mos("cascodes", Flavour::PLvt, cascode_segments),
         mos("source_a", parts.flavour("MP0")?, vec![dummied(vdda, source_a, true, true)]),
@@ -248,25 +158,6 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn centroid(pattern: &str, letter: char) -> f64 {
-        let places: Vec<usize> = pattern.chars().enumerate().filter(|(_, c)| *c == letter).map(|(k, _)| k).collect();
-        places.iter().sum::<usize>() as f64 / places.len() as f64
-    }
-
-    #[test]
-    fn patterns_share_one_centroid() {
-        for (a, b) in [(10, 4), (20, 20), (2, 2), (5, 2), (10, 10), (4, 4)] {
-            let pattern = centroid_pattern(a, b);
-            assert_eq!(pattern.matches('A').count(), a, "{pattern}");
-            assert_eq!(pattern.matches('B').count(), b, "{pattern}");
-            assert_eq!(centroid(&pattern, 'A'), centroid(&pattern, 'B'), "{a} and {b}: {pattern}");
-        }
-        assert_eq!(centroid_pattern(20, 20).len(), 40);
-        assert!(centroid_pattern(20, 20).starts_with("AABB"));
-        let odd = centroid_pattern(3, 3);
-        assert!((centroid(&odd, 'A') - centroid(&odd, 'B')).abs() <= 1.0, "{odd}");
-    }
 
     #[test]
     fn every_device_is_drawn_once() {
@@ -282,45 +173,6 @@ mod tests {
             assert_eq!(drawn, device.fingers as usize, "{}", device.name);
         }
     }
-}
-
-/// Free intervals of y in the trunk column, between the met2 that crosses it
-fn free_spans(tracks: &[Track], y0: Nm, y1: Nm) -> Vec<(Nm, Nm)> {
-    let mut busy: Vec<(Nm, Nm)> = tracks
-        .iter()
-        .map(|t| (t.y - t.width / 2 - TAB_CLEARANCE, t.y + t.width / 2 + TAB_CLEARANCE))
-        .collect();
-    busy.sort();
-    let mut spans = Vec::new();
-    let mut y = y0;
-    for (b0, b1) in busy {
-        if b0 > y {
-            spans.push((y, b0.min(y1)));
-        }
-        y = y.max(b1);
-    }
-    if y < y1 {
-        spans.push((y, y1));
-    }
-    spans.into_iter().filter(|(a, b)| b > a).collect()
-}
-
-/// A point in a free span nearest to `want`
-fn free_y(spans: &[(Nm, Nm)], want: Nm, taken: &[Nm]) -> Result<Nm, String> {
-    let mut best: Option<Nm> = None;
-    for &(a, b) in spans {
-        let mut y = rules::on_grid(want.clamp(a, b));
-        while y <= b && taken.iter().any(|t| (t - y).abs() < 3 * TAB_CLEARANCE) {
-            y += TAB_CLEARANCE;
-        }
-        if y > b {
-            continue;
-        }
-        if best.is_none_or(|best| (best - want).abs() > (y - want).abs()) {
-            best = Some(y);
-        }
-    }
-    best.ok_or_else(|| "no free height in the trunk column for a capacitor's tab".to_string())
 }
 
 /// The ramp generator's layout

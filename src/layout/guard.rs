@@ -87,15 +87,17 @@ impl Ring {
             }
         }
 
-        // li1 along the tap's centre line, with contacts all round
+        // li1 along the tap's centre line, with contacts all round; li1 reaches past the corner
+        // contacts so that it encloses them on two adjacent edges (li.5)
         let half = rules::LICON_SIZE / 2;
         let (bottom, top, left, right) = self.centres();
         let pitch = rules::LICON_SIZE + rules::LICON_SPACE;
+        let end = half + rules::LI_LICON_ENCLOSURE;
         let li = [
-            Rect::new(left - half, bottom - half, right + half, bottom + half),
-            Rect::new(left - half, top - half, right + half, top + half),
-            Rect::new(left - half, bottom - half, left + half, top + half),
-            Rect::new(right - half, bottom - half, right + half, top + half),
+            Rect::new(left - end, bottom - half, right + end, bottom + half),
+            Rect::new(left - end, top - half, right + end, top + half),
+            Rect::new(left - half, bottom - end, left + half, top + end),
+            Rect::new(right - half, bottom - end, right + half, top + end),
         ];
         for rect in li {
             add(Layer::Li, rect);

@@ -36,6 +36,10 @@ pub enum Flavour {
     PLvt,
     /// nfet_03v3_nvt, thick oxide, in the substrate
     Native,
+    /// nfet_01v8, regular threshold, in the substrate
+    N,
+    /// pfet_01v8, regular threshold, in an nwell
+    P,
 }
 
 impl Flavour {
@@ -44,12 +48,20 @@ impl Flavour {
             "nfet_01v8_lvt" => Ok(Flavour::NLvt),
             "pfet_01v8_lvt" => Ok(Flavour::PLvt),
             "nfet_03v3_nvt" => Ok(Flavour::Native),
+            "nfet_01v8" => Ok(Flavour::N),
+            "pfet_01v8" => Ok(Flavour::P),
             other => Err(format!("no MOS generator for {other}")),
         }
     }
 
     pub fn is_p(self) -> bool {
-        self == Flavour::PLvt
+        self == Flavour::PLvt || self == Flavour::P
+    }
+
+    /// Whether the gates take the low-threshold implant: the lvt devices, and the native
+    /// device, which the kit marks with it too
+    pub fn takes_lvtn(self) -> bool {
+        !matches!(self, Flavour::N | Flavour::P)
     }
 
     fn diff_space(self) -> Nm {
@@ -85,6 +97,15 @@ impl Finger {
 pub struct Segment {
     pub body: String,
     pub fingers: Vec<Finger>,
+    /// Fingers keep their own source and drain regions, in the order and sense given, where
+    /// a schematic counts each finger's junctions whole
+    pub apart: bool,
+}
+
+impl Segment {
+    pub fn new(body: &str, fingers: Vec<Finger>) -> Segment {
+        Segment { body: body.to_string(), fingers, apart: false }
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -151,6 +172,21 @@ pub fn orient(fingers: &[Finger]) -> Vec<Finger> {
     out
 }
 
+/// How far a gate's contact pad reaches past each side of a gate of length `l`
+fn pad_overhang(l: Nm) -> Nm {
+    ((rules::LICON_SIZE + 2 * rules::POLY_LICON_ENCLOSURE_END - l) / 2).max(0)
+}
+
+/// Width of the region that two neighbouring fingers share: where their gates differ, wide
+/// enough that their contact pads keep the poly spacing
+fn shared_region(before: &Finger, after: &Finger) -> Nm {
+    if before.gate == after.gate {
+        return REGION;
+    }
+    let least = rules::POLY_SPACE + pad_overhang(before.l) + pad_overhang(after.l);
+    REGION.max((least + 2 * rules::GRID - 1) / (2 * rules::GRID) * (2 * rules::GRID))
+}
+
 struct Island {
     x0: Nm,
     x1: Nm,
@@ -201,10 +237,10 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
             x += if flavour.is_p() { well_gap } else { 2 * TAP_OVERHANG };
         }
         let segment_start = x;
-        let fingers = orient(&segment.fingers);
+        let fingers = if segment.apart { segment.fingers.clone() } else { orient(&segment.fingers) };
         let mut open: Option<(Nm, Nm)> = None;
         for (k, finger) in fingers.iter().enumerate() {
-            let joins = k > 0 && fingers[k - 1].right == finger.left && fingers[k - 1].w == finger.w;
+            let joins = !segment.apart && k > 0 && fingers[k - 1].right == finger.left && fingers[k - 1].w == finger.w;
             if !joins {
                 if let Some((start, w)) = open.take() {
                     columns.push(Column { net: fingers[k - 1].right.clone(), x: x + REGION / 2, w });
@@ -216,8 +252,9 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
                 columns.push(Column { net: finger.left.clone(), x: x + REGION / 2, w: finger.w });
                 x += REGION;
             } else {
-                columns.push(Column { net: finger.left.clone(), x: x + REGION / 2, w: finger.w });
-                x += REGION;
+                let region = shared_region(&fingers[k - 1], finger);
+                columns.push(Column { net: finger.left.clone(), x: x + region / 2, w: finger.w });
+                x += region;
             }
             gates.push((finger.clone(), Rect::new(x, 0, x + finger.l, finger.w)));
             x += finger.l;
@@ -420,7 +457,9 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
     let implant = if flavour.is_p() { Layer::Psdm } else { Layer::Nsdm };
     add(implant, diff_box.grow(rules::IMPLANT_ENCLOSURE));
     let gate_box = out.gates.iter().skip(1).fold(out.gates[0].1, |b, (_, g)| b.union(g));
-    add(Layer::Lvtn, gate_box.grow(rules::LVTN_GATE_ENCLOSURE));
+    if flavour.takes_lvtn() {
+        add(Layer::Lvtn, gate_box.grow(rules::LVTN_GATE_ENCLOSURE));
+    }
     if flavour == Flavour::Native {
         add(Layer::Hvntm, diff_box.grow(rules::HVNTM_ENCLOSURE));
         for (_, gate) in &out.gates {
@@ -536,7 +575,7 @@ mod tests {
         let spec = RowSpec {
             name: "test".into(),
             flavour: Flavour::NLvt,
-            segments: vec![Segment { body: "VSS".into(), fingers: vec![finger("A", "P", "G", "X"), finger("B", "Y", "G", "Z")] }],
+            segments: vec![Segment::new("VSS", vec![finger("A", "P", "G", "X"), finger("B", "Y", "G", "Z")])],
         };
         let row = row(&spec).unwrap();
         let islands = row.shapes.iter().filter(|s| s.layer == Layer::Diff).count();
@@ -552,10 +591,44 @@ mod tests {
         let spec = RowSpec {
             name: "test".into(),
             flavour: Flavour::NLvt,
-            segments: vec![Segment { body: "VSS".into(), fingers: vec![finger("A", "VSS", "G", "X"), finger("B", "Y", "G", "VSS")] }],
+            segments: vec![Segment::new("VSS", vec![finger("A", "VSS", "G", "X"), finger("B", "Y", "G", "VSS")])],
         };
         let row = row(&spec).unwrap();
         assert_eq!(row.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 1);
+    }
+
+    #[test]
+    fn short_gates_of_two_nets_keep_their_pads_apart() {
+        let mut a = finger("A", "S", "GA", "X");
+        let mut b = finger("B", "X", "GB", "D");
+        (a.l, b.l) = (150, 150);
+        let spec = RowSpec { name: "t".into(), flavour: Flavour::N, segments: vec![Segment::new("VSS", vec![a.clone(), b.clone()])] };
+        let drawn = row(&spec).unwrap();
+        assert_eq!(drawn.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 1, "the region is shared");
+        let polys: Vec<Rect> = drawn.shapes.iter().filter(|s| s.layer == Layer::Poly && s.rect.y0 > drawn.gates[0].1.y1).map(|s| s.rect).collect();
+        for p in &polys {
+            for q in &polys {
+                if p.x1 <= q.x0 {
+                    assert!(q.x0 - p.x1 >= rules::POLY_SPACE, "pads {p:?} and {q:?}");
+                }
+            }
+        }
+        assert!(!drawn.shapes.iter().any(|s| s.layer == Layer::Lvtn), "regular devices take no lvtn");
+        b.gate = "GA".into();
+        let same = row(&RowSpec { segments: vec![Segment::new("VSS", vec![a, b])], ..spec }).unwrap();
+        assert_eq!(same.gates[1].1.x0 - same.gates[0].1.x1, REGION);
+    }
+
+    #[test]
+    fn apart_fingers_keep_their_own_regions() {
+        let fingers = vec![finger("A", "S", "G", "D"), finger("A", "S", "G", "D"), finger("A", "S", "G", "D")];
+        let mut segment = Segment::new("VDDA", fingers);
+        let shared = row(&RowSpec { name: "t".into(), flavour: Flavour::P, segments: vec![segment.clone()] }).unwrap();
+        assert_eq!(shared.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 1);
+        segment.apart = true;
+        let apart = row(&RowSpec { name: "t".into(), flavour: Flavour::P, segments: vec![segment] }).unwrap();
+        assert_eq!(apart.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 3);
+        assert!(apart.wells.len() == 1);
     }
 
     #[test]
@@ -563,7 +636,7 @@ mod tests {
         let native = |w: Nm, l: Nm| {
             let mut f = finger("A", "S", "G", "D");
             (f.w, f.l) = (w, l);
-            RowSpec { name: "n".into(), flavour: Flavour::Native, segments: vec![Segment { body: "VSS".into(), fingers: vec![f] }] }
+            RowSpec { name: "n".into(), flavour: Flavour::Native, segments: vec![Segment::new("VSS", vec![f])] }
         };
         assert!(row(&native(2000, rules::NATIVE_MIN_LENGTH)).is_ok());
         assert!(row(&native(2000, rules::NATIVE_MIN_LENGTH - rules::GRID)).is_err());

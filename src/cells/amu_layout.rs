@@ -1,0 +1,577 @@
+//! AMU slice layout, and the row of slices that tiles them
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use super::amu::{self, HOLD_NODE, OPAMP_CELL, OPAMP_INSTANCE, OPAMP_PORTS};
+use super::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, Parts, TAB_CLEARANCE};
+use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
+use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
+use crate::layout::mim::{self, UnitKind};
+use crate::layout::mos::{self, Finger, Flavour, Row, RowSpec, Segment, Track};
+use crate::layout::resistor::{self, ResistorSpec};
+use crate::layout::route::{self, Trunks};
+use crate::layout::rules::{self, Layer, VIA3};
+use crate::layout::vias;
+use crate::size::sizes::Sizes;
+
+pub const ARRAY_CELL: &str = "amu_array";
+/// The slice as the array places it: the AMU's shapes without its port labels, so that the
+/// channels' ports are labelled once, in the array's own cell
+pub const SLICE_CELL: &str = "amu_slice";
+pub const MILLER_CAP_UNIT_CELL: &str = "amu_cc_unit";
+
+/// Ports that run straight through the slice on met2, from its left edge to its right edge
+pub const THROUGH: [&str; 5] = ["VSS", "VREF", "BUS", "BIAS", "VDDA"];
+/// Ports on the top edge, which faces the sequencer
+pub const TOP_PORTS: [&str; 5] = ["PH_CLAMP", "PH_HOLD_A", "PH_TRACK_A", "PH_TRACK_B", "OUT"];
+/// Ports on the bottom edge, which faces the hold-capacitor array
+pub const BOTTOM_PORTS: [&str; 4] = ["CA_TOP", "CA_BOT", "CB_TOP", "CB_BOT"];
+/// Trunks that come first in the column, leftmost: the hold node and the bottom plates between
+/// the quiet VSS and VREF trunks, so that no logic trunk runs beside them
+const SHIELDED_ORDER: [&str; 5] = ["VSS", "CA_BOT", HOLD_NODE, "CB_BOT", "VREF"];
+
+/// Gap between the rows, and between rows and rings
+const ROW_GAP: Nm = 600;
+const RING_GAP: Nm = 1500;
+/// Gap between the Miller capacitor's units on their shared bottom plate
+const UNIT_GAP: Nm = 1200;
+const STRAP_WIDTH: Nm = 2000;
+const PIN_LENGTH: Nm = 1000;
+/// Kept on top of the nwell spacing between the n+ ring and the wells inside it
+const WELL_MARGIN: Nm = 100;
+/// Width of the supply lines that run through the slice
+const THROUGH_SUPPLY_WIDTH: Nm = 1200;
+/// Devices of a side's driver chain in its first logic row
+const LOGIC_SPLIT: usize = 12;
+/// Pitch of the ring's contacts, to which the slices' pitch is rounded so that the contacts of
+/// the tap side that two neighbours share fall on each other
+const RING_CONTACT_PITCH: Nm = rules::LICON_SIZE + rules::LICON_SPACE;
+/// Rows that hold the op-amp's PMOS sources: the tail's with its diode, then the second stage's
+const BIAS_ROWS: usize = 5;
+
+/// Nets of the AMU's devices, with the op-amp's ports replaced by the nets that they meet and
+/// its inner nets named after its instance
+pub fn top_net(cell: &str, net: &str) -> String {
+    if cell != OPAMP_CELL {
+        return net.to_string();
+    }
+    let nodes = ["VDDA", "VSS", "VREF", HOLD_NODE, "OUT", "BIAS"];
+    match OPAMP_PORTS.iter().position(|p| *p == net) {
+        Some(k) => nodes[k].to_string(),
+        None => format!("{OPAMP_INSTANCE}_{net}"),
+    }
+}
+
+/// Check that the AMU's op-amp instance meets the op-amp as `top_net` assumes
+fn check_instance(sizes: &Sizes) -> Result<(), String> {
+    let cells = amu::schematic(sizes);
+    let top = cells.last().ok_or("the AMU schematic is empty")?;
+    let card = top.devices.iter().find(|d| d.model == OPAMP_CELL).ok_or("the AMU schematic has no op-amp")?;
+    for (port, node) in OPAMP_PORTS.iter().zip(&card.nodes) {
+        if &top_net(OPAMP_CELL, port) != node {
+            return Err(format!("instance {} meets {port} with {node}; the layout assumes {}", card.name, top_net(OPAMP_CELL, port)));
+        }
+    }
+    Ok(())
+}
+
+/// Logic devices of one side of the drivers (`side` A or B), of one type (`kind` N or P), in the
+/// order of the chain from the feedback gate to the top switch's driver
+fn logic_names(side: char, kind: char) -> Vec<String> {
+    let (a, b) = if kind == 'N' { ("NA", "NB") } else { ("PA", "PB") };
+    let mut names = vec![format!("MF{side}{a}"), format!("MF{side}{b}"), format!("MF{side}1{kind}"), format!("MF{side}2{kind}")];
+    for stage in 1..=3 {
+        names.push(format!("ML{side}{stage}{kind}"));
+    }
+    names.push(format!("ML{side}0{kind}"));
+    names.extend([format!("MG{side}{a}"), format!("MG{side}{b}"), format!("MG{side}1{kind}")]);
+    names.extend([format!("MT{side}{a}"), format!("MT{side}{b}"), format!("MB{side}{kind}")]);
+    for stage in 1..=6 {
+        names.push(format!("MD{side}{stage}{kind}"));
+    }
+    names.extend([format!("MP{side}{a}"), format!("MP{side}{b}"), format!("MP{side}1{kind}")]);
+    names
+}
+
+enum Part {
+    Mos(RowSpec),
+    Resistor(ResistorSpec),
+}
+
+/// The rows from bottom to top: NMOS rows first, then the PMOS rows inside the n+ ring, and the
+/// number of NMOS rows
+fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
+    let parts = Parts { sizes, net: top_net };
+    let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments });
+    fn names(list: &[String]) -> Vec<&str> {
+        list.iter().map(String::as_str).collect()
+    }
+    let vss = "VSS";
+    let vdda = "VDDA";
+
+    // drivers: each side's chain in two rows, the first half from the feedback gate to the
+    // sampling gate, and the shared inverters beside side A's; rows of a dozen devices keep
+    // their channels short enough that the taps reach the diffusion
+    let logic = |kind: char, shared: [&str; 3]| -> Result<Vec<Vec<Finger>>, String> {
+        let mut out = Vec::new();
+        for side in ['A', 'B'] {
+            let chain = logic_names(side, kind);
+            let (first, second) = chain.split_at(LOGIC_SPLIT);
+            let mut row = if side == 'A' { parts.all(&shared)? } else { Vec::new() };
+            row.extend(parts.all(&names(first))?);
+            out.push(row);
+            out.push(parts.all(&names(second))?);
+        }
+        Ok(out)
+    };
+    let logic_n = logic('N', ["MHOLDNN", "MCLAMPNN", "MCLAMPN"])?;
+    let logic_p = logic('P', ["MHOLDNP", "MCLAMPNP", "MCLAMPP"])?;
+
+    // the op-amp's NMOS: second stage, and the mirror load in common centroid, each between dummies
+    let second = parts.fingers("MA6")?;
+    let (ma3, ma4) = (parts.fingers("MA3")?, parts.fingers("MA4")?);
+    let load = interleave(&centroid_pattern(ma3.len(), ma4.len()), &[('A', ma3), ('B', ma4)])?;
+
+    // switches: side A's outward, the clamp in the middle, side B's mirrored; the hold node's
+    // diffusions lie between two gates of their own device
+    let mut switch_n = parts.all(&["MOUTAN", "MBUSAN", "MREFA", "MINNA", "MCLAMP1N", "MCLAMP2N", "MCLAMP3"])?;
+    switch_n.extend(parts.all(&["MINNB", "MREFB", "MBUSBN", "MOUTBN"])?);
+    let switch_p = parts.all(&["MOUTAP", "MBUSAP", "MBUSBP", "MOUTBP"])?;
+
+    // leakage returns keep a drain each on the hold node, as the sizer counted them
+    let returns: Vec<Finger> = parts.all(&["MRETI1", "MRETI2", "MRETI3", "MRETI4", "MRETI5"])?;
+    let clamp_p = parts.all(&["MCLAMP2P", "MCLAMP1P"])?;
+
+    // input pair: two rows cross-coupled, pairs of fingers sharing a drain, dummies at both ends
+    let (ma1, ma2) = (parts.fingers("MA1")?, parts.fingers("MA2")?);
+    if ma1.len() != ma2.len() || ma1.len() % 4 != 0 {
+        return Err(format!("the pair rows need fingers in fours; MA1 has {} and MA2 {}", ma1.len(), ma2.len()));
+    }
+    let per_row = ma1.len() / 2;
+    let first_pattern: String = (0..per_row / 2).map(|k| if k % 2 == 0 { "AABB" } else { "BBAA" }).collect::<String>();
+    let first_pattern: String = first_pattern.chars().take(2 * per_row).collect();
+    let second_pattern: String = first_pattern.chars().map(|c| if c == 'A' { 'B' } else { 'A' }).collect();
+    let (ma1_a, ma1_b) = ma1.split_at(per_row);
+    let (ma2_a, ma2_b) = ma2.split_at(per_row);
+    let pair_1 = interleave(&first_pattern, &[('A', ma1_a.to_vec()), ('B', ma2_a.to_vec())])?;
+    let pair_2 = interleave(&second_pattern, &[('A', ma1_b.to_vec()), ('B', ma2_b.to_vec())])?;
+    let tail = parts.body("MA1")?;
+
+    // bias rows: the tail source around its diode in the first, the second stage's source after
+    let ma5 = parts.fingers("MA5")?;
+    let half = ma5.len() / 2;
+    let mut bias_rows: Vec<Vec<Finger>> = vec![[ma5[..half].to_vec(), parts.fingers("MA8")?, ma5[half..].to_vec()].concat()];
+    let ma7 = parts.fingers("MA7")?;
+    let share = ma7.len().div_ceil(BIAS_ROWS - 1);
+    for chunk in ma7.chunks(share) {
+        bias_rows.push(chunk.to_vec());
+    }
+
+    let resistor = sizes.resistor.iter().find(|r| r.name == "RZA").ok_or("sizes.toml has no resistor RZA")?;
+    let resistor = ResistorSpec {
+        name: resistor.name.clone(),
+        w: rules::on_grid((resistor.w_um * 1000.0).round() as Nm),
+        l: rules::on_grid((resistor.l_um * 1000.0).round() as Nm),
+        a: top_net(&resistor.cell, &resistor.a),
+        b: top_net(&resistor.cell, &resistor.b),
+        body: top_net(&resistor.cell, &resistor.body),
+    };
+
+    let logic_rows = |prefix: &str, rows: Vec<Vec<Finger>>, body: &str, flavour: Flavour| -> Vec<Part> {
+        let labels = ["a1", "a2", "b1", "b2"];
+        rows.into_iter().zip(labels).map(|(fingers, label)| mos(&format!("{prefix}_{label}"), flavour, vec![Segment::new(body, fingers)])).collect()
+    };
+    let mut n_rows = logic_rows("logic_n", logic_n, vss, parts.flavour("MFANA")?);
+    n_rows.extend(vec![
+        mos("second", parts.flavour("MA6")?, vec![dummied(vss, second, true, true)]),
+        mos("load", parts.flavour("MA3")?, vec![dummied(vss, load, true, true)]),
+        Part::Resistor(resistor),
+        mos("switch_n", parts.flavour("MINNA")?, vec![Segment::new(vss, switch_n)]),
+    ]);
+    let mut p_rows = vec![
+        mos("returns", parts.flavour("MRETI1")?, vec![Segment { apart: true, ..Segment::new(vdda, returns) }, Segment::new(vdda, clamp_p)]),
+        mos("pair_1", parts.flavour("MA1")?, vec![dummied(&tail, pair_1, true, true)]),
+        mos("pair_2", parts.flavour("MA1")?, vec![dummied(&tail, pair_2, true, true)]),
+        mos("switch_p", parts.flavour("MBUSAP")?, vec![Segment::new(vdda, switch_p)]),
+    ];
+    p_rows.extend(logic_rows("logic_p", logic_p, vdda, parts.flavour("MFAPA")?));
+    for (k, fingers) in bias_rows.into_iter().enumerate() {
+        p_rows.push(mos(&format!("bias_{}", k + 1), parts.flavour("MA7")?, vec![dummied(vdda, fingers, true, true)]));
+    }
+    let n_count = n_rows.len();
+    Ok((n_rows.into_iter().chain(p_rows).collect(), n_count))
+}
+
+/// The slice and where its edges lie
+pub struct Slice {
+    pub library: Library,
+    /// Distance between neighbouring slices: the outer edges of their p+ rings' taps, less the
+    /// one tap side that two neighbours share
+    pub pitch: Nm,
+    /// Outer edge of the slice's p+ ring's tap, after the move to the origin
+    pub ring: Rect,
+}
+
+/// The AMU slice's layout, top cell amu
+pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
+    check_instance(sizes)?;
+    let (parts, n_count) = rows(sizes)?;
+    let mut drawn: Vec<(String, Row)> = Vec::new();
+    for part in &parts {
+        match part {
+            Part::Mos(spec) => drawn.push((spec.name.clone(), mos::row(spec)?)),
+            Part::Resistor(spec) => drawn.push((format!("resistor_{}", spec.name.to_lowercase()), resistor::row(spec)?)),
+        }
+    }
+
+    // nets that need a trunk: more than one track, a port, or a capacitor plate
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    for (_, row) in &drawn {
+        for track in &row.tracks {
+            *count.entry(track.net.clone()).or_default() += 1;
+        }
+    }
+    let cc = sizes.capacitor.iter().find(|c| c.name == "CCA").ok_or("sizes.toml has no capacitor CCA")?;
+    let cc_top = top_net(&cc.cell, &cc.top);
+    let cc_bottom = top_net(&cc.cell, &cc.bottom);
+    let mut order: Vec<String> = SHIELDED_ORDER.iter().map(|s| s.to_string()).collect();
+    order.extend(["VDDA".to_string(), cc_bottom.clone(), cc_top.clone()]);
+    let mut wanted: BTreeSet<String> = count.iter().filter(|(_, &n)| n > 1).map(|(net, _)| net.clone()).collect();
+    wanted.extend(amu::PORTS.iter().map(|p| p.to_string()));
+    wanted.extend([cc_top.clone(), cc_bottom.clone()]);
+    for net in wanted {
+        if !order.contains(&net) {
+            order.push(net);
+        }
+    }
+    for net in amu::PORTS.iter().chain([&HOLD_NODE]) {
+        if !count.contains_key(*net) {
+            return Err(format!("net {net} reaches no device"));
+        }
+    }
+
+    // the through lines in a band above the ring's bottom side, then the rows above each other
+    let ring = RING_TAP_WIDTH + rules::IMPLANT_ENCLOSURE;
+    let mut trunks = Trunks::new(&order, ring + RING_GAP);
+    let n_ring_space = rules::NWELL_ENCLOSURE + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH + RING_GAP;
+    let rows_x0 = rules::on_grid_up(trunks.x1 + n_ring_space + RING_GAP);
+    let mut through_y: Vec<(String, Nm, Nm)> = Vec::new();
+    let mut y = ring + RING_GAP;
+    for net in THROUGH {
+        let w = through_width(net);
+        through_y.push((net.to_string(), y + w / 2, w));
+        y += w + 2 * mos::TRACK_SPACE;
+    }
+    y += RING_GAP;
+
+    let mut top = Cell::new(amu::CELL);
+    let mut library = Library::default();
+    let mut tracks: Vec<Track> = Vec::new();
+    let rows_y0 = y;
+    let mut p_y0 = 0;
+    let mut p_y1 = 0;
+    let mut n_y1 = 0;
+    let mut rows_x1 = rows_x0;
+    let mut wells: Vec<Vec<(String, Rect)>> = Vec::new();
+    for (k, (name, row)) in drawn.iter().enumerate() {
+        if k == n_count {
+            n_y1 = y - ROW_GAP;
+            y += n_ring_space;
+            p_y0 = y;
+        }
+        // a PMOS row whose well is on another net than the row below keeps the nwell spacing
+        if k > n_count {
+            let below = &drawn[k - 1].1;
+            let other = below.wells.iter().any(|(net, _)| row.wells.iter().any(|(n, _)| n != net));
+            if other {
+                let below_top = below.wells.iter().map(|(_, r)| r.y1).max().unwrap_or(0);
+                let gap = below.height - below_top + ROW_GAP;
+                if gap < rules::NWELL_SPACE + rules::NWELL_ENCLOSURE {
+                    y += rules::on_grid_up(rules::NWELL_SPACE + rules::NWELL_ENCLOSURE - gap);
+                }
+            }
+        }
+        let cell_name = format!("amu_row_{name}");
+        let mut cell = Cell::new(&cell_name);
+        cell.add_all(row.shapes.iter().cloned());
+        library.cells.push(cell);
+        let dy = y + if k >= n_count { rules::NWELL_ENCLOSURE } else { 0 };
+        top.place(format!("row_{name}"), &cell_name, Transform::shift(rows_x0, dy));
+        for track in &row.tracks {
+            tracks.push(Track { y: track.y + dy, x0: track.x0 + rows_x0, x1: track.x1 + rows_x0, ..track.clone() });
+        }
+        rows_x1 = rows_x1.max(rows_x0 + row.width);
+        wells.push(row.wells.iter().map(|(net, r)| (net.clone(), r.translate(rows_x0, dy))).collect());
+        y = dy + row.height + ROW_GAP;
+        if k >= n_count {
+            p_y1 = y - ROW_GAP + rules::NWELL_ENCLOSURE;
+        }
+    }
+    let rows_y1 = p_y1;
+    top.add_all(trunks.join(&tracks)?);
+
+    // join the wells of neighbouring rows on one net
+    for pair in wells.windows(2) {
+        for (net, below) in &pair[0] {
+            for (other, above) in &pair[1] {
+                let (x0, x1) = (below.x0.max(above.x0), below.x1.min(above.x1));
+                if net == other && x1 - x0 >= rules::NWELL_WIDTH {
+                    top.add(Layer::Nwell, Rect::new(x0, below.y1, x1, above.y0));
+                } else if below.x0 < above.x1 && above.x0 < below.x1 && above.y0 - below.y1 < rules::NWELL_SPACE {
+                    return Err(format!("wells on {net} and {other} of neighbouring rows lie closer than the nwell spacing"));
+                }
+            }
+        }
+    }
+
+    // n+ ring on VDDA around the PMOS rows, tied where a VDDA track crosses its left side
+    let n_outer = Rect::new(
+        trunks.x1 + RING_GAP,
+        p_y0 - rules::NWELL_SPACE - WELL_MARGIN - rules::NWELL_ENCLOSURE - RING_TAP_WIDTH,
+        rows_x1 + rules::NWELL_ENCLOSURE + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH,
+        p_y1 + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH,
+    );
+    let n_ring = Ring::new(RingKind::N, n_outer, "VDDA")?;
+    top.add_all(n_ring.shapes());
+    let vdda_track = tracks
+        .iter()
+        .filter(|t| t.net == "VDDA" && t.y > n_outer.y0 && t.y < n_outer.y1)
+        .min_by_key(|t| t.y)
+        .ok_or("no VDDA track crosses the n+ ring")?;
+    top.add_all(n_ring.tie(Side::Left, vdda_track.y - 400, vdda_track.y + 400));
+    mos::shapes_via(&mut top.shapes, n_outer.x0 + RING_TAP_WIDTH / 2, vdda_track.y);
+
+    // the Miller capacitor over the NMOS rows, on one bottom plate (OUT), top plates joined on met4
+    let side = rules::on_grid((cc.unit_w_um * 1000.0).round() as Nm);
+    let pitch = side + UNIT_GAP;
+    let columns = (cc.units as Nm).min(((rows_x1 - rows_x0 - 2 * RING_GAP + UNIT_GAP) / pitch).max(1));
+    library.cells.push(mim::mim_unit(MILLER_CAP_UNIT_CELL, side, side, UnitKind::Active)?);
+    let area_x0 = rows_x0 + RING_GAP;
+    let array_y0 = rows_y0 + RING_GAP;
+    let mut units: Vec<Rect> = Vec::new();
+    for index in 0..cc.units as Nm {
+        let (row, col) = (index / columns, index % columns);
+        let x = area_x0 + col * pitch;
+        let y = array_y0 + row * pitch;
+        top.place(format!("cc_{index}"), MILLER_CAP_UNIT_CELL, Transform::shift(x, y));
+        units.push(Rect::new(x, y, x + side, y + side));
+    }
+    let plate = units.iter().skip(1).fold(units[0], |b, u| b.union(u)).grow(rules::CAPM_MET3_ENCLOSURE);
+    if plate.y1 > n_y1 {
+        return Err(format!("the Miller capacitor reaches {} nm, above the NMOS rows' top at {n_y1} nm", plate.y1));
+    }
+    top.add(Layer::Met3, plate);
+    for unit in &units {
+        let cy = (unit.y0 + unit.y1) / 2;
+        let cx = (unit.x0 + unit.x1) / 2;
+        if units.iter().any(|u| u.x0 == unit.x1 + UNIT_GAP && u.y0 == unit.y0) {
+            top.add(Layer::Met4, Rect::new(unit.x1, cy - STRAP_WIDTH / 2, unit.x1 + UNIT_GAP, cy + STRAP_WIDTH / 2));
+        }
+        if units.iter().any(|u| u.x0 == unit.x0 && u.y0 == unit.y1 + UNIT_GAP) {
+            top.add(Layer::Met4, Rect::new(cx - STRAP_WIDTH / 2, unit.y1, cx + STRAP_WIDTH / 2, unit.y1 + UNIT_GAP));
+        }
+    }
+
+    // tabs from each plate to its trunk, at heights where no met2 track crosses the trunk
+    let crossing = |net: &str| -> Vec<Track> {
+        let x = trunks.x[net];
+        tracks.iter().filter(|t| trunks.x.get(&t.net).map_or(t.x0, |&tx| tx - mos::PAD_HEIGHT / 2) <= x + TAB_CLEARANCE).cloned().collect()
+    };
+    let first = units[0];
+    let y_top = free_y(&free_spans(&crossing(&cc_top), rows_y0, plate.y1), (first.y0 + first.y1) / 2, &[])?;
+    if y_top < first.y0 + STRAP_WIDTH || y_top > first.y1 - STRAP_WIDTH {
+        return Err("the Miller capacitor's top-plate tab lands beside its first unit".to_string());
+    }
+    let y_bottom = free_y(&free_spans(&crossing(&cc_bottom), rows_y0, plate.y1), plate.y0 + 2 * TAB_CLEARANCE, &[y_top])?;
+    if y_bottom < plate.y0 || y_bottom > plate.y1 {
+        return Err("the Miller capacitor's bottom-plate tab lands beside its plate".to_string());
+    }
+    for (net, y, layer, to_x) in [(&cc_top, y_top, Layer::Met4, first.x0 + VIA3.size), (&cc_bottom, y_bottom, Layer::Met3, plate.x0 + 1000)] {
+        let x = trunks.x[net.as_str()];
+        top.add_all(vias::stack(Layer::Met1, layer, x, y)?);
+        let half = if layer == Layer::Met3 { 1000 } else { STRAP_WIDTH / 2 };
+        top.add(layer, Rect::new(x - half, y - half, to_x, y + half));
+        trunks.reach(net, y);
+    }
+
+    // p+ ring on VSS around everything, with the top ports' pins above it
+    let least_x1 = rows_x1.max(n_outer.x1) + RING_GAP + RING_TAP_WIDTH;
+    let least_pitch = least_x1 - rules::IMPLANT_ENCLOSURE - RING_TAP_WIDTH;
+    let p_outer_x1 = rules::IMPLANT_ENCLOSURE + RING_TAP_WIDTH + (least_pitch + RING_CONTACT_PITCH - 1) / RING_CONTACT_PITCH * RING_CONTACT_PITCH;
+    let p_top = (rows_y1 + n_ring_space).max(n_outer.y1 + RING_GAP) + RING_TAP_WIDTH;
+    let p_outer = Rect::new(rules::IMPLANT_ENCLOSURE, rules::IMPLANT_ENCLOSURE, p_outer_x1, p_top);
+    let p_ring = Ring::new(RingKind::P, p_outer, "VSS")?;
+    top.add_all(p_ring.shapes());
+
+    // through lines, tied to their trunks and, for VSS, to the ring's sides
+    let mut pins: Vec<(String, Layer, Rect)> = Vec::new();
+    for (net, y, w) in &through_y {
+        let line = Rect::new(p_outer.x0, y - w / 2, p_outer.x1, y - w / 2 + w);
+        top.add(Layer::Met2, line);
+        mos::shapes_via(&mut top.shapes, trunks.x[net.as_str()], *y);
+        trunks.reach(net, *y);
+        if net == "VSS" {
+            for (side, x) in [(Side::Left, p_outer.x0 + RING_TAP_WIDTH / 2), (Side::Right, p_outer.x1 - RING_TAP_WIDTH / 2)] {
+                top.add_all(p_ring.tie(side, y - w / 2, y + w / 2));
+                mos::shapes_via(&mut top.shapes, x, *y);
+            }
+        }
+        pins.push((net.clone(), Layer::Met2, Rect::new(line.x0, line.y0, line.x0 + PIN_LENGTH, line.y1)));
+    }
+    let vss_x = trunks.x["VSS"];
+    let half = route::SUPPLY_TRUNK_WIDTH / 2;
+    top.add_all(p_ring.tie(Side::Bottom, vss_x - half, vss_x + half));
+    top.add_all(p_ring.tie(Side::Top, vss_x - half, vss_x + half));
+    trunks.reach("VSS", p_outer.y0 + RING_TAP_WIDTH / 2);
+    trunks.reach("VSS", p_outer.y1 - RING_TAP_WIDTH / 2);
+
+    // ports on the top and bottom edges: the trunks run on across the ring's side to the edge
+    let top_edge = p_outer.y1 + rules::IMPLANT_ENCLOSURE;
+    let bottom_edge = p_outer.y0 - rules::IMPLANT_ENCLOSURE;
+    for port in TOP_PORTS {
+        let x = trunks.x[port];
+        let half = route::trunk_width(port) / 2;
+        trunks.reach(port, top_edge - mos::PAD_HEIGHT / 2);
+        pins.push((port.to_string(), Layer::Met1, Rect::new(x - half, top_edge - PIN_LENGTH, x + half, top_edge)));
+    }
+    for port in BOTTOM_PORTS {
+        let x = trunks.x[port];
+        let half = route::trunk_width(port) / 2;
+        trunks.reach(port, bottom_edge + mos::PAD_HEIGHT / 2);
+        pins.push((port.to_string(), Layer::Met1, Rect::new(x - half, bottom_edge, x + half, bottom_edge + PIN_LENGTH)));
+    }
+    top.add_all(trunks.shapes());
+    for (name, layer, rect) in pins {
+        top.add_pin(name, layer, rect);
+    }
+
+    library.cells.insert(0, top);
+    library.move_to_origin(amu::CELL)?;
+    let bbox = library.bounding_box(amu::CELL)?;
+    if bbox.x0 != 0 || bbox.y0 != 0 {
+        return Err("the AMU slice did not move to the origin".to_string());
+    }
+    let ring = p_outer.translate(-(p_outer.x0 - rules::IMPLANT_ENCLOSURE), -(p_outer.y0 - rules::IMPLANT_ENCLOSURE));
+    Ok(Slice { library, pitch: ring.width() - RING_TAP_WIDTH, ring })
+}
+
+fn through_width(net: &str) -> Nm {
+    if net == "VSS" || net == "VDDA" {
+        THROUGH_SUPPLY_WIDTH
+    } else {
+        mos::TRACK_WIDTH
+    }
+}
+
+/// Port of channel `k` of the array for a port of the slice
+pub fn array_port(port: &str, k: usize) -> String {
+    match port {
+        "CA_TOP" => format!("CA{k}_TOP"),
+        "CA_BOT" => format!("CA{k}_BOT"),
+        "CB_TOP" => format!("CB{k}_TOP"),
+        "CB_BOT" => format!("CB{k}_BOT"),
+        _ if THROUGH.contains(&port) => port.to_string(),
+        _ => format!("{port}{k}"),
+    }
+}
+
+/// The array's ports: the through lines, then each channel's own
+pub fn array_ports(channels: usize) -> Vec<String> {
+    let mut ports: Vec<String> = amu::PORTS.iter().filter(|p| THROUGH.contains(p)).map(|p| p.to_string()).collect();
+    for k in 0..channels {
+        ports.extend(amu::PORTS.iter().filter(|p| !THROUGH.contains(p)).map(|p| array_port(p, k)));
+    }
+    ports
+}
+
+/// A row of `channels` slices at the slice's pitch, with every channel's ports labelled in the
+/// array's cell and the through lines' pins at the left edge
+pub fn array(slice: &Slice, channels: usize) -> Result<Library, String> {
+    let mut library = Library::default();
+    let amu_cell = slice.library.cell(amu::CELL).ok_or("the slice library has no AMU cell")?;
+    let mut bare = amu_cell.clone();
+    bare.name = SLICE_CELL.to_string();
+    bare.pins.clear();
+    let mut top = Cell::new(ARRAY_CELL);
+    for k in 0..channels {
+        let dx = k as Nm * slice.pitch;
+        top.place(format!("slice_{k}"), SLICE_CELL, Transform::shift(dx, 0));
+        for pin in &amu_cell.pins {
+            if THROUGH.contains(&pin.name.as_str()) && k > 0 {
+                continue;
+            }
+            top.add_pin(array_port(&pin.name, k), pin.layer, pin.rect.translate(dx, 0));
+        }
+    }
+    library.cells.push(top);
+    library.cells.push(bare);
+    library.cells.extend(slice.library.cells.iter().filter(|c| c.name != amu::CELL).cloned());
+    library.move_to_origin(ARRAY_CELL)?;
+    Ok(library)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sizes() -> Sizes {
+        Sizes::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/sizes.toml"))).unwrap()
+    }
+
+    #[test]
+    fn every_amu_device_is_drawn_once() {
+        let sizes = sizes();
+        let (parts, _) = rows(&sizes).unwrap();
+        for device in sizes.device.iter().filter(|d| amu::is_amu(d)) {
+            let drawn: usize = parts
+                .iter()
+                .filter_map(|p| if let Part::Mos(spec) = p { Some(spec) } else { None })
+                .flat_map(|spec| spec.segments.iter().flat_map(|s| s.fingers.iter()))
+                .filter(|f| f.device == device.name)
+                .count();
+            assert_eq!(drawn, device.fingers as usize, "{}", device.name);
+        }
+    }
+
+    #[test]
+    fn pair_rows_are_cross_coupled_and_dummied() {
+        let sizes = sizes();
+        let (parts, _) = rows(&sizes).unwrap();
+        let mut sum: BTreeMap<String, (f64, usize)> = BTreeMap::new();
+        for part in &parts {
+            let Part::Mos(spec) = part else { continue };
+            if !spec.name.starts_with("pair_") {
+                continue;
+            }
+            let fingers = &spec.segments[0].fingers;
+            assert!(fingers[0].dummy && fingers[fingers.len() - 1].dummy, "{} is dummied at both ends", spec.name);
+            for (k, finger) in fingers.iter().enumerate().filter(|(_, f)| !f.dummy) {
+                let entry = sum.entry(finger.device.clone()).or_default();
+                entry.0 += k as f64;
+                entry.1 += 1;
+            }
+        }
+        let centre = |name: &str| sum[name].0 / sum[name].1 as f64;
+        assert_eq!(centre("MA1"), centre("MA2"));
+    }
+
+    #[test]
+    fn logic_names_follow_the_schematic() {
+        let sizes = sizes();
+        for side in ['A', 'B'] {
+            for kind in ['N', 'P'] {
+                for name in logic_names(side, kind) {
+                    assert!(sizes.device.iter().any(|d| d.name == name), "{name}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn array_ports_name_each_channel() {
+        let ports = array_ports(2);
+        assert_eq!(&ports[..5], &["VDDA", "VSS", "VREF", "BUS", "BIAS"]);
+        assert!(ports.contains(&"CA1_BOT".to_string()) && ports.contains(&"PH_TRACK_B0".to_string()) && ports.contains(&"OUT1".to_string()));
+        assert_eq!(ports.len(), 5 + 2 * 9);
+    }
+}

@@ -9,7 +9,7 @@ CORNERS := tt,ss,ff,sf,fs
 TEMPS := -55,27,125
 PANRAMP := target/release/panramp
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
-VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice
+VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef
 
 .PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases crossings amu-crossings mc-long amu-results
 
@@ -18,7 +18,7 @@ all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
-$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice &: $(PANRAMP) sizes.toml
+$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef &: $(PANRAMP) sizes.toml
 	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
 
 # every cell again from the sizes as they are, without sizing again
@@ -68,11 +68,11 @@ crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds
 	python3 scripts/ramp_crossings.py -j $(JOBS) --out $(BUILD)/crossings --reference $(BUILD)/signoff/dac10/spec/ramp
 
 # the offset row over 500 mismatch samples at tt, outside CI
-mc-long: $(BUILD)/gds/holdcaps.gds $(BUILD)/spice/amu.spice
+mc-long: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 	signoff sim signoff/dac10.toml offset --samples 500 -j $(JOBS) --out $(BUILD)/mc-long
 
 # AMU benches at every crossing of the specification's ranges, outside CI
-amu-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/spice/amu.spice
+amu-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 	python3 scripts/amu_crossings.py -j $(JOBS) --out $(BUILD)/amu-crossings
 
 test: all unit-tests check-layout check-predictions signoff
@@ -88,6 +88,7 @@ plots: all
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/holdcaps.gds -rd png=doc/holdcaps.png
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/ramp.gds -rd png=doc/ramp.png
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/ramp.gds -rd png=doc/ramp_rows.png -rd hide=70/20,70/44,71/20,71/44,89/44
+	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/amu.gds -rd png=doc/amu.png
 	python3 scripts/plot_tables.py tables tt 27 0.8 doc/gmid_tt_27.png
 
 clean:

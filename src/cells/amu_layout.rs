@@ -26,9 +26,10 @@ pub const THROUGH: [&str; 5] = ["VSS", "VREF", "BUS", "BIAS", "VDDA"];
 pub const TOP_PORTS: [&str; 5] = ["PH_CLAMP", "PH_HOLD_A", "PH_TRACK_A", "PH_TRACK_B", "OUT"];
 /// Ports on the bottom edge, which faces the hold-capacitor array
 pub const BOTTOM_PORTS: [&str; 4] = ["CA_TOP", "CA_BOT", "CB_TOP", "CB_BOT"];
-/// Trunks that come first in the column, leftmost: the hold node and the bottom plates between
-/// the quiet VSS and VREF trunks, so that no logic trunk runs beside them
-const SHIELDED_ORDER: [&str; 5] = ["VSS", "CA_BOT", HOLD_NODE, "CB_BOT", "VREF"];
+/// Trunks that come last in the column, beside the rows: the bottom plates and the hold node.
+/// Their tracks then cross no other trunk, and the tracks that cross them belong to the rows
+/// around the hold node, whose nets are static while a capacitor holds
+const HOLD_TRUNKS: [&str; 3] = ["CA_BOT", "CB_BOT", HOLD_NODE];
 
 /// Gap between the rows, and between rows and rings
 const ROW_GAP: Nm = 600;
@@ -45,7 +46,7 @@ const THROUGH_SUPPLY_WIDTH: Nm = 1200;
 const LOGIC_SPLIT: usize = 12;
 /// Pitch of the ring's contacts, to which the slices' pitch is rounded so that the contacts of
 /// the tap side that two neighbours share fall on each other
-const RING_CONTACT_PITCH: Nm = rules::LICON_SIZE + rules::LICON_SPACE;
+const RING_CONTACT_PITCH: Nm = mos::CONTACT_PITCH;
 /// Rows that hold the op-amp's PMOS sources: the tail's with its diode, then the second stage's
 const BIAS_ROWS: usize = 5;
 
@@ -98,9 +99,9 @@ enum Part {
     Resistor(ResistorSpec),
 }
 
-/// The rows from bottom to top: NMOS rows first, then the PMOS rows inside the n+ ring, and the
-/// number of NMOS rows
-fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
+/// The rows from bottom to top: one NMOS row, the PMOS rows inside the n+ ring, then the other
+/// NMOS rows, with the indices where the PMOS rows start and end
+fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     let parts = Parts { sizes, net: top_net };
     let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments });
     fn names(list: &[String]) -> Vec<&str> {
@@ -132,10 +133,11 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
     let (ma3, ma4) = (parts.fingers("MA3")?, parts.fingers("MA4")?);
     let load = interleave(&centroid_pattern(ma3.len(), ma4.len()), &[('A', ma3), ('B', ma4)])?;
 
-    // switches: side A's outward, the clamp in the middle, side B's mirrored; the hold node's
-    // diffusions lie between two gates of their own device
-    let mut switch_n = parts.all(&["MOUTAN", "MBUSAN", "MREFA", "MINNA", "MCLAMP1N", "MCLAMP2N", "MCLAMP3"])?;
-    switch_n.extend(parts.all(&["MINNB", "MREFB", "MBUSBN", "MOUTBN"])?);
+    // switches on the bottom plates and the hold node in the lowest row, side A's left, the
+    // clamp in the middle and side B's mirrored, each hold-node diffusion between two gates of
+    // its own device; the top plates' switches go with the drivers
+    let hold = parts.all(&["MREFA", "MINNA", "MCLAMP1N", "MCLAMP2N", "MCLAMP3", "MINNB", "MREFB"])?;
+    let switch_n = parts.all(&["MOUTAN", "MBUSAN", "MBUSBN", "MOUTBN"])?;
     let switch_p = parts.all(&["MOUTAP", "MBUSAP", "MBUSBP", "MOUTBP"])?;
 
     // leakage returns keep a drain each on the hold node, as the sizer counted them
@@ -181,25 +183,29 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
         let labels = ["a1", "a2", "b1", "b2"];
         rows.into_iter().zip(labels).map(|(fingers, label)| mos(&format!("{prefix}_{label}"), flavour, vec![Segment::new(body, fingers)])).collect()
     };
-    let mut n_rows = logic_rows("logic_n", logic_n, vss, parts.flavour("MFANA")?);
-    n_rows.extend(vec![
-        mos("second", parts.flavour("MA6")?, vec![dummied(vss, second, true, true)]),
-        mos("load", parts.flavour("MA3")?, vec![dummied(vss, load, true, true)]),
-        Part::Resistor(resistor),
-        mos("switch_n", parts.flavour("MINNA")?, vec![Segment::new(vss, switch_n)]),
-    ]);
+    // the hold row alone below the PMOS rows, whose lowest rows carry the rest of the hold node
+    let low = vec![mos("hold", parts.flavour("MINNA")?, vec![Segment::new(vss, hold)])];
     let mut p_rows = vec![
         mos("returns", parts.flavour("MRETI1")?, vec![Segment { apart: true, ..Segment::new(vdda, returns) }, Segment::new(vdda, clamp_p)]),
         mos("pair_1", parts.flavour("MA1")?, vec![dummied(&tail, pair_1, true, true)]),
         mos("pair_2", parts.flavour("MA1")?, vec![dummied(&tail, pair_2, true, true)]),
-        mos("switch_p", parts.flavour("MBUSAP")?, vec![Segment::new(vdda, switch_p)]),
     ];
-    p_rows.extend(logic_rows("logic_p", logic_p, vdda, parts.flavour("MFAPA")?));
     for (k, fingers) in bias_rows.into_iter().enumerate() {
         p_rows.push(mos(&format!("bias_{}", k + 1), parts.flavour("MA7")?, vec![dummied(vdda, fingers, true, true)]));
     }
-    let n_count = n_rows.len();
-    Ok((n_rows.into_iter().chain(p_rows).collect(), n_count))
+    p_rows.push(mos("switch_p", parts.flavour("MBUSAP")?, vec![Segment::new(vdda, switch_p)]));
+    p_rows.extend(logic_rows("logic_p", logic_p, vdda, parts.flavour("MFAPA")?));
+
+    // the other NMOS rows above them, logic first, under the Miller capacitor
+    let mut high = logic_rows("logic_n", logic_n, vss, parts.flavour("MFANA")?);
+    high.extend(vec![
+        mos("switch_n", parts.flavour("MBUSAN")?, vec![Segment::new(vss, switch_n)]),
+        mos("second", parts.flavour("MA6")?, vec![dummied(vss, second, true, true)]),
+        mos("load", parts.flavour("MA3")?, vec![dummied(vss, load, true, true)]),
+        Part::Resistor(resistor),
+    ]);
+    let (low_count, p_count) = (low.len(), p_rows.len());
+    Ok((low.into_iter().chain(p_rows).chain(high).collect(), (low_count, low_count + p_count)))
 }
 
 /// The slice and where its edges lie
@@ -215,7 +221,7 @@ pub struct Slice {
 /// The AMU slice's layout, top cell amu
 pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     check_instance(sizes)?;
-    let (parts, n_count) = rows(sizes)?;
+    let (parts, (p_start, p_end)) = rows(sizes)?;
     let mut drawn: Vec<(String, Row)> = Vec::new();
     for part in &parts {
         match part {
@@ -234,16 +240,16 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     let cc = sizes.capacitor.iter().find(|c| c.name == "CCA").ok_or("sizes.toml has no capacitor CCA")?;
     let cc_top = top_net(&cc.cell, &cc.top);
     let cc_bottom = top_net(&cc.cell, &cc.bottom);
-    let mut order: Vec<String> = SHIELDED_ORDER.iter().map(|s| s.to_string()).collect();
-    order.extend(["VDDA".to_string(), cc_bottom.clone(), cc_top.clone()]);
+    let mut order: Vec<String> = vec!["VSS".into(), "VREF".into(), "VDDA".into(), cc_bottom.clone(), cc_top.clone()];
     let mut wanted: BTreeSet<String> = count.iter().filter(|(_, &n)| n > 1).map(|(net, _)| net.clone()).collect();
     wanted.extend(amu::PORTS.iter().map(|p| p.to_string()));
     wanted.extend([cc_top.clone(), cc_bottom.clone()]);
     for net in wanted {
-        if !order.contains(&net) {
+        if !order.contains(&net) && !HOLD_TRUNKS.contains(&net.as_str()) {
             order.push(net);
         }
     }
+    order.extend(HOLD_TRUNKS.iter().map(|s| s.to_string()));
     for net in amu::PORTS.iter().chain([&HOLD_NODE]) {
         if !count.contains_key(*net) {
             return Err(format!("net {net} reaches no device"));
@@ -267,20 +273,23 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     let mut top = Cell::new(amu::CELL);
     let mut library = Library::default();
     let mut tracks: Vec<Track> = Vec::new();
-    let rows_y0 = y;
     let mut p_y0 = 0;
     let mut p_y1 = 0;
-    let mut n_y1 = 0;
+    let mut high_y0 = 0;
     let mut rows_x1 = rows_x0;
     let mut wells: Vec<Vec<(String, Rect)>> = Vec::new();
+    let is_p = |k: usize| (p_start..p_end).contains(&k);
     for (k, (name, row)) in drawn.iter().enumerate() {
-        if k == n_count {
-            n_y1 = y - ROW_GAP;
+        if k == p_start {
             y += n_ring_space;
             p_y0 = y;
         }
+        if k == p_end {
+            y = p_y1 + n_ring_space;
+            high_y0 = y;
+        }
         // a PMOS row whose well is on another net than the row below keeps the nwell spacing
-        if k > n_count {
+        if k > p_start && is_p(k) {
             let below = &drawn[k - 1].1;
             let other = below.wells.iter().any(|(net, _)| row.wells.iter().any(|(n, _)| n != net));
             if other {
@@ -295,7 +304,7 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
         let mut cell = Cell::new(&cell_name);
         cell.add_all(row.shapes.iter().cloned());
         library.cells.push(cell);
-        let dy = y + if k >= n_count { rules::NWELL_ENCLOSURE } else { 0 };
+        let dy = y + if is_p(k) { rules::NWELL_ENCLOSURE } else { 0 };
         top.place(format!("row_{name}"), &cell_name, Transform::shift(rows_x0, dy));
         for track in &row.tracks {
             tracks.push(Track { y: track.y + dy, x0: track.x0 + rows_x0, x1: track.x1 + rows_x0, ..track.clone() });
@@ -303,11 +312,11 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
         rows_x1 = rows_x1.max(rows_x0 + row.width);
         wells.push(row.wells.iter().map(|(net, r)| (net.clone(), r.translate(rows_x0, dy))).collect());
         y = dy + row.height + ROW_GAP;
-        if k >= n_count {
+        if is_p(k) {
             p_y1 = y - ROW_GAP + rules::NWELL_ENCLOSURE;
         }
     }
-    let rows_y1 = p_y1;
+    let rows_y1 = y - ROW_GAP;
     top.add_all(trunks.join(&tracks)?);
 
     // join the wells of neighbouring rows on one net
@@ -347,7 +356,7 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     let columns = (cc.units as Nm).min(((rows_x1 - rows_x0 - 2 * RING_GAP + UNIT_GAP) / pitch).max(1));
     library.cells.push(mim::mim_unit(MILLER_CAP_UNIT_CELL, side, side, UnitKind::Active)?);
     let area_x0 = rows_x0 + RING_GAP;
-    let array_y0 = rows_y0 + RING_GAP;
+    let array_y0 = high_y0 + RING_GAP;
     let mut units: Vec<Rect> = Vec::new();
     for index in 0..cc.units as Nm {
         let (row, col) = (index / columns, index % columns);
@@ -357,8 +366,8 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
         units.push(Rect::new(x, y, x + side, y + side));
     }
     let plate = units.iter().skip(1).fold(units[0], |b, u| b.union(u)).grow(rules::CAPM_MET3_ENCLOSURE);
-    if plate.y1 > n_y1 {
-        return Err(format!("the Miller capacitor reaches {} nm, above the NMOS rows' top at {n_y1} nm", plate.y1));
+    if plate.y1 > rows_y1 {
+        return Err(format!("the Miller capacitor reaches {} nm, above the rows' top at {rows_y1} nm", plate.y1));
     }
     top.add(Layer::Met3, plate);
     for unit in &units {
@@ -378,11 +387,11 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
         tracks.iter().filter(|t| trunks.x.get(&t.net).map_or(t.x0, |&tx| tx - mos::PAD_HEIGHT / 2) <= x + TAB_CLEARANCE).cloned().collect()
     };
     let first = units[0];
-    let y_top = free_y(&free_spans(&crossing(&cc_top), rows_y0, plate.y1), (first.y0 + first.y1) / 2, &[])?;
+    let y_top = free_y(&free_spans(&crossing(&cc_top), high_y0, plate.y1), (first.y0 + first.y1) / 2, &[])?;
     if y_top < first.y0 + STRAP_WIDTH || y_top > first.y1 - STRAP_WIDTH {
         return Err("the Miller capacitor's top-plate tab lands beside its first unit".to_string());
     }
-    let y_bottom = free_y(&free_spans(&crossing(&cc_bottom), rows_y0, plate.y1), plate.y0 + 2 * TAB_CLEARANCE, &[y_top])?;
+    let y_bottom = free_y(&free_spans(&crossing(&cc_bottom), high_y0, plate.y1), plate.y0 + 2 * TAB_CLEARANCE, &[y_top])?;
     if y_bottom < plate.y0 || y_bottom > plate.y1 {
         return Err("the Miller capacitor's bottom-plate tab lands beside its plate".to_string());
     }
@@ -398,7 +407,7 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     let least_x1 = rows_x1.max(n_outer.x1) + RING_GAP + RING_TAP_WIDTH;
     let least_pitch = least_x1 - rules::IMPLANT_ENCLOSURE - RING_TAP_WIDTH;
     let p_outer_x1 = rules::IMPLANT_ENCLOSURE + RING_TAP_WIDTH + (least_pitch + RING_CONTACT_PITCH - 1) / RING_CONTACT_PITCH * RING_CONTACT_PITCH;
-    let p_top = (rows_y1 + n_ring_space).max(n_outer.y1 + RING_GAP) + RING_TAP_WIDTH;
+    let p_top = rows_y1 + RING_GAP + RING_TAP_WIDTH;
     let p_outer = Rect::new(rules::IMPLANT_ENCLOSURE, rules::IMPLANT_ENCLOSURE, p_outer_x1, p_top);
     let p_ring = Ring::new(RingKind::P, p_outer, "VSS")?;
     top.add_all(p_ring.shapes());

@@ -25,6 +25,10 @@ pub const TIE_INSET: Nm = 300;
 pub const STRIP_WIDTH: Nm = MCON.size + 2 * rules::MET1_MCON_ENCLOSURE;
 pub const PAD_WIDTH: Nm = VIA1.size + 2 * rules::MET1_VIA1_ENCLOSURE;
 pub const PAD_HEIGHT: Nm = VIA1.size + 2 * VIA1.enclosure_below;
+/// Pitch of the contacts along a source or drain, a gate and a tap. The devices carry
+/// microamps, so every third place of the least pitch is enough, and the resistance
+/// extraction keeps a third of the nodes that a full row of contacts would give it
+pub const CONTACT_PITCH: Nm = 3 * (rules::LICON_SIZE + rules::LICON_SPACE);
 /// Distance from a channel's last track to the diffusion or contacts beside it
 pub const CHANNEL_MARGIN: Nm = 400;
 
@@ -329,7 +333,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
     // source and drain columns down to their tracks
     for column in &columns {
         let top = diff_y0 + column.w;
-        let licons = cuts_along(diff_y0 + rules::DIFF_LICON_ENCLOSURE, top - rules::DIFF_LICON_ENCLOSURE, rules::LICON_SIZE, rules::LICON_SIZE + rules::LICON_SPACE);
+        let licons = cuts_along(diff_y0 + rules::DIFF_LICON_ENCLOSURE, top - rules::DIFF_LICON_ENCLOSURE, rules::LICON_SIZE, CONTACT_PITCH);
         if licons.is_empty() {
             return Err(format!("row {}: a {} nm finger holds no contact", spec.name, column.w));
         }
@@ -340,7 +344,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
         let li_y0 = licons[0] - rules::LI_LICON_ENCLOSURE;
         let li_y1 = licons[licons.len() - 1] + rules::LICON_SIZE + rules::LI_LICON_ENCLOSURE;
         add(Layer::Li, Rect::new(column.x - half, li_y0, column.x + half, li_y1));
-        let mcons = cuts_along(li_y0, li_y1, MCON.size, MCON.size + MCON.space);
+        let mcons = cuts_along(li_y0, li_y1, MCON.size, CONTACT_PITCH);
         for &cy in &mcons {
             add(Layer::Mcon, Rect::new(column.x - half, cy, column.x + half, cy + MCON.size));
         }
@@ -362,7 +366,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
             before.0.gate == finger.gate && before.0.w == finger.w && before.0.right == finger.left && gate.x0 - before.1.x1 == REGION
         };
         let inset = rules::POLY_LICON_ENCLOSURE_END.min((gate.width() - rules::LICON_SIZE) / 2).max(0);
-        let contacts = cuts_along(gate.x0 + inset, gate.x1 - inset, rules::LICON_SIZE, rules::LICON_SIZE + rules::LICON_SPACE);
+        let contacts = cuts_along(gate.x0 + inset, gate.x1 - inset, rules::LICON_SIZE, CONTACT_PITCH);
         let contacts = if contacts.is_empty() { vec![(gate.x0 + gate.x1) / 2 - rules::LICON_SIZE / 2] } else { contacts };
         let contacts: Vec<Nm> = contacts.iter().map(|c| c + rules::LICON_SIZE / 2).collect();
         match runs.last_mut() {
@@ -391,12 +395,12 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
         let li_x1 = last + rules::LI_LICON_ENCLOSURE;
         add(Layer::Li, Rect::new(li_x0, y0, li_x1, y1));
         npc.push(Rect::new(first - rules::NPC_LICON_ENCLOSURE, y0 - rules::NPC_LICON_ENCLOSURE, last + rules::NPC_LICON_ENCLOSURE, y1 + rules::NPC_LICON_ENCLOSURE));
-        let mcons = cuts_along(li_x0, li_x1, MCON.size, MCON.size + MCON.space);
-        for &mx in &mcons {
-            add(Layer::Mcon, Rect::new(mx, y0, mx + MCON.size, y1));
+        // an mcon over every contact, so that the met1 pad reaches each finger's stub
+        for &cx in &run.contacts {
+            add(Layer::Mcon, Rect::new(cx - MCON.size / 2, y0, cx + MCON.size / 2, y1));
         }
-        let m1_x0 = mcons[0] - MCON.enclosure_above;
-        let m1_x1 = mcons[mcons.len() - 1] + MCON.size + MCON.enclosure_above;
+        let m1_x0 = first - MCON.enclosure_above;
+        let m1_x1 = last + MCON.enclosure_above;
         add(Layer::Met1, Rect::new(m1_x0, y0 - rules::MET1_MCON_ENCLOSURE, m1_x1, y1 + rules::MET1_MCON_ENCLOSURE));
 
         // one stub a finger, on the finger's centre
@@ -508,16 +512,16 @@ pub fn tap_strip(tap: Rect, implant: Layer) -> Vec<Shape> {
     add(Layer::Tap, tap);
     let cy = (tap.y0 + tap.y1) / 2;
     let half = rules::LICON_SIZE / 2;
-    for lx in cuts_along(tap.x0 + rules::LI_LICON_ENCLOSURE, tap.x1 - rules::LI_LICON_ENCLOSURE, rules::LICON_SIZE, rules::LICON_SIZE + rules::LICON_SPACE) {
+    for lx in cuts_along(tap.x0 + rules::LI_LICON_ENCLOSURE, tap.x1 - rules::LI_LICON_ENCLOSURE, rules::LICON_SIZE, CONTACT_PITCH) {
         add(Layer::Licon, Rect::new(lx, cy - half, lx + rules::LICON_SIZE, cy + half));
     }
     add(Layer::Li, Rect::new(tap.x0, cy - half, tap.x1, cy + half));
-    let mcons = cuts_along(tap.x0, tap.x1, MCON.size, MCON.size + MCON.space);
+    let mcons = cuts_along(tap.x0, tap.x1, MCON.size, CONTACT_PITCH);
     for &mx in &mcons {
         add(Layer::Mcon, Rect::new(mx, cy - half, mx + MCON.size, cy + half));
     }
-    if let (Some(first), Some(last)) = (mcons.first(), mcons.last()) {
-        add(Layer::Met1, Rect::new(first - MCON.enclosure_above, cy - half - MCON.enclosure_above, last + MCON.size + MCON.enclosure_above, cy + half + MCON.enclosure_above));
+    if !mcons.is_empty() {
+        add(Layer::Met1, Rect::new(tap.x0 - MCON.enclosure_above, cy - half - MCON.enclosure_above, tap.x1 + MCON.enclosure_above, cy + half + MCON.enclosure_above));
     }
     add(implant, tap.grow(rules::IMPLANT_ENCLOSURE));
     shapes

@@ -46,7 +46,7 @@ const THROUGH_SUPPLY_WIDTH: Nm = 1200;
 const LOGIC_SPLIT: usize = 12;
 /// Pitch of the ring's contacts, to which the slices' pitch is rounded so that the contacts of
 /// the tap side that two neighbours share fall on each other
-const RING_CONTACT_PITCH: Nm = mos::CONTACT_PITCH;
+const RING_CONTACT_PITCH: Nm = mos::TAP_CONTACT_PITCH;
 /// Rows that hold the op-amp's PMOS sources: the tail's with its diode, then the second stage's
 const BIAS_ROWS: usize = 5;
 
@@ -94,6 +94,17 @@ fn logic_names(side: char, kind: char) -> Vec<String> {
     names
 }
 
+/// Order of the mirror load's fingers. Odd counts of one each go as A, then pairs BB AA
+/// sharing their drains, then B: one diffusion from end to end, with the centroids as close as
+/// odd counts allow
+fn load_pattern(a: usize, b: usize) -> String {
+    if a != b || a % 2 == 0 {
+        return centroid_pattern(a, b);
+    }
+    let middle: String = (0..a / 2).map(|_| "BBAA").collect();
+    format!("A{middle}B")
+}
+
 enum Part {
     Mos(RowSpec),
     Resistor(ResistorSpec),
@@ -131,7 +142,7 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     // the op-amp's NMOS: second stage, and the mirror load in common centroid, each between dummies
     let second = parts.fingers("MA6")?;
     let (ma3, ma4) = (parts.fingers("MA3")?, parts.fingers("MA4")?);
-    let load = interleave(&centroid_pattern(ma3.len(), ma4.len()), &[('A', ma3), ('B', ma4)])?;
+    let load = interleave(&load_pattern(ma3.len(), ma4.len()), &[('A', ma3), ('B', ma4)])?;
 
     // switches on the bottom plates and the hold node in the lowest row, side A's left, the
     // clamp in the middle and side B's mirrored, each hold-node diffusion between two gates of
@@ -562,6 +573,18 @@ mod tests {
         }
         let centre = |name: &str| sum[name].0 / sum[name].1 as f64;
         assert_eq!(centre("MA1"), centre("MA2"));
+    }
+
+    #[test]
+    fn odd_loads_share_one_diffusion() {
+        assert_eq!(load_pattern(3, 3), "ABBAAB");
+        assert_eq!(load_pattern(5, 5).matches('A').count(), 5);
+        assert_eq!(load_pattern(4, 4), centroid_pattern(4, 4));
+        let sizes = sizes();
+        let (parts, _) = rows(&sizes).unwrap();
+        let Some(Part::Mos(load)) = parts.iter().find(|p| matches!(p, Part::Mos(s) if s.name == "load")) else { panic!("no load row") };
+        let row = mos::row(load).unwrap();
+        assert_eq!(row.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 3, "the load's fingers in one diffusion, each dummy in its own");
     }
 
     #[test]

@@ -91,7 +91,7 @@ impl Ring {
         // contacts so that it encloses them on two adjacent edges (li.5)
         let half = rules::LICON_SIZE / 2;
         let (bottom, top, left, right) = self.centres();
-        let pitch = super::mos::CONTACT_PITCH;
+        let pitch = super::mos::TAP_CONTACT_PITCH;
         let end = half + rules::LI_LICON_ENCLOSURE;
         let li = [
             Rect::new(left - end, bottom - half, right + end, bottom + half),

@@ -29,6 +29,11 @@ pub const PAD_HEIGHT: Nm = VIA1.size + 2 * VIA1.enclosure_below;
 /// microamps, so every third place of the least pitch is enough, and the resistance
 /// extraction keeps a third of the nodes that a full row of contacts would give it
 pub const CONTACT_PITCH: Nm = 3 * (rules::LICON_SIZE + rules::LICON_SPACE);
+/// Sources, drains and taps take contacts further apart still. Each contact is a node of the
+/// extracted resistance network, and on the supply nets those nodes made the AMU's extracted
+/// netlist a hundred times slower to simulate than its schematic
+pub const SPARSE_CONTACT_PITCH: Nm = 9 * (rules::LICON_SIZE + rules::LICON_SPACE);
+pub const TAP_CONTACT_PITCH: Nm = 15 * (rules::LICON_SIZE + rules::LICON_SPACE);
 /// Distance from a channel's last track to the diffusion or contacts beside it
 pub const CHANNEL_MARGIN: Nm = 400;
 
@@ -333,7 +338,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
     // source and drain columns down to their tracks
     for column in &columns {
         let top = diff_y0 + column.w;
-        let licons = cuts_along(diff_y0 + rules::DIFF_LICON_ENCLOSURE, top - rules::DIFF_LICON_ENCLOSURE, rules::LICON_SIZE, CONTACT_PITCH);
+        let licons = cuts_along(diff_y0 + rules::DIFF_LICON_ENCLOSURE, top - rules::DIFF_LICON_ENCLOSURE, rules::LICON_SIZE, SPARSE_CONTACT_PITCH);
         if licons.is_empty() {
             return Err(format!("row {}: a {} nm finger holds no contact", spec.name, column.w));
         }
@@ -344,7 +349,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
         let li_y0 = licons[0] - rules::LI_LICON_ENCLOSURE;
         let li_y1 = licons[licons.len() - 1] + rules::LICON_SIZE + rules::LI_LICON_ENCLOSURE;
         add(Layer::Li, Rect::new(column.x - half, li_y0, column.x + half, li_y1));
-        let mcons = cuts_along(li_y0, li_y1, MCON.size, CONTACT_PITCH);
+        let mcons = cuts_along(li_y0, li_y1, MCON.size, SPARSE_CONTACT_PITCH);
         for &cy in &mcons {
             add(Layer::Mcon, Rect::new(column.x - half, cy, column.x + half, cy + MCON.size));
         }
@@ -512,11 +517,11 @@ pub fn tap_strip(tap: Rect, implant: Layer) -> Vec<Shape> {
     add(Layer::Tap, tap);
     let cy = (tap.y0 + tap.y1) / 2;
     let half = rules::LICON_SIZE / 2;
-    for lx in cuts_along(tap.x0 + rules::LI_LICON_ENCLOSURE, tap.x1 - rules::LI_LICON_ENCLOSURE, rules::LICON_SIZE, CONTACT_PITCH) {
+    for lx in cuts_along(tap.x0 + rules::LI_LICON_ENCLOSURE, tap.x1 - rules::LI_LICON_ENCLOSURE, rules::LICON_SIZE, TAP_CONTACT_PITCH) {
         add(Layer::Licon, Rect::new(lx, cy - half, lx + rules::LICON_SIZE, cy + half));
     }
     add(Layer::Li, Rect::new(tap.x0, cy - half, tap.x1, cy + half));
-    let mcons = cuts_along(tap.x0, tap.x1, MCON.size, CONTACT_PITCH);
+    let mcons = cuts_along(tap.x0, tap.x1, MCON.size, TAP_CONTACT_PITCH);
     for &mx in &mcons {
         add(Layer::Mcon, Rect::new(mx, cy - half, mx + MCON.size, cy + half));
     }

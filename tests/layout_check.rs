@@ -303,8 +303,9 @@ fn drawn_rings_pass() {
     let report = Rings::new().check("rings_clean", &BOTH);
     assert!(report.passed(), "{:?}", report.failures);
     for (ring, net, checked) in [(&report.rings[0], "VSS", 4), (&report.rings[1], "VDDA", 1)] {
-        assert!(ring.hole.is_some());
-        assert_eq!(ring.tie, vec![net.to_string()]);
+        assert_eq!(ring.loops.len(), 1);
+        assert!(ring.loops[0].hole.is_some());
+        assert_eq!(ring.loops[0].tie, vec![net.to_string()]);
         assert_eq!((ring.inside, ring.checked), (checked, checked));
     }
 }

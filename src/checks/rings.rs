@@ -83,17 +83,30 @@ pub fn parse_rings(texts: &[String]) -> Result<Vec<RingSpec>, String> {
     Ok(rings)
 }
 
+/// One loop of a ring's tap, or the largest tap of its kind where none closes
 #[derive(Clone, Debug, PartialEq)]
-pub struct RingResult {
-    pub spec: RingSpec,
-    /// Area of the ring's tap, in nm2
+pub struct Loop {
+    /// Area of the loop's tap, in nm2
     pub tap_area: i128,
     /// Bounding box of the hole, where the tap closes
     pub hole: Option<Rect>,
-    /// Labels that the ring's net reaches
+    /// Labels that the loop's net reaches
     pub tie: Vec<String>,
+}
+
+/// Every loop of one kind of ring, and the shapes that they guard
+#[derive(Clone, Debug, PartialEq)]
+pub struct RingResult {
+    pub spec: RingSpec,
+    pub loops: Vec<Loop>,
     pub checked: usize,
     pub inside: usize,
+}
+
+impl RingResult {
+    fn closed(&self) -> usize {
+        self.loops.iter().filter(|l| l.hole.is_some()).count()
+    }
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -103,38 +116,65 @@ pub struct RingReport {
     pub failures: Vec<String>,
 }
 
+/// Tap, hole and tie of a loop, with the hole's corner where `placed` asks for it
+fn loop_text(ring: &Loop, placed: bool) -> String {
+    let closed = match ring.hole {
+        Some(hole) => {
+            let at = if placed { format!(" at {}", at_um(&hole)) } else { String::new() };
+            format!("closed around {:.1} x {:.1} um{at}", hole.width() as f64 / 1000.0, hole.height() as f64 / 1000.0)
+        }
+        None => "open".to_string(),
+    };
+    let tie = if ring.tie.is_empty() { "tied to no labelled net".to_string() } else { format!("tied to {}", ring.tie.join(", ")) };
+    format!("tap {:.2} um2, {closed}, {tie}", ring.tap_area as f64 * 1e-6)
+}
+
 impl RingReport {
     pub fn passed(&self) -> bool {
         self.failures.is_empty() && !self.rings.is_empty()
     }
 
-    pub fn summary(&self) -> String {
+    /// The summary without its closing verdict
+    pub fn details(&self) -> String {
         let mut text = String::new();
-        writeln!(text, "{}: {} guard rings", self.cell, self.rings.len()).unwrap();
+        let count: usize = self.rings.iter().map(|r| r.loops.len()).sum();
+        writeln!(text, "{}: {count} guard {}", self.cell, if count == 1 { "ring" } else { "rings" }).unwrap();
         for ring in &self.rings {
-            let closed = match ring.hole {
-                Some(hole) => format!("closed around {:.1} x {:.1} um", hole.width() as f64 / 1000.0, hole.height() as f64 / 1000.0),
-                None => "open".to_string(),
-            };
-            let tie = if ring.tie.is_empty() { "tied to no labelled net".to_string() } else { format!("tied to {}", ring.tie.join(", ")) };
-            let inside = match ring.hole {
-                Some(_) => format!("{} of {} {} inside", ring.inside, ring.checked, ring.spec.inside_what()),
-                None => format!("{} not checked", ring.spec.inside_what()),
-            };
-            writeln!(
-                text,
-                "  {} ring on {}: tap {:.2} um2, {closed}, {tie}, {inside}",
-                ring.spec.letter(),
-                ring.spec.net,
-                ring.tap_area as f64 * 1e-6
-            )
-            .unwrap();
+            let (letter, net, what) = (ring.spec.letter(), &ring.spec.net, ring.spec.inside_what());
+            match ring.loops.as_slice() {
+                [] => writeln!(text, "  {letter} ring on {net}: no tap").unwrap(),
+                [one] => {
+                    let inside = match one.hole {
+                        Some(_) => format!("{} of {} {what} inside", ring.inside, ring.checked),
+                        None => format!("{what} not checked"),
+                    };
+                    writeln!(text, "  {letter} ring on {net}: {}, {inside}", loop_text(one, false)).unwrap();
+                }
+                many => {
+                    writeln!(text, "  {} {letter} rings on {net}: {} of {} {what} inside one of them", many.len(), ring.inside, ring.checked).unwrap();
+                    for (k, one) in many.iter().enumerate() {
+                        writeln!(text, "    {letter} ring {} of {}: {}", k + 1, many.len(), loop_text(one, true)).unwrap();
+                    }
+                }
+            }
         }
         for failure in &self.failures {
             writeln!(text, "FAIL {failure}").unwrap();
         }
-        writeln!(text, "{}", if self.passed() { "layout check PASS" } else { "layout check FAIL" }).unwrap();
         text
+    }
+
+    pub fn summary(&self) -> String {
+        format!("{}{}\n", self.details(), verdict(self.passed()))
+    }
+}
+
+/// Last line of every layout check's summary
+pub fn verdict(passed: bool) -> &'static str {
+    if passed {
+        "layout check PASS"
+    } else {
+        "layout check FAIL"
     }
 }
 
@@ -145,6 +185,9 @@ struct Grid {
     ys: Vec<Nm>,
     covered: Vec<bool>,
     outside: Vec<bool>,
+    /// Hole that each free inside cell belongs to
+    hole: Vec<Option<usize>>,
+    holes: usize,
 }
 
 impl Grid {
@@ -157,7 +200,7 @@ impl Grid {
         ys.sort();
         ys.dedup();
         let (nx, ny) = (xs.len() - 1, ys.len() - 1);
-        let mut grid = Grid { xs, ys, covered: vec![false; nx * ny], outside: vec![false; nx * ny] };
+        let mut grid = Grid { xs, ys, covered: vec![false; nx * ny], outside: vec![false; nx * ny], hole: vec![None; nx * ny], holes: 0 };
 
         // mark the cells under each rectangle
         for rect in rects {
@@ -172,24 +215,53 @@ impl Grid {
 
         // flood the free cells from the margin. Diagonal steps are allowed, so that rectangles
         // that meet only at a corner leave the loop open, as they leave it unjoined.
-        let mut stack = vec![(0usize, 0usize)];
         grid.outside[0] = true;
-        while let Some((i, j)) = stack.pop() {
+        grid.flood(0, |grid, k| {
+            let free = !grid.covered[k] && !grid.outside[k];
+            if free {
+                grid.outside[k] = true;
+            }
+            free
+        });
+
+        // number the holes, flooded the same way
+        for start in 0..nx * ny {
+            if grid.covered[start] || grid.outside[start] || grid.hole[start].is_some() {
+                continue;
+            }
+            let hole = grid.holes;
+            grid.holes += 1;
+            grid.hole[start] = Some(hole);
+            grid.flood(start, |grid, k| {
+                let free = !grid.covered[k] && !grid.outside[k] && grid.hole[k].is_none();
+                if free {
+                    grid.hole[k] = Some(hole);
+                }
+                free
+            });
+        }
+        grid
+    }
+
+    /// Visit the cells around each cell reached from `start`, going on where `take` marks one
+    fn flood(&mut self, start: usize, take: impl Fn(&mut Grid, usize) -> bool) {
+        let (nx, ny) = (self.xs.len() - 1, self.ys.len() - 1);
+        let mut stack = vec![start];
+        while let Some(k) = stack.pop() {
+            let (i, j) = ((k % nx) as i64, (k / nx) as i64);
             for dj in -1i64..=1 {
                 for di in -1i64..=1 {
-                    let (a, b) = (i as i64 + di, j as i64 + dj);
+                    let (a, b) = (i + di, j + dj);
                     if a < 0 || b < 0 || a >= nx as i64 || b >= ny as i64 {
                         continue;
                     }
-                    let k = b as usize * nx + a as usize;
-                    if !grid.covered[k] && !grid.outside[k] {
-                        grid.outside[k] = true;
-                        stack.push((a as usize, b as usize));
+                    let next = b as usize * nx + a as usize;
+                    if take(self, next) {
+                        stack.push(next);
                     }
                 }
             }
         }
-        grid
     }
 
     fn col(&self, x: Nm) -> usize {
@@ -208,33 +280,39 @@ impl Grid {
         })
     }
 
-    fn is_hole(&self, k: usize) -> bool {
-        !self.covered[k] && !self.outside[k]
-    }
-
     fn tap_area(&self) -> i128 {
         self.cells().filter(|(k, _)| self.covered[*k]).map(|(_, r)| r.area()).sum()
     }
 
+    #[cfg(test)]
     fn hole_area(&self) -> i128 {
-        self.cells().filter(|(k, _)| self.is_hole(*k)).map(|(_, r)| r.area()).sum()
+        self.cells().filter(|(k, _)| self.hole[*k].is_some()).map(|(_, r)| r.area()).sum()
     }
 
-    fn hole_box(&self) -> Option<Rect> {
-        self.cells().filter(|(k, _)| self.is_hole(*k)).map(|(_, r)| r).reduce(|a, b| a.union(&b))
+    fn hole_cells(&self, hole: usize) -> impl Iterator<Item = Rect> + '_ {
+        self.cells().filter(move |(k, _)| self.hole[*k] == Some(hole)).map(|(_, r)| r)
     }
 
-    /// True where every cell that the rectangle overlaps is part of the hole
-    fn holds(&self, rect: &Rect) -> bool {
+    fn hole_box(&self, hole: usize) -> Option<Rect> {
+        self.hole_cells(hole).reduce(|a, b| a.union(&b))
+    }
+
+    /// The hole that holds every cell that the rectangle overlaps, if one does
+    fn hole_of(&self, rect: &Rect) -> Option<usize> {
         let (first, last) = (self.xs[0], self.xs[self.xs.len() - 1]);
         let (bottom, top) = (self.ys[0], self.ys[self.ys.len() - 1]);
         if rect.x0 < first || rect.x1 > last || rect.y0 < bottom || rect.y1 > top {
-            return false;
+            return None;
         }
         let nx = self.xs.len() - 1;
         let (i0, i1) = (self.xs.partition_point(|&v| v <= rect.x0) - 1, self.col(rect.x1));
         let (j0, j1) = (self.ys.partition_point(|&v| v <= rect.y0) - 1, self.row(rect.y1));
-        (j0..j1).all(|j| (i0..i1).all(|i| self.is_hole(j * nx + i)))
+        let hole = self.hole[j0 * nx + i0]?;
+        (j0..j1).all(|j| (i0..i1).all(|i| self.hole[j * nx + i] == Some(hole))).then_some(hole)
+    }
+
+    fn holds(&self, rect: &Rect) -> bool {
+        self.hole_of(rect).is_some()
     }
 }
 
@@ -284,8 +362,9 @@ fn at_um(rect: &Rect) -> String {
     format!("({:.3}, {:.3}) um", rect.x0 as f64 / 1000.0, rect.y0 as f64 / 1000.0)
 }
 
-/// Check each ring: its tap closes a loop, carries its implant (and an n ring its nwell), holds
-/// every shape that it must guard, and reaches a label of its own net and of no other
+/// Check each kind of ring: every loop of its tap carries its implant (and an n ring its nwell)
+/// and reaches a label of its own net and of no other, and every shape that the kind must guard
+/// lies inside one of its loops
 pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
     let mut report = RingReport { cell: layout.cell.clone(), ..RingReport::default() };
     if rings.is_empty() {
@@ -303,9 +382,9 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
         let name = format!("{} ring on {}", spec.letter(), spec.net);
         let implant = on(spec.implant());
         let nwell = on(Layer::Nwell);
-        let mut result = RingResult { spec: spec.clone(), tap_area: 0, hole: None, tie: Vec::new(), checked: 0, inside: 0 };
+        let mut result = RingResult { spec: spec.clone(), loops: Vec::new(), checked: 0, inside: 0 };
 
-        // taps of this kind, grouped where they touch
+        // taps of this kind
         let taps: Vec<usize> = shapes
             .iter()
             .enumerate()
@@ -319,43 +398,79 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
         }
         let tap_rects: Vec<Rect> = taps.iter().map(|&k| shapes[k].rect).collect();
 
-        // the ring is the group whose loop holds the most area, or the largest tap where none closes
-        let mut best: Option<(Vec<usize>, Grid, i128)> = None;
+        // every hole in a group of touching taps is a loop. Neighbouring rings that share a side
+        // form one group with a hole each, so a loop keeps only the taps that border its hole.
+        let mut grids: Vec<Grid> = Vec::new();
+        let mut found: Vec<(Vec<usize>, Option<Rect>)> = Vec::new();
+        let mut largest: Option<(i128, Vec<usize>)> = None;
         for group in groups(&tap_rects) {
             let rects: Vec<Rect> = group.iter().map(|&k| tap_rects[k]).collect();
             let grid = Grid::new(&rects);
-            let hole = grid.hole_area();
-            let better = match &best {
-                None => true,
-                Some((_, other, other_hole)) => (hole, grid.tap_area()) > (*other_hole, other.tap_area()),
-            };
-            if better {
-                best = Some((group, grid, hole));
+            for hole in 0..grid.holes {
+                let cells: Vec<Rect> = grid.hole_cells(hole).collect();
+                let around: Vec<usize> = group
+                    .iter()
+                    .copied()
+                    .filter(|&k| grid.holes == 1 || cells.iter().any(|c| c.touches(&tap_rects[k])))
+                    .map(|k| taps[k])
+                    .collect();
+                found.push((around, grid.hole_box(hole)));
+            }
+            if largest.as_ref().is_none_or(|(area, _)| grid.tap_area() > *area) {
+                largest = Some((grid.tap_area(), group.iter().map(|&k| taps[k]).collect()));
+            }
+            if grid.holes > 0 {
+                grids.push(grid);
             }
         }
-        let (group, grid, hole_area) = best.expect("at least one tap group");
-        let ring_taps: Vec<usize> = group.iter().map(|&k| taps[k]).collect();
-        result.tap_area = grid.tap_area();
-        if hole_area > 0 {
-            result.hole = grid.hole_box();
-        } else {
+        if found.is_empty() {
             failures.push(format!("{name}: the {} closes no loop", spec.tap()));
+            let (_, group) = largest.expect("at least one tap group");
+            found.push((group, None));
         }
+        found.sort_by_key(|(_, hole)| hole.map(|h| (h.x0, h.y0)));
 
-        // implant over the whole tap, and nwell too for an n ring
-        let mut layers = vec![(spec.implant(), implant.clone())];
-        if spec.kind == RingKind::N {
-            layers.push((Layer::Nwell, nwell));
-        }
-        for (layer, cover) in &layers {
-            let bare: Vec<Rect> = ring_taps.iter().map(|&k| shapes[k].rect).filter(|t| !covered(t, cover)).collect();
-            if let Some(first) = bare.first() {
-                failures.push(format!("{name}: {} of its {} tap shapes are not wholly under {layer:?}, the first at {}", bare.len(), ring_taps.len(), at_um(first)));
+        for (k, (ring_taps, hole)) in found.iter().enumerate() {
+            let name = if found.len() == 1 { name.clone() } else { format!("{} ring {} of {} on {}", spec.letter(), k + 1, found.len(), spec.net) };
+            let rects: Vec<Rect> = ring_taps.iter().map(|&t| shapes[t].rect).collect();
+            let mut one = Loop { tap_area: Grid::new(&rects).tap_area(), hole: *hole, tie: Vec::new() };
+
+            // implant over the whole tap, and nwell too for an n ring
+            let mut layers = vec![(spec.implant(), implant.clone())];
+            if spec.kind == RingKind::N {
+                layers.push((Layer::Nwell, nwell.clone()));
             }
+            for (layer, cover) in &layers {
+                let bare: Vec<&Rect> = rects.iter().filter(|t| !covered(t, cover)).collect();
+                if let Some(first) = bare.first() {
+                    failures.push(format!("{name}: {} of its {} tap shapes are not wholly under {layer:?}, the first at {}", bare.len(), rects.len(), at_um(first)));
+                }
+            }
+
+            // labels that the loop's net reaches
+            let root = nets.find(ring_taps[0]);
+            let mut reached: BTreeSet<String> = BTreeSet::new();
+            for (label, holder) in layout.labels.iter().zip(&label_holders) {
+                if let Some(holder) = holder {
+                    if nets.find(*holder) == root {
+                        reached.insert(label.text.clone());
+                    }
+                }
+            }
+            one.tie = reached.iter().cloned().collect();
+            let others: Vec<&str> = reached.iter().filter(|n| **n != spec.net).map(|n| n.as_str()).collect();
+            if reached.is_empty() {
+                failures.push(format!("{name}: the ring is tied to no labelled net"));
+            } else if !reached.contains(&spec.net) {
+                failures.push(format!("{name}: the ring is tied to {}, not {}", one.tie.join(", "), spec.net));
+            } else if !others.is_empty() {
+                failures.push(format!("{name}: the ring reaches {} besides {}", others.join(", "), spec.net));
+            }
+            result.loops.push(one);
         }
 
-        // shapes that the ring must guard
-        if result.hole.is_some() {
+        // shapes that the rings must guard
+        if !grids.is_empty() {
             let guarded: Vec<(Layer, Rect)> = match spec.kind {
                 RingKind::P => shapes
                     .iter()
@@ -371,13 +486,15 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
                         .collect()
                 }
             };
-            let outside: Vec<&(Layer, Rect)> = guarded.iter().filter(|(_, r)| !grid.holds(r)).collect();
+            let outside: Vec<&(Layer, Rect)> = guarded.iter().filter(|(_, r)| !grids.iter().any(|g| g.holds(r))).collect();
             result.checked = guarded.len();
             result.inside = guarded.len() - outside.len();
             if !outside.is_empty() {
                 let named: Vec<String> = outside.iter().take(NAMED).map(|(l, r)| format!("{l:?} at {}", at_um(r))).collect();
+                let closed = result.closed();
+                let rings = if closed == 1 { "the ring".to_string() } else { format!("all {closed} rings") };
                 failures.push(format!(
-                    "{name}: {} of {} {} lie outside the ring ({}{})",
+                    "{name}: {} of {} {} lie outside {rings} ({}{})",
                     outside.len(),
                     guarded.len(),
                     spec.inside_what(),
@@ -385,27 +502,6 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
                     if outside.len() > NAMED { ", ..." } else { "" }
                 ));
             }
-        }
-
-        // labels that the ring's net reaches
-        let root = nets.find(ring_taps[0]);
-        let mut reached: BTreeSet<String> = BTreeSet::new();
-        for (label, holder) in layout.labels.iter().zip(&label_holders) {
-            if let Some(holder) = holder {
-                if nets.find(*holder) == root {
-                    reached.insert(label.text.clone());
-                }
-            }
-        }
-        result.tie = reached.iter().cloned().collect();
-        let others: Vec<&String> = reached.iter().filter(|n| **n != spec.net).collect();
-        if reached.is_empty() {
-            failures.push(format!("{name}: the ring is tied to no labelled net"));
-        } else if !reached.contains(&spec.net) {
-            failures.push(format!("{name}: the ring is tied to {}, not {}", result.tie.join(", "), spec.net));
-        } else if !others.is_empty() {
-            let others: Vec<&str> = others.iter().map(|n| n.as_str()).collect();
-            failures.push(format!("{name}: the ring reaches {} besides {}", others.join(", "), spec.net));
         }
         report.rings.push(result);
     }
@@ -434,6 +530,17 @@ mod tests {
         assert!(grid.holds(&Rect::new(500, 500, 9500, 7500)));
         assert!(!grid.holds(&Rect::new(400, 1000, 2000, 2000)));
         assert!(!grid.holds(&Rect::new(-3000, 1000, -2000, 2000)));
+    }
+
+    #[test]
+    fn frames_sharing_a_side_hold_a_hole_each() {
+        let mut rects = frame(Rect::new(0, 0, 10_000, 8000), 500);
+        rects.extend(frame(Rect::new(9500, 0, 19_500, 8000), 500));
+        let grid = Grid::new(&rects);
+        assert_eq!(grid.holes, 2);
+        assert_eq!(grid.hole_box(0), Some(Rect::new(500, 500, 9500, 7500)));
+        assert_eq!(grid.hole_of(&Rect::new(12_000, 1000, 13_000, 2000)), Some(1));
+        assert_eq!(grid.hole_of(&Rect::new(9000, 1000, 11_000, 2000)), None, "a shape across the shared side is in neither");
     }
 
     #[test]

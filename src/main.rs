@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use panramp::checks::{layout, ramp_line, rings};
+use panramp::checks::{dummies, layout, ramp_line, rings};
 use panramp::compile::{self, Options};
 use panramp::layout::gds;
 use panramp::linearity::Grid;
@@ -126,6 +126,9 @@ check and 2 when the GDS or an argument cannot be read.")]
         /// Guard ring to check, as KIND:NET (p:VSS, n:VDDA); repeat for each ring
         #[arg(long = "ring", value_name = "KIND:NET")]
         rings: Vec<String>,
+        /// Net whose gates' rows must end in a dummy at both ends (VREF); repeat for each net
+        #[arg(long = "dummied", value_name = "NET")]
+        dummied: Vec<String>,
     },
 }
 
@@ -210,9 +213,10 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Command::CheckLayout { gds: path, cell, rings } => {
-            let rings = match rings::parse_rings(&rings) {
-                Ok(rings) => rings,
+        Command::CheckLayout { gds: path, cell, rings, dummied } => {
+            let parsed = rings::parse_rings(&rings).and_then(|rings| Ok((rings, dummies::parse_nets(&dummied)?)));
+            let (rings, dummied) = match parsed {
+                Ok(parsed) => parsed,
                 Err(e) => {
                     eprintln!("panramp check-layout: error: {e}");
                     eprintln!("layout check FAIL");
@@ -221,12 +225,24 @@ fn main() -> ExitCode {
             };
             match gds::read_flat(&path, cell.as_deref()) {
                 Ok(flat) => {
-                    let (summary, passed) = if rings.is_empty() {
+                    let (summary, passed) = if rings.is_empty() && dummied.is_empty() {
                         let report = layout::check(&flat);
                         (report.summary(), report.passed())
                     } else {
-                        let report = rings::check_rings(&flat, &rings);
-                        (report.summary(), report.passed())
+                        // the ring and dummy checks share one verdict
+                        let mut text = String::new();
+                        let mut passed = true;
+                        if !rings.is_empty() {
+                            let report = rings::check_rings(&flat, &rings);
+                            text += &report.details();
+                            passed &= report.passed();
+                        }
+                        if !dummied.is_empty() {
+                            let report = dummies::check_dummies(&flat, &dummied);
+                            text += &report.details();
+                            passed &= report.passed();
+                        }
+                        (format!("{text}{}\n", layout::verdict(passed)), passed)
                     };
                     print!("{summary}");
                     if passed {

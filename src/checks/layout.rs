@@ -91,8 +91,17 @@ impl Report {
         for failure in &self.failures {
             writeln!(text, "FAIL {failure}").unwrap();
         }
-        writeln!(text, "{}", if self.passed() { "layout check PASS" } else { "layout check FAIL" }).unwrap();
+        writeln!(text, "{}", verdict(self.passed())).unwrap();
         text
+    }
+}
+
+/// Last line of every layout check's summary
+pub fn verdict(passed: bool) -> &'static str {
+    if passed {
+        "layout check PASS"
+    } else {
+        "layout check FAIL"
     }
 }
 
@@ -195,12 +204,26 @@ impl Column {
     }
 }
 
+/// A conducting piece of diffusion or poly, cut from the shape at index `shape`, and its node
+#[derive(Clone, Debug, PartialEq)]
+pub(crate) struct Piece {
+    pub layer: Layer,
+    pub shape: usize,
+    pub rect: Rect,
+    pub node: usize,
+}
+
 /// Connectivity from the taps and diffusion up to met5 and capm: joins shapes on one layer that
 /// touch, and the shapes that a contact or via cut lands on. Diffusion is cut by the gates over
 /// it and poly by resistor bodies, so that a transistor or resistor does not short its
 /// terminals. A via3 cut inside capm joins capm, not met3, to met4. The nets hold a node for
 /// every shape, in the layout's order, followed by the conducting pieces of diffusion and poly.
 pub(crate) fn connect(layout: &FlatLayout, failures: &mut Vec<String>) -> Nets {
+    connect_pieces(layout, failures).0
+}
+
+/// The nets of `connect`, with the pieces of diffusion and poly that they hold
+pub(crate) fn connect_pieces(layout: &FlatLayout, failures: &mut Vec<String>) -> (Nets, Vec<Piece>) {
     let shapes = &layout.shapes;
     let mut rects: Vec<Rect> = shapes.iter().map(|s| s.rect).collect();
     let mut by_layer: HashMap<Layer, Vec<usize>> = HashMap::new();
@@ -213,11 +236,13 @@ pub(crate) fn connect(layout: &FlatLayout, failures: &mut Vec<String>) -> Nets {
 
     // cut diffusion at the gates and poly at resistor bodies
     let mut conducting: HashMap<Layer, Vec<usize>> = HashMap::new();
+    let mut parts: Vec<Piece> = Vec::new();
     for (layer, cutters) in [(Layer::Diff, of(Layer::Poly)), (Layer::Poly, of(Layer::PolyRes))] {
         let members = by_layer.get(&layer).cloned().unwrap_or_default();
         for index in members {
             for piece in pieces(&shapes[index].rect, &cutters) {
                 conducting.entry(layer).or_default().push(rects.len());
+                parts.push(Piece { layer, shape: index, rect: piece, node: rects.len() });
                 rects.push(piece);
             }
         }
@@ -311,7 +336,7 @@ pub(crate) fn connect(layout: &FlatLayout, failures: &mut Vec<String>) -> Nets {
             }
         }
     }
-    nets
+    (nets, parts)
 }
 
 /// The shape that holds each label, if any

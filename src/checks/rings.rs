@@ -4,7 +4,7 @@ use std::collections::BTreeSet;
 use std::fmt::Write;
 use std::str::FromStr;
 
-use super::layout::{connect, holders, name_nets, overlaps, Nets};
+use super::layout::{connect, holders, name_nets, overlaps, verdict, Nets};
 use crate::layout::gds::FlatLayout;
 use crate::layout::geometry::{Nm, Rect};
 use crate::layout::guard::RingKind;
@@ -169,15 +169,6 @@ impl RingReport {
     }
 }
 
-/// Last line of every layout check's summary
-pub fn verdict(passed: bool) -> &'static str {
-    if passed {
-        "layout check PASS"
-    } else {
-        "layout check FAIL"
-    }
-}
-
 /// Rectangles on a compressed grid: which cells they cover, and which of the free cells can be
 /// reached from outside
 struct Grid {
@@ -333,19 +324,19 @@ fn covered(rect: &Rect, cover: &[Rect]) -> bool {
     })
 }
 
-/// Taps that touch, grouped
-fn groups(taps: &[Rect]) -> Vec<Vec<usize>> {
-    let mut nets = Nets::new(taps.len());
-    for a in 0..taps.len() {
-        for b in a + 1..taps.len() {
-            if taps[a].touches(&taps[b]) {
+/// Rectangles that touch, grouped
+pub(crate) fn groups(rects: &[Rect]) -> Vec<Vec<usize>> {
+    let mut nets = Nets::new(rects.len());
+    for a in 0..rects.len() {
+        for b in a + 1..rects.len() {
+            if rects[a].touches(&rects[b]) {
                 nets.join(a, b);
             }
         }
     }
     let mut out: Vec<Vec<usize>> = Vec::new();
-    let mut slot: Vec<Option<usize>> = vec![None; taps.len()];
-    for k in 0..taps.len() {
+    let mut slot: Vec<Option<usize>> = vec![None; rects.len()];
+    for k in 0..rects.len() {
         let root = nets.find(k);
         match slot[root] {
             Some(s) => out[s].push(k),

@@ -232,15 +232,20 @@ fn main() -> ExitCode {
                         // the ring and dummy checks share one verdict
                         let mut text = String::new();
                         let mut passed = true;
+                        let mut reported: Vec<String> = Vec::new();
                         if !rings.is_empty() {
                             let report = rings::check_rings(&flat, &rings);
                             text += &report.details();
                             passed &= report.passed();
+                            reported = report.failures;
                         }
                         if !dummied.is_empty() {
-                            let report = dummies::check_dummies(&flat, &dummied);
-                            text += &report.details();
+                            let mut report = dummies::check_dummies(&flat, &dummied);
                             passed &= report.passed();
+
+                            // both checks trace the same nets, so print each wiring fault once
+                            report.failures.retain(|f| !reported.contains(f));
+                            text += &report.details();
                         }
                         (format!("{text}{}\n", layout::verdict(passed)), passed)
                     };

@@ -1,16 +1,18 @@
-//! Layout check on drawn and damaged arrays
+//! Layout check on drawn and damaged cells
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use panramp::cells::amu_layout::{self, Slice};
 use panramp::cells::holdcaps::{self, Plan, PlacedUnit};
-use panramp::cells::{ramp, ramp_layout};
+use panramp::cells::{amu, ramp, ramp_layout};
 use panramp::checks::layout::{check, Report, CENTROID_TOLERANCE};
 use panramp::checks::rings::{check_rings, parse_rings, RingReport};
 use panramp::layout::geometry::{Cell, Library, Nm, Rect};
 use panramp::layout::gds;
 use panramp::layout::guard::{Ring, RingKind, Side};
 use panramp::layout::mim::UnitKind;
+use panramp::layout::mos::{self, Finger, Flavour, RowSpec, Segment};
 use panramp::layout::rules::{self, Layer, IMPLANT_ENCLOSURE};
 use panramp::size::sizes::Sizes;
 
@@ -400,10 +402,13 @@ fn malformed_ring_argument_fails() {
     }
 }
 
+fn sizes() -> Sizes {
+    Sizes::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("sizes.toml")).unwrap()
+}
+
 #[test]
 fn ramp_cell_rings_pass() {
-    let sizes = Sizes::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("sizes.toml")).unwrap();
-    let library = ramp_layout::layout(&sizes).unwrap();
+    let library = ramp_layout::layout(&sizes()).unwrap();
     let path = scratch("ramp");
     gds::write(&library, ramp::CELL, &path).unwrap();
 
@@ -417,4 +422,207 @@ fn ramp_cell_rings_pass() {
     // the array checks stay off: the ramp capacitor has no dummies
     let output = check_layout(&path, &[]);
     assert_eq!(output.status.code(), Some(1));
+}
+
+const AMU_CHECKS: [&str; 6] = ["--ring", "p:VSS", "--ring", "n:VDDA", "--dummied", "VREF"];
+
+fn slice() -> Slice {
+    amu_layout::slice(&sizes()).unwrap()
+}
+
+/// Write the library, run the command on it and return whether it passed, with its output
+fn run_command(name: &str, library: &Library, top: &str, args: &[&str]) -> (bool, String) {
+    let path = scratch(name);
+    gds::write(library, top, &path).unwrap();
+    let output = check_layout(&path, args);
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    print!("{text}");
+    let passed = output.status.success();
+    assert_eq!(passed, text.ends_with("layout check PASS\n"), "{text}");
+    (passed, text)
+}
+
+fn failures(text: &str) -> usize {
+    text.lines().filter(|l| l.starts_with("FAIL ")).count()
+}
+
+#[test]
+fn drawn_amu_slice_and_array_pass() {
+    println!("check: the drawn slice and a row of three slices pass the rings and the dummy check");
+    let slice = slice();
+    let (passed, text) = run_command("amu", &slice.library, amu::CELL, &AMU_CHECKS);
+    assert!(passed);
+    assert!(text.contains("amu: 2 rows crossed by gates on VREF"));
+
+    let array = amu_layout::array(&slice, 3).unwrap();
+    let (passed, text) = run_command("amu_array", &array, amu_layout::ARRAY_CELL, &AMU_CHECKS);
+    assert!(passed);
+    assert!(text.contains("3 p rings on VSS") && text.contains("3 n rings on VDDA"));
+    assert!(text.contains("amu_array: 6 rows crossed by gates on VREF"));
+}
+
+#[test]
+fn amu_slice_without_its_p_ring_fails() {
+    println!("check: the slice with its p ring taken out fails");
+    let mut slice = slice();
+    let ring = Ring::new(RingKind::P, slice.ring, "VSS").unwrap().shapes();
+    let top = slice.library.cell_mut(amu::CELL).unwrap();
+    let before = top.shapes.len();
+    top.shapes.retain(|s| !ring.contains(s));
+    assert_eq!(before - top.shapes.len(), ring.len(), "every shape of the ring is in the slice's cell");
+    let (passed, text) = run_command("amu_no_p_ring", &slice.library, amu::CELL, &AMU_CHECKS);
+    assert!(!passed);
+    assert!(text.contains("FAIL p ring on VSS: the p+ tap closes no loop"));
+}
+
+#[test]
+fn amu_slice_with_an_open_n_ring_fails() {
+    println!("check: the slice with the right side of its n ring's tap taken out fails");
+    let mut slice = slice();
+    let top = slice.library.cell_mut(amu::CELL).unwrap();
+    let nsdm: Vec<Rect> = top.shapes.iter().filter(|s| s.layer == Layer::Nsdm).map(|s| s.rect).collect();
+    let side = top
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Tap && nsdm.iter().any(|n| n.touches(&s.rect)))
+        .map(|s| s.rect)
+        .max_by_key(|r| r.x0)
+        .unwrap();
+    assert!(side.height() > side.width(), "the right side is taken");
+    top.shapes.retain(|s| !(matches!(s.layer, Layer::Tap | Layer::Licon) && side.contains(&s.rect)));
+    let (passed, text) = run_command("amu_open_n_ring", &slice.library, amu::CELL, &AMU_CHECKS);
+    assert!(!passed);
+    assert!(text.contains("FAIL n ring on VDDA: the n+ tap closes no loop"));
+    assert_eq!(failures(&text), 1);
+}
+
+/// Take the dummy at one end of a pair row out of the row's cell: its gate's poly, the diffusion
+/// from the row's end to the gate's inner edge, and the contacts on them. Returns where the
+/// row's diffusion starts in the slice.
+fn remove_dummy(slice: &mut Slice, row: &str, left: bool) -> (Nm, Nm) {
+    let cell = slice.library.cell_mut(&format!("amu_row_{row}")).unwrap();
+    let diffs: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Diff).map(|s| s.rect).collect();
+    assert_eq!(diffs.len(), 1, "a pair row is one diffusion");
+    let diff = diffs[0];
+    let gates = cell.shapes.iter().filter(|s| s.layer == Layer::Poly && s.rect.y0 < diff.y1 && diff.y0 < s.rect.y1).map(|s| s.rect);
+    let gate = if left { gates.min_by_key(|g| g.x0) } else { gates.max_by_key(|g| g.x1) }.unwrap();
+    let (kept, cut) = if left {
+        (Rect::new(gate.x1, diff.y0, diff.x1, diff.y1), Rect::new(diff.x0, diff.y0, gate.x1, diff.y1))
+    } else {
+        (Rect::new(diff.x0, diff.y0, gate.x0, diff.y1), Rect::new(gate.x0, diff.y0, diff.x1, diff.y1))
+    };
+    let over_gate = |r: &Rect| r.x0 < gate.x1 && gate.x0 < r.x1;
+    let mut gone: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Poly && over_gate(&s.rect)).map(|s| s.rect).collect();
+    gone.push(cut);
+    cell.shapes.retain(|s| match s.layer {
+        Layer::Poly => !over_gate(&s.rect),
+        Layer::Licon => !gone.iter().any(|g| g.contains(&s.rect)),
+        _ => true,
+    });
+    cell.shapes.iter_mut().find(|s| s.layer == Layer::Diff).unwrap().rect = kept;
+
+    let top = slice.library.cell(amu::CELL).unwrap();
+    let at = top.instances.iter().find(|i| i.name == format!("row_{row}")).unwrap().transform;
+    (at.dx + kept.x0, at.dy + kept.y0)
+}
+
+fn um(x: Nm) -> f64 {
+    x as f64 / 1000.0
+}
+
+#[test]
+fn amu_pair_row_without_its_left_dummy_fails() {
+    println!("check: pair_1 without its left dummy fails and names its left end");
+    let mut slice = slice();
+    let (x, y) = remove_dummy(&mut slice, "pair_1", true);
+    let (passed, text) = run_command("amu_no_left_dummy", &slice.library, amu::CELL, &AMU_CHECKS);
+    assert!(!passed);
+    assert!(text.contains(&format!("row at ({:.3}, {:.3}) um: 13 gates, no dummy at the left end", um(x), um(y))), "{text}");
+    assert!(text.contains(&format!("FAIL VREF: the row at ({:.3}, {:.3}) um has no dummy at its left end", um(x), um(y))));
+    assert_eq!(failures(&text), 1);
+}
+
+#[test]
+fn amu_pair_row_without_its_right_dummy_fails() {
+    println!("check: pair_2 without its right dummy fails and names its right end");
+    let mut slice = slice();
+    let (x, y) = remove_dummy(&mut slice, "pair_2", false);
+    let (passed, text) = run_command("amu_no_right_dummy", &slice.library, amu::CELL, &AMU_CHECKS);
+    assert!(!passed);
+    assert!(text.contains(&format!("row at ({:.3}, {:.3}) um: 13 gates, no dummy at the right end", um(x), um(y))), "{text}");
+    assert!(text.contains(&format!("FAIL VREF: the row at ({:.3}, {:.3}) um has no dummy at its right end", um(x), um(y))));
+    assert_eq!(failures(&text), 1);
+}
+
+#[test]
+fn dummy_gate_on_another_net_fails() {
+    println!("check: a row whose left dummy's gate is on OTHER, not on its diffusion's TAIL, fails");
+    let finger = |left: &str, gate: &str, right: &str, dummy: bool| Finger {
+        device: if dummy { "dummy".into() } else { "MA".into() },
+        left: left.into(),
+        gate: gate.into(),
+        right: right.into(),
+        w: 2000,
+        l: 500,
+        dummy,
+    };
+    let fingers = vec![
+        finger("TAIL", "OTHER", "TAIL", true),
+        finger("TAIL", "VREF", "D", false),
+        finger("D", "VREF", "TAIL", false),
+        finger("TAIL", "TAIL", "TAIL", true),
+    ];
+    let row = mos::row(&RowSpec { name: "pair".into(), flavour: Flavour::NLvt, segments: vec![Segment::new("TAIL", fingers)] }).unwrap();
+    let mut cell = Cell::new("pair");
+    cell.add_all(row.shapes.iter().cloned());
+
+    // join the row's TAIL tracks beside it, as a trunk would
+    let tails: Vec<Rect> = row.tracks.iter().filter(|t| t.net == "TAIL").map(|t| t.rect()).collect();
+    assert_eq!(tails.len(), 2, "TAIL has a source and drain track and a gate track");
+    for track in &tails {
+        cell.add(Layer::Met2, Rect::new(-2000, track.y0, track.x1, track.y1));
+    }
+    cell.add(Layer::Met2, Rect::new(-2000, tails[0].y0.min(tails[1].y0), -1500, tails[0].y1.max(tails[1].y1)));
+    for net in ["VREF", "OTHER"] {
+        let track = row.tracks.iter().find(|t| t.net == net).unwrap();
+        cell.add_pin(net, Layer::Met2, track.rect());
+    }
+
+    let (passed, text) = run_command("dummy_on_other", &Library { cells: vec![cell] }, "pair", &["--dummied", "VREF"]);
+    assert!(!passed);
+    assert!(text.contains("has no dummy at its left end; the leftmost gate is on OTHER, another net than the diffusion on both its sides"));
+    assert!(text.contains("4 gates, no dummy at the left end"));
+    assert_eq!(failures(&text), 1);
+}
+
+#[test]
+fn dummied_net_without_a_gate_or_label_fails() {
+    println!("check: --dummied on a net that no gate carries, or that no label names, fails");
+    let slice = slice();
+    let (passed, text) = run_command("amu_bus", &slice.library, amu::CELL, &["--dummied", "BUS"]);
+    assert!(!passed);
+    assert!(text.contains("FAIL BUS: no gate on BUS crosses a diffusion"));
+    let (passed, text) = run_command("amu_no_label", &slice.library, amu::CELL, &["--dummied", "NO_SUCH_NET"]);
+    assert!(!passed);
+    assert!(text.contains("FAIL NO_SUCH_NET: no label of NO_SUCH_NET lies on metal"));
+}
+
+#[test]
+fn malformed_ring_or_dummied_argument_fails() {
+    println!("check: a garbled --ring or --dummied exits with 2");
+    let path = scratch("amu_arguments");
+    gds::write(&slice().library, amu::CELL, &path).unwrap();
+    let cases: [&[&str]; 5] = [
+        &["--ring", "p:VSS", "--ring", "n", "--dummied", "VREF"],
+        &["--ring", "p:VSS", "--dummied", "p:VSS"],
+        &["--dummied", ""],
+        &["--dummied", "VREF", "--dummied", "VREF"],
+        &["--dummied"],
+    ];
+    for args in cases {
+        let output = check_layout(&path, args);
+        let text = String::from_utf8_lossy(&output.stderr);
+        println!("{args:?}: exit {:?}, {}", output.status.code(), text.lines().next().unwrap_or(""));
+        assert_eq!(output.status.code(), Some(2), "{args:?}: {text}");
+    }
 }

@@ -18,7 +18,7 @@ all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
-$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice &: $(PANRAMP) sizes.toml
+$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/gds/amu_array.gds &: $(PANRAMP) sizes.toml
 	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
 
 # every cell again from the sizes as they are, without sizing again
@@ -41,9 +41,11 @@ unit-tests:
 	cargo test --release --locked
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds
+check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/gds/amu.gds $(BUILD)/gds/amu_array.gds
 	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds
 	$(PANRAMP) check-layout $(BUILD)/gds/ramp.gds --ring p:VSS --ring n:VDDA
+	$(PANRAMP) check-layout $(BUILD)/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF
+	$(PANRAMP) check-layout $(BUILD)/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF
 
 check-predictions: sizes.toml
 	$(PANRAMP) check-predictions sizes.toml --runs $(BUILD)/predictions-run --report $(BUILD)/predictions.md

@@ -104,26 +104,33 @@ enum Command {
         #[arg(long)]
         codes: u32,
     },
-    /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS, or with
-    /// --ring the cell's guard rings instead
+    /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS, or with --ring
+    /// and --dummied the cell's guard rings and the dummies of its matched rows instead
     #[command(long_about = "Check a layout in its GDS.\n\n\
-Without --ring, the cell is taken as a hold-capacitor array: every active unit must have a unit \
-on each side, the outer ring must be all dummies with both plates on VSS, no two labelled nets \
-may be shorted, and each capacitor's centroid must lie within 50 nm of the array's centre.\n\n\
-With --ring, the array checks are skipped and each ring is checked instead. The ring is the tap \
-of its kind (p: tap under psdm, n: tap under nsdm) and must form a closed loop, lie wholly under \
-its implant (and an n ring inside nwell), and reach a label of its net, through licon, li1, mcon, \
-met1 and the vias, and no label of another net. Every diff, poly and capm shape must lie inside a \
-p ring, and every p+ diff inside an n ring.\n\n\
-The summary ends in \"layout check PASS\" or \"layout check FAIL\". The exit code is 1 on a failed \
-check and 2 when the GDS or an argument cannot be read.")]
+Without --ring or --dummied, the cell is taken as a hold-capacitor array: every active unit must \
+have a unit on each side, the outer ring must be all dummies with both plates on VSS, no two \
+labelled nets may be shorted, and each capacitor's centroid must lie within 50 nm of the array's \
+centre.\n\n\
+With --ring or --dummied, the array checks are skipped and the checks given are run instead.\n\n\
+For --ring KIND:NET, every closed loop of tap of that kind (p: tap under psdm, n: tap under nsdm) \
+is a ring, so a row of cells with a ring each has several, and at least one loop must close. Each \
+ring must lie wholly under its implant (and an n ring inside nwell), and reach a label of its net, \
+through licon, li1, mcon, met1 and the vias, and no label of another net. Every diff, poly and capm \
+shape must lie inside one of the p rings, and every p+ diff inside one of the n rings.\n\n\
+For --dummied NET, every diffusion island that a gate on the labelled net NET crosses is a row, \
+and its leftmost and rightmost gates (lowest and highest where the gates run along x) must be \
+dummies. A dummy is a gate whose poly is on the same net as the diffusion on both of its sides. The \
+diffusion is split at its gates and each piece is traced to its net like a ring's tie. The check \
+fails when no label of NET lies on metal or no gate on NET crosses a diffusion.\n\n\
+The summary ends in \"layout check PASS\" or \"layout check FAIL\", once for all the checks run. \
+The exit code is 1 on a failed check and 2 when the GDS or an argument cannot be read.")]
     CheckLayout {
         /// GDS file to check
         gds: PathBuf,
         /// Cell to check (default: the file's only top cell)
         #[arg(long)]
         cell: Option<String>,
-        /// Guard ring to check, as KIND:NET (p:VSS, n:VDDA); repeat for each ring
+        /// Guard rings to check, as KIND:NET (p:VSS, n:VDDA); give each kind once
         #[arg(long = "ring", value_name = "KIND:NET")]
         rings: Vec<String>,
         /// Net whose gates' rows must end in a dummy at both ends (VREF); repeat for each net

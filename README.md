@@ -17,7 +17,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make check-layout` | Runs the array check on build/gds/holdcaps.gds and the guard-ring check on build/gds/ramp.gds |
+| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds |
 | `make check-predictions` | Simulates the sized ramp generator and AMU op-amp at tt, 27 C and holds the sizer's predictions to them |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
 | `make doc/amu_sizing.md` | Writes the AMU's devices, the sizer's checks at the locked corners and its hand predictions from sizes.toml |
@@ -42,6 +42,7 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3 and the 
     panramp check-predictions sizes.toml
     panramp check-layout build/gds/holdcaps.gds
     panramp check-layout build/gds/ramp.gds --ring p:VSS --ring n:VDDA
+    panramp check-layout build/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF
     panramp ramp-line build/signoff/dac10.sim.ramp/spec/ramp/tt/ramp.txt --release 1e-6 --period 78.125e-9 --first-cycle 17 --codes 1024
 
 `tables` runs one single-threaded ngspice process per corner on the kit's combined model library, up to `-j` processes side by side (default: the cores available), each in its own folder under build/tables-run. The process's control script loops over temperatures, devices, drain voltages and lengths, and sweeps VGS in 25 mV steps with source and body tied. It writes tables/DEVICE/CORNER_TEMP.csv. A device or corner that the kit lacks fails before any process starts, and an ngspice error or a bad row fails the command with no table written.
@@ -64,7 +65,7 @@ The whole command above took 5.2 s of wall time on this 8-core machine with its 
 
 `check-layout` reads a GDS, traces the nets of the MIM plates from their labels, and fails when an active unit lacks a unit on any side, when the outer ring is not all dummies with both plates on VSS, when two labelled nets are shorted, or when a capacitor's centroid lies more than 50 nm off the array's centre on either axis.
 
-With `--ring KIND:NET`, `check-layout` checks the cell's guard rings and leaves out the array checks, so you can run it on a cell such as the ramp generator, whose MIM capacitors have no dummies. Give one `--ring` for each kind of ring, `p` for a p+ tap in the substrate and `n` for an n+ tap in nwell. A ring passes only when every row of this table holds:
+With `--ring KIND:NET`, `check-layout` checks the cell's guard rings and leaves out the array checks, so you can run it on a cell such as the ramp generator, whose MIM capacitors have no dummies. Give one `--ring` for each kind of ring, `p` for a p+ tap in the substrate and `n` for an n+ tap in nwell. Every closed loop of tap of that kind is taken as a ring, and at least one must close. A cell with one ring of each kind passes only when every row of this table holds:
 
 | Check | p ring | n ring |
 |---|---|---|
@@ -74,14 +75,38 @@ With `--ring KIND:NET`, `check-layout` checks the cell's guard rings and leaves 
 | Inside the hole | every diff, poly and capm shape of the cell | every p+ diff (diff under psdm) |
 | Tie | reaches a label of NET and of no other net | reaches a label of NET and of no other net |
 
-The loop is found exactly: the tap's rectangles are placed on a grid of their own edges, and the free cells are flooded from outside. Rectangles that meet only at a corner leave the ring open. Where several groups of tap of one kind close a loop, the group that encloses the most area is taken as the ring. The tie is traced from the tap through licon, li1, mcon, met1 and the vias up to met5 and capm. Diffusion conducts only outside the gates over it, and poly only outside a resistor body, because a transistor or resistor must not join its own terminals.
+The loop is found exactly: the tap's rectangles are placed on a grid of their own edges, and the free cells are flooded from outside. Rectangles that meet only at a corner leave the ring open. Where a cell holds several rings of one kind, as the row of AMU slices does with a p ring and an n ring in each slice, each ring is checked on its own and each guarded shape must lie inside one of them. Two neighbouring slices share the tap side between them, and that side counts as part of both rings. The tie is traced from the tap through licon, li1, mcon, met1 and the vias up to met5 and capm. Diffusion conducts only outside the gates over it, and poly only outside a resistor body, because a transistor or resistor must not join its own terminals.
 
-Both forms print a summary that ends in `layout check PASS` or `layout check FAIL`, and exit with 0 on a pass, 1 on a failed check and 2 when the GDS or an argument cannot be read. On build/gds/ramp.gds the ring check prints:
+With `--dummied NET`, `check-layout` checks that the matched rows of the cell end in dummies. Every diffusion island that a gate on the labelled net NET crosses is taken as a row. The diffusion is split at its gates into source and drain pieces, and each piece is traced to its net as a ring's tie is. The row's leftmost and rightmost gates must both be dummies. A dummy is a gate whose poly is on the same net as the diffusion on both of its sides. The AMU's input pair is checked with `--dummied VREF`, because its other gate net, the hold node, carries no label. When no label of NET lies on metal, or no gate on NET crosses a diffusion, the check cannot judge the cell and fails. You can give `--dummied` for several nets, and together with `--ring`.
+
+Every form prints a summary that ends in `layout check PASS` or `layout check FAIL`, once for all the checks run, and exits with 0 on a pass, 1 on a failed check and 2 when the GDS or an argument cannot be read. On build/gds/ramp.gds the ring check prints:
 
     ramp: 2 guard rings
-      p ring on VSS: tap 411.55 um2, closed around 203.8 x 206.8 um, tied to VSS, 325 of 325 diff, poly and capm shapes inside
-      n ring on VDDA: tap 284.24 um2, closed around 180.3 x 103.0 um, tied to VDDA, 16 of 16 p+ diff shapes inside
+      p ring on VSS: tap 360.60 um2, closed around 177.6 x 182.0 um, tied to VSS, 314 of 314 diff, poly and capm shapes inside
+      n ring on VDDA: tap 251.76 um2, closed around 154.8 x 96.0 um, tied to VDDA, 17 of 17 p+ diff shapes inside
     layout check PASS
+
+On build/gds/amu_array.gds, the ring and dummy checks print:
+
+    amu_array: 6 guard rings
+      3 p rings on VSS: 1611 of 1611 diff, poly and capm shapes inside one of them
+        p ring 1 of 3: tap 509.65 um2, closed around 144.7 x 364.0 um at (0.625, 0.625) um, tied to VSS
+        p ring 2 of 3: tap 509.65 um2, closed around 144.7 x 364.0 um at (145.805, 0.625) um, tied to VSS
+        p ring 3 of 3: tap 509.65 um2, closed around 144.7 x 364.0 um at (290.985, 0.625) um, tied to VSS
+      3 n rings on VDDA: 147 of 147 p+ diff shapes inside one of them
+        n ring 1 of 3: tap 312.53 um2, closed around 92.8 x 218.7 um at (50.125, 143.735) um, tied to VDDA
+        n ring 2 of 3: tap 312.53 um2, closed around 92.8 x 218.7 um at (195.305, 143.735) um, tied to VDDA
+        n ring 3 of 3: tap 312.53 um2, closed around 92.8 x 218.7 um at (340.485, 143.735) um, tied to VDDA
+    amu_array: 6 rows crossed by gates on VREF
+      row at (54.255, 157.950) um: 14 gates, dummies at both ends
+      row at (199.435, 157.950) um: 14 gates, dummies at both ends
+      row at (344.615, 157.950) um: 14 gates, dummies at both ends
+      row at (54.255, 173.975) um: 14 gates, dummies at both ends
+      row at (199.435, 173.975) um: 14 gates, dummies at both ends
+      row at (344.615, 173.975) um: 14 gates, dummies at both ends
+    layout check PASS
+
+A row that lacks a dummy is named by the lower left corner of its diffusion, with the end that lacks it, for example `FAIL VREF: the row at (58.545, 157.950) um has no dummy at its left end; the leftmost gate lies between diffusion of two nets`.
 
 ## Ramp generator
 

@@ -236,7 +236,7 @@ fn main() -> ExitCode {
                         let report = layout::check(&flat);
                         (report.summary(), report.passed())
                     } else {
-                        // the ring and dummy checks share one verdict
+                        // run the ring and dummy checks under one verdict
                         let mut text = String::new();
                         let mut passed = true;
                         let mut reported: Vec<String> = Vec::new();
@@ -250,7 +250,7 @@ fn main() -> ExitCode {
                             let mut report = dummies::check_dummies(&flat, &dummied);
                             passed &= report.passed();
 
-                            // both checks trace the same nets, so print each wiring fault once
+                            // print each wiring fault once, because both checks trace the same nets
                             report.failures.retain(|f| !reported.contains(f));
                             text += &report.details();
                         }

@@ -39,18 +39,18 @@ pub struct RowResult {
     pub last_dummy: bool,
 }
 
-impl RowResult {
-    pub fn ends(&self) -> (&'static str, &'static str) {
-        if self.upright {
-            ("bottom", "top")
-        } else {
-            ("left", "right")
-        }
+/// Names of a row's first and last ends
+fn ends(upright: bool) -> (&'static str, &'static str) {
+    if upright {
+        ("bottom", "top")
+    } else {
+        ("left", "right")
     }
+}
 
-    pub fn place(&self) -> String {
-        format!("row at ({:.3}, {:.3}) um", self.diffusion.x0 as f64 / 1000.0, self.diffusion.y0 as f64 / 1000.0)
-    }
+/// A row by the lower left corner of its diffusion
+fn place(diffusion: &Rect) -> String {
+    format!("row at ({:.3}, {:.3}) um", diffusion.x0 as f64 / 1000.0, diffusion.y0 as f64 / 1000.0)
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -74,7 +74,7 @@ impl DummyReport {
             let noun = if rows.len() == 1 { "row" } else { "rows" };
             writeln!(text, "{}: {} {noun} crossed by gates on {net}", self.cell, rows.len()).unwrap();
             for row in rows {
-                let (first, last) = row.ends();
+                let (first, last) = ends(row.upright);
                 let ends = match (row.first_dummy, row.last_dummy) {
                     (true, true) if row.gates == 1 => "a dummy alone".to_string(),
                     (true, true) => "dummies at both ends".to_string(),
@@ -83,7 +83,7 @@ impl DummyReport {
                     (false, false) => "no dummy at either end".to_string(),
                 };
                 let gates = if row.gates == 1 { "1 gate".to_string() } else { format!("{} gates", row.gates) };
-                writeln!(text, "  {}: {gates}, {ends}", row.place()).unwrap();
+                writeln!(text, "  {}: {gates}, {ends}", place(&row.diffusion)).unwrap();
             }
         }
         for failure in &self.failures {
@@ -126,10 +126,19 @@ pub fn check_dummies(layout: &FlatLayout, nets: &[String]) -> DummyReport {
     let label_holders = holders(layout);
     let shapes = &layout.shapes;
 
-    // islands of touching diffusion, with their pieces between the gates
+    // group touching diffusion into islands, from the bottom left
     let diffs: Vec<usize> = shapes.iter().enumerate().filter(|(_, s)| s.layer == Layer::Diff).map(|(k, _)| k).collect();
     let diff_rects: Vec<Rect> = diffs.iter().map(|&k| shapes[k].rect).collect();
-    let islands: Vec<Vec<usize>> = groups(&diff_rects).into_iter().map(|g| g.iter().map(|&k| diffs[k]).collect()).collect();
+    let mut islands: Vec<(Rect, Vec<usize>)> = groups(&diff_rects)
+        .into_iter()
+        .map(|group| {
+            let bbox = group.iter().skip(1).fold(diff_rects[group[0]], |b, &k| b.union(&diff_rects[k]));
+            (bbox, group.iter().map(|&k| diffs[k]).collect())
+        })
+        .collect();
+    islands.sort_by_key(|(bbox, _)| (bbox.y0, bbox.x0));
+
+    // keep the diffusion's pieces between the gates, and every node's net
     let mut pieces_of: HashMap<usize, Vec<&Piece>> = HashMap::new();
     for piece in pieces.iter().filter(|p| p.layer == Layer::Diff) {
         pieces_of.entry(piece.shape).or_default().push(piece);
@@ -139,7 +148,7 @@ pub fn check_dummies(layout: &FlatLayout, nets: &[String]) -> DummyReport {
     let root = |node: usize| roots_of[node];
 
     for net in nets {
-        // the net's roots, from its labels
+        // find the net's roots from its labels
         let roots: HashSet<usize> = layout
             .labels
             .iter()
@@ -153,9 +162,9 @@ pub fn check_dummies(layout: &FlatLayout, nets: &[String]) -> DummyReport {
         }
 
         let mut rows: Vec<RowResult> = Vec::new();
-        for island in &islands {
+        for (bbox, island) in &islands {
+            let bbox = *bbox;
             let areas: Vec<Rect> = island.iter().map(|&k| shapes[k].rect).collect();
-            let bbox = areas.iter().skip(1).fold(areas[0], |b, r| b.union(r));
             let over: Vec<&Piece> = polys.iter().copied().filter(|p| areas.iter().any(|a| overlaps(a, &p.rect))).collect();
             if !over.iter().any(|p| roots.contains(&root(p.node))) {
                 continue;
@@ -167,7 +176,7 @@ pub fn check_dummies(layout: &FlatLayout, nets: &[String]) -> DummyReport {
             let upright = over.iter().all(|p| across_x(&p.rect)) && !over.iter().any(|p| across_y(&p.rect));
             let frame = |r: &Rect| if upright { turn(r) } else { *r };
 
-            // gates over the island, merged where their poly overlaps along the row
+            // merge the gates over the island where their poly overlaps along the row
             let mut cuts: Vec<Gate> = Vec::new();
             for poly in &over {
                 for area in areas.iter().filter(|a| overlaps(a, &poly.rect)) {
@@ -184,7 +193,7 @@ pub fn check_dummies(layout: &FlatLayout, nets: &[String]) -> DummyReport {
                 }
             }
 
-            // nets of the diffusion on each side of a gate
+            // find the nets of the diffusion on each side of a gate
             let regions: Vec<(Rect, usize)> =
                 island.iter().flat_map(|k| pieces_of.get(k).into_iter().flatten()).map(|p| (frame(&p.rect), root(p.node))).collect();
             let sides = |gate: &Rect| -> (BTreeSet<usize>, BTreeSet<usize>) {
@@ -198,8 +207,8 @@ pub fn check_dummies(layout: &FlatLayout, nets: &[String]) -> DummyReport {
                 (beside(gate.x0, true), beside(gate.x1, false))
             };
 
-            // the end gates must be dummies
-            let (first_end, last_end) = if upright { ("bottom", "top") } else { ("left", "right") };
+            // require a dummy at each end
+            let (first_end, last_end) = ends(upright);
             let (first_side, last_side) = if upright { ("below", "above") } else { ("on its left", "on its right") };
             let mut dummy_at = |gate: &Gate, end: &str, which: &str| -> bool {
                 let (before, after) = sides(&gate.rect);
@@ -217,11 +226,7 @@ pub fn check_dummies(layout: &FlatLayout, nets: &[String]) -> DummyReport {
                 } else {
                     return true;
                 };
-                failures.push(format!(
-                    "{net}: the row at ({:.3}, {:.3}) um has no dummy at its {end} end; {why}",
-                    bbox.x0 as f64 / 1000.0,
-                    bbox.y0 as f64 / 1000.0
-                ));
+                failures.push(format!("{net}: the {} has no dummy at its {end} end; {why}", place(&bbox)));
                 false
             };
             let (first_word, last_word) = if upright { ("lowest", "highest") } else { ("leftmost", "rightmost") };
@@ -232,7 +237,6 @@ pub fn check_dummies(layout: &FlatLayout, nets: &[String]) -> DummyReport {
         if rows.is_empty() {
             failures.push(format!("{net}: no gate on {net} crosses a diffusion, so no row is checked"));
         }
-        rows.sort_by_key(|r| (r.diffusion.y0, r.diffusion.x0));
         report.rows.extend(rows);
     }
     report

@@ -389,8 +389,9 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
         }
         let tap_rects: Vec<Rect> = taps.iter().map(|&k| shapes[k].rect).collect();
 
-        // every hole in a group of touching taps is a loop. Neighbouring rings that share a side
-        // form one group with a hole each, so a loop keeps only the taps that border its hole.
+        // take every hole in a group of touching taps as a loop. Neighbouring rings that share a
+        // side form one group with several holes, and each of its loops keeps only the taps that
+        // border its own hole.
         let mut grids: Vec<Grid> = Vec::new();
         let mut found: Vec<(Vec<usize>, Option<Rect>)> = Vec::new();
         let mut largest: Option<(i128, Vec<usize>)> = None;
@@ -460,7 +461,7 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
             result.loops.push(one);
         }
 
-        // shapes that the rings must guard
+        // find the guarded shapes outside every loop
         if !grids.is_empty() {
             let guarded: Vec<(Layer, Rect)> = match spec.kind {
                 RingKind::P => shapes

@@ -82,7 +82,7 @@ fn failed_run_keeps_the_earlier_views() {
     assert_eq!(std::fs::read(out.join("gds/holdcaps.gds")).unwrap(), before);
     let mut names: Vec<String> = std::fs::read_dir(out.join("gds")).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
     names.sort();
-    assert_eq!(names, vec!["holdcaps.gds", "ramp.gds"]);
+    assert_eq!(names, vec!["amu.gds", "amu_array.gds", "holdcaps.gds", "ramp.gds"]);
 }
 
 #[test]

@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use panramp::checks::{layout, ramp_line, rings};
+use panramp::checks::{dummies, layout, ramp_line, rings};
 use panramp::compile::{self, Options};
 use panramp::layout::gds;
 use panramp::linearity::Grid;
@@ -104,28 +104,38 @@ enum Command {
         #[arg(long)]
         codes: u32,
     },
-    /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS, or with
-    /// --ring the cell's guard rings instead
+    /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS, or with --ring
+    /// and --dummied the cell's guard rings and the dummies of its matched rows instead
     #[command(long_about = "Check a layout in its GDS.\n\n\
-Without --ring, the cell is taken as a hold-capacitor array: every active unit must have a unit \
-on each side, the outer ring must be all dummies with both plates on VSS, no two labelled nets \
-may be shorted, and each capacitor's centroid must lie within 50 nm of the array's centre.\n\n\
-With --ring, the array checks are skipped and each ring is checked instead. The ring is the tap \
-of its kind (p: tap under psdm, n: tap under nsdm) and must form a closed loop, lie wholly under \
-its implant (and an n ring inside nwell), and reach a label of its net, through licon, li1, mcon, \
-met1 and the vias, and no label of another net. Every diff, poly and capm shape must lie inside a \
-p ring, and every p+ diff inside an n ring.\n\n\
-The summary ends in \"layout check PASS\" or \"layout check FAIL\". The exit code is 1 on a failed \
-check and 2 when the GDS or an argument cannot be read.")]
+Without --ring or --dummied, the cell is taken as a hold-capacitor array: every active unit must \
+have a unit on each side, the outer ring must be all dummies with both plates on VSS, no two \
+labelled nets may be shorted, and each capacitor's centroid must lie within 50 nm of the array's \
+centre.\n\n\
+With --ring or --dummied, the array checks are skipped and the checks given are run instead.\n\n\
+For --ring KIND:NET, every closed loop of tap of that kind (p: tap under psdm, n: tap under nsdm) \
+is a ring, so a row of cells with a ring each has several, and at least one loop must close. Each \
+ring must lie wholly under its implant (and an n ring inside nwell), and reach a label of its net, \
+through licon, li1, mcon, met1 and the vias, and no label of another net. Every diff, poly and capm \
+shape must lie inside one of the p rings, and every p+ diff inside one of the n rings.\n\n\
+For --dummied NET, every diffusion island that a gate on the labelled net NET crosses is a row, \
+and its leftmost and rightmost gates (lowest and highest where the gates run along x) must be \
+dummies. A dummy is a gate whose poly is on the same net as the diffusion on both of its sides. The \
+diffusion is split at its gates and each piece is traced to its net like a ring's tie. The check \
+fails when no label of NET lies on metal or no gate on NET crosses a diffusion.\n\n\
+The summary ends in \"layout check PASS\" or \"layout check FAIL\", once for all the checks run. \
+The exit code is 1 on a failed check and 2 when the GDS or an argument cannot be read.")]
     CheckLayout {
         /// GDS file to check
         gds: PathBuf,
         /// Cell to check (default: the file's only top cell)
         #[arg(long)]
         cell: Option<String>,
-        /// Guard ring to check, as KIND:NET (p:VSS, n:VDDA); repeat for each ring
+        /// Guard rings to check, as KIND:NET (p:VSS, n:VDDA); give each kind once
         #[arg(long = "ring", value_name = "KIND:NET")]
         rings: Vec<String>,
+        /// Net whose gates' rows must end in a dummy at both ends (VREF); repeat for each net
+        #[arg(long = "dummied", value_name = "NET")]
+        dummied: Vec<String>,
     },
 }
 
@@ -210,9 +220,10 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Command::CheckLayout { gds: path, cell, rings } => {
-            let rings = match rings::parse_rings(&rings) {
-                Ok(rings) => rings,
+        Command::CheckLayout { gds: path, cell, rings, dummied } => {
+            let parsed = rings::parse_rings(&rings).and_then(|rings| Ok((rings, dummies::parse_nets(&dummied)?)));
+            let (rings, dummied) = match parsed {
+                Ok(parsed) => parsed,
                 Err(e) => {
                     eprintln!("panramp check-layout: error: {e}");
                     eprintln!("layout check FAIL");
@@ -221,12 +232,29 @@ fn main() -> ExitCode {
             };
             match gds::read_flat(&path, cell.as_deref()) {
                 Ok(flat) => {
-                    let (summary, passed) = if rings.is_empty() {
+                    let (summary, passed) = if rings.is_empty() && dummied.is_empty() {
                         let report = layout::check(&flat);
                         (report.summary(), report.passed())
                     } else {
-                        let report = rings::check_rings(&flat, &rings);
-                        (report.summary(), report.passed())
+                        // run the ring and dummy checks under one verdict
+                        let mut text = String::new();
+                        let mut passed = true;
+                        let mut reported: Vec<String> = Vec::new();
+                        if !rings.is_empty() {
+                            let report = rings::check_rings(&flat, &rings);
+                            text += &report.details();
+                            passed &= report.passed();
+                            reported = report.failures;
+                        }
+                        if !dummied.is_empty() {
+                            let mut report = dummies::check_dummies(&flat, &dummied);
+                            passed &= report.passed();
+
+                            // print each wiring fault once, because both checks trace the same nets
+                            report.failures.retain(|f| !reported.contains(f));
+                            text += &report.details();
+                        }
+                        (format!("{text}{}\n", layout::verdict(passed)), passed)
                     };
                     print!("{summary}");
                     if passed {

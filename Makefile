@@ -54,9 +54,10 @@ check-predictions: sizes.toml
 doc/amu_sizing.md: sizes.toml scripts/amu_tables.py
 	python3 scripts/amu_tables.py sizes.toml doc/amu_sizing.md
 
-# the AMU benches' figures for the documentation, from the last signoff run
+# the AMU benches' figures for the documentation: the last signoff run beside the same benches on the schematic
 amu-results:
-	python3 scripts/amu_results.py $(BUILD)/signoff/dac10/spec doc/amu_results.md
+	signoff sim signoff/dac10.toml offset supply settling hold amu_loop first_frame --schematic -j $(JOBS) --out $(BUILD)/amu-schematic
+	python3 scripts/amu_results.py $(BUILD)/signoff/dac10/spec doc/amu_results.md --schematic $(BUILD)/amu-schematic/spec
 
 # the prediction check's table for the documentation
 doc/predictions.md: sizes.toml

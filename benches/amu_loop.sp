@@ -31,6 +31,7 @@ vshift shift ca_plate dc 0
 * the voltage run, Ti = i(return)/i(forward) from the current run (both currents leaving j), and
 * T = (Tv Ti - 1)/(Tv + Ti + 2). The output levels cover the sampling window of every locked
 * corner (0.35 V, and 1.26 V at the low-capacitance corners).
+.options klu
 .control
 set worst_margin = 360
 set worst_ugf = 0

@@ -41,7 +41,7 @@ cload1 out1 0 10p
 * 1.4 to 2 LSB low, and tt and the cold corners show about -2 LSB of droop that is gmin alone.
 * Without gmin the operating point at the cold corners needs ngspice's transient fallback, so
 * rshunt puts 5e13 ohm from every node to ground instead. That adds about 0.04 LSB to the droop.
-.options reltol = 1e-6 abstol = 1e-15 vntol = 1e-9 gmin = 1e-15 rshunt = 5e13
+.options reltol = 1e-6 abstol = 1e-15 vntol = 1e-9 gmin = 1e-15 rshunt = 5e13 klu
 .tran 10n {tstart + thold + 1u} 0 200n
 .csparam tstart = {tstart}
 .csparam tend = {tstart + thold}

@@ -33,7 +33,8 @@ xamu1 vdda 0 vref bus bias1 tracka trackb holda clamp ca1t ca1b cb1t cb1b out1 a
 cload0 out0 0 10p
 cload1 out1 0 10p
 
-.options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8
+* On the extracted slices, a reltol of 1e-4 gave the same offset to 1 uV as 1e-5 in half the time.
+.options reltol = 1e-4 abstol = 1e-14 vntol = 1e-8 klu
 .tran 1n {tmeasure + 100n} 0 20n
 .csparam tmeasure = {tmeasure}
 

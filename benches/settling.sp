@@ -51,7 +51,7 @@ cload out 0 10p
 * its real leakage, so it is lowered to keep the drift physical. rshunt (5e13 ohm from every node
 * to ground) lets the operating point converge at the cold corners without gmin, and adds about
 * 0.01 LSB of drift between the readings.
-.options reltol = 1e-6 abstol = 1e-15 vntol = 1e-9 gmin = 1e-15 rshunt = 5e13
+.options reltol = 1e-6 abstol = 1e-15 vntol = 1e-9 gmin = 1e-15 rshunt = 5e13 klu
 .tran 10n {teoc3 + tsettled + 100n} 0 50n
 .csparam teoc1 = {teoc1}
 .csparam teoc2 = {teoc2}

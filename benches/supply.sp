@@ -34,7 +34,7 @@ xcaps cat cab cbt cbb vref vref vref vref vref vref vref vref 0 holdcaps
 xamu vdda 0 vref bus bias tracka trackb holda clamp cat cab cbt cbb out amu
 cload out 0 10p
 
-.options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8
+.options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 klu
 .tran 10n {tend + 100n} 0 50n
 .csparam tframe = {tframe}
 .csparam tend = {tend}

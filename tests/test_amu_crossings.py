@@ -65,6 +65,16 @@ class Values(unittest.TestCase):
         names = [row["name"] for row in crossings.rows_of(["settling", "amu_loop"], project, limits)]
         self.assertEqual(names, ["settling", "hold_phase_margin"])
 
+class Words(unittest.TestCase):
+    def test_report_names_the_netlist_it_ran_on(self):
+        print("report words: a drawn AMU is named extracted, an undrawn one schematic")
+        drawn = crossings.netlist_words([{"name": "holdcaps"}, {"name": "amu", "layout": "build/gds/amu.gds", "parasitics": "rc"}])
+        self.assertIn("extracted AMU slice", drawn)
+        self.assertIn('"rc"', drawn)
+        undrawn = crossings.netlist_words([{"name": "amu", "layout": ""}])
+        self.assertIn("schematic", undrawn)
+
 
 if __name__ == "__main__":
     unittest.main()
+

@@ -47,5 +47,22 @@ class Samples(unittest.TestCase):
             self.assertIsNone(results.samples(runs, "offset", "channel_offset_mv"))
 
 
+class Reference(unittest.TestCase):
+    def test_schematic_column_beside_each_figure(self):
+        print("table: extracted and schematic runs, the schematic's tt log missing")
+        with tempfile.TemporaryDirectory() as folder:
+            runs, reference = Path(folder) / "x", Path(folder) / "s"
+            for corner in results.CORNERS:
+                for root, value in [(runs, 44.0), (reference, 41.0)]:
+                    if root == reference and corner == "tt":
+                        continue
+                    (root / "supply" / corner).mkdir(parents=True)
+                    (root / "supply" / corner / "run.log").write_text(f"amu_current_ua = {value}\n")
+            lines, missing = results.table(runs, "supply", [("amu_current_ua", "Supply (uA)", 1)], reference)
+            self.assertEqual(lines[0], "| Corner | Supply (uA) | Supply (uA) schematic |")
+            self.assertIn("| ss_cold_lv | 44.0 | 41.0 |", lines)
+            self.assertEqual(missing, ["supply.amu_current_ua schematic at tt"])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -19,6 +19,8 @@ pub const ARRAY_CELL: &str = "amu_array";
 /// channels' ports are labelled once, in the array's own cell
 pub const SLICE_CELL: &str = "amu_slice";
 pub const MILLER_CAP_UNIT_CELL: &str = "amu_cc_unit";
+/// Layout-only name of OUT's stretch that carries the second stage's current
+const OUTPUT_DRIVE: &str = "out_drive";
 
 /// Ports that run straight through the slice on met2, from its left edge to its right edge
 pub const THROUGH: [&str; 5] = ["VSS", "VREF", "BUS", "BIAS", "VDDA"];
@@ -78,7 +80,7 @@ fn check_instance(sizes: &Sizes) -> Result<(), String> {
 
 /// Logic devices of one side of the drivers (`side` A or B), of one type (`kind` N or P), in the
 /// order of the chain from the feedback gate to the top switch's driver
-fn logic_names(side: char, kind: char) -> Vec<String> {
+fn logic_names(side: char, kind: char, delay_stages: u32) -> Vec<String> {
     let (a, b) = if kind == 'N' { ("NA", "NB") } else { ("PA", "PB") };
     let mut names = vec![format!("MF{side}{a}"), format!("MF{side}{b}"), format!("MF{side}1{kind}"), format!("MF{side}2{kind}")];
     for stage in 1..=3 {
@@ -87,7 +89,7 @@ fn logic_names(side: char, kind: char) -> Vec<String> {
     names.push(format!("ML{side}0{kind}"));
     names.extend([format!("MG{side}{a}"), format!("MG{side}{b}"), format!("MG{side}1{kind}")]);
     names.extend([format!("MT{side}{a}"), format!("MT{side}{b}"), format!("MB{side}{kind}")]);
-    for stage in 1..=6 {
+    for stage in 1..=delay_stages {
         names.push(format!("MD{side}{stage}{kind}"));
     }
     names.extend([format!("MP{side}{a}"), format!("MP{side}{b}"), format!("MP{side}1{kind}")]);
@@ -114,6 +116,7 @@ enum Part {
 /// NMOS rows, with the indices where the PMOS rows start and end
 fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     let parts = Parts { sizes, net: top_net };
+    let delay_stages = sizes.amu.as_ref().ok_or("the sizes hold no AMU; run panramp size again")?.delay_stages;
     let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments });
     fn names(list: &[String]) -> Vec<&str> {
         list.iter().map(String::as_str).collect()
@@ -127,7 +130,7 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     let logic = |kind: char, shared: [&str; 3]| -> Result<Vec<Vec<Finger>>, String> {
         let mut out = Vec::new();
         for side in ['A', 'B'] {
-            let chain = logic_names(side, kind);
+            let chain = logic_names(side, kind, delay_stages);
             let (first, second) = chain.split_at(LOGIC_SPLIT);
             let mut row = if side == 'A' { parts.all(&shared)? } else { Vec::new() };
             row.extend(parts.all(&names(first))?);
@@ -152,7 +155,8 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     let switch_p = parts.all(&["MOUTAP", "MBUSAP", "MBUSBP", "MOUTBP"])?;
 
     // leakage returns keep a drain each on the hold node, as the sizer counted them
-    let returns: Vec<Finger> = parts.all(&["MRETI1", "MRETI2", "MRETI3", "MRETI4", "MRETI5"])?;
+    let return_names: Vec<&str> = sizes.device.iter().filter(|d| d.name.starts_with("MRETI")).map(|d| d.name.as_str()).collect();
+    let returns: Vec<Finger> = parts.all(&return_names)?;
     let clamp_p = parts.all(&["MCLAMP2P", "MCLAMP1P"])?;
 
     // input pair: two rows cross-coupled, pairs of fingers sharing a drain, dummies at both ends
@@ -241,6 +245,18 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
         }
     }
 
+    // the second stage's current runs from MA7's drains to MA6's on a trunk of its own, which
+    // meets OUT's at MA6's track alone, so that no DC current flows between the output gates'
+    // taps on OUT and the pin; with one trunk, the drop along it put the pin 1.75 mV under the
+    // top plate at code 1023
+    for (name, row) in drawn.iter_mut() {
+        if name == "second" || name.starts_with("bias_") {
+            for track in row.tracks.iter_mut().filter(|t| t.net == "OUT") {
+                track.net = OUTPUT_DRIVE.to_string();
+            }
+        }
+    }
+
     // nets that need a trunk: more than one track, a port, or a capacitor plate
     let mut count: BTreeMap<String, usize> = BTreeMap::new();
     for (_, row) in &drawn {
@@ -251,7 +267,7 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     let cc = sizes.capacitor.iter().find(|c| c.name == "CCA").ok_or("sizes.toml has no capacitor CCA")?;
     let cc_top = top_net(&cc.cell, &cc.top);
     let cc_bottom = top_net(&cc.cell, &cc.bottom);
-    let mut order: Vec<String> = vec!["VSS".into(), "VREF".into(), "VDDA".into(), cc_bottom.clone(), cc_top.clone()];
+    let mut order: Vec<String> = vec!["VSS".into(), "VREF".into(), "VDDA".into(), OUTPUT_DRIVE.into(), cc_bottom.clone(), cc_top.clone()];
     let mut wanted: BTreeSet<String> = count.iter().filter(|(_, &n)| n > 1).map(|(net, _)| net.clone()).collect();
     wanted.extend(amu::PORTS.iter().map(|p| p.to_string()));
     wanted.extend([cc_top.clone(), cc_bottom.clone()]);
@@ -287,6 +303,7 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     let mut p_y0 = 0;
     let mut p_y1 = 0;
     let mut high_y0 = 0;
+    let mut second_dy = 0;
     let mut rows_x1 = rows_x0;
     let mut wells: Vec<Vec<(String, Rect)>> = Vec::new();
     let is_p = |k: usize| (p_start..p_end).contains(&k);
@@ -316,6 +333,9 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
         cell.add_all(row.shapes.iter().cloned());
         library.cells.push(cell);
         let dy = y + if is_p(k) { rules::NWELL_ENCLOSURE } else { 0 };
+        if name == "second" {
+            second_dy = dy;
+        }
         top.place(format!("row_{name}"), &cell_name, Transform::shift(rows_x0, dy));
         for track in &row.tracks {
             tracks.push(Track { y: track.y + dy, x0: track.x0 + rows_x0, x1: track.x1 + rows_x0, ..track.clone() });
@@ -329,6 +349,16 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     }
     let rows_y1 = y - ROW_GAP;
     top.add_all(trunks.join(&tracks)?);
+
+    // tie the drive trunk to OUT's at MA6's track, which crosses OUT's trunk on its way
+    let (_, second) = drawn.iter().find(|(name, _)| name == "second").ok_or("the slice has no second-stage row")?;
+    let tie = second.tracks.iter().find(|t| t.net == OUTPUT_DRIVE).ok_or("the second stage has no track for its drains")?;
+    let tie_y = tie.y + second_dy;
+    if trunks.x["OUT"] < trunks.x[OUTPUT_DRIVE] {
+        return Err("OUT's trunk must stand right of the drive trunk, so that MA6's track crosses it".to_string());
+    }
+    mos::shapes_via(&mut top.shapes, trunks.x["OUT"], tie_y);
+    trunks.reach("OUT", tie_y);
 
     // join the wells of neighbouring rows on one net
     for pair in wells.windows(2) {
@@ -592,7 +622,7 @@ mod tests {
         let sizes = sizes();
         for side in ['A', 'B'] {
             for kind in ['N', 'P'] {
-                for name in logic_names(side, kind) {
+                for name in logic_names(side, kind, sizes.amu.as_ref().unwrap().delay_stages) {
                     assert!(sizes.device.iter().any(|d| d.name == name), "{name}");
                 }
             }

@@ -172,7 +172,9 @@ mod tests {
         assert_eq!(taps.len(), 4);
         let bbox = taps.iter().skip(1).fold(taps[0], |b, t| b.union(t));
         assert_eq!(bbox, ring.outer);
-        assert!(shapes.iter().filter(|s| s.layer == Layer::Licon).count() > 50);
+        // a contact every tap-contact pitch along the 59 um of centre line
+        let contacts = shapes.iter().filter(|s| s.layer == Layer::Licon).count() as Nm;
+        assert!(contacts >= 59_000 / super::super::mos::TAP_CONTACT_PITCH, "{contacts} contacts");
         assert!(shapes.iter().any(|s| s.layer == Layer::Nwell));
         assert!(Ring::new(RingKind::P, Rect::new(0, 0, 1000, 1000), "VSS").is_err());
     }

@@ -25,14 +25,11 @@ pub const TIE_INSET: Nm = 300;
 pub const STRIP_WIDTH: Nm = MCON.size + 2 * rules::MET1_MCON_ENCLOSURE;
 pub const PAD_WIDTH: Nm = VIA1.size + 2 * rules::MET1_VIA1_ENCLOSURE;
 pub const PAD_HEIGHT: Nm = VIA1.size + 2 * VIA1.enclosure_below;
-/// Pitch of the contacts along a source or drain, a gate and a tap. The devices carry
-/// microamps, so every third place of the least pitch is enough, and the resistance
-/// extraction keeps a third of the nodes that a full row of contacts would give it
-pub const CONTACT_PITCH: Nm = 3 * (rules::LICON_SIZE + rules::LICON_SPACE);
-/// Sources, drains and taps take contacts further apart still. Each contact is a node of the
-/// extracted resistance network, and on the supply nets those nodes made the AMU's extracted
-/// netlist a hundred times slower to simulate than its schematic
-pub const SPARSE_CONTACT_PITCH: Nm = 9 * (rules::LICON_SIZE + rules::LICON_SPACE);
+/// Pitch of the contacts along a source, a drain or a gate, and along a tap. The devices carry
+/// microamps, and each contact is a node of the extracted resistance network: with every place
+/// of the least pitch filled, the AMU's extracted netlist simulated a hundred times slower than
+/// its schematic
+pub const CONTACT_PITCH: Nm = 9 * (rules::LICON_SIZE + rules::LICON_SPACE);
 pub const TAP_CONTACT_PITCH: Nm = 15 * (rules::LICON_SIZE + rules::LICON_SPACE);
 /// Distance from a channel's last track to the diffusion or contacts beside it
 pub const CHANNEL_MARGIN: Nm = 400;
@@ -338,7 +335,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
     // source and drain columns down to their tracks
     for column in &columns {
         let top = diff_y0 + column.w;
-        let licons = cuts_along(diff_y0 + rules::DIFF_LICON_ENCLOSURE, top - rules::DIFF_LICON_ENCLOSURE, rules::LICON_SIZE, SPARSE_CONTACT_PITCH);
+        let licons = cuts_along(diff_y0 + rules::DIFF_LICON_ENCLOSURE, top - rules::DIFF_LICON_ENCLOSURE, rules::LICON_SIZE, CONTACT_PITCH);
         if licons.is_empty() {
             return Err(format!("row {}: a {} nm finger holds no contact", spec.name, column.w));
         }
@@ -349,7 +346,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
         let li_y0 = licons[0] - rules::LI_LICON_ENCLOSURE;
         let li_y1 = licons[licons.len() - 1] + rules::LICON_SIZE + rules::LI_LICON_ENCLOSURE;
         add(Layer::Li, Rect::new(column.x - half, li_y0, column.x + half, li_y1));
-        let mcons = cuts_along(li_y0, li_y1, MCON.size, SPARSE_CONTACT_PITCH);
+        let mcons = cuts_along(li_y0, li_y1, MCON.size, CONTACT_PITCH);
         for &cy in &mcons {
             add(Layer::Mcon, Rect::new(column.x - half, cy, column.x + half, cy + MCON.size));
         }

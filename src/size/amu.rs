@@ -77,14 +77,26 @@ const SWITCH_SHARE: f64 = 0.8;
 // logic: (W, L) of NMOS and PMOS in ordinary gates, in the switch drivers and in the delay chain
 const LOGIC: ((f64, f64), (f64, f64)) = ((0.42, 0.15), (0.84, 0.15));
 const DRIVE: ((f64, f64), (f64, f64)) = ((1.0, 0.15), (2.0, 0.15));
-const SLOW: ((f64, f64), (f64, f64)) = ((0.42, 1.0), (0.42, 1.0));
+/// The delay chains take ordinary gates, because the slice's wiring is their load: two
+/// inverters of 0.42/1 um gave 21 ns at ss_cold_lv, over the longest delay that the ramp buffer
+/// allows, and three of them held both feedback gates open for up to 41 ns at a swap
+const CHAIN: ((f64, f64), (f64, f64)) = LOGIC;
 const DELAY_STAGES: [u32; 6] = [2, 4, 6, 8, 10, 12];
-/// Slow inverters, an odd number, between a feedback gate and its late complement
+/// Wiring on each net of the drivers in the drawn slice. The extracted slice carries 41 to 87 fF
+/// on these nets, 55 fF on the delay chain's, against a few fF of gates; without it a chain of
+/// six inverters of 0.42/1 um gave 2.2 ns on the schematic and 30 ns on the extracted slice
+const WIRE_LOAD: f64 = 55e-15;
+/// Inverters, an odd number, between a feedback gate and its late complement
 const LATE_STAGES: u32 = 3;
 /// Channel-to-channel skew of the sequencer's phase pins that the STA check allows
 pub const SKEW_LIMIT: f64 = 1e-9;
 const DELAY_MARGIN: f64 = 0.5e-9;
-/// The chain runs drive one bus gate and no wiring, so a chain is chosen with this much over the need
+/// Longest bottom path, from PH_TRACK to the VREF switch's gate, with the slice's wiring
+const BOTTOM_PATH_BOUND: f64 = 5e-9;
+/// Longest bottom-to-top delay: the top switch's kick on the bus must leave four of the ramp
+/// buffer's 15 ns time constants before the next count's sample, 78.125 ns after this one
+pub const MAX_BOTTOM_TO_TOP: f64 = 78.125e-9 - 4.0 * 15e-9;
+/// The chain runs drive one bus gate and an estimate of the wiring, so a chain is chosen with this much over the need
 const CHAIN_MARGIN: f64 = 1.3;
 /// Delay mismatch of the bottom switch's path, as a share of its delay, for one sigma: two gates
 /// of minimum NMOS (21.8 mV sigma of threshold against about 1.3 V of overdrive at the fast corner)
@@ -174,12 +186,12 @@ fn switches_and_drivers(sizes: &SwitchSizes) -> Vec<Device> {
         logic.nor(&format!("F{up}"), select, &format!("late_{y}"), &format!("set_{x}"));
         logic.inverter(&format!("F{up}1"), &format!("set_{x}"), &format!("fb_{x}_n"), DRIVE);
         logic.inverter(&format!("F{up}2"), &format!("fb_{x}_n"), &format!("fb_{x}"), DRIVE);
-        // late copy of the feedback gate, three slow stages on, so that the other side's
+        // late copy of the feedback gate, three stages on, so that the other side's
         // switches close a few nanoseconds after these have opened
         let mut previous = format!("fb_{x}");
         for stage in 1..=LATE_STAGES {
             let next = if stage == LATE_STAGES { format!("late_{x}_n") } else { format!("late_{x}{stage}") };
-            logic.inverter(&format!("L{up}{stage}"), &previous, &next, SLOW);
+            logic.inverter(&format!("L{up}{stage}"), &previous, &next, CHAIN);
             previous = next;
         }
         logic.inverter(&format!("L{up}0"), &format!("late_{x}_n"), &format!("late_{x}"), LOGIC);
@@ -195,7 +207,7 @@ fn switches_and_drivers(sizes: &SwitchSizes) -> Vec<Device> {
         let mut previous = format!("bot_{x}");
         for stage in 1..=sizes.delay_stages {
             let next = format!("delay_{x}{stage}");
-            logic.inverter(&format!("D{up}{stage}"), &previous, &next, SLOW);
+            logic.inverter(&format!("D{up}{stage}"), &previous, &next, CHAIN);
             previous = next;
         }
         logic.nor(&format!("P{up}"), &format!("bot_{x}"), &previous, &format!("top_{x}_n"));
@@ -433,7 +445,7 @@ fn corner(spec: &Spec, name: &str) -> Result<Corner, String> {
 }
 
 fn card(device: &Device, suffix: &str, rename: &dyn Fn(&str) -> String) -> String {
-    let mut card = crate::cells::ramp::device_card(device);
+    let mut card = crate::cells::ramp::device_card(device, crate::cells::ramp::Perimeter::AllRound);
     card.name = format!("{}{suffix}", card.name);
     card.nodes = card.nodes.iter().map(|n| rename(n)).collect();
     let params: Vec<String> = card.params.iter().map(|(a, b)| format!("{a}={b}")).collect();
@@ -639,7 +651,8 @@ pub fn opamp_deck(sizes: &Sizes, spec: &Spec, corner: &Corner, library: &Path, o
 /// at 2 us and goes into feedback at 3 us
 fn sample_bench(sizes: &Sizes, spec: &Spec, corner: &Corner, library: &Path, title: &str, level: f64) -> String {
     let mut deck = format!("AMU {title} at {}\n{}", corner.name, corner_header(corner, library));
-    deck.push_str(&netlist::to_spice(sizes));
+    let stages = sizes.amu.as_ref().map_or(0, |a| a.delay_stages);
+    deck.push_str(&with_wiring(&netlist::to_spice(sizes), &driver_nets(stages)));
     deck.push_str(&hold_cards(spec, ""));
     let vdd = corner.vdd;
     let edge = |at: f64, from: f64, to: f64| format!("pwl(0 {from} {at:e} {from} {:e} {to})", at + 50e-12);
@@ -656,6 +669,33 @@ fn sample_bench(sizes: &Sizes, spec: &Spec, corner: &Corner, library: &Path, tit
     )
     .unwrap();
     deck
+}
+
+/// The drivers' nets, which carry the drawn slice's wiring
+pub fn driver_nets(delay_stages: u32) -> Vec<String> {
+    let mut nets: Vec<String> = ["hold_n", "clamp_n", "clamp"].iter().map(|n| n.to_string()).collect();
+    for x in ["a", "b"] {
+        for name in ["set", "fb", "late", "out", "bot", "top"] {
+            nets.push(format!("{name}_{x}"));
+        }
+        for name in ["fb", "late", "out", "bot", "top"] {
+            nets.push(format!("{name}_{x}_n"));
+        }
+        for stage in 1..LATE_STAGES {
+            nets.push(format!("late_{x}{stage}"));
+        }
+        for stage in 1..=delay_stages {
+            nets.push(format!("delay_{x}{stage}"));
+        }
+    }
+    nets
+}
+
+/// The AMU's netlist with a wiring capacitor from each of `nets` to VSS inside the AMU
+pub fn with_wiring(netlist: &str, nets: &[String]) -> String {
+    let end = format!("\n.ends {}\n", netlist::CELL);
+    let cards: String = nets.iter().map(|net| format!("cwire_{net} {net} VSS {WIRE_LOAD:e}\n")).collect();
+    netlist.replacen(&end, &format!("\n{cards}.ends {}\n", netlist::CELL), 1)
 }
 
 /// Times of the sample and the swap in the sizer's transient runs
@@ -795,7 +835,7 @@ pub fn chain_deck(corner: &Corner, library: &Path, bus_n: f64) -> String {
         let mut previous = "bot".to_string();
         for stage in 1..=stages {
             let next = format!("d{stage}");
-            logic.inverter(&format!("D{stage}"), &previous, &next, SLOW);
+            logic.inverter(&format!("D{stage}"), &previous, &next, CHAIN);
             previous = next;
         }
         logic.nor("P", "bot", &previous, "topn");
@@ -806,9 +846,13 @@ pub fn chain_deck(corner: &Corner, library: &Path, bus_n: f64) -> String {
         for device in &logic.devices {
             deck.push_str(&card(device, &suffix, &map));
         }
+        for stage in 1..=stages {
+            writeln!(deck, "cwire_d{stage}{suffix} d{stage}{suffix} 0 {WIRE_LOAD:e}").unwrap();
+        }
+        writeln!(deck, "cwire_topn{suffix} topn{suffix} 0 {WIRE_LOAD:e}\ncwire_top{suffix} top{suffix} 0 {WIRE_LOAD:e}").unwrap();
         writeln!(deck, "vc{suffix} c{suffix} 0 0.75\nvb{suffix} b{suffix} 0 0.75").unwrap();
     }
-    deck.push_str(".control\ntran 5p 60n\n");
+    deck.push_str(".control\ntran 5p 400n\n");
     for &stages in &DELAY_STAGES {
         writeln!(deck, "meas tran chain_{stages} when v(top_{stages}) = {} fall = 1", vdd / 2.0).unwrap();
     }
@@ -889,8 +933,9 @@ pub fn run(sizes: &mut Sizes, spec: &Spec, tables_folder: &Path, runs: &Path, jo
             .collect()
     });
     let chains: Vec<Vec<f64>> = chains.into_iter().collect::<Result<_, _>>()?;
-    // the bottom path is two gates; its delay is far under a nanosecond, so 0.3 ns bounds it
-    let needed = delay_needed(0.3e-9);
+    // the bottom path is two gates, each into its wiring, and 5 ns bounds it at every corner;
+    // the corner runs then hold each corner to the need of its own bottom path
+    let needed = delay_needed(BOTTOM_PATH_BOUND);
     let stage_index = (0..DELAY_STAGES.len()).find(|&k| chains.iter().all(|c| c[k] >= CHAIN_MARGIN * needed)).unwrap_or(DELAY_STAGES.len() - 1);
     let delay_stages = DELAY_STAGES[stage_index];
     println!("size: AMU delay chain of {delay_stages} inverters: least {:.2} ns against {:.2} ns needed", chains.iter().map(|c| c[stage_index]).fold(f64::MAX, f64::min) * 1e9, needed * 1e9);
@@ -928,6 +973,7 @@ pub fn run(sizes: &mut Sizes, spec: &Spec, tables_folder: &Path, runs: &Path, jo
     }
     let droop = corners.iter().filter_map(|c| c.droop_lsb).fold(0.0, |w: f64, d| if d.abs() > w.abs() { d } else { w });
     let amu = sizes.amu.as_mut().unwrap();
+    amu.delay_needed = corners.iter().map(|c| delay_needed(c.bottom_delay)).fold(0.0, f64::max);
     amu.predictions = predictions(&op, spec, hold_cap, droop, "100 us transient of the hold with the leakage returns, worst of the ff 125 C corners and both ends of the range");
     let current_limit = spec.limit("amu_current")?.max.ok_or("the amu_current row has no max")? * 1e-6;
     for c in &corners {
@@ -964,8 +1010,12 @@ pub fn run(sizes: &mut Sizes, spec: &Spec, tables_folder: &Path, runs: &Path, jo
         if c.corner == lag_corner.name && c.bus_lag_lsb > spec.bus_lag {
             failures.push(format!("bus-gate lag spread {:.3} LSB at {} is over its {} LSB allotment", c.bus_lag_lsb, c.corner, spec.bus_lag));
         }
-        if c.bottom_to_top < needed {
-            failures.push(format!("bottom-to-top delay {:.2} ns at {} is under the {:.2} ns that the skew needs", c.bottom_to_top * 1e9, c.corner, needed * 1e9));
+        let corner_need = delay_needed(c.bottom_delay);
+        if c.bottom_to_top < corner_need {
+            failures.push(format!("bottom-to-top delay {:.2} ns at {} is under the {:.2} ns that the skew needs", c.bottom_to_top * 1e9, c.corner, corner_need * 1e9));
+        }
+        if c.bottom_to_top > MAX_BOTTOM_TO_TOP {
+            failures.push(format!("bottom-to-top delay {:.2} ns at {} leaves the ramp buffer under four time constants before the next count", c.bottom_to_top * 1e9, c.corner));
         }
         if c.swap_gap < MIN_SWAP_GAP {
             failures.push(format!("swap gap {:.2} ns at {} is under {:.1} ns", c.swap_gap * 1e9, c.corner, MIN_SWAP_GAP * 1e9));
@@ -994,6 +1044,16 @@ pub fn run(sizes: &mut Sizes, spec: &Spec, tables_folder: &Path, runs: &Path, jo
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn wiring_lands_in_the_amu_and_not_the_op_amp() {
+        let text = ".subckt amu_opamp A\nm1 a\n.ends amu_opamp\n\n.subckt amu B\nm2 b\n.ends amu\n";
+        let wired = with_wiring(text, &["bot_a".to_string()]);
+        let amu = &wired[wired.find(".subckt amu B").unwrap()..];
+        assert!(amu.contains("cwire_bot_a bot_a VSS 5.5e-14\n.ends amu\n"), "{wired}");
+        assert_eq!(wired.matches("cwire").count(), 1);
+        assert!(driver_nets(2).contains(&"delay_b2".to_string()) && !driver_nets(2).contains(&"delay_a3".to_string()));
+    }
 
     #[test]
     fn return_units_cancel_the_worst_corner() {

@@ -4,7 +4,7 @@ Each channel's analog memory unit (AMU) holds the ramp sample of its code and dr
 
 In hold, the op-amp's inputs sit at VREF whatever the code, and the output is the sample plus the op-amp's offset. Every charge that the switches throw onto the hold node comes from a switch whose terminals sit at VREF, so it does not depend on the code and appears as an offset.
 
-`panramp size spec/dac10.toml` sizes the AMU after the ramp generator and writes it into sizes.toml. `panramp size spec/dac10.toml --amu-only` sizes the AMU again into an existing sizes.toml, keeping its ramp generator, in about a minute on 8 cores. `panramp compile` writes the schematic to build/spice/amu.spice, and views/spice/amu.spice is its committed copy. The cell is not drawn yet.
+`panramp size spec/dac10.toml` sizes the AMU after the ramp generator and writes it into sizes.toml. `panramp size spec/dac10.toml --amu-only` sizes the AMU again into an existing sizes.toml, keeping its ramp generator, in about a minute on 8 cores. `panramp compile` writes the schematic to build/spice/amu.spice and the layout to build/gds/amu.gds, with the row of slices as cell amu_array beside them. views/ holds the committed copies of their SPICE and LEF views.
 
 ## Ports
 
@@ -43,7 +43,7 @@ At EOC, PH_TRACK of the capacitor that leaves feedback may rise on the same edge
 | VREF switches | nfet_01v8_lvt, 1 um, from each bottom plate to VREF |
 | Inverting-input switches | nfet_01v8_lvt from each bottom plate to the op-amp's inverting input |
 | Reset clamp | A T of three 0.42 um nfet_01v8_lvt: two in series from OUT to the inverting input, and one from their middle to VREF that closes when they open, so that the inner device sees only the offset across it |
-| Leakage returns | Units of 2/0.35 um pfet_01v8_lvt, gate and well on VDDA, drain on the inverting input or a bottom plate and source on VREF. Their junction current into the node cancels the NMOS diffusions' current out of it. |
+| Leakage returns | Units of 2/0.5 um pfet_01v8, gate and well on VDDA, drain on the inverting input and source on VREF. Their junction current into the node cancels the NMOS diffusions' current out of it. |
 | Drivers | Static gates of nfet_01v8 and pfet_01v8 on VDDA: a cross-coupled NOR pair with three slow inverters in each feedback path for the break-before-make swap, a NAND that closes each output gate only after its inverting-input switch, a NAND that holds a capacitor's track switches open while it is in feedback, and a NOR with a chain of slow inverters that opens the top switch after the bottom one |
 
 The drivers use regular-threshold devices. With lvt gates, each gate leaked about 1.5 uA at ff, 125 C, which added 10 uA to the AMU's supply current.
@@ -84,6 +84,44 @@ The checks that the sizer runs at each locked corner, and its limits:
 The AMU's 128 devices take 5,293 um2 of gate, half of it in MA7, the second stage's PMOS source (652/4 um). Its bias family runs at a gm/ID of 14 at 4 um, because a lower gm/ID raises its saturation voltage and the op-amp's gain fell under 80 dB with the output at 1.26 V on 1.6 V of supply. The Miller capacitor takes 2,450 um2 of MIM, which can lie over the devices. The area row, a stretch row, was out of reach before the AMU, with the ramp generator and the array at 55,151 of its 60,000 um2.
 
 The hold loop's phase margin is read by double injection at the bottom plate of the capacitor in feedback: a voltage probe and then a current probe, T = (Tv Ti - 1) / (Tv + Ti + 2). Both sides of that node are capacitive, so a voltage probe alone would be wrong. The droop over 100 us is simulated at ff, 125 C at both supplies and reported, but the droop row is a stretch row and does not stop the sizer.
+
+## Layout
+
+The slice is drawn by src/cells/amu_layout.rs from the same row, resistor, MIM and ring generators as the ramp generator. Its devices stand in rows, each row one diffusion wherever its nets allow, with its tap strip below, a channel of met2 tracks for the sources and drains under the diffusion and one for the gates above it. A column of met1 trunks on the left joins each net's tracks. The rows from the bottom up are:
+
+| Rows | Devices | Notes |
+|---|---|---|
+| hold | MREFA, MINNA, the clamp's NMOS, MINNB, MREFB | Every diffusion on the hold node lies between two gates of its own device |
+| returns | MRETI1 to MRETI5, the clamp's PMOS | Each return unit keeps its own drain, as the sizer counted it |
+| pair_1, pair_2 | MA1 and MA2, 12 fingers each | Cross-coupled in pairs that share a drain (AABB in one row, BBAA in the other), with a dummy on the tail at both ends of each row |
+| bias_1 to bias_5 | MA5 around MA8, then MA7 in four rows of 16 | Dummies at both ends |
+| switch_p, logic_p | Bus and output gates' PMOS, then the drivers' PMOS in four rows | |
+| logic_n, switch_n | The drivers' NMOS in four rows, then the bus and output gates' NMOS | |
+| second, load | MA6 between dummies; MA3 and MA4 as A BB AA B in one diffusion between dummies | |
+| resistor | RZA | |
+
+An n+ ring on VDDA encloses the PMOS rows, and a p+ ring on VSS encloses the slice. The Miller capacitor's four units lie over the upper NMOS rows on one bottom plate.
+
+The hold node spans only the hold row, the returns and the pair. Its trunk and the two bottom plates' trunks stand last in the column, beside the rows, so their own tracks cross no other trunk. The tracks that cross them belong to the rows around the hold node, whose nets stay still while a capacitor holds, except the VREF switches' gates. The bottom plates leave by the bottom edge after one row.
+
+| Edge | Ports | Layer |
+|---|---|---|
+| Left to right, through the slice | VSS, VREF, BUS, BIAS, VDDA | met2, in a band above the ring's bottom side |
+| Top, toward the sequencer | PH_CLAMP, PH_HOLD_A, PH_TRACK_A, PH_TRACK_B, OUT | met1 |
+| Bottom, toward the hold-capacitor array | CA_TOP, CA_BOT, CB_TOP, CB_BOT | met1 |
+
+Slices abut at a pitch of 147.90 um, where the right side of one slice's p+ ring lies on the left side of the next one's. The pitch is a whole number of the ring's contact pitch, so that the contacts of the shared side fall on each other. In amu_array the slices carry no labels of their own, and the array labels each channel's ports (PH_TRACK_A0, CA0_TOP, OUT0 and so on) and the through lines once, at the left edge. The BIAS line is shared: every slice's bias diode hangs on it, and the ramp generator must sink 1 uA for each channel into it.
+
+| Cell | Size | Area |
+|---|---|---|
+| amu | 148.7 x 371.3 um | AREA_AMU um2 |
+| amu_array, 3 slices | 444.4 x 371.3 um | AREA_ARRAY um2 |
+
+The area row of the specification (a stretch row) allows 60,000 um2 for the whole DAC. The ramp generator (33,141 um2) and the hold-capacitor array (22,010 um2) already took 55,151 um2 of it, and the row of three slices is AREA_ARRAY um2 more, so the row stays out of reach. The trunk column and the n+ ring's side take the first 54 um of the slice's width.
+
+Sources, drains and taps have a contact every 3.06 um, gates every 1.02 um, and the rings every 5.1 um. Each contact is a node of the RC extraction. With every contact place filled, the extracted slice held 48,700 resistors and one offset sample of two slices took minutes, where the schematic takes 2 s. With the sparser contacts it holds RESISTORS resistors. The AMU benches also choose ngspice's KLU solver, which took one offset sample from 236 s to 34 s with the same result to the last printed digit.
+
+`panramp check-layout build/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF` checks both rings, and that each row crossed by a gate on VREF (the input pair's) ends in a dummy at both ends. `make check-layout` runs it on amu.gds and amu_array.gds.
 
 ## Benches
 

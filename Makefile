@@ -56,7 +56,7 @@ doc/amu_sizing.md: sizes.toml scripts/amu_tables.py
 
 # the AMU benches' figures for the documentation: the last signoff run beside the same benches on the schematic
 amu-results:
-	signoff sim signoff/dac10.toml offset supply settling hold amu_loop first_frame --schematic -j $(JOBS) --out $(BUILD)/amu-schematic
+	signoff sim signoff/dac10.toml offset supply settling hold amu_loop first_frame amu_timing --schematic -j $(JOBS) --out $(BUILD)/amu-schematic
 	python3 scripts/amu_results.py $(BUILD)/signoff/dac10/spec doc/amu_results.md --schematic $(BUILD)/amu-schematic/spec
 
 # the prediction check's table for the documentation

@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ramp_crossings import TYPICAL, condition_lines, corner_lines, crossings, quoted, run_streamed  # noqa: E402
 
-BENCHES = ["offset", "supply", "settling", "hold", "amu_loop", "first_frame"]
+BENCHES = ["offset", "supply", "settling", "hold", "amu_loop", "first_frame", "amu_timing"]
 CELLS = ["holdcaps", "amu"]
 
 

@@ -16,6 +16,8 @@ BENCHES = [
     ("amu_loop", [("phase_margin_deg", "Phase margin (degree)", 1), ("ugf_hz", "Loop UGF (MHz)", 2),
                   ("gain_db", "Loop gain at 10 Hz (dB)", 1)]),
     ("first_frame", [("first_error_lsb", "First frame (LSB)", 4)]),
+    ("amu_timing", [("bottom_to_top_ns", "Bottom to top (ns)", 2), ("delay_over_need_ns", "Over the need (ns)", 2),
+                    ("swap_gap_ns", "Swap gap (ns)", 2)]),
     ("hold", [("droop_low_lsb", "Droop at 0.35 V (LSB)", 3), ("droop_high_lsb", "Droop at 1.25 V (LSB)", 3)]),
 ]
 SCALE = {"ugf_hz": 1e-6}

@@ -2,7 +2,7 @@
 
 panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits, 0.35 to 1.15 V at 10 kS/s per channel.
 
-This version builds the gm/ID tables, sizes, netlists and draws the ramp generator, draws the AMU hold-capacitor array, and sizes and netlists the analog memory unit (AMU), whose benches run on its schematic. Everything else of the design is listed as open in signoff/pending.
+This version builds the gm/ID tables, sizes, netlists and draws the ramp generator, the AMU hold-capacitor array and the analog memory unit (AMU), as one slice and as a row of slices, and runs the AMU's benches on its extracted slice. Everything else of the design is listed as open in signoff/pending.
 
 ## Commands
 
@@ -23,8 +23,8 @@ Other targets:
 | `make doc/amu_sizing.md` | Writes the AMU's devices, the sizer's checks at the locked corners and its hand predictions from sizes.toml |
 | `make signoff` | `signoff run signoff/dac10.toml` alone |
 | `make crossings` | Runs the ramp bench on the extracted cells at the 40 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes doc/reports/ramp_crossings.md. It compares the locked corners among them with the runs of `signoff run signoff/dac10.toml --only spec`, so run that first |
-| `make amu-results` | Writes doc/amu_results.md, the AMU benches' figures at every locked corner, from the run folders of the last `signoff run signoff/dac10.toml` |
-| `make amu-crossings` | Runs the AMU benches at the same 40 crossings, on the AMU's schematic with the extracted array, and writes doc/reports/amu_crossings.md |
+| `make amu-results` | Runs the AMU benches on the AMU's schematic and writes doc/amu_results.md, the figures at every locked corner of the last `signoff run signoff/dac10.toml` beside the schematic's |
+| `make amu-crossings` | Runs the AMU benches at the same 40 crossings, on the extracted AMU slice and array, and writes doc/reports/amu_crossings.md |
 | `make mc-long` | Runs the offset bench over 500 mismatch samples at tt (`signoff sim signoff/dac10.toml offset --samples 500`) |
 | `make views` | Copies the built SPICE and LEF views over the committed ones in views/ |
 | `make cases` | Rebuilds the tt, 27 C tables in tests/cases/tables that the tests read |
@@ -59,7 +59,7 @@ The whole command above took 5.2 s of wall time on this 8-core machine with its 
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
-`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, and build/spice/amu.spice for the AMU, whose layout is not drawn yet. The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
+`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, and build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel. The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
 
 `ramp-line` takes a waveform that ngspice wrote with wrdata (time and voltage, one pair a line), interpolates it at the sampling instant of every code, release + (first cycle + code) x period, and fits a least-squares line to those samples. It prints the figures of the ramp bench as signoff reads them: deviation_lsb (the largest distance from the line, in LSB of the ramp's own span over the codes), span_v, code0_v and slope_mv_per_us. A missing or empty file, a line that is not two numbers, a time that does not rise, or a waveform that ends before the last code's sample fails the command with no figure printed.
 
@@ -158,12 +158,13 @@ Each channel's AMU is a flip-around hold of two capacitors of the array: one tra
 |---|---|---|
 | Op-amp gain over the corner's output range | 80 dB | 80.2 dB (ss_hot_lv, top of the range) |
 | Op-amp unity-gain frequency into 10 pF | 2 MHz | 2.36 MHz (ff_hot_lv) |
-| Phase margin of the hold loop | 60 degrees | 61.7 degrees (ss_hot_lv) |
+| Phase margin of the hold loop | 60 degrees | 61.8 degrees (ss_hot_lv) |
 | Bus-gate lag spread at ss_cold_lv | 0.05 LSB | 0.033 LSB (12/24 um gate) |
 | Inverting-input switch at fs_cold_lv | 10 kOhm | 7.9 kOhm (2 um) |
-| Bottom-to-top delay | 1.54 ns | 2.24 ns (ff_cold_hv) |
-| Swap gap between the feedback gates | 1 ns | 1.25 ns (ff_cold_hv) |
-| Supply current in hold | 60 uA | 46.1 uA (ff_hot_hv) |
+| Bottom-to-top delay, with 55 fF of wiring on each driver net | over 1 ns of skew, the bottom path's mismatch and 0.5 ns (at most 1.66 ns) | 3.35 ns (ff_hot_hv) |
+| The same delay, longest | 18.1 ns, four of the ramp buffer's time constants before the next count | 7.82 ns (ss_cold_lv) |
+| Swap gap between the feedback gates | 1 ns | 2.53 ns (ff_hot_hv) |
+| Supply current in hold | 60 uA | 47.3 uA (ff_hot_hv) |
 
 These figures are from `panramp size spec/dac10.toml` on this machine, and doc/amu_sizing.md lists every device and every corner. `panramp size spec/dac10.toml --amu-only` sizes the AMU again into an existing sizes.toml and keeps its ramp generator.
 

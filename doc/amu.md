@@ -114,18 +114,31 @@ Slices abut at a pitch of 147.90 um, where the right side of one slice's p+ ring
 
 | Cell | Size | Area |
 |---|---|---|
-| amu | 148.7 x 371.3 um | AREA_AMU um2 |
-| amu_array, 3 slices | 444.4 x 371.3 um | AREA_ARRAY um2 |
+| amu | 148.7 x 371.3 um | 55,200 um2 (signoff's amu.area_um2) |
+| amu_array, 3 slices | 444.4 x 371.3 um | 165,000 um2 (amu_array.area_um2) |
 
-The area row of the specification (a stretch row) allows 60,000 um2 for the whole DAC. The ramp generator (33,141 um2) and the hold-capacitor array (22,010 um2) already took 55,151 um2 of it, and the row of three slices is AREA_ARRAY um2 more, so the row stays out of reach. The trunk column and the n+ ring's side take the first 54 um of the slice's width.
+The area row of the specification (a stretch row) allows 60,000 um2 for the whole DAC. The ramp generator (33,141 um2) and the hold-capacitor array (22,010 um2) already took 55,151 um2 of it, and the row of three slices is about 165,000 um2 more, so the row stays out of reach. The trunk column and the n+ ring's side take the first 54 um of the slice's width.
 
-Sources, drains and taps have a contact every 3.06 um, gates every 1.02 um, and the rings every 5.1 um. Each contact is a node of the RC extraction. With every contact place filled, the extracted slice held 48,700 resistors and one offset sample of two slices took minutes, where the schematic takes 2 s. With the sparser contacts it holds RESISTORS resistors. The AMU benches also choose ngspice's KLU solver, which took one offset sample from 236 s to 34 s with the same result to the last printed digit.
+Sources, drains and gates have a contact every 3.06 um, and taps and rings every 5.1 um. Each contact is a node of the RC extraction. With every place of the least pitch filled, the extracted slice held 48,700 resistors, and one offset sample of two slices took minutes where the schematic takes 2 s. It now holds about 6,500. The AMU benches also choose ngspice's KLU solver, which took one offset sample from 236 s to 34 s with the same result to the last printed digit.
 
 `panramp check-layout build/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF` checks both rings, and that each row crossed by a gate on VREF (the input pair's) ends in a dummy at both ends. `make check-layout` runs it on amu.gds and amu_array.gds.
 
+## Design changes from the extracted slice
+
+The first runs on the extracted slice found four faults that the schematic could not show. Each was mended in the sizer or the generator, and the sizer's schematic runs now carry an estimate of the wiring.
+
+| Seen on the extracted slice | Cause | Mended by |
+|---|---|---|
+| The top switch opened 30 to 44 ns after the bottom one, against 2.2 to 3.4 ns on the schematic, and the swap gap reached 41 ns | The drivers' nets carry 40 to 90 fF of wiring, and the chains were inverters of 0.42/1 um | The sizer puts 55 fF on every driver net, builds both chains from ordinary gates, and bounds the bottom-to-top delay at 18.1 ns so that the ramp buffer has four of its time constants before the next count |
+| Droop of -2.2 LSB over 100 us at ff, 125 C, where the schematic gave -0.01 LSB, and the settling row failing at the hot corners because of it | The schematic left the gate edges out of each diffusion's perimeter, while Magic extracts the perimeter all round and the kit's models subtract the gate edges themselves. A return unit leaked 18.8 pA, not the 4.3 pA that the sizer counted. | The AMU's schematic counts perimeters all round, and the sizer chose 3 return units |
+| OUT 1.75 mV under the top plate in feedback at code 1023 | The second stage's 32 uA ran along OUT's trunk between the output gates' taps and the pin | MA6 and MA7 meet on a trunk of their own, tied to OUT's at MA6's drains alone |
+| An offset sample of two slices took minutes | Every contact is a node of the RC extraction, and the supply nets held 9,000 of them | Contacts every 3.06 um on sources, drains and gates and every 5.1 um on taps and rings, and the KLU solver |
+
+The ramp generator's schematic keeps the perimeters without gate edges, because its sizing was made with them: with perimeters all round, the sizer chooses another ramp source (8 um instead of 16 um), which has not been drawn and signed.
+
 ## Benches
 
-Six decks in benches/ hold the AMU to its rows, four of the specification and two of the project's own, and `signoff run signoff/dac10.toml --only spec` runs them. Until the AMU is drawn, signoff simulates its schematic (build/spice/amu.spice) with the extracted hold-capacitor array and reports each row as ROW/schematic. Every deck starts in reset with PH_CLAMP high, so the hold node has a DC path at the operating point, and drives the bus from an ideal source. BIAS sinks 1 uA to VSS through an ideal current source, and OUT carries 10 pF.
+Seven decks in benches/ hold the AMU to its rows, four of the specification and the others the project's own, and `signoff run signoff/dac10.toml --only spec` runs them on the extracted slice with the extracted hold-capacitor array. In CI the slice is extracted with capacitance only ("c"): with "rc" the benches took 2,189 s of wall time on 7 cores and the loop bench ran past 30 minutes at ff_hot_lv and ff_hot_hv, which two cores cannot hold. Every deck starts in reset with PH_CLAMP high, so the hold node has a DC path at the operating point, and drives the bus from an ideal source. BIAS sinks 1 uA to VSS through an ideal current source, and OUT carries 10 pF.
 
 | Bench | Deck | Stimulus | Row |
 |---|---|---|---|
@@ -135,6 +148,7 @@ Six decks in benches/ hold the AMU to its rows, four of the specification and tw
 | hold | benches/hold.sp | Channels 0 and 1 hold 0.35 V and 1.25 V for 100 us from 5 us after the swap | droop (stretch row, ff_hot_lv and ff_hot_hv): within +-0.5 LSB |
 | amu_loop | benches/amu_loop.sp | A in feedback with its output held at 0.35 V, 0.75 V and 1.26 V through an inductor that opens above a few hertz; double injection at A's bottom plate | hold_phase_margin: at least 60 degrees at every corner (design review R6) |
 | first_frame | benches/first_frame.sp | Two AMUs start with OUT at VSS and at VDDA and B charged to match, are clamped for 5 us, then run a first and a second frame at the same level | first_frame: the first frame within 0.5 LSB of the second (design review S2) |
+| amu_timing | benches/amu_timing.sp | A samples at 2 us and goes into feedback at 3 us | bottom_to_top: the delay over its need; bottom_to_top_longest: at most 18.1 ns; swap_gap: at least 1 ns (design review S1) |
 
 | Figure | Meaning |
 |---|---|
@@ -147,8 +161,12 @@ Six decks in benches/ hold the AMU to its rows, four of the specification and tw
 | hold.droop_lsb | whichever of droop_low_lsb and droop_high_lsb is larger in magnitude, with its sign |
 | amu_loop.phase_margin_deg | least phase margin of the hold loop over the three outputs, with ugf_hz and gain_db at the same output |
 | first_frame.first_error_lsb | the larger of the two starts' first-frame errors |
+| amu_timing.bottom_to_top_ns, amu_timing.delay_over_need_ns | the bottom-to-top delay at half the supply, and its excess over 1 ns plus 3 sigma of two channels' bottom-path mismatch (3% of its delay each) plus 0.5 ns |
+| amu_timing.swap_gap_ns | from the released feedback gate falling to the new one rising, at half the supply |
 
 The hold and settling decks lower gmin to 1e-15 S, as the sizer's leakage and droop runs do. ngspice puts gmin across every pn junction, and at the default of 1e-12 S that is about 1 pA for each leakage return unit, which is as large as the real junction leakage at 125 C. With the default, the droop at the ff corners reads 1.4 to 2 LSB low, and the typical and cold corners show a droop of about -2 LSB that comes from gmin alone. Without gmin the operating point at the cold corners needs ngspice's transient fallback, so the decks set rshunt to 5e13 ohm, which adds about 0.04 LSB to the droop over 100 us.
+
+The benches of the schematic and of the slice agree where they can: the timing bench gives 2.244 ns of bottom-to-top delay and 1.276 ns of swap gap at ff_cold_hv on the schematic of the six slow inverters, where the sizer's own deck gave 2.24 and 1.25 ns.
 
 While you work on one bench, run it at every locked corner on the schematic with:
 
@@ -158,16 +176,21 @@ The offset row takes its 40 samples when you leave out --corner, and `--samples 
 
 ## Bench results
 
-doc/amu_results.md holds every bench's figures at each locked corner from `signoff run signoff/dac10.toml` on this machine, written by `python3 scripts/amu_results.py build/signoff/dac10/spec doc/amu_results.md` from that run's folders. The AMU is its schematic there, with the extracted hold-capacitor array. Every row holds:
+doc/amu_results.md holds every bench's figures at each locked corner from `signoff run signoff/dac10.toml --only pex,spec` on this machine, with the slice extracted with capacitance only, written by `python3 scripts/amu_results.py`. The rc column comes from an earlier whole `signoff run` of the same design with parasitics = "rc", outside CI. The schematic column is from the schematic runs before the slice was drawn, with the drivers of that time.
 
-| Row | Limit | Worst of the locked corners |
-|---|---|---|
-| offset, 40 samples at tt | 3 sigma within +-6 mV | -3.66 mV (mean -0.11 mV, sigma 1.19 mV) |
-| amu_current | 60 uA | 45.4 uA at ff_hot_hv |
-| settling | 0.5 LSB | 0.009 LSB at ff_hot_hv |
-| droop (stretch) | +-0.5 LSB | -0.012 LSB at ff_hot_lv |
-| hold_phase_margin (the project's) | at least 60 degrees | 61.8 degrees at ss_hot_lv |
-| first_frame (the project's) | 0.5 LSB | 0.047 LSB at ss_cold_lv |
+| Row | Limit | Extracted, "c" | Extracted, "rc" | Schematic |
+|---|---|---|---|---|
+| offset, 40 samples at tt | 3 sigma within +-6 mV | -4.32 to 3.92 mV | -4.32 to 3.92 mV | -3.66 to 3.45 mV |
+| amu_current | 60 uA | 46.7 uA at ff_hot_hv | 46.7 uA at ff_hot_hv | 45.4 uA |
+| settling | 0.5 LSB | 0.114 LSB at ss_hot_lv | 0.123 LSB at ss_hot_lv | 0.009 LSB |
+| droop (stretch) | +-0.5 LSB | -0.229 LSB at ff_hot_lv | -0.201 LSB | -0.012 LSB |
+| hold_phase_margin (the project's) | at least 60 degrees | 61.6 degrees at ss_hot_lv | 60.9 degrees at ss_hot_lv, no value at ff_hot_lv and ff_hot_hv (30 minute limit) | 61.8 degrees |
+| bottom_to_top (the project's) | over its need | 2.77 ns over at ff_cold_hv | 3.40 ns over at ff_hot_hv | |
+| bottom_to_top_longest (the project's) | 18.1 ns | 10.56 ns at ss_cold_lv | 11.93 ns at ss_cold_lv | |
+| swap_gap (the project's) | 1 ns | 3.00 ns at ff_hot_hv | 3.51 ns at ff_hot_hv | |
+| first_frame (the project's) | 0.5 LSB | **1.10 LSB at ss_hot_lv**, 6 of 8 corners over | **1.15 LSB at ss_hot_lv** | 0.047 LSB |
+
+The first_frame row fails on the extracted slice. Its first frame outputs capacitor A's sample and its second capacitor B's, so the row reads the difference of the two capacitors' paths. At tt that difference is +0.55 LSB at code 0 and -0.37 LSB at code 1023, a gain difference of about 0.1% between A and B, which the schematic does not show. The cause is not found yet; it stays open on signoff/pending.
 
 The 40 offset samples took about 70 s of wall time with `-j 2`. `make mc-long` runs the offset bench over 500 samples: 3 sigma from -3.59 to 3.62 mV (a sigma of 1.20 mV for the difference, 0.85 mV for one channel), in 355 s of wall time with `JOBS=6` on this machine. doc/reports/amu_crossings.md holds the benches at the 40 crossings of the specification's ranges (`make amu-crossings`), where every row holds as well.
 

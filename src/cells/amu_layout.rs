@@ -161,17 +161,24 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
 
     // input pair: two rows cross-coupled, pairs of fingers sharing a drain, dummies at both ends
     let (ma1, ma2) = (parts.fingers("MA1")?, parts.fingers("MA2")?);
-    if ma1.len() != ma2.len() || ma1.len() % 4 != 0 {
-        return Err(format!("the pair rows need fingers in fours; MA1 has {} and MA2 {}", ma1.len(), ma2.len()));
+    if ma1.len() != ma2.len() {
+        return Err(format!("the pair rows need as many fingers of MA1 as of MA2, not {} and {}", ma1.len(), ma2.len()));
     }
-    let per_row = ma1.len() / 2;
-    let first_pattern: String = (0..per_row / 2).map(|k| if k % 2 == 0 { "AABB" } else { "BBAA" }).collect::<String>();
-    let first_pattern: String = first_pattern.chars().take(2 * per_row).collect();
-    let second_pattern: String = first_pattern.chars().map(|c| if c == 'A' { 'B' } else { 'A' }).collect();
-    let (ma1_a, ma1_b) = ma1.split_at(per_row);
-    let (ma2_a, ma2_b) = ma2.split_at(per_row);
-    let pair_1 = interleave(&first_pattern, &[('A', ma1_a.to_vec()), ('B', ma2_a.to_vec())])?;
-    let pair_2 = interleave(&second_pattern, &[('A', ma1_b.to_vec()), ('B', ma2_b.to_vec())])?;
+    // counts that are no multiple of four go in one row in common centroid
+    let pair_rows: Vec<Vec<Finger>> = if ma1.len() % 4 == 0 {
+        let per_row = ma1.len() / 2;
+        let first_pattern: String = (0..per_row / 2).map(|k| if k % 2 == 0 { "AABB" } else { "BBAA" }).collect::<String>();
+        let first_pattern: String = first_pattern.chars().take(2 * per_row).collect();
+        let second_pattern: String = first_pattern.chars().map(|c| if c == 'A' { 'B' } else { 'A' }).collect();
+        let (ma1_a, ma1_b) = ma1.split_at(per_row);
+        let (ma2_a, ma2_b) = ma2.split_at(per_row);
+        vec![
+            interleave(&first_pattern, &[('A', ma1_a.to_vec()), ('B', ma2_a.to_vec())])?,
+            interleave(&second_pattern, &[('A', ma1_b.to_vec()), ('B', ma2_b.to_vec())])?,
+        ]
+    } else {
+        vec![interleave(&centroid_pattern(ma1.len(), ma2.len()), &[('A', ma1.clone()), ('B', ma2.clone())])?]
+    };
     let tail = parts.body("MA1")?;
 
     // bias rows: the tail source around its diode in the first, the second stage's source after
@@ -202,9 +209,10 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     let low = vec![mos("hold", parts.flavour("MINNA")?, vec![Segment::new(vss, hold)])];
     let mut p_rows = vec![
         mos("returns", parts.flavour("MRETI1")?, vec![Segment { apart: true, ..Segment::new(vdda, returns) }, Segment::new(vdda, clamp_p)]),
-        mos("pair_1", parts.flavour("MA1")?, vec![dummied(&tail, pair_1, true, true)]),
-        mos("pair_2", parts.flavour("MA1")?, vec![dummied(&tail, pair_2, true, true)]),
     ];
+    for (k, fingers) in pair_rows.into_iter().enumerate() {
+        p_rows.push(mos(&format!("pair_{}", k + 1), parts.flavour("MA1")?, vec![dummied(&tail, fingers, true, true)]));
+    }
     for (k, fingers) in bias_rows.into_iter().enumerate() {
         p_rows.push(mos(&format!("bias_{}", k + 1), parts.flavour("MA7")?, vec![dummied(vdda, fingers, true, true)]));
     }

@@ -614,6 +614,27 @@ mod tests {
     }
 
     #[test]
+    fn pair_counts_off_fours_take_one_centroid_row() {
+        let mut sizes = sizes();
+        for device in sizes.device.iter_mut().filter(|d| d.name == "MA1" || d.name == "MA2") {
+            device.fingers = 3;
+        }
+        let (parts, _) = rows(&sizes).unwrap();
+        let pairs: Vec<&RowSpec> = parts.iter().filter_map(|p| if let Part::Mos(s) = p { Some(s) } else { None }).filter(|s| s.name.starts_with("pair_")).collect();
+        assert_eq!(pairs.len(), 1);
+        let fingers = &pairs[0].segments[0].fingers;
+        assert!(fingers[0].dummy && fingers[fingers.len() - 1].dummy);
+        let place = |name: &str| {
+            let at: Vec<usize> = fingers.iter().enumerate().filter(|(_, f)| f.device == name).map(|(k, _)| k).collect();
+            assert_eq!(at.len(), 3, "{name}");
+            at.iter().sum::<usize>() as f64 / 3.0
+        };
+        assert!((place("MA1") - place("MA2")).abs() <= 1.0);
+        sizes.device.iter_mut().find(|d| d.name == "MA2").unwrap().fingers = 4;
+        assert!(rows(&sizes).is_err(), "unequal pair counts are refused");
+    }
+
+    #[test]
     fn odd_loads_share_one_diffusion() {
         assert_eq!(load_pattern(3, 3), "ABBAAB");
         assert_eq!(load_pattern(5, 5).matches('A').count(), 5);

@@ -11,7 +11,7 @@ PANRAMP := target/release/panramp
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef
 
-.PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases crossings amu-crossings mc-long amu-results
+.PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc
 
 all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
@@ -56,8 +56,13 @@ doc/amu_sizing.md: sizes.toml scripts/amu_tables.py
 
 # the AMU benches' figures for the documentation: the last signoff run beside the same benches on the schematic
 amu-results:
-	signoff sim signoff/dac10.toml offset supply settling hold amu_loop first_frame amu_timing --schematic -j $(JOBS) --out $(BUILD)/amu-schematic
-	python3 scripts/amu_results.py $(BUILD)/signoff/dac10/spec doc/amu_results.md --schematic $(BUILD)/amu-schematic/spec
+	signoff sim signoff/dac10.toml offset supply settling hold amu_loop first_frame ab_match amu_timing --schematic -j $(JOBS) --out $(BUILD)/amu-schematic
+	python3 scripts/amu_results.py $(BUILD)/signoff/dac10/spec doc/amu_results.md --schematic $(BUILD)/amu-schematic/spec --netlist 'the extracted AMU slice (parasitics "c")'
+
+# the AMU benches on the slice extracted with resistance, outside CI
+amu-rc: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
+	signoff sim signoff/dac10.toml offset supply settling hold amu_loop first_frame ab_match amu_timing -D amu_parasitics=rc -j $(JOBS) --out $(BUILD)/amu-rc
+	python3 scripts/amu_results.py $(BUILD)/amu-rc/spec doc/reports/amu_rc.md --run "make amu-rc (signoff sim signoff/dac10.toml BENCH -D amu_parasitics=rc)" --netlist "the AMU slice extracted with resistance (parasitics \"rc\")"
 
 # the prediction check's table for the documentation
 doc/predictions.md: sizes.toml

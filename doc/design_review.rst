@@ -38,12 +38,12 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - Three or four switch diffusions on the inverting input leak 21 to 56 pA at ff/125 C, against 7.8 pA for 0.5 LSB of droop in 100 us at 2 pF.
      - stretch
      - 14 pA budgeted per diffusion, AD, AS, PD and PS in every schematic, and C_h, switch widths and a matched leakage return traded against droop by the sizer.
-     - The AMU's switches on the hold node have two fingers with their drain, the inner diffusion, on the node, which cuts its leakage at ff/125 C from 61 to 21 pA. The sizer counts PMOS leakage returns (5 units of 2/0.5 um pfet_01v8, 4.3 pA each) from the junction currents of an operating point at every locked corner, with gmin lowered to 1e-15 S, because the default of 1e-12 S puts as much current across each junction as the real leakage. On the AMU schematic with the extracted array, the hold bench gives -0.012 LSB over 100 us at ff_hot_lv and ff_hot_hv in ``signoff run signoff/dac10.toml --only spec`` (CI). The droop row on the extracted AMU comes with its layout. The netlister test ``every_transistor_carries_its_diffusions`` covers the ramp and the AMU.
+     - The AMU's switches on the hold node have two fingers with their drain, the inner diffusion, on the node, and the layout keeps every hold-node diffusion between two gates of its own device. The sizer counts PMOS leakage returns (3 units of 2/0.5 um pfet_01v8, 18.8 pA each with perimeters counted all round, as Magic extracts them) from the junction currents of an operating point at every locked corner, with gmin lowered to 1e-15 S, because the default of 1e-12 S puts as much current across each junction as the real leakage. On the extracted slice ("c") with the extracted array, the hold bench gives -0.183 LSB at 0.35 V and -0.226 LSB at 1.25 V over 100 us at ff_hot_lv and ff_hot_hv in ``signoff run signoff/dac10.toml`` (CI). The first extracted slice drooped by -2.2 LSB, because the schematic had left the gate edges out of each diffusion's perimeter (the analog memory unit's document, section Design changes from the extracted slice). The netlister test ``every_transistor_carries_its_diffusions`` covers the ramp and the AMU.
    * - R6
      - A regular-Vt inverting-input switch of 170 to 260 kOhm at ss and fs, -55 C, costs 35 to 47 degrees of phase margin in the hold loop.
      - major
      - lvt switches of 10 kOhm or less at fs/-55 C/1.6 V, and phase margin checked in the flip-around loop.
-     - The sizer chooses the inverting-input switch at fs_cold_lv (2 um, 7.9 kOhm), and the sizer test holds it to 10 kOhm. The loop bench (benches/amu_loop.sp) breaks the hold loop at the bottom plate of the capacitor in feedback by double injection and holds the project's row hold_phase_margin (at least 60 degrees) at every locked corner: least 61.8 degrees at ss_hot_lv, 72 degrees at fs_cold_lv. The settling row holds as well (0.009 LSB at worst). Both run in CI in ``signoff run signoff/dac10.toml --only spec``, on the AMU schematic with the extracted array; the extracted AMU comes with its layout.
+     - The sizer chooses the inverting-input switch at fs_cold_lv (2 um, 7.9 kOhm), and the sizer test holds it to 10 kOhm. The loop bench (benches/amu_loop.sp) breaks the hold loop at the bottom plate of the capacitor in feedback by double injection and holds the project's row hold_phase_margin (at least 60 degrees) at every locked corner. On the extracted slice ("c") the least is 61.5 degrees at ss_hot_lv, against 61.8 degrees on the schematic, and the settling row holds at 0.059 LSB, both in ``signoff run signoff/dac10.toml`` (CI). Outside CI, the loop bench on the "rc" extraction gives 76.3 degrees at ff_hot_lv (the analog memory unit's RC report).
    * - R7
      - Outputs were undefined until the second EOC, so three of the nine checked codes had no defined result.
      - major
@@ -58,16 +58,16 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - Two channels on the same code with 0.9 ns of allowed skew: at ff/1.95 V/-55 C the first channel's top switch opens about 0.5 ns after its bottom switch and kicks the bus by several LSB before the late channel's bottom switch opens, and the buffer needs 15 ns to recover.
      - blocking
      - The shortest bottom-to-top delay at every corner must exceed the worst channel-to-channel skew, delay-chain mismatch of the AMU included, with margin.
-     - The AMU opens its top switch a chain of six slow inverters after the bottom one. ``panramp size`` prints the delay at every locked corner and needs 1.54 ns: 1 ns of skew, 3 sigma of the bottom path's mismatch in two channels, and 0.5 ns. The least is 2.24 ns at ff_cold_hv (doc/amu_sizing.md), and the sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` holds every corner to the need (CI). A frame with two channels on equal codes at that skew needs the sequencer and is not built yet.
+     - The AMU opens its top switch a chain of six gates after the bottom one. The sizer needs 1 ns of skew, 3 sigma of the bottom path's mismatch in two channels and 0.5 ns, and sizes the chain with 55 fF of wiring on each driver net, and the sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` holds every corner to the need (CI). On the extracted slice, benches/amu_timing.sp holds the project's rows bottom_to_top (the delay over its need: at least 2.63 ns at ff_cold_hv), bottom_to_top_longest (at most 18.1 ns: 10.22 ns at ss_cold_lv) and swap_gap (at least 1 ns: 2.90 ns at ff_hot_hv) at every locked corner in ``signoff run signoff/dac10.toml`` (CI). The schematic, which has no wiring, gives only 0.32 to 0.71 ns, so the chain's delay holds only with the drawn wiring. A frame with two channels on equal codes at the skew limit needs the sequencer and is not built yet.
    * - S2
      - With RST_N held low for 1 s at 125 C, leakage into the inverting input, which has no DC path in reset, drives OUT to a rail in about 0.1 s. The loop loses control, and the first EOC output is about 300 LSB high.
      - blocking
      - A switch from OUT to the inverting input, closed while RST_N is low and until the first SOC, with its leakage counted in the droop budget.
-     - The AMU's clamp is a T of transmission gates, so it passes an output at either rail, and its inner gate's diffusion on the hold node is in the leakage count. The first-frame bench (benches/first_frame.sp) starts with OUT at VSS and at VDDA and the feedback capacitor charged to match, clamps for 5 us, and compares the first frame with an ordinary one at the same level. The project's row first_frame (at most 0.5 LSB) holds at every locked corner, at worst 0.047 LSB at ss_cold_lv, in ``signoff run signoff/dac10.toml --only spec`` (CI), on the AMU schematic with the extracted array. An NMOS-only clamp took 19 us at fs_cold_lv to bring OUT from VDDA within 0.5 LSB.
+     - The AMU's clamp is a T of transmission gates, so it passes an output at either rail, and its inner gate's diffusion on the hold node is in the leakage count. The first-frame bench (benches/first_frame.sp) starts with OUT at VSS and at VDDA and the feedback capacitor charged to match, clamps for 5 us, and compares the first frame with an ordinary one at the same level. The project's row first_frame (at most 0.5 LSB) holds at every locked corner on the extracted slice ("c"), at worst 0.128 LSB at sf_hot_hv, in ``signoff run signoff/dac10.toml`` (CI). The first extracted slice gave 1.10 LSB at ss_hot_lv, from OUT's coupling to the hold node and two differences between the capacitors' paths. Those were mended in the layout, and the project's row ab_match (benches/ab_match.sp) now holds capacitor A against B in steady state within 0.25 LSB at codes 0, 512 and 1023 (at worst 0.105 LSB at sf_hot_hv) in the same run (the analog memory unit's document, section Capacitors A and B after extraction). An NMOS-only clamp took 19 us at fs_cold_lv to bring OUT from VDDA within 0.5 LSB.
 
 Runs behind the findings
 ------------------------
 
 S2 was checked at one corner with ``make review-leakage``. A 1/0.15 um lvt NMOS switch with both diffusions at 0.75 V and its gate low leaks 14.2 pA per diffusion at ff/125 C (operating point). That run keeps ngspice's default gmin of 1e-12 S, which puts 0.75 pA of the figure across each junction. The two diffusions of one switch move a 2 pF feedback capacitor by 14 V/s, so OUT reaches a rail within 0.1 s, as the case says.
 
-S1 was not simulated as a frame, because the sequencer is not built. The AMU's side of it, the bottom-to-top delay, is simulated by the sizer at every locked corner. The case holds for the plan on its figures. The plan's skew budget counts 1 ns of skew only as ramp motion (0.013 LSB), while the kick of an earlier top switch can land inside that skew.
+S1 was not simulated as a frame, because the sequencer is not built. The AMU's side of it, the bottom-to-top delay, is simulated by the sizer at every locked corner and by the timing bench on the extracted slice. The case holds for the plan on its figures. The plan's skew budget counts 1 ns of skew only as ramp motion (0.013 LSB), while the kick of an earlier top switch can land inside that skew.

@@ -3,6 +3,7 @@
 
 import argparse
 import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -16,6 +17,8 @@ BENCHES = [
     ("amu_loop", [("phase_margin_deg", "Phase margin (degree)", 1), ("ugf_hz", "Loop UGF (MHz)", 2),
                   ("gain_db", "Loop gain at 10 Hz (dB)", 1)]),
     ("first_frame", [("first_error_lsb", "First frame (LSB)", 4)]),
+    ("ab_match", [("steady_0_lsb", "A - B, code 0 (LSB)", 3), ("steady_1_lsb", "A - B, code 512 (LSB)", 3),
+                  ("steady_2_lsb", "A - B, code 1023 (LSB)", 3), ("first_later_lsb", "First against later (LSB)", 3)]),
     ("amu_timing", [("bottom_to_top_ns", "Bottom to top (ns)", 2), ("delay_over_need_ns", "Over the need (ns)", 2),
                     ("swap_gap_ns", "Swap gap (ns)", 2)]),
     ("hold", [("droop_low_lsb", "Droop at 0.35 V (LSB)", 3), ("droop_high_lsb", "Droop at 1.25 V (LSB)", 3)]),
@@ -91,6 +94,9 @@ def main():
     command = f"python3 scripts/amu_results.py {arguments.runs} {arguments.out}"
     if reference:
         command += f" --schematic {arguments.schematic}"
+    for option, value in [("--run", arguments.run), ("--netlist", arguments.netlist)]:
+        if value != parser.get_default(option.lstrip("-")):
+            command += f" {option} {shlex.quote(value)}"
     text = [
         "# AMU bench figures",
         "",

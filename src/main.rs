@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use panramp::checks::{dummies, layout, ramp_line, rings};
+use panramp::checks::{couplings, dummies, layout, ramp_line, rings};
 use panramp::compile::{self, Options};
 use panramp::layout::gds;
 use panramp::linearity::Grid;
@@ -103,6 +103,44 @@ enum Command {
         /// Number of codes
         #[arg(long)]
         codes: u32,
+    },
+    /// List the couplings of held capacitor plates and the hold node in extracted netlists, and
+    /// predict the output error that moving nets leave on a held sample
+    #[command(long_about = "List the couplings of held capacitor plates and of the hold node in extracted netlists, and predict the output error that moving nets leave on a held sample.\n\n\
+A net that couples C to the sampled bottom plate, or to the hold node, and moves by a swing dV \
+between the sample and the end of the swap, moves the held output by -C dV / C_h. The plate's \
+coupling to the hold node is left out, because the feedback switch shorts it. Nets not given a \
+swing are taken as still. Nets that only capacitors meet (a substrate that no tap ties) are \
+removed, and their neighbours joined in series through them.\n\n\
+The internal nets of each netlist are prefixed with its file's stem (amu/xop_tail), its ports \
+keep their names, and --alias joins the ports of two netlists (CA0_BOT=CA_BOT). Exit code 2 on \
+a missing file or net, or a line that cannot be read.")]
+    Couplings {
+        /// Extracted netlists, such as the AMU slice and the hold-capacitor array
+        #[arg(required = true)]
+        netlists: Vec<PathBuf>,
+        /// Bottom plate of the sampled capacitor, or BOTTOM:TOP to count the wiring between the
+        /// plates as hold capacitance; repeat for each plate
+        #[arg(long = "plate", value_name = "BOTTOM[:TOP]", required = true)]
+        plates: Vec<String>,
+        /// The op-amp's inverting input, which the plate joins in hold
+        #[arg(long)]
+        hold: String,
+        /// Hold capacitance in farads
+        #[arg(long, default_value_t = 2e-12)]
+        hold_cap: f64,
+        /// A net's voltage at the end of the swap less its voltage at the sample, as NET=VOLTS
+        #[arg(long = "swing", value_name = "NET=VOLTS", allow_hyphen_values = true)]
+        swings: Vec<String>,
+        /// A port of one netlist and the name it takes, as FROM=TO
+        #[arg(long = "alias", value_name = "FROM=TO")]
+        aliases: Vec<String>,
+        /// One LSB in volts
+        #[arg(long, default_value_t = 0.8 / 1023.0)]
+        lsb: f64,
+        /// Couplings listed for each plate, largest output error first
+        #[arg(long, default_value_t = 16)]
+        top: usize,
     },
     /// Check a capacitor array's dummy ring, neighbours and centroids in its GDS, or with --ring
     /// and --dummied the cell's guard rings and the dummies of its matched rows instead
@@ -216,6 +254,27 @@ fn main() -> ExitCode {
                 }
                 Err(e) => {
                     eprintln!("panramp ramp-line: error: {e}");
+                    ExitCode::from(2)
+                }
+            }
+        }
+        Command::Couplings { netlists, plates, hold, hold_cap, swings, aliases, lsb, top } => {
+            let parsed = (|| -> Result<couplings::Options, String> {
+                let swing = swings.iter().map(|s| couplings::parse_swing(s)).collect::<Result<_, _>>()?;
+                let alias = aliases
+                    .iter()
+                    .map(|a| a.split_once('=').map(|(f, t)| (f.to_string(), t.to_string())).ok_or_else(|| format!("alias {a:?} is not FROM=TO")))
+                    .collect::<Result<_, _>>()?;
+                let plates = plates.iter().map(|p| couplings::Plate::parse(p)).collect::<Result<_, _>>()?;
+                Ok(couplings::Options { netlists, plates, hold, hold_cap, swing, alias, lsb, top })
+            })();
+            match parsed.and_then(|options| couplings::report(&options)) {
+                Ok(text) => {
+                    print!("{text}");
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("panramp couplings: error: {e}");
                     ExitCode::from(2)
                 }
             }

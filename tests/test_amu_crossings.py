@@ -74,6 +74,13 @@ class Words(unittest.TestCase):
         undrawn = crossings.netlist_words([{"name": "amu", "layout": ""}])
         self.assertIn("schematic", undrawn)
 
+    def test_variables_reach_the_words_and_the_configuration(self):
+        print("variables: parasitics named by a variable, and the [vars] table of the configuration")
+        cells = [{"name": "amu", "layout": "build/gds/amu.gds", "parasitics": "$amu_parasitics"}]
+        self.assertIn('"rc"', crossings.netlist_words(cells, {"amu_parasitics": "rc"}))
+        text = crossings.configuration([{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "passives": "typ"}], cells, [], [], {"amu_parasitics": "rc"})
+        self.assertIn('[vars]\namu_parasitics = "rc"', text)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -107,6 +107,29 @@ fn load_pattern(a: usize, b: usize) -> String {
     format!("A{middle}B")
 }
 
+/// `other` in the order and sense that mirror `side`, where `plates` names the net of each side
+/// that stands for the other's
+fn mirrored(side: &[Finger], other: Vec<Finger>, plates: (&str, &str)) -> Result<Vec<Finger>, String> {
+    if side.len() != other.len() {
+        return Err(format!("{} fingers cannot mirror {}", other.len(), side.len()));
+    }
+    let image: Vec<Finger> = side.iter().rev().map(Finger::flipped).collect();
+    let mut out = Vec::new();
+    for (mirror, finger) in image.iter().zip(other) {
+        if (mirror.w, mirror.l) != (finger.w, finger.l) {
+            return Err(format!("finger of {} is not the size of {}'s", finger.device, mirror.device));
+        }
+        let on_plate = |net: &str, plate: &str| net == plate;
+        let wanted_left = on_plate(&mirror.left, plates.0);
+        let oriented = if on_plate(&finger.left, plates.1) == wanted_left { finger } else { finger.flipped() };
+        if on_plate(&oriented.left, plates.1) != wanted_left || on_plate(&oriented.right, plates.1) != on_plate(&mirror.right, plates.0) {
+            return Err(format!("finger of {} cannot mirror {}'s", oriented.device, mirror.device));
+        }
+        out.push(oriented);
+    }
+    Ok(out)
+}
+
 enum Part {
     Mos(RowSpec),
     Resistor(ResistorSpec),
@@ -117,7 +140,7 @@ enum Part {
 fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     let parts = Parts { sizes, net: top_net };
     let delay_stages = sizes.amu.as_ref().ok_or("the sizes hold no AMU; run panramp size again")?.delay_stages;
-    let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments });
+    let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments, low_tracks: vec![] });
     fn names(list: &[String]) -> Vec<&str> {
         list.iter().map(String::as_str).collect()
     }
@@ -127,20 +150,21 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     // drivers: each side's chain in two rows, the first half from the feedback gate to the
     // sampling gate, and the shared inverters beside side A's; rows of a dozen devices keep
     // their channels short enough that the taps reach the diffusion
-    let logic = |kind: char, shared: [&str; 3]| -> Result<Vec<Vec<Finger>>, String> {
+    let logic = |kind: char, shared: &[&str]| -> Result<Vec<Vec<Finger>>, String> {
         let mut out = Vec::new();
         for side in ['A', 'B'] {
             let chain = logic_names(side, kind, delay_stages);
             let (first, second) = chain.split_at(LOGIC_SPLIT);
-            let mut row = if side == 'A' { parts.all(&shared)? } else { Vec::new() };
+            let mut row = if side == 'A' { parts.all(shared)? } else { Vec::new() };
             row.extend(parts.all(&names(first))?);
             out.push(row);
             out.push(parts.all(&names(second))?);
         }
         Ok(out)
     };
-    let logic_n = logic('N', ["MHOLDNN", "MCLAMPNN", "MCLAMPN"])?;
-    let logic_p = logic('P', ["MHOLDNP", "MCLAMPNP", "MCLAMPP"])?;
+    // the clamp's regular PMOS on OUT stands with the shared inverters, away from the hold node
+    let logic_n = logic('N', &["MHOLDNN", "MCLAMPNN", "MCLAMPN"])?;
+    let logic_p = logic('P', &["MHOLDNP", "MCLAMPNP", "MCLAMPP", "MCLAMP1P"])?;
 
     // the op-amp's NMOS: second stage, and the mirror load in common centroid, each between dummies
     let second = parts.fingers("MA6")?;
@@ -148,16 +172,27 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
     let load = interleave(&load_pattern(ma3.len(), ma4.len()), &[('A', ma3), ('B', ma4)])?;
 
     // switches on the bottom plates and the hold node in the lowest row, side A's left, the
-    // clamp in the middle and side B's mirrored, each hold-node diffusion between two gates of
-    // its own device; the top plates' switches go with the drivers
-    let hold = parts.all(&["MREFA", "MINNA", "MCLAMP1N", "MCLAMP2N", "MCLAMP3", "MINNB", "MREFB"])?;
-    let switch_n = parts.all(&["MOUTAN", "MBUSAN", "MBUSBN", "MOUTBN"])?;
+    // clamp's inner devices in the middle and side B's mirrored, each hold-node diffusion between
+    // two gates of its own device; the top plates' switches go with the drivers. The clamp's
+    // devices on OUT stand with the output gates, so that no track of OUT runs beside the hold
+    // node or crosses the bottom plates' trunks: OUT moves at every update, and each femtofarad
+    // from it to a held plate moved the held output by 0.26 LSB a volt of update (the analog
+    // memory unit's document, section First frame)
+    // side B's switches are the mirror image of side A's, so that both bottom plates carry the
+    // diffusions that the schematic gives them; oriented as one row, CB_BOT took the outer
+    // regions of MREFB, and at ss_hot_lv B's floating plate leaked 0.6 LSB more than A's
+    // before EOC at code 0
+    let a_and_clamp = mos::orient(&parts.all(&["MREFA", "MINNA", "MCLAMP2N", "MCLAMP3"])?);
+    let side_a = parts.all(&["MREFA", "MINNA"])?.len();
+    let side_b = mirrored(&a_and_clamp[..side_a], parts.all(&["MINNB", "MREFB"])?, ("CA_BOT", "CB_BOT"))?;
+    let hold = [a_and_clamp, side_b].concat();
+    let switch_n = parts.all(&["MCLAMP1N", "MOUTAN", "MBUSAN", "MBUSBN", "MOUTBN"])?;
     let switch_p = parts.all(&["MOUTAP", "MBUSAP", "MBUSBP", "MOUTBP"])?;
 
     // leakage returns keep a drain each on the hold node, as the sizer counted them
     let return_names: Vec<&str> = sizes.device.iter().filter(|d| d.name.starts_with("MRETI")).map(|d| d.name.as_str()).collect();
     let returns: Vec<Finger> = parts.all(&return_names)?;
-    let clamp_p = parts.all(&["MCLAMP2P", "MCLAMP1P"])?;
+    let clamp_p = parts.all(&["MCLAMP2P"])?;
 
     // input pair: two rows cross-coupled, pairs of fingers sharing a drain, dummies at both ends
     let (ma1, ma2) = (parts.fingers("MA1")?, parts.fingers("MA2")?);
@@ -206,7 +241,16 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, (usize, usize)), String> {
         rows.into_iter().zip(labels).map(|(fingers, label)| mos(&format!("{prefix}_{label}"), flavour, vec![Segment::new(body, fingers)])).collect()
     };
     // the hold row alone below the PMOS rows, whose lowest rows carry the rest of the hold node
-    let low = vec![mos("hold", parts.flavour("MINNA")?, vec![Segment::new(vss, hold)])];
+    // B's bottom plate passes under side A's devices on its way to its trunk, so its track lies
+    // lowest, under VREF's, and A's plate's next: neither plate's track then runs beside the
+    // other side's gates, which move at every update
+    let hold_row = RowSpec {
+        name: "hold".into(),
+        flavour: parts.flavour("MINNA")?,
+        segments: vec![Segment { fixed: true, ..Segment::new(vss, hold) }],
+        low_tracks: ["CB_BOT", "VREF", "CA_BOT"].iter().map(|s| s.to_string()).collect(),
+    };
+    let low = vec![Part::Mos(hold_row)];
     let mut p_rows = vec![
         mos("returns", parts.flavour("MRETI1")?, vec![Segment { apart: true, ..Segment::new(vdda, returns) }, Segment::new(vdda, clamp_p)]),
     ];
@@ -279,7 +323,13 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     let mut wanted: BTreeSet<String> = count.iter().filter(|(_, &n)| n > 1).map(|(net, _)| net.clone()).collect();
     wanted.extend(amu::PORTS.iter().map(|p| p.to_string()));
     wanted.extend([cc_top.clone(), cc_bottom.clone()]);
-    for net in wanted {
+
+    // the op-amp's inner nets stand between the Miller capacitor's trunks and BIAS, beside no
+    // driver's trunk: a driver beside the first stage's output (13 fF to top_b_n) kicked the
+    // loop at one capacitor's sample, and capacitor B read 0.8 LSB above A at ss_hot_lv
+    let inner = format!("{OPAMP_INSTANCE}_");
+    let (opamp, rest): (Vec<String>, Vec<String>) = wanted.into_iter().partition(|net| net.starts_with(&inner));
+    for net in opamp.into_iter().chain(rest) {
         if !order.contains(&net) && !HOLD_TRUNKS.contains(&net.as_str()) {
             order.push(net);
         }
@@ -589,6 +639,34 @@ mod tests {
                 .count();
             assert_eq!(drawn, device.fingers as usize, "{}", device.name);
         }
+    }
+
+    #[test]
+    fn hold_row_sides_mirror_each_other() {
+        let (parts, _) = rows(&sizes()).unwrap();
+        let hold = parts
+            .iter()
+            .find_map(|p| if let Part::Mos(spec) = p { (spec.name == "hold").then_some(spec) } else { None })
+            .unwrap();
+        let fingers = &hold.segments[0].fingers;
+        let a: Vec<(String, String)> = fingers.iter().filter(|f| ["MREFA", "MINNA"].contains(&f.device.as_str())).map(|f| (f.left.clone(), f.right.clone())).collect();
+        let b: Vec<(String, String)> = fingers.iter().filter(|f| ["MREFB", "MINNB"].contains(&f.device.as_str())).map(|f| (f.left.replace("CB_BOT", "CA_BOT"), f.right.replace("CB_BOT", "CA_BOT"))).collect();
+        let image: Vec<(String, String)> = a.iter().rev().map(|(l, r)| (r.clone(), l.clone())).collect();
+        assert_eq!(a.len(), 4);
+        assert_eq!(b, image);
+    }
+
+    #[test]
+    fn mirrored_fingers_need_the_same_count_and_size() {
+        let finger = |device: &str, left: &str, right: &str, w: Nm| Finger { device: device.into(), left: left.into(), gate: "G".into(), right: right.into(), w, l: 150, dummy: false };
+        let side = vec![finger("MA", "V", "PA", 1000), finger("MA", "PA", "V", 1000)];
+        let other = vec![finger("MB", "PB", "V", 1000), finger("MB", "PB", "V", 1000)];
+        let image = mirrored(&side, other.clone(), ("PA", "PB")).unwrap();
+        let senses: Vec<(&str, &str)> = image.iter().map(|f| (f.left.as_str(), f.right.as_str())).collect();
+        assert_eq!(senses, [("V", "PB"), ("PB", "V")]);
+        assert!(mirrored(&side, other[..1].to_vec(), ("PA", "PB")).unwrap_err().contains("1 fingers"));
+        let wide = vec![finger("MB", "PB", "V", 2000), finger("MB", "PB", "V", 1000)];
+        assert!(mirrored(&side, wide, ("PA", "PB")).unwrap_err().contains("not the size"));
     }
 
     #[test]

@@ -64,7 +64,7 @@ enum Part {
 /// The rows from bottom to top: NMOS rows first, then the PMOS rows inside the n+ ring
 fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
     let parts = Parts { sizes, net: top_net };
-    let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments });
+    let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments, low_tracks: vec![] });
     let fingers = |name: &str| parts.fingers(name);
     let matched = |a: &str, b: &str| -> Result<Vec<Finger>, String> {
         let (a, b) = (fingers(a)?, fingers(b)?);

@@ -1,5 +1,6 @@
 //! The project's own checks
 
+pub mod couplings;
 pub mod dummies;
 pub mod layout;
 pub mod predictions;

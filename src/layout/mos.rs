@@ -106,11 +106,14 @@ pub struct Segment {
     /// Fingers keep their own source and drain regions, in the order and sense given, where
     /// a schematic counts each finger's junctions whole
     pub apart: bool,
+    /// Fingers keep the sense given and still share a region where neighbours' nets meet, so
+    /// that one half of a row can be drawn as the mirror image of the other
+    pub fixed: bool,
 }
 
 impl Segment {
     pub fn new(body: &str, fingers: Vec<Finger>) -> Segment {
-        Segment { body: body.to_string(), fingers, apart: false }
+        Segment { body: body.to_string(), fingers, apart: false, fixed: false }
     }
 }
 
@@ -119,6 +122,11 @@ pub struct RowSpec {
     pub name: String,
     pub flavour: Flavour,
     pub segments: Vec<Segment>,
+    /// Source and drain nets whose tracks lie lowest in the channel, right above the body's, in
+    /// this order; the other nets follow in the order of their first column. A net's track runs
+    /// from its trunk past every column left of its last, so a net placed low keeps its track
+    /// away from the diffusions and stubs of the devices that it passes.
+    pub low_tracks: Vec<String>,
 }
 
 /// A met2 track in one of a row's channels
@@ -243,7 +251,7 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
             x += if flavour.is_p() { well_gap } else { 2 * TAP_OVERHANG };
         }
         let segment_start = x;
-        let fingers = if segment.apart { segment.fingers.clone() } else { orient(&segment.fingers) };
+        let fingers = if segment.apart || segment.fixed { segment.fingers.clone() } else { orient(&segment.fingers) };
         let mut open: Option<(Nm, Nm)> = None;
         for (k, finger) in fingers.iter().enumerate() {
             let joins = !segment.apart && k > 0 && fingers[k - 1].right == finger.left && fingers[k - 1].w == finger.w;
@@ -278,6 +286,14 @@ pub fn row(spec: &RowSpec) -> Result<Row, String> {
     for segment in &spec.segments {
         if !sd_nets.contains(&segment.body) {
             sd_nets.push(segment.body.clone());
+        }
+    }
+    for net in &spec.low_tracks {
+        if !columns.iter().any(|c| &c.net == net) {
+            return Err(format!("row {}: net {net} is to lie low in the channel but has no source or drain there", spec.name));
+        }
+        if !sd_nets.contains(net) {
+            sd_nets.push(net.clone());
         }
     }
     for column in &columns {
@@ -577,11 +593,32 @@ mod tests {
     }
 
     #[test]
+    fn low_tracks_lie_next_to_the_body_in_their_order() {
+        let fingers = vec![finger("A", "P", "G", "X"), finger("B", "Y", "H", "Z")];
+        let spec = |low: &[&str]| RowSpec {
+            name: "t".into(),
+            flavour: Flavour::NLvt,
+            segments: vec![Segment::new("VSS", fingers.clone())],
+            low_tracks: low.iter().map(|s| s.to_string()).collect(),
+        };
+        let order = |row: &Row| -> Vec<String> {
+            let mut tracks: Vec<&Track> = row.tracks.iter().filter(|t| !["G", "H"].contains(&t.net.as_str())).collect();
+            tracks.sort_by_key(|t| t.y);
+            tracks.iter().map(|t| t.net.clone()).collect()
+        };
+        assert_eq!(order(&row(&spec(&[])).unwrap()), ["VSS", "P", "X", "Y", "Z"]);
+        assert_eq!(order(&row(&spec(&["Z", "X"])).unwrap()), ["VSS", "Z", "X", "P", "Y"]);
+        let err = row(&spec(&["G"])).unwrap_err();
+        assert!(err.contains("net G"), "{err}");
+    }
+
+    #[test]
     fn row_breaks_diffusion_between_unlike_nets() {
         let spec = RowSpec {
             name: "test".into(),
             flavour: Flavour::NLvt,
             segments: vec![Segment::new("VSS", vec![finger("A", "P", "G", "X"), finger("B", "Y", "G", "Z")])],
+            low_tracks: vec![],
         };
         let row = row(&spec).unwrap();
         let islands = row.shapes.iter().filter(|s| s.layer == Layer::Diff).count();
@@ -598,6 +635,7 @@ mod tests {
             name: "test".into(),
             flavour: Flavour::NLvt,
             segments: vec![Segment::new("VSS", vec![finger("A", "VSS", "G", "X"), finger("B", "Y", "G", "VSS")])],
+            low_tracks: vec![],
         };
         let row = row(&spec).unwrap();
         assert_eq!(row.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 1);
@@ -608,7 +646,7 @@ mod tests {
         let mut a = finger("A", "S", "GA", "X");
         let mut b = finger("B", "X", "GB", "D");
         (a.l, b.l) = (150, 150);
-        let spec = RowSpec { name: "t".into(), flavour: Flavour::N, segments: vec![Segment::new("VSS", vec![a.clone(), b.clone()])] };
+        let spec = RowSpec { name: "t".into(), flavour: Flavour::N, segments: vec![Segment::new("VSS", vec![a.clone(), b.clone()])], low_tracks: vec![] };
         let drawn = row(&spec).unwrap();
         assert_eq!(drawn.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 1, "the region is shared");
         let polys: Vec<Rect> = drawn.shapes.iter().filter(|s| s.layer == Layer::Poly && s.rect.y0 > drawn.gates[0].1.y1).map(|s| s.rect).collect();
@@ -629,12 +667,33 @@ mod tests {
     fn apart_fingers_keep_their_own_regions() {
         let fingers = vec![finger("A", "S", "G", "D"), finger("A", "S", "G", "D"), finger("A", "S", "G", "D")];
         let mut segment = Segment::new("VDDA", fingers);
-        let shared = row(&RowSpec { name: "t".into(), flavour: Flavour::P, segments: vec![segment.clone()] }).unwrap();
+        let shared = row(&RowSpec { name: "t".into(), flavour: Flavour::P, segments: vec![segment.clone()], low_tracks: vec![] }).unwrap();
         assert_eq!(shared.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 1);
         segment.apart = true;
-        let apart = row(&RowSpec { name: "t".into(), flavour: Flavour::P, segments: vec![segment] }).unwrap();
+        let apart = row(&RowSpec { name: "t".into(), flavour: Flavour::P, segments: vec![segment], low_tracks: vec![] }).unwrap();
         assert_eq!(apart.shapes.iter().filter(|s| s.layer == Layer::Diff).count(), 3);
         assert!(apart.wells.len() == 1);
+    }
+
+    #[test]
+    fn fixed_fingers_keep_their_sense_and_share_where_nets_meet() {
+        // orient() turns the second finger round so that both share S
+        let fingers = vec![finger("A", "D", "G", "S"), finger("A", "D", "G", "S"), finger("B", "S", "H", "X")];
+        let spec = |fixed: bool| {
+            let mut segment = Segment::new("VSS", fingers.clone());
+            segment.fixed = fixed;
+            RowSpec { name: "t".into(), flavour: Flavour::N, segments: vec![segment], low_tracks: vec![] }
+        };
+        let islands = |row: &Row| row.shapes.iter().filter(|s| s.layer == Layer::Diff).count();
+        // D G S S G D, then X G S apart
+        assert_eq!(islands(&row(&spec(false)).unwrap()), 2);
+        // D G S, then D G S sharing S with S H X
+        assert_eq!(islands(&row(&spec(true)).unwrap()), 2);
+        let two = vec![finger("A", "D", "G", "S"), finger("A", "D", "G", "S")];
+        let mut segment = Segment::new("VSS", two);
+        assert_eq!(islands(&row(&RowSpec { name: "t".into(), flavour: Flavour::N, segments: vec![segment.clone()], low_tracks: vec![] }).unwrap()), 1);
+        segment.fixed = true;
+        assert_eq!(islands(&row(&RowSpec { name: "t".into(), flavour: Flavour::N, segments: vec![segment], low_tracks: vec![] }).unwrap()), 2);
     }
 
     #[test]
@@ -642,7 +701,7 @@ mod tests {
         let native = |w: Nm, l: Nm| {
             let mut f = finger("A", "S", "G", "D");
             (f.w, f.l) = (w, l);
-            RowSpec { name: "n".into(), flavour: Flavour::Native, segments: vec![Segment::new("VSS", vec![f])] }
+            RowSpec { name: "n".into(), flavour: Flavour::Native, segments: vec![Segment::new("VSS", vec![f])], low_tracks: vec![] }
         };
         assert!(row(&native(2000, rules::NATIVE_MIN_LENGTH)).is_ok());
         assert!(row(&native(2000, rules::NATIVE_MIN_LENGTH - rules::GRID)).is_err());

@@ -25,6 +25,7 @@ Other targets:
 | `make crossings` | Runs the ramp bench on the extracted cells at the 40 crossings of process, supply, temperature and passives that the specification's ranges allow, and writes doc/reports/ramp_crossings.md. It compares the locked corners among them with the runs of `signoff run signoff/dac10.toml --only spec`, so run that first |
 | `make amu-results` | Runs the AMU benches on the AMU's schematic and writes doc/amu_results.md, the figures at every locked corner of the last `signoff run signoff/dac10.toml` beside the schematic's |
 | `make amu-crossings` | Runs the AMU benches at the same 40 crossings, on the extracted AMU slice and array, and writes doc/reports/amu_crossings.md |
+| `make amu-rc` | Runs the AMU benches at the locked corners on the slice extracted with resistance and writes doc/reports/amu_rc.md |
 | `make mc-long` | Runs the offset bench over 500 mismatch samples at tt (`signoff sim signoff/dac10.toml offset --samples 500`) |
 | `make views` | Copies the built SPICE and LEF views over the committed ones in views/ |
 | `make cases` | Rebuilds the tt, 27 C tables in tests/cases/tables that the tests read |
@@ -168,18 +169,20 @@ Each channel's AMU is a flip-around hold of two capacitors of the array: one tra
 
 These figures are from `panramp size spec/dac10.toml` on this machine, and doc/amu_sizing.md lists every device and every corner. `panramp size spec/dac10.toml --amu-only` sizes the AMU again into an existing sizes.toml and keeps its ramp generator.
 
-Six benches hold the AMU to its rows. Until it is drawn, signoff runs them on the AMU's schematic with the extracted hold-capacitor array, as the items ROW/schematic.
+Eight benches hold the AMU to its rows, and signoff runs them on the extracted slice ("c", capacitance only) with the extracted hold-capacitor array.
 
-| Row | Bench | Limit | Worst of the locked corners, schematic AMU |
+| Row | Bench | Limit | Worst of the locked corners, extracted slice |
 |---|---|---|---|
-| offset | benches/offset.sp, 40 mismatch samples at tt | 3 sigma within +-6 mV | -3.66 mV |
-| amu_current | benches/supply.sp | 60 uA | 45.4 uA (ff_hot_hv) |
-| settling | benches/settling.sp | 0.5 LSB | 0.009 LSB (ff_hot_hv) |
-| droop (stretch) | benches/hold.sp, ff_hot_lv and ff_hot_hv | +-0.5 LSB | -0.012 LSB |
-| hold_phase_margin (the project's) | benches/amu_loop.sp | at least 60 degrees | 61.8 degrees (ss_hot_lv) |
-| first_frame (the project's) | benches/first_frame.sp | 0.5 LSB | 0.047 LSB (ss_cold_lv) |
+| offset | benches/offset.sp, 40 mismatch samples at tt | 3 sigma within +-6 mV | -3.80 to 3.96 mV |
+| amu_current | benches/supply.sp | 60 uA | 46.75 uA (ff_hot_hv) |
+| settling | benches/settling.sp | 0.5 LSB | 0.059 LSB (ss_hot_lv) |
+| droop (stretch) | benches/hold.sp, ff_hot_lv and ff_hot_hv | +-0.5 LSB | -0.226 LSB |
+| hold_phase_margin (the project's) | benches/amu_loop.sp | at least 60 degrees | 61.5 degrees (ss_hot_lv) |
+| first_frame (the project's) | benches/first_frame.sp | 0.5 LSB | 0.128 LSB (sf_hot_hv) |
+| ab_match (the project's) | benches/ab_match.sp | 0.25 LSB | 0.105 LSB (sf_hot_hv) |
+| bottom_to_top, bottom_to_top_longest, swap_gap (the project's) | benches/amu_timing.sp | over the need, 18.1 ns, 1 ns | 2.63 ns over (ff_cold_hv), 10.22 ns (ss_cold_lv), 2.90 ns (ff_hot_hv) |
 
-The figures are from `signoff run signoff/dac10.toml`. The 40 offset samples take about 70 s of wall time with `-j 2`. Outside CI, `make amu-crossings` runs the AMU benches at the 40 crossings of process, supply, temperature and passives, without mismatch. Every row holds at every crossing, and the least phase margin is 61.8 degrees at ss, 1.6 V, 125 C with low passives (doc/reports/amu_crossings.md).
+The figures are from `signoff run signoff/dac10.toml` on this machine, and doc/amu_results.md holds every corner beside the schematic's. The 40 offset samples take about 70 s of wall time with `-j 2`. `panramp couplings` lists the couplings of a held capacitor's bottom plate and of the hold node in extracted netlists and predicts the output error that moving nets leave on the sample (doc/amu.md, section Capacitors A and B after extraction). Outside CI, `make amu-crossings` runs the AMU benches at the 40 crossings of process, supply, temperature and passives, without mismatch (doc/reports/amu_crossings.md), and `signoff sim` with `-D amu_parasitics=rc` runs them on the slice extracted with resistance (doc/reports/amu_rc.md).
 
 ## Hold-capacitor array
 

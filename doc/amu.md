@@ -91,18 +91,20 @@ The slice is drawn by src/cells/amu_layout.rs from the same row, resistor, MIM a
 
 | Rows | Devices | Notes |
 |---|---|---|
-| hold | MREFA, MINNA, the clamp's NMOS, MINNB, MREFB | Every diffusion on the hold node lies between two gates of its own device |
-| returns | MRETI1 to MRETI5, the clamp's PMOS | Each return unit keeps its own drain, as the sizer counted it |
+| hold | MREFA, MINNA, the clamp's inner NMOS (MCLAMP2N, MCLAMP3), MINNB, MREFB | Every diffusion on the hold node lies between two gates of its own device. Side B is drawn as the mirror image of side A. |
+| returns | The return units, the clamp's inner PMOS (MCLAMP2P) | Each return unit keeps its own drain, as the sizer counted it |
 | pair_1, pair_2 | MA1 and MA2, 12 fingers each | Cross-coupled in pairs that share a drain (AABB in one row, BBAA in the other), with a dummy on the tail at both ends of each row |
 | bias_1 to bias_5 | MA5 around MA8, then MA7 in four rows of 16 | Dummies at both ends |
-| switch_p, logic_p | Bus and output gates' PMOS, then the drivers' PMOS in four rows | |
-| logic_n, switch_n | The drivers' NMOS in four rows, then the bus and output gates' NMOS | |
+| switch_p, logic_p | Bus and output gates' PMOS, then the drivers' PMOS in four rows | The clamp's PMOS on OUT (MCLAMP1P) stands with the shared inverters |
+| logic_n, switch_n | The drivers' NMOS in four rows, then the clamp's NMOS on OUT (MCLAMP1N) and the bus and output gates' NMOS | |
 | second, load | MA6 between dummies; MA3 and MA4 as A BB AA B in one diffusion between dummies | |
 | resistor | RZA | |
 
 An n+ ring on VDDA encloses the PMOS rows, and a p+ ring on VSS encloses the slice. The Miller capacitor's four units lie over the upper NMOS rows on one bottom plate.
 
-The hold node spans only the hold row, the returns and the pair. Its trunk and the two bottom plates' trunks stand last in the column, beside the rows, so their own tracks cross no other trunk. The tracks that cross them belong to the rows around the hold node, whose nets stay still while a capacitor holds, except the VREF switches' gates. The bottom plates leave by the bottom edge after one row.
+The hold node spans only the hold row, the returns and the pair. Its trunk and the two bottom plates' trunks stand last in the column, beside the rows, so their own tracks cross no other trunk. The tracks that cross them belong to the rows around the hold node, whose nets stay still while a capacitor holds, except the VREF switches' gates. No track of OUT runs in those rows: the clamp's two devices on OUT stand with the output gates, and only its inner devices, on the hold node and its middle node, stay in the hold row. The bottom plates leave by the bottom edge after one row. In the hold row, CB_BOT's track lies lowest in its channel, under VREF's, because it passes under side A's devices on its way to the column.
+
+The op-amp's inner nets (the first stage's output, the mirror and the tail) have their trunks between the Miller capacitor's and BIAS's, beside no trunk of a driver. The other trunks follow in the order of their names.
 
 | Edge | Ports | Layer |
 |---|---|---|
@@ -114,10 +116,10 @@ Slices abut at a pitch of 147.90 um, where the right side of one slice's p+ ring
 
 | Cell | Size | Area |
 |---|---|---|
-| amu | 148.7 x 371.3 um | 55,200 um2 (signoff's amu.area_um2) |
-| amu_array, 3 slices | 444.4 x 371.3 um | 165,000 um2 (amu_array.area_um2) |
+| amu | 148.65 x 374.34 um | 55,645 um2 (signoff's amu.area_um2) |
+| amu_array, 3 slices | 444.45 x 374.34 um | 166,374 um2 (amu_array.area_um2) |
 
-The area row of the specification (a stretch row) allows 60,000 um2 for the whole DAC. The ramp generator (33,141 um2) and the hold-capacitor array (22,010 um2) already took 55,151 um2 of it, and the row of three slices is about 165,000 um2 more, so the row stays out of reach. The trunk column and the n+ ring's side take the first 54 um of the slice's width.
+The area row of the specification (a stretch row) allows 60,000 um2 for the whole DAC. The ramp generator (33,141 um2) and the hold-capacitor array (22,010 um2) already took 55,151 um2 of it, and the row of three slices is about 166,000 um2 more, so the row stays out of reach. The trunk column and the n+ ring's side take the first 54 um of the slice's width.
 
 Sources, drains and gates have a contact every 3.06 um, and taps and rings every 5.1 um. Each contact is a node of the RC extraction. With every place of the least pitch filled, the extracted slice held 48,700 resistors, and one offset sample of two slices took minutes where the schematic takes 2 s. It now holds about 6,500. The AMU benches also choose ngspice's KLU solver, which took one offset sample from 236 s to 34 s with the same result to the last printed digit.
 
@@ -136,9 +138,57 @@ The first runs on the extracted slice found four faults that the schematic could
 
 The ramp generator's schematic keeps the perimeters without gate edges, because its sizing was made with them: with perimeters all round, the sizer chooses another ramp source (8 um instead of 16 um), which has not been drawn and signed.
 
+## Capacitors A and B after extraction
+
+On the first extracted slice, the first_frame row failed: 1.10 LSB at ss_hot_lv, against 0.047 LSB on the schematic. Its first frame outputs capacitor A's sample and its second capacitor B's, so the row read a first-frame error and any difference of the two paths together. The bench benches/ab_match.sp separates them. Three channels of one array sample codes 0, 512 and 1023 from a still bus in four frames after a reset, A in frames 1 and 3 and B in frames 2 and 4 (or the other way round with `--at b_first=1`). Frame 3 against frame 4 is A against B in steady state, and frame 1 against frame 3 is the first frame against a later one on the same capacitor.
+
+### The relation
+
+With bottom-plate sampling, the charge on the sampled bottom plate is fixed when its VREF switch opens, and the charge on the hold node is fixed while it floats in the swap gap. In hold, the loop returns both nodes to VREF. A net k that couples C_k to either node and stands at another voltage at the end of the swap than at the sample (or, for the hold node, than in the gap) moves the held output by
+
+    dOUT = - sum over k of C_k (V_k at the end - V_k at the sample) / C_h
+
+A net that couples 1 fF and moves by 0.4 V moves OUT by 0.26 LSB. The coupling between the plate and the hold node does not count, because the feedback switch shorts it.
+
+`panramp couplings` reads extracted netlists, lists every coupling of the sampled bottom plate and of the hold node, largest error first, and sums the relation for the swings given. For capacitor A's first frame at code 1023, where OUT and B's top plate step from VREF to 1.15 V at the first swap:
+
+    signoff extract signoff/dac10.toml amu holdcaps --out build/ext
+    target/release/panramp couplings build/extracted/amu.spice build/extracted/holdcaps.spice \
+        --alias CA0_BOT=CA_BOT --alias CB0_BOT=CB_BOT --alias CA0_TOP=CA_TOP --alias CB0_TOP=CB_TOP \
+        --plate CA_BOT:CA_TOP --hold amu/inn --swing OUT=0.4 --swing CB_TOP=0.4
+
+The internal nets of each netlist take its name as a prefix (amu/inn), and the wiring between a plate and its own top plate counts as hold capacitance. A net that only capacitors meet is removed, and its neighbours are joined in series through it. Signoff's extraction ties the array's untied substrate to ground through 1 mOhm, so the tool takes it as still.
+
+### What was found
+
+| Cause, on the slice of 88bd3e7 | Effect | Mended by |
+|---|---|---|
+| The clamp's OUT-side NMOS stood in the hold row, and its PMOS in the returns row. OUT's tracks ran beside the hold node and crossed the bottom plates' trunks: 1.244 fF from the hold node to OUT, 0.344 fF from CA_BOT and 0.110 fF from CB_BOT. | Every update moved the held output by -0.4 LSB for each 0.4 V step of OUT, so a frame remembered the code before it | MCLAMP1N and MCLAMP1P moved to the switch and logic rows. The hold node and both plates now couple nothing to OUT that the extraction lists. |
+| The first stage's output and B's bus-gate driver top_b_n had neighbouring trunks in the column, 13.0 fF apart, against 0.32 fF for top_a_n. | B's top switch, opening 156 ns before EOC at code 1023, kicked the loop that A held, which had not settled when A's feedback switch opened. B read 0.78 LSB above A at ss_hot_lv in steady state. | The op-amp's inner nets have their trunks beside the Miller capacitor's, away from every driver |
+| Oriented as one row, MREFB put its outer regions on CB_BOT, where MREFA has its inner one on CA_BOT: 0.87 um2 and 8.32 um of junction on CB_BOT, 0.725 um2 and 6.74 um on CA_BOT. CB_BOT's track also ran right under side A's devices, 0.167 fF from bot_a. | At 125 C, B's floating plate leaked more before EOC. B read 0.62 LSB above A at code 0 and 0.35 LSB at code 512 at ss_hot_lv, in proportion to the time from the sample to EOC. | Side B of the hold row is drawn as the mirror image of side A, and CB_BOT's track lies lowest in the channel |
+
+The second cause was isolated on the slice with the first mend in, with the ab_match deck of `signoff sim` at ss_hot_lv, shortened to two frames and run again with capacitors removed from a copy of the extracted netlist. A minus B at code 1023:
+
+| Capacitors removed | A - B (LSB) |
+|---|---|
+| none | -0.784 |
+| the top plates' couplings in the slice | -0.676 |
+| every coupling of the hold node and the bottom plates in the slice | -0.757 |
+| every coupling of OUT in the slice | -0.805 |
+| every coupling in the hold-capacitor array | -0.797 |
+| every coupling of the op-amp's inner nets | -0.078 |
+| the one capacitor from the first stage's output to top_b_n | -0.024 |
+| every coupling in the slice | -0.059 |
+
+### The relation against the bench
+
+On the slice of 88bd3e7, `panramp couplings` predicts -0.423 LSB for A's first frame at code 1023 (1.244 fF from the hold node and 0.344 fF from CA_BOT to OUT, and 0.143 fF from CA_BOT to B's top plate in the array) and +0.423 LSB at code 0, where both step by -0.4 V. The ab_match bench on the same slice at tt (`signoff sim signoff/dac10.toml ab_match --corner tt`) gave -0.368 and +0.406 LSB for the first frame against frame 3, so the relation explains 87% and 96% of the error. The relation leaves out the rest, and the +0.034 LSB at code 512, where OUT does not step. That figure is the same on the mended slice, so it does not come from the wiring. The relation does not explain the A-B difference of the second and third causes at all: the first is a kick that the loop had not settled at the swap, and the second a leakage.
+
+On the slice as it now stands, the tool finds 0.143 fF from CA_BOT to B's top plate in the array as the only coupling to a net that moves at the first swap, and predicts -0.035 LSB.
+
 ## Benches
 
-Seven decks in benches/ hold the AMU to its rows, four of the specification and the others the project's own, and `signoff run signoff/dac10.toml --only spec` runs them on the extracted slice with the extracted hold-capacitor array. In CI the slice is extracted with capacitance only ("c"): with "rc" the benches took 2,189 s of wall time on 7 cores and the loop bench ran past 30 minutes at ff_hot_lv and ff_hot_hv, which two cores cannot hold. Every deck starts in reset with PH_CLAMP high, so the hold node has a DC path at the operating point, and drives the bus from an ideal source. BIAS sinks 1 uA to VSS through an ideal current source, and OUT carries 10 pF.
+Eight decks in benches/ hold the AMU to its rows, four of the specification and the others the project's own, and `signoff run signoff/dac10.toml --only spec` runs them on the extracted slice with the extracted hold-capacitor array. In CI the slice is extracted with capacitance only ("c"), as the variable amu_parasitics of signoff/dac10.toml gives. `make amu-rc` runs the same benches on the slice extracted with resistance (`-D amu_parasitics=rc`), outside CI, and writes doc/reports/amu_rc.md. Every deck starts in reset with PH_CLAMP high, so the hold node has a DC path at the operating point, and drives the bus from an ideal source. BIAS sinks 1 uA to VSS through an ideal current source, and OUT carries 10 pF.
 
 | Bench | Deck | Stimulus | Row |
 |---|---|---|---|
@@ -148,6 +198,7 @@ Seven decks in benches/ hold the AMU to its rows, four of the specification and 
 | hold | benches/hold.sp | Channels 0 and 1 hold 0.35 V and 1.25 V for 100 us from 5 us after the swap | droop (stretch row, ff_hot_lv and ff_hot_hv): within +-0.5 LSB |
 | amu_loop | benches/amu_loop.sp | A in feedback with its output held at 0.35 V, 0.75 V and 1.26 V through an inductor that opens above a few hertz; double injection at A's bottom plate | hold_phase_margin: at least 60 degrees at every corner (design review R6) |
 | first_frame | benches/first_frame.sp | Two AMUs start with OUT at VSS and at VDDA and B charged to match, are clamped for 5 us, then run a first and a second frame at the same level | first_frame: the first frame within 0.5 LSB of the second (design review S2) |
+| ab_match | benches/ab_match.sp | Three channels of one array sample codes 0, 512 and 1023 from a still bus in four frames after a reset, A in frames 1 and 3 and B in frames 2 and 4 | ab_match: A within 0.25 LSB of B in steady state, frame 3 against frame 4 |
 | amu_timing | benches/amu_timing.sp | A samples at 2 us and goes into feedback at 3 us | bottom_to_top: the delay over its need; bottom_to_top_longest: at most 18.1 ns; swap_gap: at least 1 ns (design review S1) |
 
 | Figure | Meaning |
@@ -161,12 +212,14 @@ Seven decks in benches/ hold the AMU to its rows, four of the specification and 
 | hold.droop_lsb | whichever of droop_low_lsb and droop_high_lsb is larger in magnitude, with its sign |
 | amu_loop.phase_margin_deg | least phase margin of the hold loop over the three outputs, with ugf_hz and gain_db at the same output |
 | first_frame.first_error_lsb | the larger of the two starts' first-frame errors |
+| ab_match.steady_K_lsb, ab_match.ab_steady_lsb | frame 3 minus frame 4 of channel K (codes 0, 512, 1023), and the largest in magnitude; with `--at b_first=1`, B samples first and the sign turns |
+| ab_match.first_later_K_lsb, ab_match.first_later_lsb | frame 1 minus frame 3 of channel K, and the largest in magnitude |
 | amu_timing.bottom_to_top_ns, amu_timing.delay_over_need_ns | the bottom-to-top delay at half the supply, and its excess over 1 ns plus 3 sigma of two channels' bottom-path mismatch (3% of its delay each) plus 0.5 ns |
 | amu_timing.swap_gap_ns | from the released feedback gate falling to the new one rising, at half the supply |
 
 The hold and settling decks lower gmin to 1e-15 S, as the sizer's leakage and droop runs do. ngspice puts gmin across every pn junction, and at the default of 1e-12 S that is about 1 pA for each leakage return unit, which is as large as the real junction leakage at 125 C. With the default, the droop at the ff corners reads 1.4 to 2 LSB low, and the typical and cold corners show a droop of about -2 LSB that comes from gmin alone. Without gmin the operating point at the cold corners needs ngspice's transient fallback, so the decks set rshunt to 5e13 ohm, which adds about 0.04 LSB to the droop over 100 us.
 
-The benches of the schematic and of the slice agree where they can: the timing bench gives 2.244 ns of bottom-to-top delay and 1.276 ns of swap gap at ff_cold_hv on the schematic of the six slow inverters, where the sizer's own deck gave 2.24 and 1.25 ns.
+The timing bench needs the drawn wiring. The sizer builds its chains for 55 fF on every driver net, and on the schematic, which has none, the bench gives only 0.32 to 0.71 ns of bottom-to-top delay, under the need at every corner (doc/amu_results.md). The extracted slice gives 4.23 to 10.22 ns.
 
 While you work on one bench, run it at every locked corner on the schematic with:
 
@@ -176,34 +229,37 @@ The offset row takes its 40 samples when you leave out --corner, and `--samples 
 
 ## Bench results
 
-doc/amu_results.md holds every bench's figures at each locked corner from `signoff run signoff/dac10.toml --only pex,spec` on this machine, with the slice extracted with capacitance only, written by `python3 scripts/amu_results.py`. The rc column comes from an earlier whole `signoff run` of the same design with parasitics = "rc", outside CI. The schematic column is from the schematic runs before the slice was drawn, with the drivers of that time.
+doc/amu_results.md holds every bench's figures at each locked corner from `signoff run signoff/dac10.toml` on this machine, with the slice extracted with capacitance only, beside the same benches on the AMU's schematic (`make amu-results`). doc/reports/amu_rc.md holds the same benches on the slice extracted with resistance (`make amu-rc`, outside CI).
 
-| Row | Limit | Extracted, "c" | Extracted, "rc" | Schematic |
-|---|---|---|---|---|
-| offset, 40 samples at tt | 3 sigma within +-6 mV | -4.32 to 3.92 mV | -4.32 to 3.92 mV | -3.66 to 3.45 mV |
-| amu_current | 60 uA | 46.7 uA at ff_hot_hv | 46.7 uA at ff_hot_hv | 45.4 uA |
-| settling | 0.5 LSB | 0.114 LSB at ss_hot_lv | 0.123 LSB at ss_hot_lv | 0.009 LSB |
-| droop (stretch) | +-0.5 LSB | -0.229 LSB at ff_hot_lv | -0.201 LSB | -0.012 LSB |
-| hold_phase_margin (the project's) | at least 60 degrees | 61.6 degrees at ss_hot_lv | 60.9 degrees at ss_hot_lv, no value at ff_hot_lv and ff_hot_hv (30 minute limit) | 61.8 degrees |
-| bottom_to_top (the project's) | over its need | 2.77 ns over at ff_cold_hv | 3.40 ns over at ff_hot_hv | |
-| bottom_to_top_longest (the project's) | 18.1 ns | 10.56 ns at ss_cold_lv | 11.93 ns at ss_cold_lv | |
-| swap_gap (the project's) | 1 ns | 3.00 ns at ff_hot_hv | 3.51 ns at ff_hot_hv | |
-| first_frame (the project's) | 0.5 LSB | **1.10 LSB at ss_hot_lv**, 6 of 8 corners over | **1.15 LSB at ss_hot_lv** | 0.047 LSB |
+| Row | Limit | Extracted, "c" | Schematic |
+|---|---|---|---|
+| offset, 40 samples at tt | 3 sigma within +-6 mV | -3.80 to 3.96 mV | -3.90 to 3.71 mV |
+| amu_current | 60 uA | 46.75 uA at ff_hot_hv | 46.60 uA |
+| settling | 0.5 LSB | 0.059 LSB at ss_hot_lv | 0.073 LSB |
+| droop (stretch) | +-0.5 LSB | -0.226 LSB at ff_hot_lv | -0.219 LSB |
+| hold_phase_margin (the project's) | at least 60 degrees | 61.5 degrees at ss_hot_lv | 61.8 degrees |
+| bottom_to_top (the project's) | over its need | 2.63 ns over at ff_cold_hv | 1.19 ns under, without wiring |
+| bottom_to_top_longest (the project's) | 18.1 ns | 10.22 ns at ss_cold_lv | 0.71 ns |
+| swap_gap (the project's) | 1 ns | 2.90 ns at ff_hot_hv | 0.20 ns, without wiring |
+| first_frame (the project's) | 0.5 LSB | 0.128 LSB at sf_hot_hv | 0.018 LSB |
+| ab_match (the project's) | 0.25 LSB | 0.105 LSB at sf_hot_hv | 0.001 LSB |
 
-The first_frame row fails on the extracted slice. Its first frame outputs capacitor A's sample and its second capacitor B's, so the row reads the difference of the two capacitors' paths. At tt that difference is +0.55 LSB at code 0 and -0.37 LSB at code 1023, a gain difference of about 0.1% between A and B, which the schematic does not show. The cause is not found yet; it stays open on signoff/pending.
+The extracted slice still reads capacitor A about 0.05 LSB under B at every code and corner, and the first frame about 0.03 to 0.07 LSB away from later ones on the same capacitor. Both are inside their rows, and the schematic shows neither.
 
-The 40 offset samples took about 70 s of wall time with `-j 2`. `make mc-long` runs the offset bench over 500 samples: 3 sigma from -3.59 to 3.62 mV (a sigma of 1.20 mV for the difference, 0.85 mV for one channel), in 355 s of wall time with `JOBS=6` on this machine. doc/reports/amu_crossings.md holds the benches at the 40 crossings of the specification's ranges (`make amu-crossings`), where every row holds as well.
+The 40 offset samples took about 70 s of wall time with `-j 2`. `make mc-long` runs the offset bench over 500 samples: 3 sigma from -3.59 to 3.62 mV (a sigma of 1.20 mV for the difference, 0.85 mV for one channel), in 355 s of wall time with `JOBS=6` on this machine, on the slice before the first-frame mends. doc/reports/amu_crossings.md holds the benches at the 40 crossings of the specification's ranges (`make amu-crossings`).
 
 The figures agree with the sizer's own, which come from other decks:
 
-| Figure | Sizer | Bench |
+| Figure | Sizer | Bench on the schematic |
 |---|---|---|
-| Offset sigma of one channel | 0.89 mV (hand, from the kit's mismatch parameters) | 0.84 mV (the difference's 1.186 mV over the square root of 2) |
+| Offset sigma of one channel | 0.89 mV (hand, from the kit's mismatch parameters) | 0.90 mV (the difference's 1.269 mV over the square root of 2) |
 | Hold-loop phase margin at tt and at ss_hot_lv | 73.2 and 61.7 degrees | 72.5 and 61.8 degrees |
-| Droop at ff_hot_lv | -0.01 LSB | -0.012 LSB |
+| Droop at ff_hot_lv | -0.01 LSB (its droop transient) | -0.219 LSB |
 | Supply current at tt | 42.6 uA in hold | 41.8 uA averaged over a frame |
 
-The settling figure is the distance of OUT 5 us after the update from OUT 30 us after it, so the droop over those 25 us counts as well. "Code 0 repeat" is code 0 after a full-scale fall against code 0 from reset, both 5 us after their EOC. It stays under 0.1 mV at every corner, which shows that the output does not remember the previous code.
+The droop disagrees. The sizer's leakage count leaves 3.9 pA out of the hold node with its 3 return units at ff, 125 C, which is -0.25 LSB over 100 us on 2 pF and agrees with the bench, while the sizer's own droop transient reports -0.01 LSB. That transient has not been traced yet, and the droop row, a stretch row, holds on the bench.
+
+The settling figure is the distance of OUT 5 us after the update from OUT 30 us after it, so the droop over those 25 us counts as well. "Code 0 repeat" is code 0 after a full-scale fall against code 0 from reset, both 5 us after their EOC. On the extracted slice it stays under 0.16 mV (0.2 LSB) at every corner.
 
 ## Design notes from the benches
 

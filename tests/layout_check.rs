@@ -572,7 +572,7 @@ fn dummy_gate_on_another_net_fails() {
         finger("D", "VREF", "TAIL", false),
         finger("TAIL", "TAIL", "TAIL", true),
     ];
-    let row = mos::row(&RowSpec { name: "pair".into(), flavour: Flavour::NLvt, segments: vec![Segment::new("TAIL", fingers)] }).unwrap();
+    let row = mos::row(&RowSpec { name: "pair".into(), flavour: Flavour::NLvt, segments: vec![Segment::new("TAIL", fingers)], low_tracks: vec![] }).unwrap();
     let mut cell = Cell::new("pair");
     cell.add_all(row.shapes.iter().cloned());
 

@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use crate::cells::holdcaps::{self, Plan};
 use crate::cells::{amu, amu_layout, ramp, ramp_layout};
 use crate::layout::{gds, lef};
+use crate::sequencer;
 use crate::size::sizes::Sizes;
 
 pub const MIN_BITS: u32 = 6;
@@ -18,6 +19,8 @@ pub struct Options {
     pub out: PathBuf,
     /// Sizes written by panramp size, for the ramp generator's schematic
     pub sizes: PathBuf,
+    /// Run the sequencer's flow after the analog cells
+    pub sequencer: bool,
 }
 
 /// A file to write, held in memory until every file of the run is ready
@@ -152,7 +155,23 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         Output { path: out.join("gds").join(format!("{}.gds", holdcaps::CELL)), bytes: gds_bytes },
         Output { path: out.join("lef").join(format!("{}.lef", holdcaps::CELL)), bytes: lef_text.into_bytes() },
     ];
-    write_all(&outputs)
+    let mut written = write_all(&outputs)?;
+    if !options.sequencer {
+        return Ok(written);
+    }
+
+    // the sequencer, as wide as the row of slices, its phase pins over theirs
+    let flow = sequencer::Flow {
+        root: PathBuf::from("."),
+        out: options.out.clone(),
+        channels: options.channels,
+        bits: options.bits,
+        width_um: array_box.width() as f64 / 1000.0,
+        pins: sequencer::phase_pins(&array_library, options.channels)?,
+    };
+    flow.harden()?;
+    written.push(out.join("gds").join(format!("{}.gds", sequencer::CELL)));
+    Ok(written)
 }
 
 fn gds_bytes_of(library: &crate::layout::geometry::Library, top: &str) -> Result<Vec<u8>, String> {

@@ -6,6 +6,7 @@ pub mod compile;
 pub mod layout;
 pub mod linearity;
 pub mod netlist;
+pub mod sequencer;
 pub mod size;
 pub mod spec;
 pub mod spice;

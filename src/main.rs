@@ -34,6 +34,9 @@ enum Command {
         /// Sizes file written by panramp size
         #[arg(long, default_value = "sizes.toml")]
         sizes: PathBuf,
+        /// Build the analog cells alone, without running the sequencer's flow
+        #[arg(long)]
+        without_sequencer: bool,
     },
     /// Sweep the kit's devices in ngspice and write gm/ID tables
     Tables {
@@ -185,7 +188,7 @@ fn default_jobs() -> usize {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Command::Compile { channels, bits, out, sizes } => match compile::compile(&Options { channels, bits, out, sizes }) {
+        Command::Compile { channels, bits, out, sizes, without_sequencer } => match compile::compile(&Options { channels, bits, out, sizes, sequencer: !without_sequencer }) {
             Ok(_) => ExitCode::SUCCESS,
             Err(e) => {
                 eprintln!("panramp compile: error: {e}");

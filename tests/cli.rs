@@ -19,7 +19,7 @@ fn text(output: &Output) -> String {
 }
 
 fn compile(out: &Path, channels: &str) -> Output {
-    panramp(&["compile", "--channels", channels, "--bits", "10", "--out", out.to_str().unwrap()])
+    panramp(&["compile", "--channels", channels, "--bits", "10", "--out", out.to_str().unwrap(), "--without-sequencer"])
 }
 
 #[test]
@@ -49,7 +49,7 @@ fn channel_count_out_of_range_writes_nothing() {
 #[test]
 fn bits_out_of_range_is_refused() {
     let out = scratch("bits").join("build");
-    let output = panramp(&["compile", "--channels", "3", "--bits", "40", "--out", out.to_str().unwrap()]);
+    let output = panramp(&["compile", "--channels", "3", "--bits", "40", "--out", out.to_str().unwrap(), "--without-sequencer"]);
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output).contains("--bits must be"));
     assert!(!out.exists());
@@ -58,7 +58,7 @@ fn bits_out_of_range_is_refused() {
 #[test]
 fn unknown_option_is_refused() {
     let out = scratch("unknown").join("build");
-    let output = panramp(&["compile", "--channels", "3", "--bits", "10", "--out", out.to_str().unwrap(), "--fast"]);
+    let output = panramp(&["compile", "--channels", "3", "--bits", "10", "--out", out.to_str().unwrap(), "--without-sequencer", "--fast"]);
     assert_eq!(output.status.code(), Some(2));
     assert!(text(&output).contains("unexpected argument '--fast'"), "{}", text(&output));
     assert!(!out.exists());

@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use panramp::checks::{couplings, dummies, layout, ramp_line, rings};
+use panramp::checks::{couplings, dummies, layout, ramp_line, rings, sta};
 use panramp::compile::{self, Options};
 use panramp::layout::gds;
 use panramp::linearity::Grid;
@@ -175,6 +175,36 @@ The exit code is 1 on a failed check and 2 when the GDS or an argument cannot be
         #[arg(long = "dummied", value_name = "NET")]
         dummied: Vec<String>,
     },
+    /// Check the sequencer's sampling skew and swap order in OpenSTA's JSON reports of each corner
+    #[command(long_about = "Check the sequencer's sampling skew and swap order in OpenSTA's JSON reports of each corner.\n\n\
+Each corner's folder holds sample_max.json and sample_min.json, the falling edges of every \
+ph_track_a and ph_track_b port at max and min delay, and swap_min.json, the ports launched at the \
+swap edge at min delay. scripts/sta_phases.tcl writes them.\n\n\
+The skew is the latest falling track edge at max delay less the earliest at min delay. The swap \
+margin is the earliest arrival in swap_min.json, plus --swap-cycles clock periods, less the latest \
+falling track edge, and must be above zero. Every track port of every channel must be in both \
+sample reports, and eoc, ramp_rst and every ph_hold_a, ph_track_a and ph_track_b port in \
+swap_min.json.\n\n\
+The output ends in \"STA check PASS\" or \"STA check FAIL\". The exit code is 1 on a failed \
+check and 2 when a folder, a file or an argument cannot be read.")]
+    CheckSta {
+        /// Corner name and the folder of its three reports, as NAME=DIR; give at least the slow
+        /// and the fast corner
+        #[arg(long = "report", value_name = "NAME=DIR", required = true)]
+        reports: Vec<String>,
+        /// Number of DAC channels
+        #[arg(long)]
+        channels: usize,
+        /// Sequencer clock period in ns
+        #[arg(long, default_value_t = 78.125)]
+        period: f64,
+        /// Largest skew of the sampling edges in ns
+        #[arg(long, default_value_t = 1.0)]
+        skew_max: f64,
+        /// Clock cycles from the launch of the last sample to the swap edge
+        #[arg(long, default_value_t = 2)]
+        swap_cycles: u32,
+    },
 }
 
 /// One ngspice process for each core available
@@ -328,6 +358,19 @@ fn main() -> ExitCode {
                     ExitCode::from(2)
                 }
             }
+        }
+        Command::CheckSta { reports, channels, period, skew_max, swap_cycles } => {
+            let limits = sta::Limits { channels, period, skew_max, swap_cycles };
+            let outcome = match reports.iter().map(|r| sta::parse_corner(r)).collect::<Result<Vec<_>, _>>() {
+                Ok(corners) => sta::run(&sta::Options { corners, limits }),
+                Err(e) => sta::Outcome { tables: String::new(), errors: vec![e], code: 2 },
+            };
+            print!("{}", outcome.tables);
+            for error in &outcome.errors {
+                eprintln!("panramp check-sta: error: {error}");
+            }
+            println!("{}", outcome.verdict());
+            ExitCode::from(outcome.code)
         }
     }
 }

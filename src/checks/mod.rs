@@ -6,3 +6,4 @@ pub mod layout;
 pub mod predictions;
 pub mod rings;
 pub mod ramp_line;
+pub mod sta;

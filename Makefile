@@ -9,16 +9,20 @@ CORNERS := tt,ss,ff,sf,fs
 TEMPS := -55,27,125
 PANRAMP := target/release/panramp
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+SEQUENCER_SOURCES := rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/post_cts.tcl
+PDK_ROOT ?= /opt/pdk
+# the kit's slow and fast Liberty corners that the sequencer's own STA check reads
+STA_CORNERS := ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef
 
-.PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc
+.PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta
 
 all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
-$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef &: $(PANRAMP) sizes.toml
+$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/gds/sequencer.gds &: $(PANRAMP) sizes.toml $(SEQUENCER_SOURCES)
 	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
 
 # every cell again from the sizes as they are, without sizing again
@@ -47,6 +51,15 @@ check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/gds/amu.g
 	$(PANRAMP) check-layout $(BUILD)/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF
 	$(PANRAMP) check-layout $(BUILD)/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF
 
+# the sequencer's phase skew and swap order from OpenSTA at the slow and fast corners
+check-sta: $(BUILD)/gds/sequencer.gds
+	for corner in $(STA_CORNERS); do \
+	  STA_LIBERTY=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$$corner.lib STA_NETLIST=$(BUILD)/sequencer/final.v \
+	  STA_SPEF=$(BUILD)/sequencer/final.spef STA_SDC=flow/sequencer.sdc STA_OUT=$(BUILD)/sta/$$corner STA_CORNER=$$corner \
+	  sta -no_init -no_splash -exit scripts/sta_phases.tcl || exit 1; \
+	done
+	$(PANRAMP) check-sta $(foreach corner,$(STA_CORNERS),--report $(corner)=$(BUILD)/sta/$(corner)) --channels $(CHANNELS) --period 78.125
+
 check-predictions: sizes.toml
 	$(PANRAMP) check-predictions sizes.toml --runs $(BUILD)/predictions-run --report $(BUILD)/predictions.md
 
@@ -70,6 +83,7 @@ doc/predictions.md: sizes.toml
 
 signoff: all
 	signoff run signoff/dac10.toml
+	signoff run signoff/sequencer.toml
 
 # ramp bench at every crossing of the specification's ranges, outside CI
 crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds
@@ -83,7 +97,7 @@ mc-long: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 amu-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 	python3 scripts/amu_crossings.py -j $(JOBS) --out $(BUILD)/amu-crossings
 
-test: all unit-tests check-layout check-predictions signoff
+test: all unit-tests check-layout check-predictions check-sta signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -10,6 +10,10 @@ export VERILOG_TOP_PARAMS = CHANNELS $(SEQUENCER_CHANNELS) BITS $(SEQUENCER_BITS
 export SDC_FILE = $(PANRAMP_ROOT)/flow/sequencer.sdc
 export SEQUENCER_SDC = $(PANRAMP_ROOT)/flow/sequencer.sdc
 
+# Magic's licon.8a flags two spots inside every clkdlybuf4s cell of the kit, and the DAC's DRC
+# runs Magic's full deck on the block, so hold repair takes other delay cells
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*
+
 # slow and fast corners for repair, as signoff times them
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -47,6 +47,10 @@ if {$spef ne ""} {
 puts "sta_phases: reading $sdc"
 read_sdc $sdc
 
+# time the routed clock tree: with an ideal clock every channel's flop is clocked at 0 and the
+# tree's own skew between the channels is lost
+set_propagated_clock [all_clocks]
+
 # gather the ports
 proc ports {pattern} {
   set found [get_ports -quiet $pattern]

@@ -18,7 +18,9 @@ const CORE_INSET_X_UM: f64 = 5.52;
 const CORE_INSET_Y_UM: f64 = 5.44;
 /// Flow inputs of the project, read for the staleness check
 const SOURCES: [&str; 4] = ["rtl/sequencer.sv", "flow/config.mk", "flow/sequencer.sdc", "flow/post_cts.tcl"];
-const PIN_WIDTH_UM: f64 = 0.28;
+const PIN_WIDTH_UM: f64 = 2.0 * 0.14;
+/// Threads of the flow's tools, fixed so that a run on any machine routes alike
+const FLOW_THREADS: usize = 2;
 const PIN_DEPTH_UM: f64 = 1.0;
 
 /// One phase output of the block and the x of the AMU input under it
@@ -88,7 +90,7 @@ impl Flow {
 
     /// Every input of the flow in one text: when it equals the last run's, the results stand
     fn inputs(&self, pins_text: &str) -> Result<String, String> {
-        let mut text = format!("channels {}\nbits {}\nwidth {:.3}\n{pins_text}", self.channels, self.bits, self.width_um);
+        let mut text = format!("channels {}\nbits {}\nwidth {:.3}\nthreads {FLOW_THREADS}\n{pins_text}", self.channels, self.bits, self.width_um);
         for source in SOURCES {
             let path = self.root.join(source);
             let body = fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
@@ -106,6 +108,7 @@ impl Flow {
             (results.join("6_final.odb"), folder.join("final.odb")),
             (results.join("6_final.gds"), folder.join("final.gds")),
             (results.join("6_final.v"), folder.join("final.v")),
+            (results.join("6_final.spef"), folder.join("final.spef")),
             (results.join("6_final.gds"), self.out.join("gds").join(format!("{CELL}.gds"))),
             (results.join(format!("{CELL}.lef")), self.out.join("lef").join(format!("{CELL}.lef"))),
         ]
@@ -157,6 +160,7 @@ impl Flow {
             .arg(format!("SEQUENCER_CORE={core}"))
             .arg(format!("SEQUENCER_CHANNELS={}", self.channels))
             .arg(format!("SEQUENCER_BITS={}", self.bits))
+            .arg(format!("NUM_CORES={FLOW_THREADS}"))
             .arg("finish")
             .arg(results.join("6_final.cdl"))
             .arg("generate_abstract")

@@ -77,6 +77,13 @@ amu-rc: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 	signoff sim signoff/dac10.toml offset supply settling hold amu_loop first_frame ab_match amu_timing -D amu_parasitics=rc -j $(JOBS) --out $(BUILD)/amu-rc
 	python3 scripts/amu_results.py $(BUILD)/amu-rc/spec doc/reports/amu_rc.md --run "make amu-rc (signoff sim signoff/dac10.toml BENCH -D amu_parasitics=rc)" --netlist "the AMU slice extracted with resistance (parasitics \"rc\")"
 
+# the sequencer's frame waveform for the documentation, from Icarus
+doc/sequencer_frame.svg: rtl/sequencer.sv scripts/frame_wave_tb.sv scripts/plot_frame.py
+	mkdir -p $(BUILD)
+	iverilog -g2012 -DDUMP='"$(BUILD)/frame.vcd"' -o $(BUILD)/frame_wave rtl/sequencer.sv scripts/frame_wave_tb.sv
+	vvp $(BUILD)/frame_wave
+	python3 scripts/plot_frame.py $(BUILD)/frame.vcd $@ --soc-ns 664.0625
+
 # the prediction check's table for the documentation
 doc/predictions.md: sizes.toml
 	$(PANRAMP) check-predictions sizes.toml --runs $(BUILD)/predictions-run --report doc/predictions.md

@@ -23,7 +23,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - Code 1023 was sampled on the edge that also swapped the capacitors and reset the ramp, so the sample saw the swap through unmatched delay chains.
      - blocking
      - EOC, the swap and RAMP_RST move to cycle 1042, two cycles after the last sample.
-     - Sequencer RTL frame test, the STA order check, and code 1023 in the checked conversions. Not built yet.
+     - The sequencer's testbench (tb/sequencer_tb.sv) checks, against a cycle-exact model, that code 1023 samples at edge 1040 and EOC, RAMP_RST and the swap come at edge 1042, in ``signoff run signoff/sequencer.toml`` (CI). ``make check-sta`` (CI) holds the swap after the last sample at the kit's four slow and fast corners on the routed block, at least 155.8 ns after it at ss_n40C_1v60. Code 1023 in the checked conversions needs the conversion bench and is not built yet.
    * - R3
      - A bus gate narrow enough to kick little lags the ramp by 0.55 LSB at ss/-55 C/1.6 V, and one wide enough to track kicks the bus by 4.5 to 15 LSB.
      - blocking
@@ -48,7 +48,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - Outputs were undefined until the second EOC, so three of the nine checked codes had no defined result.
      - major
      - While RST_N is low, RAMP_RST is held, capacitor A tracks and capacitor B is in feedback. The first EOC delivers the first frame.
-     - The conversion bench checks the first frame after reset. Not built yet.
+     - The sequencer's testbench holds the reset state (A tracking, B in feedback, RAMP_RST and the clamp high) and the first frame after reset, a reset in the middle of a frame included, in ``signoff run signoff/sequencer.toml`` (CI). The conversion bench's check of the first frame's outputs is not built yet.
    * - R8
      - No cascoded source at 0.40 uA keeps 1.1 GOhm up to 1.25 V at 1.6 V, so a sizer held to that rule finds no solution.
      - blocking
@@ -58,7 +58,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - Two channels on the same code with 0.9 ns of allowed skew: at ff/1.95 V/-55 C the first channel's top switch opens about 0.5 ns after its bottom switch and kicks the bus by several LSB before the late channel's bottom switch opens, and the buffer needs 15 ns to recover.
      - blocking
      - The shortest bottom-to-top delay at every corner must exceed the worst channel-to-channel skew, delay-chain mismatch of the AMU included, with margin.
-     - The AMU opens its top switch a chain of six gates after the bottom one. The sizer needs 1 ns of skew, 3 sigma of the bottom path's mismatch in two channels and 0.5 ns, and sizes the chain with 55 fF of wiring on each driver net, and the sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` holds every corner to the need (CI). On the extracted slice, benches/amu_timing.sp holds the project's rows bottom_to_top (the delay over its need: at least 2.63 ns at ff_cold_hv), bottom_to_top_longest (at most 18.1 ns: 10.22 ns at ss_cold_lv) and swap_gap (at least 1 ns: 2.90 ns at ff_hot_hv) at every locked corner in ``signoff run signoff/dac10.toml`` (CI). The schematic, which has no wiring, gives only 0.32 to 0.71 ns, so the chain's delay holds only with the drawn wiring. A frame with two channels on equal codes at the skew limit needs the sequencer and is not built yet.
+     - The AMU opens its top switch a chain of six gates after the bottom one. The sizer needs 1 ns of skew, 3 sigma of the bottom path's mismatch in two channels and 0.5 ns, and sizes the chain with 55 fF of wiring on each driver net, and the sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` holds every corner to the need (CI). On the extracted slice, benches/amu_timing.sp holds the project's rows bottom_to_top (the delay over its need: at least 2.63 ns at ff_cold_hv), bottom_to_top_longest (at most 18.1 ns: 10.22 ns at ss_cold_lv) and swap_gap (at least 1 ns: 2.90 ns at ff_hot_hv) at every locked corner in ``signoff run signoff/dac10.toml`` (CI). The schematic, which has no wiring, gives only 0.32 to 0.71 ns, so the chain's delay holds only with the drawn wiring. On the routed sequencer, ``make check-sta`` (CI) holds the skew of the channels' sampling edges at the phase pins to 1 ns at the kit's slow and fast corners, at worst 0.421 ns at ss_n40C_1v60, so the delay over its need keeps 2.6 ns of margin. A frame with two channels on equal codes at the skew limit needs the conversion bench and is not built yet.
    * - S2
      - With RST_N held low for 1 s at 125 C, leakage into the inverting input, which has no DC path in reset, drives OUT to a rail in about 0.1 s. The loop loses control, and the first EOC output is about 300 LSB high.
      - blocking
@@ -70,4 +70,4 @@ Runs behind the findings
 
 S2 was checked at one corner with ``make review-leakage``. A 1/0.15 um lvt NMOS switch with both diffusions at 0.75 V and its gate low leaks 14.2 pA per diffusion at ff/125 C (operating point). That run keeps ngspice's default gmin of 1e-12 S, which puts 0.75 pA of the figure across each junction. The two diffusions of one switch move a 2 pF feedback capacitor by 14 V/s, so OUT reaches a rail within 0.1 s, as the case says.
 
-S1 was not simulated as a frame, because the sequencer is not built. The AMU's side of it, the bottom-to-top delay, is simulated by the sizer at every locked corner and by the timing bench on the extracted slice. The case holds for the plan on its figures. The plan's skew budget counts 1 ns of skew only as ramp motion (0.013 LSB), while the kick of an earlier top switch can land inside that skew.
+S1 was not simulated as a frame, because the conversion bench is not built. The AMU's side of it, the bottom-to-top delay, is simulated by the sizer at every locked corner and by the timing bench on the extracted slice. The case holds for the plan on its figures. The plan's skew budget counts 1 ns of skew only as ramp motion (0.013 LSB), while the kick of an earlier top switch can land inside that skew.

@@ -30,6 +30,25 @@ Edges are counted from the rising edge of clk that accepts SOC (edge 0).
 
 SOC is accepted when no frame is running or on the frame's last cycle, so a SOC exactly 1280 cycles after the previous one starts the next frame at once. A SOC at any other time is ignored and leaves the latched codes alone. The Gray counter is only compared between edges 16 and 1039, so no channel can match outside the ramp window.
 
+![The sequencer's first two frames after reset with codes 0, 512 and 1023, and the last sample with the swap](sequencer_frame.svg)
+
+The picture comes from `make doc/sequencer_frame.svg`, which runs scripts/frame_wave_tb.sv in Icarus and draws its waveform.
+
+## Registers
+
+| Register | Bits | Reset | Function |
+|---|---|---|---|
+| cycle | 11 | 0 | Cycle of the running frame, 0 to FRAME - 1 |
+| gray | BITS | 0 | Gray counter, compared with every channel's code from edge 16 to edge 1039 |
+| eoc | 1 | 0 | End of conversion, one cycle at edge 1042 |
+| ramp_rst | 1 | 1 | Ramp reset, low from SOC to EOC |
+| code of channel k | BITS | 0 | Code latched at SOC |
+| ph_clamp[k] | 1 | 1 | Clamp, low from the first SOC on |
+| ph_hold_a[k] | 1 | 0 | A in feedback, toggled at every EOC |
+| ph_track_a[k], ph_track_b[k] | 1 each | 1, 0 | Track phases, falling at the channel's sample and rising at the EOC that releases the capacitor |
+
+Each channel's phase flops carry a keep attribute, because synthesis would otherwise merge the equal flops of different channels into one, and each phase pin must have a flop of its own.
+
 ## Reset
 
 While rst_n is low, PH_CLAMP and PH_TRACK_A are high, PH_HOLD_A and PH_TRACK_B are low, RAMP_RST is high and EOC is low. Capacitor B is in feedback, so A tracks and samples in the first frame, and the first EOC after reset puts A into feedback with the first frame's sample. A reset in the middle of a frame ends it.
@@ -47,3 +66,42 @@ The testbench (`tb/sequencer_tb.sv`) holds a cycle-exact model of the frame and 
 | test=back_to_back | SOC exactly 1280 cycles after the previous one, one cycle early, and held high over two frames |
 | test=reset_mid | Reset asserted between clock edges at edges 8, 300, 1041, 1042 and 1100 of a frame |
 | test=random | Random codes, gaps, stray SOCs and resets from fixed seeds 1 and 2 |
+
+## Layout
+
+`panramp compile` hardens the sequencer with the OpenROAD flow scripts on sky130_fd_sc_hd (flow/config.mk, flow/sequencer.sdc), repairing at the kit's slow and fast Liberty corners. The block is as wide as the row of AMU slices (444.45 um for 3 channels) and 70 um high. Its phase outputs lie on the bottom edge on met2, each over the AMU input that it drives, and the other ports on the top edge. compile writes the routed GDS to build/gds/sequencer.gds with every pin shape drawn on its metal, the gate netlist in SPICE to build/spice/sequencer.spice, the LEF to build/lef/sequencer.lef, and the files that signoff reads to build/sequencer/. The flow runs again only when its inputs change (the RTL, the flow files, the channel count, the bits and the pins). It took 90 s on two cores.
+
+The flow does not use the kit's clkdlybuf4s delay cells, because Magic's full deck flags two spots of licon.8a inside each of them, and the DAC's DRC runs that deck on the block.
+
+## Results
+
+These figures are from `signoff run signoff/sequencer.toml -j 4` on this machine, which signs the block off (SIGNOFF PASS) in 76 s of wall time on four cores. It checks the bench, gate-level simulation, coverage, mutants, equivalence, timing at the five locked corners, the layout and DRC and LVS. runs/signoff.csv holds its recorded figures.
+
+| Figure | Value |
+|---|---|
+| Cells from synthesis | 303 |
+| Registers | 65 |
+| Die | 444.45 x 70.0 um (31,112 um2), 17% of the core in cells |
+| Cell area | 3,809 um2 |
+| Power over the bench's workload | 0.077 mW |
+
+| Corner | Setup slack (ns) | Hold slack (ns) | Clock arrival (ns) |
+|---|---|---|---|
+| ss_100C_1v60 | 54.60 | 0.449 | 0.660 |
+| ss_n40C_1v60 | 53.94 | 0.437 | 0.731 |
+| tt_025C_1v80 | 56.32 | 0.243 | 0.377 |
+| ff_n40C_1v95 | 56.90 | 0.172 | 0.258 |
+| ff_100C_1v95 | 56.86 | 0.181 | 0.265 |
+
+## Phase timing
+
+`make check-sta` runs scripts/sta_phases.tcl in OpenSTA on the routed netlist with the flow's parasitics at the kit's four slow and fast corners, and `panramp check-sta` holds two things of the project at each. The skew of the sampling edges (the latest falling edge of any ph_track pin at max delay, less the earliest at min delay) must be at most 1 ns. EOC, RAMP_RST and every phase launched at the swap, at their earliest, must come after the latest sample, two clock periods earlier. From `make check-sta`:
+
+| Corner | Skew (ns) | Swap after the last sample (ns) |
+|---|---|---|
+| ss_100C_1v60 | 0.392 | 155.84 |
+| ss_n40C_1v60 | 0.421 | 155.83 |
+| ff_n40C_1v95 | 0.137 | 156.11 |
+| ff_100C_1v95 | 0.138 | 156.10 |
+
+The latest sampling edge at ss_100C_1v60, ph_track_b[0] at 2.030 ns, was summed by hand from the Liberty tables at the slews and loads that OpenSTA reports, with the SDC's 5% late derate: the clock input's two clkbuf_16 (0.308 and 0.276 ns), the dfrtp_1's CLK to Q fall (0.809 ns) and the output buffer's buf_1 (0.475 ns) give 1.961 ns, and the wires 0.076 ns, 2.037 ns in all. An earlier version of the script read the netlist with an ideal clock and reported 1.311 ns for this edge, which left the tree's 0.72 ns out of every sampling edge, and that sum found it.

@@ -58,7 +58,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - Two channels on the same code with 0.9 ns of allowed skew: at ff/1.95 V/-55 C the first channel's top switch opens about 0.5 ns after its bottom switch and kicks the bus by several LSB before the late channel's bottom switch opens, and the buffer needs 15 ns to recover.
      - blocking
      - The shortest bottom-to-top delay at every corner must exceed the worst channel-to-channel skew, delay-chain mismatch of the AMU included, with margin.
-     - The AMU opens its top switch a chain of six gates after the bottom one. The sizer needs 1 ns of skew, 3 sigma of the bottom path's mismatch in two channels and 0.5 ns, and sizes the chain with 55 fF of wiring on each driver net, and the sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` holds every corner to the need (CI). On the extracted slice, benches/amu_timing.sp holds the project's rows bottom_to_top (the delay over its need: at least 2.63 ns at ff_cold_hv), bottom_to_top_longest (at most 18.1 ns: 10.22 ns at ss_cold_lv) and swap_gap (at least 1 ns: 2.90 ns at ff_hot_hv) at every locked corner in ``signoff run signoff/dac10.toml`` (CI). The schematic, which has no wiring, gives only 0.32 to 0.71 ns, so the chain's delay holds only with the drawn wiring. On the routed sequencer, ``make check-sta`` (CI) holds the skew of the channels' sampling edges at the phase pins to 1 ns at the kit's slow and fast corners, at worst 0.421 ns at ss_n40C_1v60, so the delay over its need keeps 2.6 ns of margin. A frame with two channels on equal codes at the skew limit needs the conversion bench and is not built yet.
+     - The AMU opens its top switch a chain of six gates after the bottom one. The sizer needs 1 ns of skew, 3 sigma of the bottom path's mismatch in two channels and 0.5 ns, and sizes the chain with 55 fF of wiring on each driver net, and the sizer test ``sizer_meets_r1_and_r8_and_its_hand_figures_hold`` holds every corner to the need (CI). On the extracted slice, benches/amu_timing.sp holds the project's rows bottom_to_top (the delay over its need: at least 2.63 ns at ff_cold_hv), bottom_to_top_longest (at most 18.1 ns: 10.22 ns at ss_cold_lv) and swap_gap (at least 1 ns: 2.90 ns at ff_hot_hv) at every locked corner in ``signoff run signoff/dac10.toml`` (CI). The schematic, which has no wiring, gives only 0.32 to 0.71 ns, so the chain's delay holds only with the drawn wiring. On the routed sequencer, ``make check-sta`` (CI) holds the skew of the channels' sampling edges at the phase pins to 1 ns at the kit's slow and fast corners, at worst 0.446 ns at ss_n40C_1v60, so the delay over its need keeps 2.6 ns of margin. A frame with two channels on equal codes at the skew limit needs the conversion bench and is not built yet.
    * - S2
      - With RST_N held low for 1 s at 125 C, leakage into the inverting input, which has no DC path in reset, drives OUT to a rail in about 0.1 s. The loop loses control, and the first EOC output is about 300 LSB high.
      - blocking

@@ -14,10 +14,12 @@ export SEQUENCER_SDC = $(PANRAMP_ROOT)/flow/sequencer.sdc
 # runs Magic's full deck on the block, so hold repair takes other delay cells
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*
 
-# slow and fast corners for repair, as signoff times them
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# the locked slow and fast corners for repair, as signoff times them
+export CORNERS = ss_hot ss_cold ff_cold ff_hot
+export SS_HOT_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SS_COLD_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FF_COLD_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FF_HOT_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # as wide as the row of AMU slices, with the phase pins over their inputs

@@ -34,7 +34,7 @@ Other targets:
 | `make plots` | Draws doc/holdcaps.png, doc/ramp.png and doc/ramp_rows.png from the built GDS and doc/gmid_tt_27.png from the tables (needs matplotlib) |
 | `make review-leakage` | Runs the switch leakage deck behind the reset-drift case of the design review |
 
-The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3, the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow) with Yosys and OpenROAD, OpenSTA, Verilator and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`, which must end within 60 minutes on a 2-core machine. On a clean clone of commit 3220a72, pinned to two cores with `taskset -c 2,3` and run with an empty HOME, `.ci/run` took 22.9 minutes (`/usr/bin/time`), of which signoff's benches at the eight locked corners took 242 s and its five fault runs 626 s. In CI the sizer runs in `make`, in its own test and in the fault sizer_gds_as_gm, and for the AMU alone in the fault amu_pair_shrunk.
+The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3, the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow) with Yosys and OpenROAD, OpenSTA, Verilator and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`, which must end within 60 minutes on a 2-core machine. On a clean clone of commit 257adcd, pinned to two cores with `taskset -c 6,7` and run with an empty HOME while other runs shared this machine, `.ci/run` took 47.2 minutes (`/usr/bin/time`), of which signoff's benches at the eight locked corners took 800 s, its six fault runs 982 s and the sequencer's block sign-off 98 s. That run failed the sequencer's electrical and record items, which the next commit mended by repairing at all four slow and fast corners and recording in CI's environment; the ab_match bench then takes about half its time. In CI the sizer runs in `make`, in its own test and in the fault sizer_gds_as_gm, and for the AMU alone in the fault amu_pair_shrunk.
 
 ## panramp
 
@@ -184,15 +184,15 @@ Eight benches hold the AMU to its rows, and signoff runs them on the extracted s
 | ab_match (the project's) | benches/ab_match.sp | 0.25 LSB | 0.105 LSB (sf_hot_hv) |
 | bottom_to_top, bottom_to_top_longest, swap_gap (the project's) | benches/amu_timing.sp | over the need, 18.1 ns, 1 ns | 2.63 ns over (ff_cold_hv), 10.22 ns (ss_cold_lv), 2.90 ns (ff_hot_hv) |
 
-The figures are from `signoff run signoff/dac10.toml` on this machine, and doc/amu_results.md holds every corner beside the schematic's. The 40 offset samples take about 70 s of wall time with `-j 2`. `panramp couplings` lists the couplings of a held capacitor's bottom plate and of the hold node in extracted netlists and predicts the output error that moving nets leave on the sample (doc/amu.md, section Capacitors A and B after extraction). Outside CI, `make amu-crossings` runs the AMU benches at the 40 crossings of process, supply, temperature and passives, without mismatch (doc/reports/amu_crossings.md), and `signoff sim` with `-D amu_parasitics=rc` runs them on the slice extracted with resistance (doc/reports/amu_rc.md).
+The figures are from `signoff run signoff/dac10.toml` on this machine, and doc/amu_results.md holds every corner beside the schematic's. The 40 offset samples take about 70 s of wall time with `-j 2`. `panramp couplings` lists the couplings of a held capacitor's bottom plate and of the hold node in extracted netlists and predicts the output error that moving nets leave on the sample (doc/amu.md, section Capacitors A and B after extraction). Outside CI, `make amu-crossings` runs the AMU benches at the 40 crossings of process, supply, temperature and passives, without mismatch, and every row holds at every crossing (doc/reports/amu_crossings.md), and `signoff sim` with `-D amu_parasitics=rc` runs them on the slice extracted with resistance (doc/reports/amu_rc.md).
 
 ## Sequencer
 
 The sequencer runs the conversion frame: it latches the codes at SOC, runs the Gray counter, retimes each channel's match with a flop on CLK and drives the AMUs' phases, EOC and RAMP_RST (rtl/sequencer.sv, doc/sequencer.md). `panramp compile` hardens it with the OpenROAD flow scripts on sky130_fd_sc_hd into a block as wide as the row of AMU slices, with each phase output on the bottom edge over the AMU input that it drives. The flow runs again only when its inputs change. `panramp compile --without-sequencer` builds the analog cells alone.
 
-`signoff run signoff/sequencer.toml` signs the block off as a digital design (bench, gate-level simulation, coverage, mutants, equivalence, timing at five corners, layout, DRC and LVS): SIGNOFF PASS in 76 s of wall time with `-j 4` on this machine. In signoff/dac10.toml the sequencer is a cell with its routed GDS and its gate netlist, and passes drc, lvs, pex and lef there.
+`signoff run signoff/sequencer.toml` signs the block off as a digital design (bench, gate-level simulation, coverage, mutants, equivalence, timing at five corners, layout, DRC and LVS): SIGNOFF PASS in 78 s of wall time with `-j 4` on this machine. In signoff/dac10.toml the sequencer is a cell with its routed GDS and its gate netlist, and passes drc, lvs, pex and lef there.
 
-`panramp check-sta` checks the sequencer's sampling edges and swap order in OpenSTA's reports. For each corner, first write the reports with `STA_LIBERTY=LIB STA_NETLIST=NETLIST [STA_SPEF=SPEF] STA_SDC=SDC STA_OUT=build/sta/ss STA_CORNER=ss sta -no_init -no_splash -exit scripts/sta_phases.tcl`, which writes sample_max.json, sample_min.json and swap_min.json with the clock tree propagated. Then run `panramp check-sta --report ss=build/sta/ss --report ff=build/sta/ff --channels 3 --period 78.125`. You must give at least the slow and the fast corner. The skew is the latest falling edge of any ph_track_a or ph_track_b port at max delay less the earliest at min delay, and it must be at most `--skew-max` (1 ns). The earliest port launched at the swap, plus `--swap-cycles` (2) clock periods, must come after the latest falling track edge. Every track port of every channel must be in both sample reports, and eoc, ramp_rst and every ph_hold_a, ph_track_a and ph_track_b port must be in swap_min.json. The command prints a table for each corner and ends in `STA check PASS` or `STA check FAIL`. It exits with 1 on a failed check and 2 when a folder, a report or an argument cannot be read. `make check-sta` does both at the kit's four slow and fast corners: the skew is at most 0.421 ns (ss_n40C_1v60).
+`panramp check-sta` checks the sequencer's sampling edges and swap order in OpenSTA's reports. For each corner, first write the reports with `STA_LIBERTY=LIB STA_NETLIST=NETLIST [STA_SPEF=SPEF] STA_SDC=SDC STA_OUT=build/sta/ss STA_CORNER=ss sta -no_init -no_splash -exit scripts/sta_phases.tcl`, which writes sample_max.json, sample_min.json and swap_min.json with the clock tree propagated. Then run `panramp check-sta --report ss=build/sta/ss --report ff=build/sta/ff --channels 3 --period 78.125`. You must give at least the slow and the fast corner. The skew is the latest falling edge of any ph_track_a or ph_track_b port at max delay less the earliest at min delay, and it must be at most `--skew-max` (1 ns). The earliest port launched at the swap, plus `--swap-cycles` (2) clock periods, must come after the latest falling track edge. Every track port of every channel must be in both sample reports, and eoc, ramp_rst and every ph_hold_a, ph_track_a and ph_track_b port must be in swap_min.json. The command prints a table for each corner and ends in `STA check PASS` or `STA check FAIL`. It exits with 1 on a failed check and 2 when a folder, a report or an argument cannot be read. `make check-sta` does both at the kit's four slow and fast corners: the skew is at most 0.446 ns (ss_n40C_1v60).
 
 ## Hold-capacitor array
 

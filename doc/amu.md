@@ -244,9 +244,11 @@ doc/amu_results.md holds every bench's figures at each locked corner from `signo
 | first_frame (the project's) | 0.5 LSB | 0.128 LSB at sf_hot_hv | 0.018 LSB |
 | ab_match (the project's) | 0.25 LSB | 0.105 LSB at sf_hot_hv | 0.001 LSB |
 
+`make amu-rc` ran every AMU bench on the "rc" extraction of the slice as it stands, at the eight locked corners, in 62 minutes of wall time with JOBS=3 while other runs shared the machine, and every row held (doc/reports/amu_rc.md): hold_phase_margin 60.76 degrees at ss_hot_lv, settling 0.050 LSB, first_frame 0.107 LSB at ss_cold_lv and ab_match 0.103 LSB at tt. The loop bench alone at ff_hot_lv (`signoff sim signoff/dac10.toml amu_loop --corner ff_hot_lv -D amu_parasitics=rc -j 1`) took 278 s on one core on this slice, and 96 s on the slice of 88bd3e7 with its configuration set to "rc". In both, every operating point of the bench fails ngspice's gmin stepping and converges by source stepping, which is where its time goes. The earlier run that passed 30 minutes at ff_hot_lv and ff_hot_hv ran seven corners side by side on a fully loaded machine and was not repeated as it was, so what made it that slow is not known.
+
 The extracted slice still reads capacitor A about 0.05 LSB under B at every code and corner, and the first frame about 0.03 to 0.07 LSB away from later ones on the same capacitor. Both are inside their rows, and the schematic shows neither.
 
-The 40 offset samples took about 70 s of wall time with `-j 2`. `make mc-long` runs the offset bench over 500 samples: 3 sigma from -3.59 to 3.62 mV (a sigma of 1.20 mV for the difference, 0.85 mV for one channel), in 355 s of wall time with `JOBS=6` on this machine, on the slice before the first-frame mends. doc/reports/amu_crossings.md holds the benches at the 40 crossings of the specification's ranges (`make amu-crossings`).
+The 40 offset samples took about 70 s of wall time with `-j 2`. `make mc-long` runs the offset bench over 500 samples: 3 sigma from -3.59 to 3.62 mV (a sigma of 1.20 mV for the difference, 0.85 mV for one channel), in 355 s of wall time with `JOBS=6` on this machine, on the slice before the first-frame mends. doc/reports/amu_crossings.md holds the benches on the extracted slice at the 40 crossings of the specification's ranges (`make amu-crossings`, 31 minutes with `-j 5`). Every row holds at every crossing: the least phase margin is 61.5 degrees at ss, 1.6 V, 125 C, first_frame 0.142 LSB at sf, 1.95 V, 125 C and ab_match 0.121 LSB at ss, 1.95 V, -55 C, all with low passives.
 
 The figures agree with the sizer's own, which come from other decks:
 

@@ -69,39 +69,39 @@ The testbench (`tb/sequencer_tb.sv`) holds a cycle-exact model of the frame and 
 
 ## Layout
 
-`panramp compile` hardens the sequencer with the OpenROAD flow scripts on sky130_fd_sc_hd (flow/config.mk, flow/sequencer.sdc), repairing at the kit's slow and fast Liberty corners. The block is as wide as the row of AMU slices (444.45 um for 3 channels) and 70 um high. Its phase outputs lie on the bottom edge on met2, each over the AMU input that it drives, and the other ports on the top edge. compile writes the routed GDS to build/gds/sequencer.gds with every pin shape drawn on its metal, the gate netlist in SPICE to build/spice/sequencer.spice, the LEF to build/lef/sequencer.lef, and the files that signoff reads to build/sequencer/. The flow runs again only when its inputs change (the RTL, the flow files, the channel count, the bits and the pins). It took 90 s on two cores.
+`panramp compile` hardens the sequencer with the OpenROAD flow scripts on sky130_fd_sc_hd (flow/config.mk, flow/sequencer.sdc), repairing at the four locked slow and fast Liberty corners. With the slow corner at 100 C alone, two nets broke the slew and capacitance limits at ss_n40C_1v60. The block is as wide as the row of AMU slices (444.45 um for 3 channels) and 70 um high. Its phase outputs lie on the bottom edge on met2, each over the AMU input that it drives, and the other ports on the top edge. compile writes the routed GDS to build/gds/sequencer.gds with every pin shape drawn on its metal, the gate netlist in SPICE to build/spice/sequencer.spice, the LEF to build/lef/sequencer.lef, and the files that signoff reads to build/sequencer/. The flow runs again only when its inputs change (the RTL, the flow files, the channel count, the bits and the pins). It took 90 s on two cores. The flow routes alike from run to run, but the same inputs gave another placement when the flow ran under another Python than CI's (the system's Python 3.13 on PATH=/usr/local/bin:/usr/bin:/bin), so the recorded figures come from a run in CI's environment.
 
 The flow does not use the kit's clkdlybuf4s delay cells, because Magic's full deck flags two spots of licon.8a inside each of them, and the DAC's DRC runs that deck on the block.
 
 ## Results
 
-These figures are from `signoff run signoff/sequencer.toml -j 4` on this machine, which signs the block off (SIGNOFF PASS) in 76 s of wall time on four cores. It checks the bench, gate-level simulation, coverage, mutants, equivalence, timing at the five locked corners, the layout and DRC and LVS. runs/signoff.csv holds its recorded figures.
+These figures are from `signoff run signoff/sequencer.toml -j 4 --record` on a clean clone in CI's environment on this machine, which signs the block off (SIGNOFF PASS) in 78 s of wall time on four cores. It checks the bench, gate-level simulation, coverage, mutants, equivalence, timing at the five locked corners, the layout and DRC and LVS. runs/signoff.csv holds its recorded figures.
 
 | Figure | Value |
 |---|---|
 | Cells from synthesis | 303 |
 | Registers | 65 |
 | Die | 444.45 x 70.0 um (31,112 um2), 17% of the core in cells |
-| Cell area | 3,809 um2 |
-| Power over the bench's workload | 0.077 mW |
+| Cell area | 3,850 um2 |
+| Power over the bench's workload | 0.083 mW |
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Clock arrival (ns) |
 |---|---|---|---|
-| ss_100C_1v60 | 54.60 | 0.449 | 0.660 |
-| ss_n40C_1v60 | 53.94 | 0.437 | 0.731 |
-| tt_025C_1v80 | 56.32 | 0.243 | 0.377 |
-| ff_n40C_1v95 | 56.90 | 0.172 | 0.258 |
-| ff_100C_1v95 | 56.86 | 0.181 | 0.265 |
+| ss_100C_1v60 | 54.60 | 0.442 | 0.667 |
+| ss_n40C_1v60 | 53.88 | 0.427 | 0.742 |
+| tt_025C_1v80 | 56.29 | 0.239 | 0.381 |
+| ff_n40C_1v95 | 56.88 | 0.170 | 0.260 |
+| ff_100C_1v95 | 56.85 | 0.180 | 0.267 |
 
 ## Phase timing
 
-`make check-sta` runs scripts/sta_phases.tcl in OpenSTA on the routed netlist with the flow's parasitics at the kit's four slow and fast corners, and `panramp check-sta` holds two things of the project at each. The skew of the sampling edges (the latest falling edge of any ph_track pin at max delay, less the earliest at min delay) must be at most 1 ns. EOC, RAMP_RST and every phase launched at the swap, at their earliest, must come after the latest sample, two clock periods earlier. From `make check-sta`:
+`make check-sta` runs scripts/sta_phases.tcl in OpenSTA on the routed netlist with the flow's parasitics at the kit's four slow and fast corners, and `panramp check-sta` holds two things of the project at each. The skew of the sampling edges (the latest falling edge of any ph_track pin at max delay, less the earliest at min delay) must be at most 1 ns. EOC, RAMP_RST and every phase launched at the swap, at their earliest, must come after the latest sample, two clock periods earlier. From `make check-sta` on the same clone:
 
 | Corner | Skew (ns) | Swap after the last sample (ns) |
 |---|---|---|
-| ss_100C_1v60 | 0.392 | 155.84 |
-| ss_n40C_1v60 | 0.421 | 155.83 |
-| ff_n40C_1v95 | 0.137 | 156.11 |
-| ff_100C_1v95 | 0.138 | 156.10 |
+| ss_100C_1v60 | 0.423 | 155.80 |
+| ss_n40C_1v60 | 0.446 | 155.79 |
+| ff_n40C_1v95 | 0.148 | 156.09 |
+| ff_100C_1v95 | 0.159 | 156.08 |
 
-The latest sampling edge at ss_100C_1v60, ph_track_b[0] at 2.030 ns, was summed by hand from the Liberty tables at the slews and loads that OpenSTA reports, with the SDC's 5% late derate: the clock input's two clkbuf_16 (0.308 and 0.276 ns), the dfrtp_1's CLK to Q fall (0.809 ns) and the output buffer's buf_1 (0.475 ns) give 1.961 ns, and the wires 0.076 ns, 2.037 ns in all. An earlier version of the script read the netlist with an ideal clock and reported 1.311 ns for this edge, which left the tree's 0.72 ns out of every sampling edge, and that sum found it.
+The latest sampling edge at ss_100C_1v60, ph_track_b[0] at 2.077 ns, was summed by hand from the Liberty tables at the slews and loads that OpenSTA reports, with the SDC's 5% late derate: the clock input's two clkbuf_16 (0.313 and 0.279 ns), the dfrtp_1's CLK to Q fall (0.811 ns) and the output buffer's buf_1 (0.509 ns) give 2.007 ns, and the wires 0.076 ns, 2.083 ns in all. An earlier version of the script read the netlist with an ideal clock and left the tree's 0.7 ns out of every sampling edge, and that sum found it.

@@ -104,4 +104,4 @@ These figures are from `signoff run signoff/sequencer.toml -j 4 --record` on a c
 | ff_n40C_1v95 | 0.148 | 156.09 |
 | ff_100C_1v95 | 0.159 | 156.08 |
 
-The latest sampling edge at ss_100C_1v60, ph_track_b[0] at 2.077 ns, was summed by hand from the Liberty tables at the slews and loads that OpenSTA reports, with the SDC's 5% late derate: the clock input's two clkbuf_16 (0.313 and 0.279 ns), the dfrtp_1's CLK to Q fall (0.811 ns) and the output buffer's buf_1 (0.509 ns) give 2.007 ns, and the wires 0.076 ns, 2.083 ns in all. An earlier version of the script read the netlist with an ideal clock and left the tree's 0.7 ns out of every sampling edge, and that sum found it.
+The latest sampling edge at ss_100C_1v60, ph_track_b[0] at 2.077 ns, is checked against a hand calculation: the delays of its cells were read from the Liberty tables by bilinear interpolation at the slews and loads that OpenSTA reports (a one-off script, not kept), and summed with the SDC's 5% late derate: the clock input's two clkbuf_16 (0.313 and 0.279 ns), the dfrtp_1's CLK to Q fall (0.811 ns) and the output buffer's buf_1 (0.509 ns) give 2.007 ns, and the wires 0.076 ns, 2.083 ns in all. An earlier version of the script read the netlist with an ideal clock and left the tree's 0.7 ns out of every sampling edge, and that sum found it.

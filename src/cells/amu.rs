@@ -1,6 +1,6 @@
 //! Analog memory unit schematic
 
-use crate::cells::ramp::{cell, Perimeter};
+use super::devices::cell;
 use crate::netlist::{Device as Card, Subckt};
 use crate::size::sizes::{Device, Sizes};
 
@@ -17,8 +17,8 @@ pub const HOLD_NODE: &str = "inn";
 
 /// The two subcircuits, the AMU last
 pub fn schematic(sizes: &Sizes) -> Vec<Subckt> {
-    let opamp = cell(sizes, OPAMP_CELL, &OPAMP_PORTS, Perimeter::AllRound);
-    let mut top = cell(sizes, CELL, &PORTS, Perimeter::AllRound);
+    let opamp = cell(sizes, OPAMP_CELL, &OPAMP_PORTS);
+    let mut top = cell(sizes, CELL, &PORTS);
     top.devices.insert(
         0,
         Card {

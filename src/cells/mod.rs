@@ -2,6 +2,7 @@
 
 pub mod amu;
 pub mod amu_layout;
+pub mod devices;
 pub mod holdcaps;
 pub mod ramp;
 pub mod ramp_layout;

@@ -445,7 +445,7 @@ fn corner(spec: &Spec, name: &str) -> Result<Corner, String> {
 }
 
 fn card(device: &Device, suffix: &str, rename: &dyn Fn(&str) -> String) -> String {
-    let mut card = crate::cells::ramp::device_card(device, crate::cells::ramp::Perimeter::AllRound);
+    let mut card = crate::cells::devices::device_card(device);
     card.name = format!("{}{suffix}", card.name);
     card.nodes = card.nodes.iter().map(|n| rename(n)).collect();
     let params: Vec<String> = card.params.iter().map(|(a, b)| format!("{a}={b}")).collect();
@@ -852,7 +852,9 @@ pub fn chain_deck(corner: &Corner, library: &Path, bus_n: f64) -> String {
         writeln!(deck, "cwire_topn{suffix} topn{suffix} 0 {WIRE_LOAD:e}\ncwire_top{suffix} top{suffix} 0 {WIRE_LOAD:e}").unwrap();
         writeln!(deck, "vc{suffix} c{suffix} 0 0.75\nvb{suffix} b{suffix} 0 0.75").unwrap();
     }
-    deck.push_str(".control\ntran 5p 400n\n");
+    // the slowest chain, twelve stages at ss, -55 C, falls 14 ns after its input: stop at 60 ns,
+    // with 20 ps steps, which moved no delay by more than 2 ps against 5 ps steps over 400 ns
+    deck.push_str(".control\ntran 5p 60n 0 20p\n");
     for &stages in &DELAY_STAGES {
         writeln!(deck, "meas tran chain_{stages} when v(top_{stages}) = {} fall = 1", vdd / 2.0).unwrap();
     }

@@ -234,7 +234,7 @@ pub fn candidates_deck(candidates: &[SourceCandidate], corner: &Corner, library:
     .unwrap();
     for (k, candidate) in candidates.iter().enumerate() {
         for d in &candidate.devices {
-            let mut card = netlist::device_card(d, netlist::Perimeter::WithoutGateEdges);
+            let mut card = crate::cells::devices::device_card(d);
             card.name = format!("{}_{k}", card.name);
             let rename = |n: &str| match n {
                 "VDDA" => "vdda".to_string(),
@@ -753,7 +753,7 @@ pub fn loop_gain_deck(sizes: &Sizes, corner: &Corner, library: &Path) -> Result<
     let mut deck = format!("ramp buffer loop gain at {}\n{}", corner.name, corner_header(corner, library));
     deck.push_str(&netlist::to_spice(sizes));
     let bias = sizes.device("MB0").ok_or("sizes have no MB0")?;
-    let mut card = netlist::device_card(bias, netlist::Perimeter::WithoutGateEdges);
+    let mut card = crate::cells::devices::device_card(bias);
     card.nodes = vec!["nbias".into(), "nbias".into(), "0".into(), "0".into()];
     let params: Vec<String> = card.params.iter().map(|(a, b)| format!("{a}={b}")).collect();
     let pb = sizes.device("MPB").ok_or("sizes have no MPB")?.id;

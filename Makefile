@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 STA_CORNERS := ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef
 
-.PHONY: all layouts test unit-tests check-layout check-predictions signoff views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta
+.PHONY: all layouts test unit-tests check-layout check-mim check-predictions signoff views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta
 
 all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
@@ -41,7 +41,8 @@ tables/nfet_01v8_lvt/tt_27.csv: $(PANRAMP)
 cases: $(PANRAMP)
 	$(PANRAMP) tables --devices $(DEVICES) --corners tt --temps 27 --out tests/cases/tables --runs $(BUILD)/cases-run
 
-unit-tests:
+# the sizer test reads the sizes that make wrote, so that CI sizes once
+unit-tests: sizes.toml
 	cargo test --release --locked
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
@@ -59,6 +60,10 @@ check-sta: $(BUILD)/gds/sequencer.gds
 	  sta -no_init -no_splash -exit scripts/sta_phases.tcl || exit 1; \
 	done
 	$(PANRAMP) check-sta $(foreach corner,$(STA_CORNERS),--report $(corner)=$(BUILD)/sta/$(corner)) --channels $(CHANNELS) --period 78.125
+
+# the MIM generator's stated wiring capacitance against signoff's extraction of the ramp and the hold capacitors
+check-mim: $(PANRAMP)
+	$(PANRAMP) check-mim sizes.toml --netlists $(BUILD)/signoff/dac10/netlists --channels $(CHANNELS)
 
 check-predictions: sizes.toml
 	$(PANRAMP) check-predictions sizes.toml --runs $(BUILD)/predictions-run --report $(BUILD)/predictions.md
@@ -104,7 +109,7 @@ mc-long: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 amu-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 	python3 scripts/amu_crossings.py -j $(JOBS) --out $(BUILD)/amu-crossings
 
-test: all unit-tests check-layout check-predictions check-sta signoff
+test: all unit-tests check-layout check-predictions check-sta signoff check-mim
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

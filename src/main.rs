@@ -90,6 +90,20 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
     },
+    /// Compare the wiring capacitance that extraction finds between the plates of the ramp
+    /// capacitor and of a hold capacitor with the parasitic that the MIM generator states
+    CheckMim {
+        /// Sizes file written by panramp size
+        sizes: PathBuf,
+        /// Folder of the extracted netlists ramp.spice and holdcaps.spice
+        #[arg(long)]
+        netlists: PathBuf,
+        #[arg(long, default_value_t = 3)]
+        channels: usize,
+        /// Largest difference allowed, as a share of the stated parasitic
+        #[arg(long, default_value_t = 0.1)]
+        tolerance: f64,
+    },
     /// Sample a ramp waveform at every code, fit its line and print the ramp figures
     RampLine {
         /// Waveform written by wrdata: time and v(RAMP), one pair a line
@@ -242,12 +256,26 @@ fn main() -> ExitCode {
             let result = if amu_only {
                 panramp::size::amu_again(&spec, &tables, &out, &runs, jobs).map(|_| ())
             } else {
-                panramp::size::ramp::run(&panramp::size::ramp::Options { spec, tables, out, runs, jobs }).map(|_| ())
+                panramp::size::run(&panramp::size::Options { spec, tables, out, runs, jobs }).map(|_| ())
             };
             match result {
                 Ok(_) => ExitCode::SUCCESS,
                 Err(e) => {
                     eprintln!("panramp size: error: {e}");
+                    ExitCode::from(2)
+                }
+            }
+        }
+        Command::CheckMim { sizes, netlists, channels, tolerance } => {
+            let result = panramp::size::sizes::Sizes::load(&sizes).and_then(|sizes| panramp::checks::mim::report(&sizes, channels, &netlists, tolerance));
+            match result {
+                Ok((table, passed)) => {
+                    print!("{table}");
+                    println!("MIM parasitic check {}", if passed { "PASS" } else { "FAIL" });
+                    if passed { ExitCode::SUCCESS } else { ExitCode::FAILURE }
+                }
+                Err(e) => {
+                    eprintln!("panramp check-mim: error: {e}");
                     ExitCode::from(2)
                 }
             }

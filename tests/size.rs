@@ -5,7 +5,9 @@ use std::path::{Path, PathBuf};
 use panramp::cells::amu as amu_netlist;
 use panramp::cells::ramp as netlist;
 use panramp::linearity::{fit, sample};
-use panramp::size::ramp::{self, residual_lsb, step_tau, Options, SATURATION_MARGIN};
+use panramp::size::limits::{judge, Bound, Limit};
+use panramp::size::ramp::{self, residual_lsb, step_tau, SATURATION_MARGIN};
+use panramp::size::amu;
 use panramp::size::Tables;
 use panramp::size::sizes::Sizes;
 use panramp::spec::Spec;
@@ -111,20 +113,47 @@ fn every_transistor_carries_its_diffusions() {
     assert_eq!(units as u32, sizes.capacitor.iter().find(|c| c.name == "CR").unwrap().units);
 }
 
-/// One sizing run from the typical tables of tests/cases, shared by the checks below
+/// The sizes that `make sizes.toml` wrote, or those that PANRAMP_SIZES names
+fn made_sizes() -> (PathBuf, Sizes) {
+    let path = std::env::var_os("PANRAMP_SIZES").map(PathBuf::from).unwrap_or_else(|| Path::new(ROOT).join("sizes.toml"));
+    println!("reading the sizer's result from {}", path.display());
+    let sizes = Sizes::load(&path).unwrap_or_else(|e| panic!("{e}; run make sizes.toml first"));
+    (path, sizes)
+}
+
+/// The sizer's result, from the sizing run that make does once, held to design review R1, R6, R8
+/// and S1 and to both sizers' limit tables, and its hand figures against ngspice at tt
 #[test]
 fn sizer_meets_r1_and_r8_and_its_hand_figures_hold() {
     let folder = scratch("run");
-    let options = Options {
-        spec: Path::new(ROOT).join("spec/dac10.toml"),
-        tables: Path::new(ROOT).join("tests/cases/tables"),
-        out: folder.join("sizes.toml"),
-        runs: folder.join("runs"),
-        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
-    };
-    let sizes = ramp::run(&options).expect("the sizer fails its own checks");
-    assert_eq!(Sizes::load(&options.out).unwrap(), sizes);
+    let (path, sizes) = made_sizes();
+    assert_eq!(Sizes::load(&path).unwrap().to_text().unwrap(), sizes.to_text().unwrap(), "the sizes read back as written");
     let spec = spec();
+    let names: Vec<&str> = spec.corners.iter().map(|c| c.name.as_str()).collect();
+    assert_eq!(sizes.source_deviation.iter().map(|f| f.corner.as_str()).collect::<Vec<_>>(), names, "a source figure at every corner");
+
+    // every corner within both sizers' limit tables
+    let amu = sizes.amu.as_ref().expect("the sizer wrote no [amu]");
+    let amu_limits = amu::limits(&spec, "fs_cold_lv", "ss_cold_lv").unwrap();
+    for c in &amu.corners {
+        let failures = judge(&amu_limits, &c.corner, &amu::figures(c)).unwrap();
+        assert!(failures.is_empty(), "{failures:?}");
+    }
+    let ramp_limits = ramp::limits(&spec);
+    for (k, corner) in spec.corners.iter().enumerate() {
+        let mut figures = vec![
+            ("residual_lsb", sizes.buffer_residual[k].value),
+            ("phase_margin", sizes.buffer_phase_margin[k].value),
+            ("tau", sizes.buffer_tau[k].value),
+            ("source_deviation", sizes.source_deviation[k].value),
+        ];
+        let margins: Vec<f64> = sizes.buffer_saturation.iter().filter(|f| f.corner.starts_with(&format!("{} ", corner.name))).map(|f| f.value).collect();
+        for (key, margin) in ["saturation_low", "saturation_high"].iter().zip(&margins) {
+            figures.push((key, *margin));
+        }
+        let failures = judge(&ramp_limits, &corner.name, &figures).unwrap();
+        assert!(failures.is_empty(), "{failures:?}");
+    }
 
     // R1: every buffer device saturated with the bus at VRL and at the top of the
     // low-capacitance ramp, at ss/-55 C/1.6 V and ff/125 C/1.6 V
@@ -198,4 +227,40 @@ fn sizer_meets_r1_and_r8_and_its_hand_figures_hold() {
     let predicted = amu.predictions.supply_current.value;
     println!("AMU supply current predicted {:.1} uA", predicted * 1e6);
     assert!(predicted > 0.0 && predicted <= current_limit);
+}
+
+/// Every limit of both tables refuses a figure just past it and accepts one just inside
+#[test]
+fn every_sizer_limit_refuses_a_figure_just_past_it() {
+    let spec = spec();
+    let tables = [("AMU", amu::limits(&spec, "fs_cold_lv", "ss_cold_lv").unwrap()), ("ramp", ramp::limits(&spec))];
+    for (label, limits) in &tables {
+        assert!(limits.len() >= 6, "{label}");
+        for corner in &spec.corners {
+            let held: Vec<&Limit> = limits.iter().filter(|l| l.holds_at(&corner.name)).collect();
+            let at = |limit: &Limit, outside: bool| {
+                let (bound, sign) = match limit.bound {
+                    Bound::AtLeast(v) => (v, if outside { -1.0 } else { 1.0 }),
+                    Bound::AtMost(v) => (v, if outside { 1.0 } else { -1.0 }),
+                };
+                bound + sign * 1e-3 * bound.abs().max(1e-12)
+            };
+            let inside: Vec<(&str, f64)> = held.iter().map(|l| (l.figure, at(l, false))).collect();
+            assert!(judge(limits, &corner.name, &inside).unwrap().is_empty(), "{label} at {}", corner.name);
+            for (k, limit) in held.iter().enumerate() {
+                let mut figures = inside.clone();
+                figures[k].1 = at(limit, true);
+                let failures = judge(limits, &corner.name, &figures).unwrap();
+                assert_eq!(failures.len(), 1, "{label} {} at {}: {failures:?}", limit.figure, corner.name);
+                assert!(failures[0].starts_with(&limit.what), "{}", failures[0]);
+                let mut missing = inside.clone();
+                missing.remove(k);
+                assert!(judge(limits, &corner.name, &missing).unwrap_err().contains(limit.figure));
+                let mut garbled = inside.clone();
+                garbled[k].1 = f64::NAN;
+                assert!(judge(limits, &corner.name, &garbled).unwrap_err().contains(limit.figure));
+            }
+        }
+        println!("{label}: {} limits, each refused just past its bound at every corner that holds it", limits.len());
+    }
 }

@@ -3,6 +3,7 @@
 pub mod couplings;
 pub mod dummies;
 pub mod layout;
+pub mod mim;
 pub mod predictions;
 pub mod rings;
 pub mod ramp_line;

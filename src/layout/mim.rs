@@ -73,6 +73,29 @@ pub fn unit_capacitance(width: Nm, length: Nm) -> f64 {
     rules::MIM_CAP_PER_UM2 * w * l
 }
 
+/// Capacitance that Magic extracts beside each unit's device, from the met4 top plate over the
+/// met3 bottom plate (sky130A.tech extract section: defaultoverlap allm4 over allm3, 84.03 aF/um2,
+/// and defaultsideoverlap, 70.52 aF/um of edge). Magic counts it although the capm lies between
+/// the plates, and it adds 4.8% to a unit of 1 pF.
+pub fn unit_parasitic(width: Nm, length: Nm) -> f64 {
+    let (w, l) = (width as f64 / 1000.0, length as f64 / 1000.0);
+    rules::MIM_M4_OVER_M3_PER_UM2 * w * l + rules::MIM_M4_EDGE_OVER_M3_PER_UM * 2.0 * (w + l)
+}
+
+/// Side of a square unit, on a 10 nm step, whose device and extracted parasitic together come
+/// nearest to `farads`
+pub fn square_side_with_parasitic_for(farads: f64) -> Nm {
+    let total = |side: Nm| unit_capacitance(side, side) + unit_parasitic(side, side);
+    let mut side = square_side_for(farads);
+    while side > rules::CAPM_WIDTH && total(side) > farads {
+        side -= 10;
+    }
+    if (total(side + 10) - farads).abs() < (total(side) - farads).abs() {
+        side += 10;
+    }
+    side
+}
+
 /// Side of a square unit, on a 10 nm step, whose capacitance is nearest to `farads`
 pub fn square_side_for(farads: f64) -> Nm {
     let side_um = (farads / rules::MIM_CAP_PER_UM2).sqrt() - rules::MIM_SIDE_GROWTH_UM;
@@ -98,6 +121,26 @@ mod tests {
         assert!(mim_unit("u", 5002, 5000, UnitKind::Active).is_err());
         let unit = mim_unit("u", 5000, 5000, UnitKind::Dummy).unwrap();
         assert_eq!(unit.shapes.iter().filter(|s| s.layer == Layer::Capm).count(), 1);
+    }
+
+    #[test]
+    fn parasitic_of_the_hand_case() {
+        // 20 x 10 um: 200 um2 at 84.03 aF and 60 um of edge at 70.52 aF
+        let c = unit_parasitic(20000, 10000);
+        assert!((c - (200.0 * 84.03e-18 + 60.0 * 70.52e-18)).abs() < 1e-21, "{c}");
+        assert!((unit_parasitic(10000, 20000) - c).abs() < 1e-21);
+    }
+
+    #[test]
+    fn side_with_parasitic_gives_the_asked_total() {
+        let side = square_side_with_parasitic_for(1e-12);
+        let total = unit_capacitance(side, side) + unit_parasitic(side, side);
+        println!("1 pF with parasitic: side {side} nm, {:.4} pF", total * 1e12);
+        assert!(side < square_side_for(1e-12));
+        assert!((total - 1e-12).abs() < 0.002e-12, "{total}");
+        let step = |s: Nm| unit_capacitance(s, s) + unit_parasitic(s, s);
+        assert!((step(side - 10) - 1e-12).abs() >= (total - 1e-12).abs());
+        assert!((step(side + 10) - 1e-12).abs() >= (total - 1e-12).abs());
     }
 
     #[test]

@@ -364,6 +364,9 @@ pub const CAPM_MET3_SPACE: Nm = 1340;
 pub const MIM_CAP_PER_UM2: f64 = 2.0e-15;
 /// Growth of each drawn MIM side in the model, in um (same parameters, sw_cap_mim_dw)
 pub const MIM_SIDE_GROWTH_UM: f64 = 0.15;
+/// Magic's met4 over met3, per area in F/um2 and per edge in F/um (sky130A.tech, extract section)
+pub const MIM_M4_OVER_M3_PER_UM2: f64 = 84.03e-18;
+pub const MIM_M4_EDGE_OVER_M3_PER_UM: f64 = 70.52e-18;
 
 /// Round up to the manufacturing grid
 pub fn on_grid_up(value: Nm) -> Nm {

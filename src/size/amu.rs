@@ -4,6 +4,7 @@ use std::f64::consts::PI;
 use std::fmt::Write as _;
 use std::path::Path;
 
+use super::limits::{judge, print_worst, worst, Bound, Limit};
 use super::sizes::{Amu, AmuCorner, AmuPredictions, Capacitor, Device, Prediction, Resistor, Sizes};
 use super::{corner_header, device, fingers_for, high_po_ohms, mim_parameters, named, parallel, parallel_r, read_columns, round_um, width_for, Tables, NMOS, PMOS};
 use crate::cells::amu as netlist;
@@ -747,7 +748,7 @@ fn corner_checks(sizes: &Sizes, spec: &Spec, corner: &Corner, runs: &Path, droop
     let folder = runs.join("amu").join(&corner.name);
     // the output spans the samples of codes 0 and 1023 of the corner's own ramp
     let ramp = sizes.capacitor.iter().find(|c| c.name == "CR").ok_or("sizes have no ramp capacitor CR")?;
-    let window = super::ramp::corner_window(spec, ramp, corner);
+    let window = super::corner_window(spec, ramp, corner);
     let outputs = [window.0, spec.vref, window.1];
     let get = |values: &std::collections::BTreeMap<String, f64>, key: &str, run: &str| {
         values.get(key).copied().ok_or_else(|| format!("the {run} run at {} printed no {key}", corner.name))
@@ -977,7 +978,6 @@ pub fn run(sizes: &mut Sizes, spec: &Spec, tables_folder: &Path, runs: &Path, jo
     let amu = sizes.amu.as_mut().unwrap();
     amu.delay_needed = corners.iter().map(|c| delay_needed(c.bottom_delay)).fold(0.0, f64::max);
     amu.predictions = predictions(&op, spec, hold_cap, droop, "100 us transient of the hold with the leakage returns, worst of the ff 125 C corners and both ends of the range");
-    let current_limit = spec.limit("amu_current")?.max.ok_or("the amu_current row has no max")? * 1e-6;
     for c in &corners {
         println!(
             "size:   AMU at {:<12} gain {:.1}/{:.1}/{:.1} dB, GBW {:.2} MHz, loop {:.2} MHz at {:.0} degrees, lag {:.3} LSB, switch {:.1} kOhm, bottom {:.2} ns, top +{:.2} ns, gap {:.2} ns, {:.1} uA{}",
@@ -996,36 +996,13 @@ pub fn run(sizes: &mut Sizes, spec: &Spec, tables_folder: &Path, runs: &Path, jo
             c.supply_current * 1e6,
             c.droop_lsb.map(|d| format!(", droop {d:+.2} LSB")).unwrap_or_default()
         );
-        let gain = c.gain_low_db.min(c.gain_mid_db).min(c.gain_high_db);
-        if gain < MIN_GAIN_DB {
-            failures.push(format!("AMU op-amp gain {gain:.1} dB at {} is under {MIN_GAIN_DB} dB", c.corner));
-        }
-        if c.gbw < MIN_GBW {
-            failures.push(format!("AMU op-amp GBW {:.2} MHz at {} is under {:.1} MHz", c.gbw / 1e6, c.corner, MIN_GBW / 1e6));
-        }
-        if c.phase_margin < MIN_PHASE_MARGIN {
-            failures.push(format!("AMU hold-loop phase margin {:.0} degrees at {} is under {MIN_PHASE_MARGIN}", c.phase_margin, c.corner));
-        }
-        if c.corner == inn_corner.name && c.inn_switch_ohms > INN_SWITCH_MAX_OHMS {
-            failures.push(format!("inverting-input switch {:.1} kOhm at {} is over 10 kOhm", c.inn_switch_ohms / 1e3, c.corner));
-        }
-        if c.corner == lag_corner.name && c.bus_lag_lsb > spec.bus_lag {
-            failures.push(format!("bus-gate lag spread {:.3} LSB at {} is over its {} LSB allotment", c.bus_lag_lsb, c.corner, spec.bus_lag));
-        }
-        let corner_need = delay_needed(c.bottom_delay);
-        if c.bottom_to_top < corner_need {
-            failures.push(format!("bottom-to-top delay {:.2} ns at {} is under the {:.2} ns that the skew needs", c.bottom_to_top * 1e9, c.corner, corner_need * 1e9));
-        }
-        if c.bottom_to_top > MAX_BOTTOM_TO_TOP {
-            failures.push(format!("bottom-to-top delay {:.2} ns at {} leaves the ramp buffer under four time constants before the next count", c.bottom_to_top * 1e9, c.corner));
-        }
-        if c.swap_gap < MIN_SWAP_GAP {
-            failures.push(format!("swap gap {:.2} ns at {} is under {:.1} ns", c.swap_gap * 1e9, c.corner, MIN_SWAP_GAP * 1e9));
-        }
-        if c.supply_current > current_limit {
-            failures.push(format!("AMU current {:.1} uA at {} is over {:.0} uA", c.supply_current * 1e6, c.corner, current_limit * 1e6));
-        }
     }
+    let limits = limits(spec, &inn_corner.name, &lag_corner.name)?;
+    let judged: Vec<(String, Vec<(&str, f64)>)> = corners.iter().map(|c| (c.corner.clone(), figures(c))).collect();
+    for (corner, figures) in &judged {
+        failures.extend(judge(&limits, corner, figures)?);
+    }
+    print_worst(&worst(&limits, &judged)?);
     amu.corners = corners;
     let p = &amu.predictions;
     println!(
@@ -1043,6 +1020,43 @@ pub fn run(sizes: &mut Sizes, spec: &Spec, tables_folder: &Path, runs: &Path, jo
     Ok(failures)
 }
 
+/// The AMU sizer's limits on a corner's figures. The inverting-input switch is held at its corner
+/// (design review R6) and the bus gate's lag at the corner whose switches are weakest.
+pub fn limits(spec: &Spec, inn_corner: &str, lag_corner: &str) -> Result<Vec<Limit>, String> {
+    let current = spec.limit("amu_current")?.max.ok_or("the amu_current row has no max")? * 1e-6;
+    Ok(vec![
+        Limit::new("gain_db", "AMU op-amp gain", Bound::AtLeast(MIN_GAIN_DB), "dB", 1.0, 1),
+        Limit::new("gbw", "AMU op-amp GBW", Bound::AtLeast(MIN_GBW), "MHz", 1e-6, 2),
+        Limit::new("phase_margin", "AMU hold-loop phase margin", Bound::AtLeast(MIN_PHASE_MARGIN), "degrees", 1.0, 1),
+        Limit::new("inn_switch_ohms", "inverting-input switch", Bound::AtMost(INN_SWITCH_MAX_OHMS), "kOhm", 1e-3, 2).only_at(inn_corner),
+        Limit::new("bus_lag_lsb", "bus-gate lag spread", Bound::AtMost(spec.bus_lag), "LSB", 1.0, 3).only_at(lag_corner),
+        Limit::new("top_over_need", "bottom-to-top delay over the skew's need", Bound::AtLeast(0.0), "ns", 1e9, 2),
+        Limit::new("bottom_to_top", "bottom-to-top delay, leaving four ramp-buffer time constants", Bound::AtMost(MAX_BOTTOM_TO_TOP), "ns", 1e9, 2),
+        Limit::new("swap_gap", "swap gap", Bound::AtLeast(MIN_SWAP_GAP), "ns", 1e9, 2),
+        Limit::new("supply_current", "AMU current", Bound::AtMost(current), "uA", 1e6, 1),
+    ])
+}
+
+/// The least of some figures, or NaN where any of them is
+fn least(values: &[f64]) -> f64 {
+    values.iter().copied().reduce(|a, b| if a.is_nan() || b.is_nan() { f64::NAN } else { a.min(b) }).unwrap_or(f64::NAN)
+}
+
+/// A corner's figures under the names that the limits use
+pub fn figures(c: &AmuCorner) -> Vec<(&'static str, f64)> {
+    vec![
+        ("gain_db", least(&[c.gain_low_db, c.gain_mid_db, c.gain_high_db])),
+        ("gbw", c.gbw),
+        ("phase_margin", c.phase_margin),
+        ("inn_switch_ohms", c.inn_switch_ohms),
+        ("bus_lag_lsb", c.bus_lag_lsb),
+        ("top_over_need", c.bottom_to_top - delay_needed(c.bottom_delay)),
+        ("bottom_to_top", c.bottom_to_top),
+        ("swap_gap", c.swap_gap),
+        ("supply_current", c.supply_current),
+    ]
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -1055,6 +1069,17 @@ mod tests {
         assert!(amu.contains("cwire_bot_a bot_a VSS 5.5e-14\n.ends amu\n"), "{wired}");
         assert_eq!(wired.matches("cwire").count(), 1);
         assert!(driver_nets(2).contains(&"delay_b2".to_string()) && !driver_nets(2).contains(&"delay_a3".to_string()));
+    }
+
+    #[test]
+    fn least_gain_keeps_a_nan_in_any_place() {
+        assert_eq!(least(&[83.0, 80.5, 82.0]), 80.5);
+        assert_eq!(least(&[80.5, 83.0, 82.0]), 80.5);
+        for k in 0..3 {
+            let mut gains = [83.0, 80.5, 82.0];
+            gains[k] = f64::NAN;
+            assert!(least(&gains).is_nan(), "NaN at {k}");
+        }
     }
 
     #[test]

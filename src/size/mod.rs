@@ -1,6 +1,7 @@
 //! Sizing of the ramp generator from the gm/ID tables
 
 pub mod amu;
+pub mod limits;
 pub mod ramp;
 pub mod sizes;
 
@@ -9,8 +10,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex};
 
+use crate::layout::mim;
 use crate::spec::{Corner, Spec};
-use sizes::{Device, Sizes};
+use sizes::{Capacitor, Device, Sizes};
 use crate::tables::reader::{Against, Table};
 
 /// The kit's lvt devices that the sizers draw their analog devices from
@@ -247,6 +249,44 @@ pub fn write_sizes(sizes: &Sizes, out: &Path, failures: &[String]) -> Result<(),
     std::fs::rename(&part, out).map_err(|e| format!("cannot move {} into place: {e}", out.display()))?;
     println!("size: wrote {}", out.display());
     Ok(())
+}
+
+#[derive(Clone, Debug)]
+pub struct Options {
+    pub spec: PathBuf,
+    pub tables: PathBuf,
+    pub out: PathBuf,
+    pub runs: PathBuf,
+    pub jobs: usize,
+}
+
+/// Size the ramp generator and then the AMU, check both in ngspice, and write the sizes
+pub fn run(options: &Options) -> Result<Sizes, String> {
+    let spec = Spec::load(&options.spec)?;
+    let (mut sizes, mut failures) = ramp::run(options)?;
+    failures.extend(amu::run(&mut sizes, &spec, &options.tables, &options.runs, options.jobs)?);
+    write_sizes(&sizes, &options.out, &failures)?;
+    Ok(sizes)
+}
+
+/// Ramp capacitance at a corner, from its units and the wiring capacitance that Magic extracts
+/// beside them; the latter does not follow the corner's MIM setting
+pub fn ramp_capacitance(capacitor: &Capacitor, corner: &Corner) -> f64 {
+    let (per_area, growth) = mim_parameters(corner);
+    let parasitic = mim::unit_parasitic(nm(capacitor.unit_w_um), nm(capacitor.unit_l_um));
+    capacitor.units as f64 * (per_area * (capacitor.unit_w_um + growth) * (capacitor.unit_l_um + growth) + parasitic)
+}
+
+fn nm(um: f64) -> i64 {
+    (um * 1000.0).round() as i64
+}
+
+/// Ramp levels of the samples of code 0 and of the last code at a corner, for an ideal source
+pub fn corner_window(spec: &Spec, ramp: &Capacitor, corner: &Corner) -> (f64, f64) {
+    let nominal = Corner { name: "nominal".into(), process: "tt".into(), vdd: 0.0, temp: 27.0, cap: "nom".into() };
+    let slope = spec.slope() * ramp_capacitance(ramp, &nominal) / ramp_capacitance(ramp, corner);
+    let at = |code: u32| spec.vrl + slope * spec.sample_cycle(code) as f64 * spec.clock_period();
+    (at(0), at(spec.codes() - 1))
 }
 
 /// Size the AMU again into an existing sizes file, keeping its ramp generator

@@ -2,10 +2,11 @@
 
 use std::f64::consts::PI;
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
+use super::limits::{judge, print_worst, worst, Bound, Limit};
 use super::sizes::{Capacitor, CornerFigure, Design, Device, Prediction, Predictions, Resistor, Sizes};
-use super::{corner_header, device, fingers_for, high_po_ohms, mim_parameters, named, parallel, parallel_r, read_columns, round_um, width_for, Tables, FINGER_UM, NMOS, PMOS, TYPICAL};
+use super::{corner_header, corner_window, ramp_capacitance, Options, device, fingers_for, high_po_ohms, mim_parameters, named, parallel, parallel_r, read_columns, round_um, width_for, Tables, FINGER_UM, NMOS, PMOS, TYPICAL};
 use crate::cells::ramp as netlist;
 use crate::layout::mim;
 use crate::linearity::{fit, sample, Grid};
@@ -65,6 +66,8 @@ const PMOS_BIAS_LENGTHS: [f64; 5] = [0.6, 1.0, 2.0, 4.0, 8.0];
 const CHOICE_SHARE: f64 = 0.67;
 /// Ramp capacitor unit
 const RAMP_UNIT: f64 = 1e-12;
+/// Candidates' deviations closer than this are taken as equal
+const DEVIATION_RESOLUTION: f64 = 0.01;
 
 /// Nulling resistance against the one that puts the zero on the output pole: the zero sits a
 /// little under that pole, so that the loop keeps its margin where the low-resistance, low-MIM
@@ -83,15 +86,6 @@ pub const TRANSIENT_OPTIONS: &str = "reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=
 const TAU_STEP: f64 = 0.01;
 /// Drain-source margin over vdsat that every buffer device keeps
 pub const SATURATION_MARGIN: f64 = 0.02;
-
-#[derive(Clone, Debug)]
-pub struct Options {
-    pub spec: PathBuf,
-    pub tables: PathBuf,
-    pub out: PathBuf,
-    pub runs: PathBuf,
-    pub jobs: usize,
-}
 
 /// Width of a diode that drops `vgs` at `id`
 fn diode_width(tables: &mut Tables, model: &str, l_um: f64, vgs: f64, id: f64) -> Result<f64, String> {
@@ -203,11 +197,6 @@ pub fn source_candidates(tables: &mut Tables, spec: &Spec, vdda: f64, mid: f64) 
     Ok(candidates)
 }
 
-/// Ramp capacitance at a corner, from its units
-pub fn ramp_capacitance(capacitor: &Capacitor, corner: &Corner) -> f64 {
-    let (per_area, growth) = mim_parameters(corner);
-    capacitor.units as f64 * per_area * (capacitor.unit_w_um + growth) * (capacitor.unit_l_um + growth)
-}
 
 
 /// Time from the operating point to the ramp's release in the transient runs
@@ -445,18 +434,7 @@ fn design_once(tables: &mut Tables, spec: &Spec, vdda: f64, mid: f64, source: &S
     devices.push(Device::switch("MRST", top, NMOS, [netlist::RAMP_NODE, "RAMP_RST", "VRL", "VSS"], 1.0, 0.15, 1, "a switch, off at the operating point"));
 
     // ramp capacitor, Miller capacitor and nulling resistor
-    let ramp_side = mim::square_side_for(RAMP_UNIT) as f64 / 1000.0;
-    let ramp_units = (spec.ramp_cap / RAMP_UNIT).round() as u32;
-    let ramp = Capacitor {
-        name: "CR".into(),
-        cell: top.into(),
-        top: netlist::RAMP_NODE.into(),
-        bottom: "VSS".into(),
-        units: ramp_units,
-        unit_w_um: ramp_side,
-        unit_l_um: ramp_side,
-        farads: ramp_units as f64 * mim::unit_capacitance((ramp_side * 1000.0) as i64, (ramp_side * 1000.0) as i64),
-    };
+    let ramp = ramp_capacitor(spec);
     let miller_side = mim::square_side_for(miller) as f64 / 1000.0;
     let miller_cap = Capacitor {
         name: "CC".into(),
@@ -575,9 +553,10 @@ fn hand_predictions(devices: &[Device], spec: &Spec, load: f64, miller: &Capacit
     }
 }
 
-/// The ramp capacitor: units of about 1 pF for the specification's capacitance
+/// The ramp capacitor: units of about 1 pF, counting the wiring that extraction finds beside each,
+/// for the specification's capacitance
 pub fn ramp_capacitor(spec: &Spec) -> Capacitor {
-    let side = mim::square_side_for(RAMP_UNIT);
+    let side = mim::square_side_with_parasitic_for(RAMP_UNIT);
     let units = (spec.ramp_cap / RAMP_UNIT).round() as u32;
     Capacitor {
         name: "CR".into(),
@@ -627,9 +606,11 @@ fn ramp_bench(sizes: &Sizes, spec: &Spec, corner: &Corner, library: &Path, force
 pub fn corner_load(spec: &Spec, corner: &Corner) -> f64 {
     let (per_area, growth) = mim_parameters(corner);
     let (nominal_area, nominal_growth) = (2.0e-15, 0.15);
-    let side = mim::square_side_for(spec.hold_cap / 4.0) as f64 / 1000.0;
+    let side_nm = mim::square_side_for(spec.hold_cap / 4.0);
+    let side = side_nm as f64 / 1000.0;
     let scale = per_area * (side + growth).powi(2) / (nominal_area * (side + nominal_growth).powi(2));
-    spec.channels as f64 * spec.hold_cap * scale + spec.bus_routing
+    let parasitic = 4.0 * mim::unit_parasitic(side_nm, side_nm);
+    spec.channels as f64 * (spec.hold_cap * scale + parasitic) + spec.bus_routing
 }
 
 fn buffer_devices(sizes: &Sizes) -> impl Iterator<Item = &Device> {
@@ -649,13 +630,6 @@ pub struct CornerResult {
     pub gbw: f64,
 }
 
-/// Ramp levels of the samples of code 0 and of the last code at a corner, for an ideal source
-pub fn corner_window(spec: &Spec, ramp: &Capacitor, corner: &Corner) -> (f64, f64) {
-    let nominal = Corner { name: "nominal".into(), process: "tt".into(), vdd: 0.0, temp: 27.0, cap: "nom".into() };
-    let slope = spec.slope() * ramp_capacitance(ramp, &nominal) / ramp_capacitance(ramp, corner);
-    let at = |code: u32| spec.vrl + slope * spec.sample_cycle(code) as f64 * spec.clock_period();
-    (at(0), at(spec.codes() - 1))
-}
 
 /// Largest distance of the bus from its least-squares line over the window, in LSB of the window
 pub fn residual_lsb(rows: &[Vec<f64>], window: (f64, f64), codes: u32) -> Result<f64, String> {
@@ -791,8 +765,8 @@ fn corner(spec: &Spec, name: &str) -> Result<Corner, String> {
     spec.corners.iter().find(|c| c.name == name).cloned().ok_or_else(|| format!("the locked limits have no corner {name}"))
 }
 
-/// Size the ramp generator, check it in ngspice, and write sizes.toml
-pub fn run(options: &Options) -> Result<Sizes, String> {
+/// Size the ramp generator and check it in ngspice; the failures are the checks that it missed
+pub fn run(options: &Options) -> Result<(Sizes, Vec<String>), String> {
     let spec = Spec::load(&options.spec)?;
     let typical = corner(&spec, TYPICAL.0)?;
     let (vdda, mid) = (typical.vdd, (spec.code0 + spec.full_scale) / 2.0);
@@ -804,17 +778,21 @@ pub fn run(options: &Options) -> Result<Sizes, String> {
     let candidates = source_candidates(&mut tables, &spec, vdda, mid)?;
     println!("size: {} source candidates at {} corners", candidates.len(), spec.corners.len());
     let deviations = candidate_deviations(&candidates, &ramp, &spec, &options.runs, options.jobs)?;
-    let worst: Vec<f64> = (0..candidates.len()).map(|k| deviations.iter().map(|c| c[k]).fold(0.0, f64::max)).collect();
+    let worst_deviation: Vec<f64> = (0..candidates.len()).map(|k| deviations.iter().map(|c| c[k]).fold(0.0, f64::max)).collect();
     for (k, candidate) in candidates.iter().enumerate() {
-        println!("size:   {:<56} worst deviation {:.3} LSB, {:.0} um2 of gate", candidate.label(), worst[k], candidate.area());
+        println!("size:   {:<56} worst deviation {:.3} LSB, {:.0} um2 of gate", candidate.label(), worst_deviation[k], candidate.area());
     }
-    // the smallest source that keeps a third of its allotment for extraction, else the best one
-    let comfortable: Vec<usize> = (0..candidates.len()).filter(|&k| worst[k] <= CHOICE_SHARE * budget).collect();
-    let chosen = comfortable
+    // the smallest source that keeps a third of its allotment for extraction, else the smallest
+    // of those within the deviation's reading accuracy of the best
+    let best = worst_deviation.iter().copied().fold(f64::INFINITY, f64::min);
+    let comfortable: Vec<usize> = (0..candidates.len()).filter(|&k| worst_deviation[k] <= CHOICE_SHARE * budget).collect();
+    let near_best: Vec<usize> = (0..candidates.len()).filter(|&k| worst_deviation[k] <= best + DEVIATION_RESOLUTION).collect();
+    let pool = if comfortable.is_empty() { near_best } else { comfortable };
+    let chosen = pool
         .iter()
         .copied()
         .min_by(|&a, &b| candidates[a].area().total_cmp(&candidates[b].area()))
-        .unwrap_or_else(|| (0..candidates.len()).min_by(|&a, &b| worst[a].total_cmp(&worst[b])).unwrap());
+        .ok_or("no source candidate gave a finite deviation")?;
     println!("size: chose {}", candidates[chosen].label());
 
     let mut sizes = full_design(&mut tables, &spec, vdda, mid, &candidates[chosen])?;
@@ -837,37 +815,29 @@ pub fn run(options: &Options) -> Result<Sizes, String> {
         println!("size: buffer checks at {}", corner.name);
         corner_checks(&sizes, &spec, corner, &options.runs, top)
     });
-    let mut failures = Vec::new();
+    let limits = limits(&spec);
+    let mut judged = Vec::new();
     let mut typical_loop = None;
-    for (corner, result) in spec.corners.iter().zip(results) {
+    for ((corner, result), deviation) in spec.corners.iter().zip(results).zip(&sizes.source_deviation) {
         let CornerResult { tau, margins, residual_lsb, phase_margin, gain, gbw } = result?;
         if corner.name == typical.name {
             typical_loop = Some((gain, gbw, phase_margin));
         }
-        if residual_lsb > spec.buffer_residual {
-            failures.push(format!("buffer residual {residual_lsb:.3} LSB at {} is over its {} LSB allotment", corner.name, spec.buffer_residual));
-        }
-        if phase_margin < MIN_PHASE_MARGIN {
-            failures.push(format!("phase margin {phase_margin:.0} degrees at {} is under {MIN_PHASE_MARGIN}", corner.name));
-        }
         sizes.buffer_residual.push(CornerFigure { corner: corner.name.clone(), value: residual_lsb, unit: "LSB".into(), note: "DC transfer against its line over the corner's window".into() });
         sizes.buffer_phase_margin.push(CornerFigure { corner: corner.name.clone(), value: phase_margin, unit: "degree".into(), note: "loop of the buffer alone into the bus load".into() });
-        if tau > spec.recovery_tau {
-            failures.push(format!("closed-loop time constant {:.1} ns at {} is over {:.1} ns", tau * 1e9, corner.name, spec.recovery_tau * 1e9));
-        }
         sizes.buffer_tau.push(CornerFigure { corner: corner.name.clone(), value: tau, unit: "s".into(), note: format!("{} mV step into {:.2} pF", TAU_STEP * 1e3, corner_load(&spec, corner) * 1e12) });
-        for (condition, margin, device) in margins {
-            if margin < SATURATION_MARGIN {
-                failures.push(format!("{device} is {:.0} mV from saturation at {condition}", margin * 1e3));
-            }
+        let mut figures = vec![("residual_lsb", residual_lsb), ("phase_margin", phase_margin), ("tau", tau), ("source_deviation", deviation.value)];
+        for ((condition, margin, device), key) in margins.into_iter().zip(["saturation_low", "saturation_high"]) {
+            figures.push((key, margin));
             sizes.buffer_saturation.push(CornerFigure { corner: condition, value: margin, unit: "V".into(), note: format!("least margin, in {device}") });
         }
+        judged.push((corner.name.clone(), figures));
     }
-    for deviation in &sizes.source_deviation {
-        if deviation.value > budget {
-            failures.push(format!("source deviation {:.3} LSB at {} is over its {budget} LSB allotment", deviation.value, deviation.corner));
-        }
+    let mut failures = Vec::new();
+    for (corner, figures) in &judged {
+        failures.extend(judge(&limits, corner, figures)?);
     }
+    print_worst(&worst(&limits, &judged)?);
     let (gain, gbw, phase) = typical_loop.ok_or("the buffer checks gave no result at tt")?;
     println!(
         "size: buffer at tt: DC gain {:.1} dB (hand {:.1} dB), GBW {:.1} MHz (hand {:.1} MHz), phase margin {:.0} (hand {:.0}) degrees",
@@ -892,10 +862,22 @@ pub fn run(options: &Options) -> Result<Sizes, String> {
         println!("size:   source deviation at {:<12} {:.3} LSB", figure.corner, figure.value);
     }
 
-    failures.extend(super::amu::run(&mut sizes, &spec, &options.tables, &options.runs, options.jobs)?);
+    Ok((sizes, failures))
+}
 
-    super::write_sizes(&sizes, &options.out, &failures)?;
-    Ok(sizes)
+/// The ramp sizer's limits on a corner's figures. The saturation margins are read at the lowest
+/// supply, with the bus at VRL and at the top of the low-capacitance ramp (design review R1).
+pub fn limits(spec: &Spec) -> Vec<Limit> {
+    let low_supply: Vec<String> = spec.corners.iter().filter(|c| (c.vdd - spec.vdda_min).abs() < 1e-9).map(|c| c.name.clone()).collect();
+    let at_low = |limit: Limit| Limit { at: low_supply.clone(), ..limit };
+    vec![
+        Limit::new("source_deviation", "source deviation", Bound::AtMost(spec.source_bow), "LSB", 1.0, 3),
+        Limit::new("residual_lsb", "buffer residual", Bound::AtMost(spec.buffer_residual), "LSB", 1.0, 3),
+        Limit::new("phase_margin", "buffer phase margin", Bound::AtLeast(MIN_PHASE_MARGIN), "degrees", 1.0, 0),
+        Limit::new("tau", "buffer closed-loop time constant", Bound::AtMost(spec.recovery_tau), "ns", 1e9, 1),
+        at_low(Limit::new("saturation_low", "least saturation margin with the bus at VRL", Bound::AtLeast(SATURATION_MARGIN), "mV", 1e3, 0)),
+        at_low(Limit::new("saturation_high", "least saturation margin at the ramp's top", Bound::AtLeast(SATURATION_MARGIN), "mV", 1e3, 0)),
+    ]
 }
 
 /// Least phase margin of the buffer's loop at any corner

@@ -4,16 +4,16 @@ The sizer's hand predictions against ngspice at tt, 27 C, from `target/release/p
 
 | Figure | Predicted | Simulated | Error | Result |
 |---|---|---|---|---|
-| MP0 gm | 1.4043e-5 S | 1.4008e-5 S | +0.2% | pass |
-| MP0 ro | 5.3681e6 Ohm | 5.0749e6 Ohm | +5.8% | pass |
-| MP0C gm | 1.8151e-5 S | 1.8134e-5 S | +0.1% | pass |
-| MP0C ro | 8.0874e6 Ohm | 8.3777e6 Ohm | -3.5% | pass |
-| MSRC gm | 5.6173e-6 S | 5.6077e-6 S | +0.2% | pass |
-| MSRC ro | 1.3420e7 Ohm | 1.3309e7 Ohm | +0.8% | pass |
-| MCAS gm | 7.2145e-6 S | 7.2101e-6 S | +0.1% | pass |
-| MCAS ro | 2.9229e7 Ohm | 2.8682e7 Ohm | +1.9% | pass |
-| MPCB gm | 1.0548e-5 S | 1.0526e-5 S | +0.2% | pass |
-| MPCB ro | 2.2749e7 Ohm | 2.4349e7 Ohm | -6.6% | pass |
+| MP0 gm | 1.4038e-5 S | 1.4042e-5 S | -0.0% | pass |
+| MP0 ro | 3.1036e6 Ohm | 3.1384e6 Ohm | -1.1% | pass |
+| MP0C gm | 1.8075e-5 S | 1.8073e-5 S | +0.0% | pass |
+| MP0C ro | 1.6869e7 Ohm | 1.7932e7 Ohm | -5.9% | pass |
+| MSRC gm | 5.6153e-6 S | 5.6205e-6 S | -0.1% | pass |
+| MSRC ro | 7.7591e6 Ohm | 8.0751e6 Ohm | -3.9% | pass |
+| MCAS gm | 7.2027e-6 S | 7.2058e-6 S | -0.0% | pass |
+| MCAS ro | 5.6386e7 Ohm | 5.6306e7 Ohm | +0.1% | pass |
+| MPCB gm | 1.1271e-5 S | 1.1270e-5 S | +0.0% | pass |
+| MPCB ro | 4.3380e7 Ohm | 4.5908e7 Ohm | -5.5% | pass |
 | M1 gm | 2.2342e-4 S | 2.2339e-4 S | +0.0% | pass |
 | M1 ro | 9.4175e4 Ohm | 9.8665e4 Ohm | -4.6% | pass |
 | M2 gm | 2.2342e-4 S | 2.2357e-4 S | -0.1% | pass |
@@ -54,17 +54,17 @@ The sizer's hand predictions against ngspice at tt, 27 C, from `target/release/p
 | MB0C ro | 5.5118e6 Ohm | 5.7331e6 Ohm | -3.9% | pass |
 | MB1 gm | 2.0049e-5 S | 1.9957e-5 S | +0.5% | pass |
 | MB1 ro | 5.5118e6 Ohm | 5.8929e6 Ohm | -6.5% | pass |
-| MB1C gm | 1.9933e-5 S | 2.0499e-5 S | -2.8% | pass |
-| MB1C ro | 5.9769e6 Ohm | 5.9804e6 Ohm | -0.1% | pass |
+| MB1C gm | 1.9932e-5 S | 2.0499e-5 S | -2.8% | pass |
+| MB1C ro | 5.9793e6 Ohm | 5.9824e6 Ohm | -0.1% | pass |
 | MB2 gm | 2.0049e-5 S | 1.9956e-5 S | +0.5% | pass |
-| MB2 ro | 5.5118e6 Ohm | 5.8922e6 Ohm | -6.5% | pass |
-| MB2C gm | 1.9962e-5 S | 2.0521e-5 S | -2.7% | pass |
-| MB2C ro | 5.8739e6 Ohm | 5.9016e6 Ohm | -0.5% | pass |
+| MB2 ro | 5.5118e6 Ohm | 5.8923e6 Ohm | -6.5% | pass |
+| MB2C gm | 1.9959e-5 S | 2.0519e-5 S | -2.7% | pass |
+| MB2C ro | 5.8852e6 Ohm | 5.9115e6 Ohm | -0.4% | pass |
 | MB3 gm | 2.0995e-4 S | 2.1745e-4 S | -3.5% | pass |
 | MB3 ro | 6.0610e5 Ohm | 6.1427e5 Ohm | -1.3% | pass |
 | MB4 gm | 2.1263e-5 S | 2.1341e-5 S | -0.4% | pass |
 | MB4 ro | 5.9189e6 Ohm | 6.1270e6 Ohm | -3.4% | pass |
-| ramp source R_out | 2.8726e9 Ohm | 2.8110e9 Ohm | +2.2% | pass |
+| ramp source R_out | 3.2153e9 Ohm | 3.2189e9 Ohm | -0.1% | pass |
 | buffer DC gain | 1.3006e4 V/V | 1.4533e4 V/V | -10.5% | pass |
 | MA8 gm | 1.4039e-5 S | 1.4027e-5 S | +0.1% | pass |
 | MA8 ro | 1.6553e7 Ohm | 1.6730e7 Ohm | -1.1% | pass |
@@ -84,5 +84,5 @@ The sizer's hand predictions against ngspice at tt, 27 C, from `target/release/p
 | MA7 ro | 6.2188e5 Ohm | 6.1425e5 Ohm | +1.2% | pass |
 | AMU op-amp DC gain | 1.4645e4 V/V | 1.4292e4 V/V | +2.5% | pass |
 | MRST gm and ro (a switch, off at the operating point) | | | | skipped |
-| AMU switches and logic gm and ro (120 devices, off or at a rail at the operating point) | | | | skipped |
+| AMU switches and logic gm and ro (118 devices, off or at a rail at the operating point) | | | | skipped |
 prediction check PASS: 79 of 79 figures within 25%

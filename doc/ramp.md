@@ -8,8 +8,8 @@ The cell is built of rows of fingers. Every row has a tap strip at its bottom, a
 
 | Row | Devices | Order of the fingers |
 |---|---|---|
-| source_b, source_a | MP0 and MSRC, L = 16 um, half of each in each row | AABABAA in each row, dummies at both ends |
-| cascodes | M5 and M6 in wells on foldp and foldn; MP0C and MCAS in wells on p0c and nsrc, L = 4 um | M5 and M6 side by side, then MP0C, MCAS, MP0C, each in its own well, dummies at the outer ends |
+| source_b, source_a | MP0 and MSRC, L = 8 um, half of each in each row | AABABAA in each row, dummies at both ends |
+| cascodes | M5 and M6 in wells on foldp and foldn; MP0C and MCAS in wells on p0c and nsrc, L = 8 um | M5 and M6 side by side, then MP0C, MCAS, MP0C, each in its own well, dummies at the outer ends |
 | fold | MPB, M3 and M4 in pairs that share a drain, MPNS, L = 2 um | M3 and M4 as ABAB...AB BA...BA, a common centroid |
 | output_p | MOUT, MPC2, MPCB | |
 | bias | MB0 to MB4 with their cascodes, MTAIL, L = 2 um | stacks share their middle node, dummies at both ends |
@@ -21,7 +21,7 @@ Matched pairs are in the same row, with the same finger width, length and orient
 
 A p+ tap ring on VSS encloses the whole cell and is tied where the VSS trunk crosses its bottom and top sides. An n+ tap ring on VDDA, in its own nwell, encloses the PMOS rows and is tied to the lowest VDDA track that crosses its left side. Wells of neighbouring rows on the same net are joined.
 
-The ramp capacitor lies over the rows. Its 40 units of 22.21 um stand on one met3 plate on VSS, which also shields the rows from the top plate. The Miller capacitor (27.24 um, bottom plate on RAMP) takes the left slots of the last, partial row of units. Every plate reaches its trunk through a tab and a via stack at a height where no track crosses the trunk column.
+The ramp capacitor lies over the rows. Its 40 units of 21.69 um stand on one met3 plate on VSS, which also shields the rows from the top plate. The Miller capacitor (27.24 um, bottom plate on RAMP) takes the left slots of the last, partial row of units. Every plate reaches its trunk through a tab and a via stack at a height where no track crosses the trunk column.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -40,18 +40,27 @@ Figures from `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` on this mac
 
 | Figure | Value |
 |---|---|
-| Outline | 180.8 by 183.3 um |
-| Area | 33,141 um2 (ramp.area_um2) |
-| Extracted wiring capacitance | 4,843 fF (ramp.wiring_fF), of which 1,930 fF lies on the ramp node, 1,865 fF of it to VSS |
+| Outline | 370.8 by 176.9 um |
+| Area | 65,595 um2 (ramp.area_um2) |
+| Extracted wiring capacitance | 4,608 fF, of which 1,842 fF lies on the ramp node, 1,779 fF of it to VSS |
 | DRC (KLayout deck and Magic full rules), LVS, pex, lef | pass |
 
-The area is more than half of the 60,000 um2 that the stretch row area allows for the whole 3-channel DAC, and with the hold-capacitor array (22,010 um2) it leaves 4,849 um2 for the three AMU slices and the sequencer. The ramp capacitor alone needs about 22,000 um2 of plate.
+The area is larger than the 60,000 um2 that the stretch row area allows for the whole 3-channel DAC. The ramp capacitor alone needs about 19,000 um2 of plate. The width comes from the cascode row. MP0C and MCAS now have fingers of 8 um length, and the row is about twice as wide as with the 4 um cascodes of the earlier source (180.8 by 183.3 um, 33,141 um2).
 
 `panramp check-layout build/gds/ramp.gds --ring p:VSS --ring n:VDDA` checks both rings: each must be closed, carry its implant (and the n ring its nwell), reach a label of its own net and no other, and enclose every shape it must.
 
 ## Extracted ramp node
 
-Magic extracts 1.93 pF from the ramp node to VSS beside the 40 MIM devices, mostly from the edges of the top plates over the shared bottom plate. That is 4.8% of C_R, the same share that the hold-capacitor array shows for its capacitors. The extracted ramp is therefore 4.5% slower than the schematic's: 9.55 mV/us at tt against 10.01 mV/us, and its span from code 0 to code 1023 is 0.764 V instead of 0.800 V. The two figures agree: the ratio of the slopes, 10.007 / 9.554 = 1.047, matches (40.0 + 1.93) / 40.0 = 1.048. The rows normalise INL and DNL to each corner's own span, so this is a gain error. The sizer does not count this capacitance, and signoff/pending lists the span.
+Magic extracts wiring capacitance between the met4 top plates and the met3 bottom plate of every MIM unit, beside the MIM device itself. The extraction rules count the overlap of met4 over met3 (84.03 aF/um2) and the fringe of the met4 edge (70.52 aF/um), although the capm lies between the plates. For a unit of about 1 pF that adds 4.8%, and without it the extracted ramp spanned 0.764 V at tt instead of 0.800 V.
+
+The MIM generator states this capacitance for each unit (`mim::unit_parasitic`), and the sizer counts it, both in the ramp capacitance of its candidate runs and in the hold capacitors of the bus load. The 40 units are therefore 21.69 um wide, where 22.21 um gave 40 pF of device alone. `make check-mim` compares the stated figure with signoff's extraction:
+
+| Cell | Plates | Units | Stated | Extracted | Difference |
+|---|---|---|---|---|---|
+| ramp | ramp_node to VSS | 40 of 21.69 um | 1,826 fF | 1,779 fF | -2.6% |
+| holdcaps | CA0_TOP to CA0_BOT | 4 of 15.66 um | 100.1 fF | 94.8 fF | -5.3% |
+
+The check allows 10% either way. The extracted ramp spans 0.7992 V at tt, 0.1% under the 0.800 V of the specification's window from 0.35 to 1.15 V (`signoff sim signoff/dac10.toml ramp -j 4`, after the sizing of this change).
 
 ## Ramp bench
 
@@ -86,24 +95,26 @@ The release time, the clock period and the first sample cycle appear both in the
 
 The sizer first checked the buffer with the typical resistor and MIM models at every corner, because the kit's library sections load those. With each corner's own passives, the buffer's phase margin at ss_hot_lv fell to 49 degrees, under the sizer's 50. The nulling resistor is now 1.2 times the one that puts the zero on the output pole (RZ 0.69 by 12.94 um, 6.6 kOhm, against 10.6 um before), which gives 53 degrees there and a closed-loop time constant of 12.3 ns at worst. No other device changed, the cell keeps its outline, and the extracted figures below moved by 2e-4 LSB at most (ff_cold_hv, 0.08527 to 0.08506 LSB) against those of the earlier resistor.
 
-The schematic figures are from `signoff sim signoff/dac10.toml ramp --schematic -j 8 --out build/signoff/ramp-schematic`, and the extracted ones from `signoff run signoff/dac10.toml --only spec`, both on this machine with the committed sizes.toml. Source and buffer are the sizer's figures in sizes.toml (source_deviation and buffer_residual), and the sum is the sizer's allotment figure for the row. Deviations are in LSB.
+The schematic figures are from `signoff sim signoff/dac10.toml ramp --schematic -j 2 --out build/ramp-schematic`, and the extracted ones from `signoff sim signoff/dac10.toml ramp -j 4 --out build/ramp-sim`, both on this machine with the committed sizes.toml of this source (L = 8 um under a cascode of L = 8 um at 0.175 V VSD). Source and buffer are the sizer's figures in sizes.toml (source_deviation and buffer_residual), and the sum is the sizer's allotment figure for the row. Deviations are in LSB.
 
 | Corner | Source | Buffer | Sum | Schematic | Extracted | Extracted minus sum | Extracted span (V) | Extracted slope (mV/us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.064 | 0.002 | 0.065 | 0.064 | 0.070 | +0.005 | 0.7636 | 9.554 |
-| ss_cold_lv | 0.143 | 0.031 | 0.174 | 0.179 | 0.163 | -0.010 | 0.8587 | 10.745 |
-| ss_hot_lv | 0.130 | 0.012 | 0.142 | 0.153 | 0.117 | -0.025 | 0.8596 | 10.756 |
-| ff_hot_lv | 0.049 | 0.028 | 0.077 | 0.028 | 0.032 | -0.044 | 0.6843 | 8.562 |
-| ff_hot_hv | 0.039 | 0.034 | 0.073 | 0.012 | 0.021 | -0.052 | 0.6847 | 8.567 |
-| ff_cold_hv | 0.083 | 0.003 | 0.086 | 0.082 | 0.085 | -0.001 | 0.6830 | 8.546 |
-| sf_hot_hv | 0.048 | 0.012 | 0.059 | 0.037 | 0.053 | -0.007 | 0.7639 | 9.558 |
-| fs_cold_lv | 0.101 | 0.019 | 0.121 | 0.131 | 0.130 | +0.010 | 0.7631 | 9.548 |
+| tt | 0.054 | 0.002 | 0.055 | 0.058 | 0.068 | +0.012 | 0.7992 | 10.000 |
+| ss_cold_lv | 0.117 | 0.031 | 0.148 | 0.176 | 0.164 | +0.015 | 0.8989 | 11.247 |
+| ss_hot_lv | 0.115 | 0.012 | 0.126 | 0.274 | 0.167 | +0.041 | 0.9000 | 11.262 |
+| ff_hot_lv | 0.043 | 0.030 | 0.072 | 0.027 | 0.037 | -0.035 | 0.7156 | 8.953 |
+| ff_hot_hv | 0.034 | 0.036 | 0.070 | 0.007 | 0.024 | -0.046 | 0.7160 | 8.959 |
+| ff_cold_hv | 0.072 | 0.003 | 0.075 | 0.076 | 0.087 | +0.011 | 0.7146 | 8.941 |
+| sf_hot_hv | 0.040 | 0.012 | 0.052 | 0.031 | 0.050 | -0.002 | 0.7996 | 10.005 |
+| fs_cold_lv | 0.087 | 0.019 | 0.107 | 0.124 | 0.134 | +0.027 | 0.7987 | 9.993 |
 
-The row ramp_deviation (0.25 LSB at most) holds on the extracted netlist at every corner, with 0.163 LSB at ss_cold_lv as the worst. In both netlists the residual is a bow, below the line at both ends and above it in the middle. A parabola through all 1024 samples leaves at most 0.032 LSB on the extracted netlist and 0.063 LSB on the schematic, both at ss_hot_lv and code 1023. Extraction moves the figure by -0.036 to +0.016 LSB. At the slow corners the extracted ramp covers a shorter window, because of the extra capacitance on its node, and bows less. At tt, sf_hot_hv and the ff corners it bows more at the bottom of the window.
+The row ramp_deviation (0.25 LSB at most) holds on the extracted netlist at every corner, with 0.167 LSB at ss_hot_lv as the worst. The schematic misses the row at ss_hot_lv with 0.274 LSB. It lacks the wiring capacitance of the ramp node, so its ramp is 5% faster and reaches 1.30 V at that corner, where the source's cascode nears triode. The sizer's candidate runs count that capacitance, as the extraction does, and the row is held on the extracted cell.
 
-The extracted figure exceeds the sum of the allotments at tt by 0.005 LSB and at fs_cold_lv by 0.010 LSB. At fs_cold_lv the schematic exceeds the sum by the same amount, for the reasons given below. The sum is 0.2 LSB at most, and the worst extracted corner leaves 0.087 LSB to the row.
+The extracted figure exceeds the sum of the allotments by up to 0.041 LSB (ss_hot_lv). The sum is 0.148 LSB at most, and the worst extracted corner leaves 0.083 LSB to the row.
 
-At tt the fitted slope of the schematic is 10.007 mV/us, within 0.1% of I_R / C_R = 0.40 uA / 40 pF = 10.0 mV/us.
+At tt the fitted slope of the extracted cell is 10.000 mV/us, the 0.40 uA of I_R over the 40.0 pF of C_R with its wiring.
+
+The tables below, down to the integration accuracy, were made with the earlier source of L = 16 um under a cascode of L = 4 um at 0.2 V VSD, before the sizer counted the wiring capacitance, and were not made again.
 
 ### Residual against the allotments on the schematic
 
@@ -138,7 +149,7 @@ The sizer now releases each candidate from VRL onto its corner's C_R in a transi
 | sf_hot_hv | 0.024 | 0.025 | 0.015 |
 | fs_cold_lv | 0.052 | 0.057 | 0.088 |
 
-Under the transient model the sizer chooses a source of L = 16 um with a cascode of L = 4 um at 0.2 V VSD, whose worst corner is 0.143 LSB (ss_cold_lv). No candidate of the 18 stays under two thirds of the 0.15 LSB allotment, so the sizer takes the one with the lowest worst corner.
+With perimeters written all round each diffusion, as for the AMU, and with the wiring capacitance counted, the sizer chooses a source of L = 8 um with a cascode of L = 8 um at 0.175 V VSD, whose worst corner is 0.117 LSB (ss_cold_lv). No candidate of the 18 stays under two thirds of the 0.15 LSB allotment, so the sizer takes the smallest of those within 0.01 LSB of the lowest worst corner. The same source at L = 16 um gave the same figure to 0.001 LSB with 45% more gate area. Under the earlier perimeters, which left the gate edges out, the sizer had chosen L = 16 um with a cascode of L = 4 um at 0.2 V VSD (0.143 LSB).
 
 ### Integration accuracy
 
@@ -160,4 +171,4 @@ tests/faults/ramp_cascode_short.patch shorts the source cascode MCAS from drain 
 
 ## Corners outside CI
 
-`make crossings` runs the bench on the extracted cells at the 40 crossings of process (tt, ss, ff, sf, fs), VDDA (1.6 and 1.95 V), temperature (-55 and 125 C) and passives (low and high), and writes doc/reports/ramp_crossings.md with the command and the wall time. Every crossing meets the row. The worst is fs at 1.6 V and 125 C with low passives, 0.177 LSB, which no locked corner covers, and sf at 1.6 V and -55 C with low passives (0.167 LSB) also lies above the worst locked corner (0.163 LSB). At every process the low passives, 1.6 V and -55 C give the larger figures. The five crossings that equal a locked corner, and the typical corner, agree with the CI runs within 1e-4 LSB.
+`make crossings` runs the bench on the extracted cells at the 40 crossings of process (tt, ss, ff, sf, fs), VDDA (1.6 and 1.95 V), temperature (-55 and 125 C) and passives (low and high), and writes doc/reports/ramp_crossings.md with the command and the wall time. The report is from the earlier source (L = 16 um under a cascode of L = 4 um), and `make crossings` was not run again for this one. With that source every crossing met the row. The worst is fs at 1.6 V and 125 C with low passives, 0.177 LSB, which no locked corner covers, and sf at 1.6 V and -55 C with low passives (0.167 LSB) also lies above the worst locked corner (0.163 LSB). At every process the low passives, 1.6 V and -55 C give the larger figures. The five crossings that equal a locked corner, and the typical corner, agree with the CI runs within 1e-4 LSB.

@@ -118,8 +118,8 @@ The ramp generator is sized by `panramp size spec/dac10.toml` from the tt, 27 C 
 | Block | Design |
 |---|---|
 | Bias | IBIAS into a cascoded NMOS diode stack (L = 2 um, gm/ID 20). The legs that feed the ramp source are cascoded as well, so their VDS equals the diode's. |
-| Ramp source | Cascoded PMOS mirror, 2:5 from IBIAS for 0.40 uA. The reference has its own cascode on the source cascode's gate, so both mirror devices see the same VSD. The source's length, the cascode's length and its VSD are chosen among 18 candidates by the ramp deviation that each gives at every locked corner, in a transient onto that corner's C_R from VRL, sampled at every code. |
-| Ramp capacitor | 40 cap_mim_m3_1 units of 22.21 um, 40.0 pF, bottom plate on VSS |
+| Ramp source | Cascoded PMOS mirror, 2:5 from IBIAS for 0.40 uA. The reference has its own cascode on the source cascode's gate, so both mirror devices see the same VSD. The source's length, the cascode's length and its VSD are chosen among 18 candidates by the ramp deviation that each gives at every locked corner, in a transient onto that corner's C_R from VRL, sampled at every code. The chosen source has L = 8 um under a cascode of L = 8 um at 0.175 V VSD. |
+| Ramp capacitor | 40 cap_mim_m3_1 units of 21.69 um, 38.2 pF of device and 1.8 pF of the wiring that extraction finds beside the units, bottom plate on VSS |
 | Reset switch | nfet_01v8_lvt, 1/0.15 um, from the ramp node to VRL |
 | Buffer | Native nfet_03v3_nvt input pair (L = 0.8 um) into a folded cascode with PMOS cascodes whose bodies sit on their sources, an NMOS cascode mirror, a PMOS common-source output stage with an NMOS sink, and a Miller capacitor (MIM) with a res_high_po nulling resistor |
 
@@ -127,13 +127,13 @@ The sizer then simulates the whole generator at every locked corner and refuses 
 
 | Check | Limit | Worst of the locked corners |
 |---|---|---|
-| Source alone, ramp deviation | 0.15 LSB (its allotment) | 0.143 LSB (ss_cold_lv) |
-| Buffer transfer, residual against its line | 0.05 LSB (its allotment) | 0.034 LSB (ff_hot_hv) |
-| Closed-loop time constant, 10 mV step into the bus load | 15 ns | 12.3 ns (ff_hot_lv) |
+| Source alone, ramp deviation | 0.15 LSB (its allotment) | 0.117 LSB (ss_cold_lv) |
+| Buffer transfer, residual against its line | 0.05 LSB (its allotment) | 0.036 LSB (ff_hot_hv) |
+| Closed-loop time constant, 10 mV step into the bus load | 15 ns | 12.6 ns (ff_hot_lv) |
 | Phase margin of the buffer's loop | 50 degrees | 53 degrees (ss_hot_lv) |
-| Every buffer device's VDS over vdsat, bus at VRL and at 1.259 V, at the four 1.6 V corners | 20 mV | 27 mV (ff_hot_lv bus 0.337 V, M5) |
+| Every buffer device's VDS over vdsat, bus at VRL and at 1.253 V, at the four 1.6 V corners | 20 mV | 27 mV (ff_hot_lv bus 0.337 V, M5) |
 
-These figures are from `make` (`panramp size spec/dac10.toml`) on this machine. The sizer simulates each locked corner with that corner's own resistor and MIM models, because the kit's library sections load the typical ones. sizes.toml holds them for each corner, with the hand predictions: gm and ro of every device, the source's output impedance at mid-window, the buffer's DC gain, unity-gain frequency, phase margin and time constant, and the supply current (183 uA, IBIAS included). `panramp check-predictions sizes.toml` simulates the sized schematic at tt, 27 C and requires gm, ro, the source's output impedance and the buffer's DC gain to agree with the predictions within 25%. It holds the AMU op-amp to the same tolerance: gm and ro of each of its devices and its DC gain, with the op-amp alone as a follower at VREF and the gain read at 10 Hz. The AMU's switches and logic have no small-signal prediction and are left out. doc/predictions.md holds its table.
+These figures are from `panramp size spec/dac10.toml` on this machine. Each sizer holds its corner figures to one table of limits (src/size/ramp.rs and src/size/amu.rs, `limits`), judged by one function that both use, and prints the worst corner of every limit. The sizer simulates each locked corner with that corner's own resistor and MIM models, because the kit's library sections load the typical ones. sizes.toml holds them for each corner, with the hand predictions: gm and ro of every device, the source's output impedance at mid-window, the buffer's DC gain, unity-gain frequency, phase margin and time constant, and the supply current (183 uA, IBIAS included). `panramp check-predictions sizes.toml` simulates the sized schematic at tt, 27 C and requires gm, ro, the source's output impedance and the buffer's DC gain to agree with the predictions within 25%. It holds the AMU op-amp to the same tolerance: gm and ro of each of its devices and its DC gain, with the op-amp alone as a follower at VREF and the gain read at 10 Hz. The AMU's switches and logic have no small-signal prediction and are left out. doc/predictions.md holds its table.
 
 `panramp compile` draws the generator from sizes.toml with its own MOS, resistor, MIM and guard-ring generators. The transistors stand in rows of fingers, with matched pairs interdigitated or in a common centroid between dummies, and met1 trunks on the left join the rows' met2 tracks. The 40 pF ramp capacitor lies over the rows on one VSS plate. A p+ ring on VSS encloses the cell and an n+ ring on VDDA the PMOS rows. The ports are on met2 at the left edge, and RAMP at the right edge, which faces the AMU slices. doc/ramp.md describes the rows and the figures below in full.
 
@@ -141,13 +141,13 @@ These figures are from `make` (`panramp size spec/dac10.toml`) on this machine. 
 
 | Figure | Value | Run |
 |---|---|---|
-| Outline | 180.8 by 183.3 um, 33,141 um2 | `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` |
+| Outline | 370.8 by 176.9 um, 65,595 um2 | `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` |
 | DRC, LVS, pex, lef | pass | same |
-| Ramp deviation on the extracted cell, worst of the locked corners | 0.163 LSB at ss_cold_lv (row: 0.25 LSB at most) | `signoff run signoff/dac10.toml --only spec` |
-| Ramp deviation on the schematic, worst of the locked corners | 0.179 LSB at ss_cold_lv | `signoff sim signoff/dac10.toml ramp --schematic` |
-| Slope and span at tt, extracted | 9.55 mV/us, 0.764 V from code 0 to code 1023 | `signoff run signoff/dac10.toml --only spec` |
+| Ramp deviation on the extracted cell, worst of the locked corners | 0.167 LSB at ss_hot_lv (row: 0.25 LSB at most) | `signoff sim signoff/dac10.toml ramp` |
+| Ramp deviation on the schematic, worst of the locked corners | 0.274 LSB at ss_hot_lv, over the row, because the schematic lacks the node's wiring capacitance | `signoff sim signoff/dac10.toml ramp --schematic` |
+| Slope and span at tt, extracted | 10.00 mV/us, 0.7992 V from code 0 to code 1023 | `signoff sim signoff/dac10.toml ramp` |
 
-The extracted ramp is 4.5% slower than the schematic's (10.01 mV/us at tt), because Magic extracts 1.93 pF beside the MIM units on the ramp node. doc/ramp.md explains this and the per-corner figures. Outside CI, `make crossings` runs the bench at the 40 crossings of process, supply, temperature and passives that the specification's ranges allow. Every crossing meets the row, and the worst is fs at 1.6 V and 125 C with low passives, 0.177 LSB (doc/reports/ramp_crossings.md).
+Magic extracts 1.8 pF of wiring beside the MIM units on the ramp node, from the met4 top plates over the met3 bottom plate. The MIM generator states that capacitance for each unit and the sizer counts it, so the extracted ramp spans 0.800 V at tt. `make check-mim` compares the stated figure with signoff's extraction of the ramp and of the hold-capacitor array, within 10%. doc/ramp.md gives the per-corner figures. Outside CI, `make crossings` runs the bench at the 40 crossings of process, supply, temperature and passives that the specification's ranges allow. With the earlier source (L = 16 um under a cascode of L = 4 um) every crossing met the row, and the worst was fs at 1.6 V and 125 C with low passives, 0.177 LSB (doc/reports/ramp_crossings.md). It was not run again for this source.
 
 The ramp bench (benches/ramp.sp) releases the generator at cycle 0 of a frame into the full bus load, and its post line, `panramp ramp-line`, fits the line to the 1024 samples and prints ramp.deviation_lsb, span_v, code0_v and slope_mv_per_us. You can run it at one corner with `signoff sim signoff/dac10.toml ramp --corner tt`, on the extracted cell, or with `--schematic`.
 
@@ -159,7 +159,7 @@ Each channel's AMU is a flip-around hold of two capacitors of the array: one tra
 
 | Check | Limit | Worst of the locked corners |
 |---|---|---|
-| Op-amp gain over the corner's output range | 80 dB | 80.2 dB (ss_hot_lv, top of the range) |
+| Op-amp gain over the corner's output range | 80 dB | 80.4 dB (ss_hot_lv, top of the range) |
 | Op-amp unity-gain frequency into 10 pF | 2 MHz | 2.36 MHz (ff_hot_lv) |
 | Phase margin of the hold loop | 60 degrees | 61.8 degrees (ss_hot_lv) |
 | Bus-gate lag spread at ss_cold_lv | 0.05 LSB | 0.033 LSB (12/24 um gate) |

@@ -30,12 +30,12 @@ Hold capacitor 2.000 pF (4 units of 15.66 um), VREF 0.75 V, bias 1 uA, delay cha
 | MFA1P | amu | pfet_01v8 | fb_a_n | set_a | VDDA | VDDA | 2 | 0.15 | 1 |
 | MFA2N | amu | nfet_01v8 | fb_a | fb_a_n | VSS | VSS | 1 | 0.15 | 1 |
 | MFA2P | amu | pfet_01v8 | fb_a | fb_a_n | VDDA | VDDA | 2 | 0.15 | 1 |
-| MLA1N | amu | nfet_01v8 | late_a1 | fb_a | VSS | VSS | 0.42 | 1 | 1 |
-| MLA1P | amu | pfet_01v8 | late_a1 | fb_a | VDDA | VDDA | 0.42 | 1 | 1 |
-| MLA2N | amu | nfet_01v8 | late_a2 | late_a1 | VSS | VSS | 0.42 | 1 | 1 |
-| MLA2P | amu | pfet_01v8 | late_a2 | late_a1 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MLA3N | amu | nfet_01v8 | late_a_n | late_a2 | VSS | VSS | 0.42 | 1 | 1 |
-| MLA3P | amu | pfet_01v8 | late_a_n | late_a2 | VDDA | VDDA | 0.42 | 1 | 1 |
+| MLA1N | amu | nfet_01v8 | late_a1 | fb_a | VSS | VSS | 0.42 | 0.15 | 1 |
+| MLA1P | amu | pfet_01v8 | late_a1 | fb_a | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MLA2N | amu | nfet_01v8 | late_a2 | late_a1 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MLA2P | amu | pfet_01v8 | late_a2 | late_a1 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MLA3N | amu | nfet_01v8 | late_a_n | late_a2 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MLA3P | amu | pfet_01v8 | late_a_n | late_a2 | VDDA | VDDA | 0.84 | 0.15 | 1 |
 | MLA0N | amu | nfet_01v8 | late_a | late_a_n | VSS | VSS | 0.42 | 0.15 | 1 |
 | MLA0P | amu | pfet_01v8 | late_a | late_a_n | VDDA | VDDA | 0.84 | 0.15 | 1 |
 | MGANA | amu | nfet_01v8 | out_a_n | fb_a | ga_x | VSS | 0.84 | 0.15 | 1 |
@@ -50,18 +50,18 @@ Hold capacitor 2.000 pF (4 units of 15.66 um), VREF 0.75 V, bias 1 uA, delay cha
 | MTAPB | amu | pfet_01v8 | bot_a_n | late_a_n | VDDA | VDDA | 0.84 | 0.15 | 1 |
 | MBAN | amu | nfet_01v8 | bot_a | bot_a_n | VSS | VSS | 1 | 0.15 | 1 |
 | MBAP | amu | pfet_01v8 | bot_a | bot_a_n | VDDA | VDDA | 2 | 0.15 | 1 |
-| MDA1N | amu | nfet_01v8 | delay_a1 | bot_a | VSS | VSS | 0.42 | 1 | 1 |
-| MDA1P | amu | pfet_01v8 | delay_a1 | bot_a | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDA2N | amu | nfet_01v8 | delay_a2 | delay_a1 | VSS | VSS | 0.42 | 1 | 1 |
-| MDA2P | amu | pfet_01v8 | delay_a2 | delay_a1 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDA3N | amu | nfet_01v8 | delay_a3 | delay_a2 | VSS | VSS | 0.42 | 1 | 1 |
-| MDA3P | amu | pfet_01v8 | delay_a3 | delay_a2 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDA4N | amu | nfet_01v8 | delay_a4 | delay_a3 | VSS | VSS | 0.42 | 1 | 1 |
-| MDA4P | amu | pfet_01v8 | delay_a4 | delay_a3 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDA5N | amu | nfet_01v8 | delay_a5 | delay_a4 | VSS | VSS | 0.42 | 1 | 1 |
-| MDA5P | amu | pfet_01v8 | delay_a5 | delay_a4 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDA6N | amu | nfet_01v8 | delay_a6 | delay_a5 | VSS | VSS | 0.42 | 1 | 1 |
-| MDA6P | amu | pfet_01v8 | delay_a6 | delay_a5 | VDDA | VDDA | 0.42 | 1 | 1 |
+| MDA1N | amu | nfet_01v8 | delay_a1 | bot_a | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDA1P | amu | pfet_01v8 | delay_a1 | bot_a | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDA2N | amu | nfet_01v8 | delay_a2 | delay_a1 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDA2P | amu | pfet_01v8 | delay_a2 | delay_a1 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDA3N | amu | nfet_01v8 | delay_a3 | delay_a2 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDA3P | amu | pfet_01v8 | delay_a3 | delay_a2 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDA4N | amu | nfet_01v8 | delay_a4 | delay_a3 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDA4P | amu | pfet_01v8 | delay_a4 | delay_a3 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDA5N | amu | nfet_01v8 | delay_a5 | delay_a4 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDA5P | amu | pfet_01v8 | delay_a5 | delay_a4 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDA6N | amu | nfet_01v8 | delay_a6 | delay_a5 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDA6P | amu | pfet_01v8 | delay_a6 | delay_a5 | VDDA | VDDA | 0.84 | 0.15 | 1 |
 | MPANA | amu | nfet_01v8 | top_a_n | bot_a | VSS | VSS | 0.42 | 0.15 | 1 |
 | MPANB | amu | nfet_01v8 | top_a_n | delay_a6 | VSS | VSS | 0.42 | 0.15 | 1 |
 | MPAPA | amu | pfet_01v8 | pa_x | bot_a | VDDA | VDDA | 1.68 | 0.15 | 1 |
@@ -76,12 +76,12 @@ Hold capacitor 2.000 pF (4 units of 15.66 um), VREF 0.75 V, bias 1 uA, delay cha
 | MFB1P | amu | pfet_01v8 | fb_b_n | set_b | VDDA | VDDA | 2 | 0.15 | 1 |
 | MFB2N | amu | nfet_01v8 | fb_b | fb_b_n | VSS | VSS | 1 | 0.15 | 1 |
 | MFB2P | amu | pfet_01v8 | fb_b | fb_b_n | VDDA | VDDA | 2 | 0.15 | 1 |
-| MLB1N | amu | nfet_01v8 | late_b1 | fb_b | VSS | VSS | 0.42 | 1 | 1 |
-| MLB1P | amu | pfet_01v8 | late_b1 | fb_b | VDDA | VDDA | 0.42 | 1 | 1 |
-| MLB2N | amu | nfet_01v8 | late_b2 | late_b1 | VSS | VSS | 0.42 | 1 | 1 |
-| MLB2P | amu | pfet_01v8 | late_b2 | late_b1 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MLB3N | amu | nfet_01v8 | late_b_n | late_b2 | VSS | VSS | 0.42 | 1 | 1 |
-| MLB3P | amu | pfet_01v8 | late_b_n | late_b2 | VDDA | VDDA | 0.42 | 1 | 1 |
+| MLB1N | amu | nfet_01v8 | late_b1 | fb_b | VSS | VSS | 0.42 | 0.15 | 1 |
+| MLB1P | amu | pfet_01v8 | late_b1 | fb_b | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MLB2N | amu | nfet_01v8 | late_b2 | late_b1 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MLB2P | amu | pfet_01v8 | late_b2 | late_b1 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MLB3N | amu | nfet_01v8 | late_b_n | late_b2 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MLB3P | amu | pfet_01v8 | late_b_n | late_b2 | VDDA | VDDA | 0.84 | 0.15 | 1 |
 | MLB0N | amu | nfet_01v8 | late_b | late_b_n | VSS | VSS | 0.42 | 0.15 | 1 |
 | MLB0P | amu | pfet_01v8 | late_b | late_b_n | VDDA | VDDA | 0.84 | 0.15 | 1 |
 | MGBNA | amu | nfet_01v8 | out_b_n | fb_b | gb_x | VSS | 0.84 | 0.15 | 1 |
@@ -96,18 +96,18 @@ Hold capacitor 2.000 pF (4 units of 15.66 um), VREF 0.75 V, bias 1 uA, delay cha
 | MTBPB | amu | pfet_01v8 | bot_b_n | late_b_n | VDDA | VDDA | 0.84 | 0.15 | 1 |
 | MBBN | amu | nfet_01v8 | bot_b | bot_b_n | VSS | VSS | 1 | 0.15 | 1 |
 | MBBP | amu | pfet_01v8 | bot_b | bot_b_n | VDDA | VDDA | 2 | 0.15 | 1 |
-| MDB1N | amu | nfet_01v8 | delay_b1 | bot_b | VSS | VSS | 0.42 | 1 | 1 |
-| MDB1P | amu | pfet_01v8 | delay_b1 | bot_b | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDB2N | amu | nfet_01v8 | delay_b2 | delay_b1 | VSS | VSS | 0.42 | 1 | 1 |
-| MDB2P | amu | pfet_01v8 | delay_b2 | delay_b1 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDB3N | amu | nfet_01v8 | delay_b3 | delay_b2 | VSS | VSS | 0.42 | 1 | 1 |
-| MDB3P | amu | pfet_01v8 | delay_b3 | delay_b2 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDB4N | amu | nfet_01v8 | delay_b4 | delay_b3 | VSS | VSS | 0.42 | 1 | 1 |
-| MDB4P | amu | pfet_01v8 | delay_b4 | delay_b3 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDB5N | amu | nfet_01v8 | delay_b5 | delay_b4 | VSS | VSS | 0.42 | 1 | 1 |
-| MDB5P | amu | pfet_01v8 | delay_b5 | delay_b4 | VDDA | VDDA | 0.42 | 1 | 1 |
-| MDB6N | amu | nfet_01v8 | delay_b6 | delay_b5 | VSS | VSS | 0.42 | 1 | 1 |
-| MDB6P | amu | pfet_01v8 | delay_b6 | delay_b5 | VDDA | VDDA | 0.42 | 1 | 1 |
+| MDB1N | amu | nfet_01v8 | delay_b1 | bot_b | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDB1P | amu | pfet_01v8 | delay_b1 | bot_b | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDB2N | amu | nfet_01v8 | delay_b2 | delay_b1 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDB2P | amu | pfet_01v8 | delay_b2 | delay_b1 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDB3N | amu | nfet_01v8 | delay_b3 | delay_b2 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDB3P | amu | pfet_01v8 | delay_b3 | delay_b2 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDB4N | amu | nfet_01v8 | delay_b4 | delay_b3 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDB4P | amu | pfet_01v8 | delay_b4 | delay_b3 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDB5N | amu | nfet_01v8 | delay_b5 | delay_b4 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDB5P | amu | pfet_01v8 | delay_b5 | delay_b4 | VDDA | VDDA | 0.84 | 0.15 | 1 |
+| MDB6N | amu | nfet_01v8 | delay_b6 | delay_b5 | VSS | VSS | 0.42 | 0.15 | 1 |
+| MDB6P | amu | pfet_01v8 | delay_b6 | delay_b5 | VDDA | VDDA | 0.84 | 0.15 | 1 |
 | MPBNA | amu | nfet_01v8 | top_b_n | bot_b | VSS | VSS | 0.42 | 0.15 | 1 |
 | MPBNB | amu | nfet_01v8 | top_b_n | delay_b6 | VSS | VSS | 0.42 | 0.15 | 1 |
 | MPBPA | amu | pfet_01v8 | pb_x | bot_b | VDDA | VDDA | 1.68 | 0.15 | 1 |
@@ -134,8 +134,6 @@ Hold capacitor 2.000 pF (4 units of 15.66 um), VREF 0.75 V, bias 1 uA, delay cha
 | MRETI1 | amu | pfet_01v8 | inn | VDDA | VREF | VDDA | 2 | 0.5 | 1 |
 | MRETI2 | amu | pfet_01v8 | inn | VDDA | VREF | VDDA | 2 | 0.5 | 1 |
 | MRETI3 | amu | pfet_01v8 | inn | VDDA | VREF | VDDA | 2 | 0.5 | 1 |
-| MRETI4 | amu | pfet_01v8 | inn | VDDA | VREF | VDDA | 2 | 0.5 | 1 |
-| MRETI5 | amu | pfet_01v8 | inn | VDDA | VREF | VDDA | 2 | 0.5 | 1 |
 
 | Passive | Cell | Kind | Nodes | Size | Value |
 |---|---|---|---|---|---|
@@ -144,18 +142,18 @@ Hold capacitor 2.000 pF (4 units of 15.66 um), VREF 0.75 V, bias 1 uA, delay cha
 
 ## Sizer checks at the locked corners
 
-The bottom-to-top delay must exceed 1.54 ns at every corner. The gain is read with the output at the samples of codes 0 and 1023 of the corner's own ramp and at VREF.
+The bottom-to-top delay must exceed 1.66 ns at every corner. The gain is read with the output at the samples of codes 0 and 1023 of the corner's own ramp and at VREF.
 
 | Corner | Gain low/mid/top (dB) | GBW (MHz) | Loop UGF (MHz) | Phase margin (degree) | Bus-gate lag spread (LSB) | Inverting-input switch (kOhm) | Bottom delay (ns) | Bottom to top (ns) | Swap gap (ns) | Current (uA) | Droop (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 82.1/83.1/83.0 | 2.84 | 1.86 | 73 | 0.007 | 0.9 | 0.10 | 3.42 | 1.74 | 42.6 |  |
-| ss_cold_lv | 81.8/82.3/80.8 | 3.83 | 2.34 | 64 | 0.033 | 6.0 | 0.14 | 5.42 | 2.61 | 41.5 |  |
-| ss_hot_lv | 82.0/83.6/80.2 | 2.45 | 1.61 | 62 | 0.009 | 3.5 | 0.13 | 5.67 | 3.17 | 42.4 |  |
-| ff_hot_lv | 81.7/83.3/82.8 | 2.36 | 1.49 | 78 | 0.007 | 1.7 | 0.10 | 4.00 | 2.25 | 44.2 | -0.01 |
-| ff_hot_hv | 81.8/83.5/83.6 | 2.42 | 1.51 | 79 | 0.002 | 0.7 | 0.07 | 2.91 | 1.48 | 46.1 | -0.01 |
-| ff_cold_hv | 82.3/83.0/83.0 | 4.85 | 2.51 | 84 | 0.002 | 0.4 | 0.07 | 2.24 | 1.25 | 42.8 |  |
-| sf_hot_hv | 82.0/83.6/83.6 | 2.47 | 1.63 | 71 | 0.003 | 0.8 | 0.09 | 3.46 | 1.74 | 43.1 |  |
-| fs_cold_lv | 82.2/82.9/82.2 | 3.77 | 2.28 | 72 | 0.011 | 7.9 | 0.11 | 4.34 | 2.45 | 41.9 |  |
+| tt | 82.1/83.1/83.0 | 2.84 | 1.86 | 73 | 0.007 | 0.9 | 0.74 | 4.51 | 3.47 | 42.6 |  |
+| ss_cold_lv | 81.8/82.3/80.9 | 3.83 | 2.34 | 64 | 0.033 | 6.0 | 1.25 | 7.82 | 6.01 | 41.5 |  |
+| ss_hot_lv | 82.0/83.6/80.4 | 2.45 | 1.62 | 62 | 0.009 | 3.5 | 1.07 | 6.78 | 5.10 | 42.4 |  |
+| ff_hot_lv | 81.7/83.3/82.7 | 2.36 | 1.49 | 78 | 0.007 | 1.7 | 0.74 | 4.45 | 3.32 | 44.9 | -0.22 |
+| ff_hot_hv | 81.8/83.5/83.6 | 2.42 | 1.51 | 79 | 0.002 | 0.7 | 0.56 | 3.35 | 2.53 | 47.3 | +0.14 |
+| ff_cold_hv | 82.3/83.0/83.0 | 4.85 | 2.51 | 84 | 0.002 | 0.4 | 0.57 | 3.35 | 2.61 | 42.8 |  |
+| sf_hot_hv | 82.0/83.6/83.6 | 2.47 | 1.63 | 71 | 0.003 | 0.8 | 0.67 | 3.91 | 3.00 | 43.2 |  |
+| fs_cold_lv | 82.2/82.9/82.2 | 3.77 | 2.28 | 72 | 0.011 | 7.9 | 0.93 | 6.01 | 4.58 | 41.9 |  |
 
 ## Hand predictions at tt, 27 C
 
@@ -169,4 +167,4 @@ The bottom-to-top delay must exceed 1.54 ns at every corner. The gain is read wi
 | Slew rate | 2.08 V/us | min(I_tail / Cc, I_7 / C_L) |
 | Full-scale settling to half an LSB | 1.28 us | full-scale slew, then ln(span / half an LSB) closed-loop time constants of 118 ns |
 | Supply current | 41.0 uA | bias diode, tail and second stage; the drivers draw none at rest |
-| Droop over 100 us at ff, 125 C | -0.01 LSB | 100 us transient of the hold with the leakage returns, worst of the ff 125 C corners and both ends of the range |
+| Droop over 100 us at ff, 125 C | -0.22 LSB | 100 us transient of the hold with the leakage returns, worst of the ff 125 C corners and both ends of the range |

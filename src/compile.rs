@@ -4,7 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::cells::holdcaps::{self, Plan};
-use crate::cells::{amu, amu_layout, ramp, ramp_layout};
+use crate::cells::{amu, ramp};
 use crate::layout::{gds, lef};
 use crate::sequencer;
 use crate::size::sizes::Sizes;
@@ -100,7 +100,7 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
 
     // ramp generator schematic and layout
     let ramp_text = ramp::to_spice(&sizes);
-    let ramp_library = ramp_layout::layout(&sizes)?;
+    let ramp_library = ramp::layout::layout(&sizes)?;
     let mut ramp_gds = Vec::new();
     gds::to_gds(&ramp_library, ramp::CELL)?
         .write(&mut ramp_gds)
@@ -118,15 +118,15 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
 
     // AMU slice and the row of slices, schematic and layout
     let amu_text = amu::to_spice(&sizes);
-    let slice = amu_layout::slice(&sizes)?;
+    let slice = amu::layout::slice(&sizes)?;
     let amu_gds = gds_bytes_of(&slice.library, amu::CELL)?;
     let amu_lef = lef::to_text(&lef::abstract_of(&slice.library, amu::CELL)?)?;
-    let array_library = amu_layout::array(&slice, options.channels)?;
-    let array_gds = gds_bytes_of(&array_library, amu_layout::ARRAY_CELL)?;
-    let array_lef = lef::to_text(&lef::abstract_of(&array_library, amu_layout::ARRAY_CELL)?)?;
+    let array_library = amu::layout::array(&slice, options.channels)?;
+    let array_gds = gds_bytes_of(&array_library, amu::ARRAY_CELL)?;
+    let array_lef = lef::to_text(&lef::abstract_of(&array_library, amu::ARRAY_CELL)?)?;
     let array_text = amu::array_to_spice(&sizes, options.channels);
     let slice_box = slice.library.bounding_box(amu::CELL)?;
-    let array_box = array_library.bounding_box(amu_layout::ARRAY_CELL)?;
+    let array_box = array_library.bounding_box(amu::ARRAY_CELL)?;
     println!(
         "{}: {} devices, {:.1} x {:.1} um at a pitch of {:.2} um; {}: {} slices, {:.1} x {:.1} um",
         amu::CELL,
@@ -134,7 +134,7 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         slice_box.width() as f64 / 1000.0,
         slice_box.height() as f64 / 1000.0,
         slice.pitch as f64 / 1000.0,
-        amu_layout::ARRAY_CELL,
+        amu::ARRAY_CELL,
         options.channels,
         array_box.width() as f64 / 1000.0,
         array_box.height() as f64 / 1000.0
@@ -145,9 +145,9 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         Output { path: out.join("spice").join(format!("{}.spice", amu::CELL)), bytes: amu_text.into_bytes() },
         Output { path: out.join("gds").join(format!("{}.gds", amu::CELL)), bytes: amu_gds },
         Output { path: out.join("lef").join(format!("{}.lef", amu::CELL)), bytes: amu_lef.into_bytes() },
-        Output { path: out.join("spice").join(format!("{}.spice", amu_layout::ARRAY_CELL)), bytes: array_text.into_bytes() },
-        Output { path: out.join("gds").join(format!("{}.gds", amu_layout::ARRAY_CELL)), bytes: array_gds },
-        Output { path: out.join("lef").join(format!("{}.lef", amu_layout::ARRAY_CELL)), bytes: array_lef.into_bytes() },
+        Output { path: out.join("spice").join(format!("{}.spice", amu::ARRAY_CELL)), bytes: array_text.into_bytes() },
+        Output { path: out.join("gds").join(format!("{}.gds", amu::ARRAY_CELL)), bytes: array_gds },
+        Output { path: out.join("lef").join(format!("{}.lef", amu::ARRAY_CELL)), bytes: array_lef.into_bytes() },
         Output { path: out.join("spice").join(format!("{}.spice", ramp::CELL)), bytes: ramp_text.into_bytes() },
         Output { path: out.join("gds").join(format!("{}.gds", ramp::CELL)), bytes: ramp_gds },
         Output { path: out.join("lef").join(format!("{}.lef", ramp::CELL)), bytes: ramp_lef.into_bytes() },

@@ -5,7 +5,7 @@ use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
-use crate::cells::amu_layout::{self, TOP_PORTS};
+use crate::cells::amu::{self, layout::TOP_PORTS};
 use crate::layout::geometry::{Library, Nm};
 
 pub const CELL: &str = "sequencer";
@@ -37,13 +37,13 @@ pub fn port_name(phase: &str, channel: usize) -> String {
 
 /// The phase pins over the row of AMU slices' top-edge inputs, channel by channel
 pub fn phase_pins(array: &Library, channels: usize) -> Result<Vec<PhasePin>, String> {
-    let cell = array.cells.iter().find(|c| c.name == amu_layout::ARRAY_CELL).ok_or("the AMU row has no top cell")?;
-    let bbox = array.bounding_box(amu_layout::ARRAY_CELL)?;
+    let cell = array.cells.iter().find(|c| c.name == amu::ARRAY_CELL).ok_or("the AMU row has no top cell")?;
+    let bbox = array.bounding_box(amu::ARRAY_CELL)?;
     let mut pins = Vec::new();
     for channel in 0..channels {
         for phase in PHASES {
             debug_assert!(TOP_PORTS.contains(&phase));
-            let name = amu_layout::array_port(phase, channel);
+            let name = amu::array_port(phase, channel);
             let pin = cell.pins.iter().find(|p| p.name == name).ok_or_else(|| format!("the AMU row has no pin {name}"))?;
             if pin.rect.y1 != bbox.y1 {
                 return Err(format!("pin {name} of the AMU row is not on its top edge"));
@@ -314,8 +314,8 @@ mod tests {
     #[test]
     fn phase_pins_follow_the_slices() {
         let sizes = crate::size::sizes::Sizes::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/sizes.toml"))).unwrap();
-        let slice = amu_layout::slice(&sizes).unwrap();
-        let array = amu_layout::array(&slice, 3).unwrap();
+        let slice = amu::layout::slice(&sizes).unwrap();
+        let array = amu::layout::array(&slice, 3).unwrap();
         let pins = phase_pins(&array, 3).unwrap();
         assert_eq!(pins.len(), 12);
         let pitch = slice.pitch as f64 / 1000.0;

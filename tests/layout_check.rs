@@ -3,9 +3,9 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use panramp::cells::amu_layout::{self, Slice};
+use panramp::cells::amu::{self, layout::Slice};
 use panramp::cells::holdcaps::{self, Plan, PlacedUnit};
-use panramp::cells::{amu, ramp, ramp_layout};
+use panramp::cells::ramp;
 use panramp::checks::layout::{check, Report, CENTROID_TOLERANCE};
 use panramp::checks::rings::{check_rings, parse_rings, RingReport};
 use panramp::layout::geometry::{Cell, Library, Nm, Rect};
@@ -408,7 +408,7 @@ fn sizes() -> Sizes {
 
 #[test]
 fn ramp_cell_rings_pass() {
-    let library = ramp_layout::layout(&sizes()).unwrap();
+    let library = ramp::layout::layout(&sizes()).unwrap();
     let path = scratch("ramp");
     gds::write(&library, ramp::CELL, &path).unwrap();
 
@@ -427,7 +427,7 @@ fn ramp_cell_rings_pass() {
 const AMU_CHECKS: [&str; 6] = ["--ring", "p:VSS", "--ring", "n:VDDA", "--dummied", "VREF"];
 
 fn slice() -> Slice {
-    amu_layout::slice(&sizes()).unwrap()
+    amu::layout::slice(&sizes()).unwrap()
 }
 
 /// Write the library, run the command on it and return whether it passed, with its output
@@ -454,8 +454,8 @@ fn drawn_amu_slice_and_array_pass() {
     assert!(passed);
     assert!(text.contains("amu: 2 rows crossed by gates on VREF"));
 
-    let array = amu_layout::array(&slice, 3).unwrap();
-    let (passed, text) = run_command("amu_array", &array, amu_layout::ARRAY_CELL, &AMU_CHECKS);
+    let array = amu::layout::array(&slice, 3).unwrap();
+    let (passed, text) = run_command("amu_array", &array, amu::ARRAY_CELL, &AMU_CHECKS);
     assert!(passed);
     assert!(text.contains("3 p rings on VSS") && text.contains("3 n rings on VDDA"));
     assert!(text.contains("amu_array: 6 rows crossed by gates on VREF"));

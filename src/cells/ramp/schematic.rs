@@ -1,6 +1,6 @@
 //! Ramp generator schematic
 
-use super::devices::cell;
+use crate::cells::devices::cell;
 use crate::netlist::{Device as Card, Subckt};
 use crate::size::sizes::{Device, Sizes};
 

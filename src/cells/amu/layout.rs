@@ -2,8 +2,8 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use super::amu::{self, HOLD_NODE, OPAMP_CELL, OPAMP_INSTANCE, OPAMP_PORTS};
-use super::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, Parts, TAB_CLEARANCE};
+use super::schematic::{self as amu, array_port, ARRAY_CELL, HOLD_NODE, OPAMP_CELL, OPAMP_INSTANCE, OPAMP_PORTS, THROUGH};
+use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, Parts, TAB_CLEARANCE};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
 use crate::layout::mim::{self, UnitKind};
@@ -14,7 +14,6 @@ use crate::layout::rules::{self, Layer, VIA3};
 use crate::layout::vias;
 use crate::size::sizes::Sizes;
 
-pub const ARRAY_CELL: &str = "amu_array";
 /// The slice as the array places it: the AMU's shapes without its port labels, so that the
 /// channels' ports are labelled once, in the array's own cell
 pub const SLICE_CELL: &str = "amu_slice";
@@ -22,8 +21,6 @@ pub const MILLER_CAP_UNIT_CELL: &str = "amu_cc_unit";
 /// Layout-only name of OUT's stretch that carries the second stage's current
 const OUTPUT_DRIVE: &str = "out_drive";
 
-/// Ports that run straight through the slice on met2, from its left edge to its right edge
-pub const THROUGH: [&str; 5] = ["VSS", "VREF", "BUS", "BIAS", "VDDA"];
 /// Ports on the top edge, which faces the sequencer
 pub const TOP_PORTS: [&str; 5] = ["PH_CLAMP", "PH_HOLD_A", "PH_TRACK_A", "PH_TRACK_B", "OUT"];
 /// Ports on the bottom edge, which faces the hold-capacitor array
@@ -571,27 +568,6 @@ fn through_width(net: &str) -> Nm {
     }
 }
 
-/// Port of channel `k` of the array for a port of the slice
-pub fn array_port(port: &str, k: usize) -> String {
-    match port {
-        "CA_TOP" => format!("CA{k}_TOP"),
-        "CA_BOT" => format!("CA{k}_BOT"),
-        "CB_TOP" => format!("CB{k}_TOP"),
-        "CB_BOT" => format!("CB{k}_BOT"),
-        _ if THROUGH.contains(&port) => port.to_string(),
-        _ => format!("{port}{k}"),
-    }
-}
-
-/// The array's ports: the through lines, then each channel's own
-pub fn array_ports(channels: usize) -> Vec<String> {
-    let mut ports: Vec<String> = amu::PORTS.iter().filter(|p| THROUGH.contains(p)).map(|p| p.to_string()).collect();
-    for k in 0..channels {
-        ports.extend(amu::PORTS.iter().filter(|p| !THROUGH.contains(p)).map(|p| array_port(p, k)));
-    }
-    ports
-}
-
 /// A row of `channels` slices at the slice's pitch, with every channel's ports labelled in the
 /// array's cell and the through lines' pins at the left edge
 pub fn array(slice: &Slice, channels: usize) -> Result<Library, String> {
@@ -734,13 +710,5 @@ mod tests {
                 }
             }
         }
-    }
-
-    #[test]
-    fn array_ports_name_each_channel() {
-        let ports = array_ports(2);
-        assert_eq!(&ports[..5], &["VDDA", "VSS", "VREF", "BUS", "BIAS"]);
-        assert!(ports.contains(&"CA1_BOT".to_string()) && ports.contains(&"PH_TRACK_B0".to_string()) && ports.contains(&"OUT1".to_string()));
-        assert_eq!(ports.len(), 5 + 2 * 9);
     }
 }

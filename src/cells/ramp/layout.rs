@@ -2,11 +2,11 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use super::ramp::{self, BUFFER_CELL, BUFFER_PORTS, SOURCE_CELL, SOURCE_PORTS};
+use super::schematic::{self as ramp, BUFFER_CELL, BUFFER_PORTS, SOURCE_CELL, SOURCE_PORTS};
+use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, Parts, TAB_CLEARANCE};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
 use crate::layout::mim::{self, UnitKind};
-use super::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, Parts, TAB_CLEARANCE};
 use crate::layout::mos::{self, Finger, Flavour, Row, RowSpec, Segment, Track};
 use crate::layout::resistor::{self, ResistorSpec};
 use crate::layout::route::{self, Trunks};

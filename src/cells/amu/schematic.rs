@@ -1,15 +1,19 @@
 //! Analog memory unit schematic
 
-use super::devices::cell;
+use crate::cells::devices::cell;
 use crate::netlist::{Device as Card, Subckt};
 use crate::size::sizes::{Device, Sizes};
 
 pub const CELL: &str = "amu";
 pub const OPAMP_CELL: &str = "amu_opamp";
+pub const ARRAY_CELL: &str = "amu_array";
 pub const PORTS: [&str; 14] = [
     "VDDA", "VSS", "VREF", "BUS", "BIAS", "PH_TRACK_A", "PH_TRACK_B", "PH_HOLD_A", "PH_CLAMP", "CA_TOP", "CA_BOT", "CB_TOP",
     "CB_BOT", "OUT",
 ];
+/// Ports that the slices of a row share. The layout runs them straight through each slice on
+/// met2, from its left edge to its right edge
+pub const THROUGH: [&str; 5] = ["VSS", "VREF", "BUS", "BIAS", "VDDA"];
 pub const OPAMP_PORTS: [&str; 6] = ["VDDA", "VSS", "INP", "INN", "OUT", "BIAS"];
 pub const OPAMP_INSTANCE: &str = "xop";
 /// The op-amp's inverting input, which is the hold node with the bottom plate in feedback
@@ -44,14 +48,35 @@ pub fn to_spice(sizes: &Sizes) -> String {
     text
 }
 
+/// Port of channel `k` of the array for a port of the slice
+pub fn array_port(port: &str, k: usize) -> String {
+    match port {
+        "CA_TOP" => format!("CA{k}_TOP"),
+        "CA_BOT" => format!("CA{k}_BOT"),
+        "CB_TOP" => format!("CB{k}_TOP"),
+        "CB_BOT" => format!("CB{k}_BOT"),
+        _ if THROUGH.contains(&port) => port.to_string(),
+        _ => format!("{port}{k}"),
+    }
+}
+
+/// The array's ports: the shared ones, then each channel's own
+pub fn array_ports(channels: usize) -> Vec<String> {
+    let mut ports: Vec<String> = PORTS.iter().filter(|p| THROUGH.contains(p)).map(|p| p.to_string()).collect();
+    for k in 0..channels {
+        ports.extend(PORTS.iter().filter(|p| !THROUGH.contains(p)).map(|p| array_port(p, k)));
+    }
+    ports
+}
+
 /// The row of `channels` AMUs: the op-amp and the AMU, then the array that repeats the AMU
 pub fn array_schematic(sizes: &Sizes, channels: usize) -> Vec<Subckt> {
     let mut cells = schematic(sizes);
-    let mut array = Subckt::new(crate::cells::amu_layout::ARRAY_CELL, crate::cells::amu_layout::array_ports(channels));
+    let mut array = Subckt::new(ARRAY_CELL, array_ports(channels));
     for k in 0..channels {
         array.devices.push(Card {
             name: format!("xa{k}"),
-            nodes: PORTS.iter().map(|p| crate::cells::amu_layout::array_port(p, k)).collect(),
+            nodes: PORTS.iter().map(|p| array_port(p, k)).collect(),
             model: CELL.to_string(),
             params: vec![],
         });
@@ -90,4 +115,17 @@ pub fn opamp_probe(opamp: &str, device: &Device, parameter: &str) -> String {
 /// Whether a device belongs to the AMU
 pub fn is_amu(device: &Device) -> bool {
     device.cell == CELL || device.cell == OPAMP_CELL
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn array_ports_name_each_channel() {
+        let ports = array_ports(2);
+        assert_eq!(&ports[..5], &["VDDA", "VSS", "VREF", "BUS", "BIAS"]);
+        assert!(ports.contains(&"CA1_BOT".to_string()) && ports.contains(&"PH_TRACK_B0".to_string()) && ports.contains(&"OUT1".to_string()));
+        assert_eq!(ports.len(), 5 + 2 * 9);
+    }
 }

@@ -1,0 +1,6 @@
+//! Ramp generator
+
+pub mod layout;
+pub mod schematic;
+
+pub use schematic::*;

@@ -315,7 +315,7 @@ mod tests {
     fn phase_pins_follow_the_slices() {
         let sizes = crate::size::sizes::Sizes::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/sizes.toml"))).unwrap();
         let slice = amu::layout::slice(&sizes).unwrap();
-        let array = amu::layout::array(&slice, 3).unwrap();
+        let array = amu::layout::array(&slice.library, slice.pitch, 3).unwrap();
         let pins = phase_pins(&array, 3).unwrap();
         assert_eq!(pins.len(), 12);
         let pitch = slice.pitch as f64 / 1000.0;

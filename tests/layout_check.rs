@@ -454,7 +454,7 @@ fn drawn_amu_slice_and_array_pass() {
     assert!(passed);
     assert!(text.contains("amu: 2 rows crossed by gates on VREF"));
 
-    let array = amu::layout::array(&slice, 3).unwrap();
+    let array = amu::layout::array(&slice.library, slice.pitch, 3).unwrap();
     let (passed, text) = run_command("amu_array", &array, amu::ARRAY_CELL, &AMU_CHECKS);
     assert!(passed);
     assert!(text.contains("3 p rings on VSS") && text.contains("3 n rings on VDDA"));

@@ -1,5 +1,6 @@
 //! Hold-capacitor array
 
+use super::{Inputs, Views};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
 use crate::layout::mim::{self, UnitKind};
 use crate::layout::rules::{self, Layer, VIA2, VIA3, VIA4};
@@ -132,15 +133,21 @@ impl Plan {
     }
 
     pub fn ports(&self) -> Vec<String> {
-        let mut ports = Vec::new();
-        for index in 0..self.capacitors() {
-            let capacitor = Capacitor::from_index(index);
-            ports.push(capacitor.top_net());
-            ports.push(capacitor.bottom_net());
-        }
-        ports.push("VSS".to_string());
-        ports
+        ports(self.channels)
     }
+}
+
+/// The array's ports for a channel count: each capacitor's top and bottom plate, A before B of
+/// every channel, then VSS
+pub fn ports(channels: usize) -> Vec<String> {
+    let mut ports = Vec::new();
+    for index in 0..2 * channels {
+        let capacitor = Capacitor::from_index(index);
+        ports.push(capacitor.top_net());
+        ports.push(capacitor.bottom_net());
+    }
+    ports.push("VSS".to_string());
+    ports
 }
 
 /// Units of capacitor `k` fill two rows of one column and the point reflection of those two
@@ -431,6 +438,30 @@ pub fn schematic(plan: &Plan) -> Subckt {
         });
     }
     subckt
+}
+
+/// The array's views, its capacitors sized to the AMU's hold capacitance
+pub fn build(inputs: &Inputs, _built: &[Views]) -> Result<Views, String> {
+    let hold_cap = inputs.sizes.amu.as_ref().map(|a| a.hold_cap).ok_or("the sizes hold no AMU; run panramp size again")?;
+    let plan = Plan::new(inputs.channels, hold_cap)?;
+    let library = layout(&plan)?;
+    let title = format!(
+        "{CELL}: hold-capacitor array, {} channels, {UNITS_PER_CAPACITOR} units of {:.2} um a capacitor ({:.3} pF nominal)",
+        plan.channels,
+        plan.unit_side as f64 / 1000.0,
+        plan.capacitance() * 1e12
+    );
+    let bbox = library.bounding_box(CELL)?;
+    let summary = format!(
+        "{CELL}: {} channels, {} x {} active units in a dummy ring, {:.1} x {:.1} um, {:.3} pF a capacitor",
+        plan.channels,
+        plan.cols,
+        plan.rows,
+        bbox.width() as f64 / 1000.0,
+        bbox.height() as f64 / 1000.0,
+        plan.capacitance() * 1e12
+    );
+    Views::drawn(CELL, schematic(&plan).to_spice(&title), library, summary)
 }
 
 #[cfg(test)]

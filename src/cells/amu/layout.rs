@@ -568,17 +568,17 @@ fn through_width(net: &str) -> Nm {
     }
 }
 
-/// A row of `channels` slices at the slice's pitch, with every channel's ports labelled in the
-/// array's cell and the through lines' pins at the left edge
-pub fn array(slice: &Slice, channels: usize) -> Result<Library, String> {
+/// A row of `channels` slices from the slice's library at `pitch`, with every channel's ports
+/// labelled in the array's cell and the through lines' pins at the left edge
+pub fn array(slice: &Library, pitch: Nm, channels: usize) -> Result<Library, String> {
     let mut library = Library::default();
-    let amu_cell = slice.library.cell(amu::CELL).ok_or("the slice library has no AMU cell")?;
+    let amu_cell = slice.cell(amu::CELL).ok_or("the slice library has no AMU cell")?;
     let mut bare = amu_cell.clone();
     bare.name = SLICE_CELL.to_string();
     bare.pins.clear();
     let mut top = Cell::new(ARRAY_CELL);
     for k in 0..channels {
-        let dx = k as Nm * slice.pitch;
+        let dx = k as Nm * pitch;
         top.place(format!("slice_{k}"), SLICE_CELL, Transform::shift(dx, 0));
         for pin in &amu_cell.pins {
             if THROUGH.contains(&pin.name.as_str()) && k > 0 {
@@ -589,7 +589,7 @@ pub fn array(slice: &Slice, channels: usize) -> Result<Library, String> {
     }
     library.cells.push(top);
     library.cells.push(bare);
-    library.cells.extend(slice.library.cells.iter().filter(|c| c.name != amu::CELL).cloned());
+    library.cells.extend(slice.cells.iter().filter(|c| c.name != amu::CELL).cloned());
     library.move_to_origin(ARRAY_CELL)?;
     Ok(library)
 }

@@ -87,7 +87,7 @@ The hold loop's phase margin is read by double injection at the bottom plate of 
 
 ## Layout
 
-The slice is drawn by src/cells/amu_layout.rs from the same row, resistor, MIM and ring generators as the ramp generator. Its devices stand in rows, each row one diffusion wherever its nets allow, with its tap strip below, a channel of met2 tracks for the sources and drains under the diffusion and one for the gates above it. A column of met1 trunks on the left joins each net's tracks. The rows from the bottom up are:
+The slice is drawn by src/cells/amu/layout.rs from the same row, resistor, MIM and ring generators as the ramp generator. Its devices stand in rows, each row one diffusion wherever its nets allow, with its tap strip below, a channel of met2 tracks for the sources and drains under the diffusion and one for the gates above it. A column of met1 trunks on the left joins each net's tracks. The rows from the bottom up are:
 
 | Rows | Devices | Notes |
 |---|---|---|

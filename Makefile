@@ -22,7 +22,7 @@ all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
-$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/gds/sequencer.gds &: $(PANRAMP) sizes.toml $(SEQUENCER_SOURCES)
+$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/gds/sequencer.gds $(BUILD)/benches/ramp.sp &: $(PANRAMP) sizes.toml benches/ramp.sp $(SEQUENCER_SOURCES)
 	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
 
 # every cell again from the sizes as they are, without sizing again
@@ -93,7 +93,7 @@ signoff: all
 	signoff run signoff/sequencer.toml
 
 # ramp bench at every crossing of the specification's ranges, outside CI
-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds
+crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/benches/ramp.sp
 	python3 scripts/ramp_crossings.py -j $(JOBS) --out $(BUILD)/crossings --reference $(BUILD)/signoff/dac10/spec/ramp
 
 # the offset row over 500 mismatch samples at tt, outside CI

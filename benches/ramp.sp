@@ -18,7 +18,9 @@ vrst rst 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 100p} 0)
 
 xramp vdda 0 ibias vrl rst ramp ramp
 
-* bus load: every A capacitor tracks, every B capacitor is off the bus
+* bus load: every A capacitor tracks, every B capacitor is off the bus. panramp compile writes
+* this deck to build/benches/ramp.sp with the xcaps line for its channel count, and signoff runs
+* that copy.
 xcaps ramp vref vref vref ramp vref vref vref ramp vref vref vref 0 holdcaps
 cbus ramp 0 1p
 

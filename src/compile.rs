@@ -3,6 +3,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use crate::benches::{self, RAMP_BENCH};
 use crate::cells::{self, amu, holdcaps, Inputs, Views, CELLS};
 use crate::sequencer;
 use crate::size::sizes::Sizes;
@@ -75,7 +76,11 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         built.push(views);
     }
 
-    // write every view of every cell, once all are built
+    // give the ramp bench the bus load of this channel count
+    let deck = fs::read_to_string(RAMP_BENCH).map_err(|e| format!("cannot read {RAMP_BENCH}: {e}; run panramp compile in the project's folder"))?;
+    let ramp_bench = benches::ramp_bench(&deck, options.channels)?;
+
+    // write every view and the bench, once all are ready
     let out = &options.out;
     let mut outputs = Vec::new();
     for views in &built {
@@ -83,6 +88,7 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
         outputs.push(Output { path: out.join("gds").join(format!("{}.gds", views.cell)), bytes: &views.gds });
         outputs.push(Output { path: out.join("lef").join(format!("{}.lef", views.cell)), bytes: views.lef.as_bytes() });
     }
+    outputs.push(Output { path: out.join(RAMP_BENCH), bytes: ramp_bench.as_bytes() });
     let mut written = write_all(&outputs)?;
     if !options.sequencer {
         return Ok(written);

@@ -1,5 +1,6 @@
 //! panramp: sizing tool and array compiler for a shared-ramp multi-channel DAC on SKY130
 
+pub mod benches;
 pub mod cells;
 pub mod checks;
 pub mod compile;

@@ -39,6 +39,66 @@ fn compile_writes_every_view() {
 }
 
 #[test]
+fn ramp_bench_carries_the_array_of_its_channel_count() {
+    println!("check: the written ramp bench loads the bus with the holdcaps that the same run wrote");
+    let out = scratch("bench").join("build");
+    let output = compile(&out, "5");
+    assert!(output.status.success(), "{}", text(&output));
+    let spice = std::fs::read_to_string(out.join("spice/holdcaps.spice")).unwrap();
+    let header: Vec<&str> = spice
+        .lines()
+        .skip_while(|line| !line.starts_with(".subckt holdcaps "))
+        .take_while(|line| line.starts_with(".subckt") || line.starts_with('+'))
+        .flat_map(|line| line.trim_start_matches('+').split_whitespace())
+        .collect();
+    let ports = &header[2..];
+    assert_eq!(ports.len(), 4 * 5 + 1);
+
+    let deck = std::fs::read_to_string(out.join("benches/ramp.sp")).unwrap();
+    let committed = std::fs::read_to_string("benches/ramp.sp").unwrap();
+    assert_eq!(deck.lines().next(), committed.lines().next(), "the title line stays first");
+    let load: Vec<&str> = deck.lines().find(|line| line.starts_with("xcaps ")).unwrap().split_whitespace().collect();
+    assert_eq!(load.len(), ports.len() + 2);
+    for (port, node) in ports.iter().zip(&load[1..]) {
+        let on_bus = port.starts_with("CA") && port.ends_with("_TOP");
+        assert_eq!(*node, if *port == "VSS" { "0" } else if on_bus { "ramp" } else { "vref" }, "{port}");
+    }
+}
+
+#[test]
+fn bad_channels_or_bits_write_no_view_and_no_bench() {
+    let cases = [
+        ("0", "10", "--channels must be 1 to 16, not 0"),
+        ("17", "10", "--channels must be 1 to 16, not 17"),
+        ("3", "5", "--bits must be 6 to 12, not 5"),
+        ("3", "13", "--bits must be 6 to 12, not 13"),
+    ];
+    for (channels, bits, message) in cases {
+        println!("check: --channels {channels} --bits {bits} is refused");
+        let out = scratch(&format!("refused_{channels}_{bits}")).join("build");
+        let output = panramp(&["compile", "--channels", channels, "--bits", bits, "--out", out.to_str().unwrap(), "--without-sequencer"]);
+        assert_eq!(output.status.code(), Some(2), "{}", text(&output));
+        assert!(text(&output).contains(&format!("panramp compile: error: {message}")), "{}", text(&output));
+        assert!(!text(&output).contains("wrote "), "{}", text(&output));
+        assert!(!out.exists(), "--channels {channels} --bits {bits} created {}", out.display());
+    }
+}
+
+#[test]
+fn compile_without_the_ramp_bench_writes_nothing() {
+    let folder = scratch("elsewhere");
+    let sizes = Path::new(env!("CARGO_MANIFEST_DIR")).join("sizes.toml");
+    let output = Command::new(env!("CARGO_BIN_EXE_panramp"))
+        .args(["compile", "--channels", "3", "--bits", "10", "--out", "build", "--sizes", sizes.to_str().unwrap(), "--without-sequencer"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    assert_eq!(output.status.code(), Some(2));
+    assert!(text(&output).contains("cannot read benches/ramp.sp"), "{}", text(&output));
+    assert!(!folder.join("build").exists());
+}
+
+#[test]
 fn channel_count_out_of_range_writes_nothing() {
     for channels in ["0", "17"] {
         let out = scratch(&format!("channels{channels}")).join("build");
@@ -81,8 +141,10 @@ fn failed_run_keeps_the_earlier_views() {
     let out = scratch("keep").join("build");
     assert!(compile(&out, "2").status.success());
     let before = std::fs::read(out.join("gds/holdcaps.gds")).unwrap();
+    let bench = std::fs::read(out.join("benches/ramp.sp")).unwrap();
     assert!(!compile(&out, "17").status.success());
     assert_eq!(std::fs::read(out.join("gds/holdcaps.gds")).unwrap(), before);
+    assert_eq!(std::fs::read(out.join("benches/ramp.sp")).unwrap(), bench);
     let mut names: Vec<String> = std::fs::read_dir(out.join("gds")).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
     names.sort();
     assert_eq!(names, vec!["amu.gds", "amu_array.gds", "holdcaps.gds", "ramp.gds"]);

@@ -57,6 +57,8 @@ Magic extracts 1.93 pF from the ramp node to VSS beside the 40 MIM devices, most
 
 benches/ramp.sp releases the ramp generator at cycle 0 of a conversion frame into the load that the bus carries in the top, and reads the buffered ramp at the sampling instant of every code. Its post line fits the least-squares line to those 1024 samples and prints the figures that signoff reads.
 
+The committed deck carries the bus load of three channels. `panramp compile` writes build/benches/ramp.sp, the same deck with the xcaps line for its `--channels`, and signoff runs that copy. The line follows the port order of holdcaps (CA0_TOP, CA0_BOT, CB0_TOP, CB0_BOT, then the next channel, VSS last), so N channels give 4N + 1 nets.
+
 | Item | Setting |
 |---|---|
 | VDDA | the corner's supply, {vdd} |

@@ -45,11 +45,14 @@ unit-tests:
 	cargo test --release --locked
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
+# every cell is checked even after one fails, and the target fails at the end if any did
 check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/gds/amu.gds $(BUILD)/gds/amu_array.gds
-	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds
-	$(PANRAMP) check-layout $(BUILD)/gds/ramp.gds --ring p:VSS --ring n:VDDA
-	$(PANRAMP) check-layout $(BUILD)/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF
-	$(PANRAMP) check-layout $(BUILD)/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF
+	failed=""; \
+	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds || failed="$$failed holdcaps"; \
+	$(PANRAMP) check-layout $(BUILD)/gds/ramp.gds --ring p:VSS --ring n:VDDA || failed="$$failed ramp"; \
+	$(PANRAMP) check-layout $(BUILD)/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF || failed="$$failed amu"; \
+	$(PANRAMP) check-layout $(BUILD)/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF || failed="$$failed amu_array"; \
+	if [ -n "$$failed" ]; then echo "check-layout failed on:$$failed"; exit 1; fi
 
 # the sequencer's phase skew and swap order from OpenSTA at the slow and fast corners
 check-sta: $(BUILD)/gds/sequencer.gds

@@ -17,7 +17,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds |
+| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds. Every check runs even when an earlier one fails, and the target then fails and names the cells that failed |
 | `make check-predictions` | Simulates the sized ramp generator and AMU op-amp at tt, 27 C and holds the sizer's predictions to them |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
 | `make doc/amu_sizing.md` | Writes the AMU's devices, the sizer's checks at the locked corners and its hand predictions from sizes.toml |

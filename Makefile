@@ -22,7 +22,7 @@ all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
-$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/gds/sequencer.gds &: $(PANRAMP) sizes.toml $(SEQUENCER_SOURCES)
+$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/gds/sequencer.gds $(BUILD)/benches/ramp.sp &: $(PANRAMP) sizes.toml benches/ramp.sp $(SEQUENCER_SOURCES)
 	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
 
 # every cell again from the sizes as they are, without sizing again
@@ -46,11 +46,14 @@ unit-tests: sizes.toml
 	cargo test --release --locked
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
+# every cell is checked even after one fails, and the target fails at the end if any did
 check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/gds/amu.gds $(BUILD)/gds/amu_array.gds
-	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds
-	$(PANRAMP) check-layout $(BUILD)/gds/ramp.gds --ring p:VSS --ring n:VDDA
-	$(PANRAMP) check-layout $(BUILD)/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF
-	$(PANRAMP) check-layout $(BUILD)/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF
+	failed=""; \
+	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds || failed="$$failed holdcaps"; \
+	$(PANRAMP) check-layout $(BUILD)/gds/ramp.gds --ring p:VSS --ring n:VDDA || failed="$$failed ramp"; \
+	$(PANRAMP) check-layout $(BUILD)/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF || failed="$$failed amu"; \
+	$(PANRAMP) check-layout $(BUILD)/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF || failed="$$failed amu_array"; \
+	if [ -n "$$failed" ]; then echo "check-layout failed on:$$failed"; exit 1; fi
 
 # the sequencer's phase skew and swap order from OpenSTA at the slow and fast corners
 check-sta: $(BUILD)/gds/sequencer.gds
@@ -98,7 +101,7 @@ signoff: all
 	signoff run signoff/sequencer.toml
 
 # ramp bench at every crossing of the specification's ranges, outside CI
-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds
+crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/benches/ramp.sp
 	python3 scripts/ramp_crossings.py -j $(JOBS) --out $(BUILD)/crossings --reference $(BUILD)/signoff/dac10/spec/ramp
 
 # the offset row over 500 mismatch samples at tt, outside CI

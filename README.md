@@ -17,7 +17,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds |
+| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds. Every check runs even when an earlier one fails, and the target then fails and names the cells that failed |
 | `make check-predictions` | Simulates the sized ramp generator and AMU op-amp at tt, 27 C and holds the sizer's predictions to them |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
 | `make doc/amu_sizing.md` | Writes the AMU's devices, the sizer's checks at the locked corners and its hand predictions from sizes.toml |
@@ -62,7 +62,9 @@ The whole command above took 5.2 s of wall time on this 8-core machine with its 
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
-`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, and build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel. The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist.
+`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, and build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel. It also writes build/benches/ramp.sp, the ramp bench with the bus load of its channel count. The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist. It prints one line on each cell as it is built.
+
+Each cell is built by one function of its module under src/cells, from the sizes, the channel count and the views of the cells built before it (the row of AMU slices tiles the slice, and the sequencer takes the row's pins and width). The list CELLS in src/cells/mod.rs gives the order, so a new cell is one more entry there.
 
 `ramp-line` takes a waveform that ngspice wrote with wrdata (time and voltage, one pair a line), interpolates it at the sampling instant of every code, release + (first cycle + code) x period, and fits a least-squares line to those samples. It prints the figures of the ramp bench as signoff reads them: deviation_lsb (the largest distance from the line, in LSB of the ramp's own span over the codes), span_v, code0_v and slope_mv_per_us. A missing or empty file, a line that is not two numbers, a time that does not rise, or a waveform that ends before the last code's sample fails the command with no figure printed.
 
@@ -149,7 +151,7 @@ These figures are from `panramp size spec/dac10.toml` on this machine. Each size
 
 Magic extracts 1.8 pF of wiring beside the MIM units on the ramp node, from the met4 top plates over the met3 bottom plate. The MIM generator states that capacitance for each unit and the sizer counts it, so the extracted ramp spans 0.800 V at tt. `make check-mim` compares the stated figure with signoff's extraction of the ramp and of the hold-capacitor array, within 10%. doc/ramp.md gives the per-corner figures. Outside CI, `make crossings` runs the bench at the 40 crossings of process, supply, temperature and passives that the specification's ranges allow. With the earlier source (L = 16 um under a cascode of L = 4 um) every crossing met the row, and the worst was fs at 1.6 V and 125 C with low passives, 0.177 LSB (doc/reports/ramp_crossings.md). It was not run again for this source.
 
-The ramp bench (benches/ramp.sp) releases the generator at cycle 0 of a frame into the full bus load, and its post line, `panramp ramp-line`, fits the line to the 1024 samples and prints ramp.deviation_lsb, span_v, code0_v and slope_mv_per_us. You can run it at one corner with `signoff sim signoff/dac10.toml ramp --corner tt`, on the extracted cell, or with `--schematic`.
+The ramp bench (benches/ramp.sp, which signoff runs as the copy build/benches/ramp.sp that `compile` writes for its channel count) releases the generator at cycle 0 of a frame into the full bus load, and its post line, `panramp ramp-line`, fits the line to the 1024 samples and prints ramp.deviation_lsb, span_v, code0_v and slope_mv_per_us. You can run it at one corner with `signoff sim signoff/dac10.toml ramp --corner tt`, on the extracted cell, or with `--schematic`.
 
 ## Analog memory unit
 

@@ -27,8 +27,10 @@ xcaps ca0t ca0b cb0t cb0b vref vref vref vref vref vref vref vref 0 holdcaps
 xdut vdda 0 vref bus bias tracka trackb holda clamp ca0t ca0b cb0t cb0b out amu
 cload out 0 10p
 
+* A 10 ns step limit gave every printed time to the last digit of the earlier 1 ns one at all
+* eight corners, because the steps at each edge stay far below either limit.
 .options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 klu
-.tran 5p 3.05u 0 1n
+.tran 5p 3.05u 0 10n
 .csparam tsample = {tsample}
 .csparam teoc = {teoc}
 .csparam half = {vdd / 2}

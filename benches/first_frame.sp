@@ -59,8 +59,11 @@ xcaps_vdda ca_top_vdda ca_bot_vdda cb_top_vdda cb_bot_vdda 0 0 0 0 0 0 0 0 0 hol
 cload_vdda out_vdda 0 10p
 .ic v(out_vdda) = {vdd} v(cb_top_vdda) = {vdd} v(cb_bot_vdda) = 0 v(xamu_vdda.inn) = 0
 
+* A 200 ns step limit gave every figure within 0.002 LSB and 0.02 mV of the earlier 50 ns one at
+* all eight corners, with 38% fewer iterations. At 500 ns, first_error_vdda_lsb moved by 0.005 LSB
+* at ff_cold_hv, so the limit stays at 200 ns.
 .options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 klu
-.tran 1n {tstop} 0 50n
+.tran 1n {tstop} 0 200n
 
 .csparam lsb = {lsb}
 .csparam level_vss = {level_vss}

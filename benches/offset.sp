@@ -34,8 +34,10 @@ cload0 out0 0 10p
 cload1 out1 0 10p
 
 * On the extracted slices, a reltol of 1e-4 gave the same offset to 1 uV as 1e-5 in half the time.
+* A 200 ns step limit gave each of the 40 samples within 0.003 mV of the earlier 20 ns one, and the
+* 3-sigma figure within 0.001 mV.
 .options reltol = 1e-4 abstol = 1e-14 vntol = 1e-8 klu
-.tran 1n {tmeasure + 100n} 0 20n
+.tran 1n {tmeasure + 100n} 0 200n
 .csparam tmeasure = {tmeasure}
 
 .control

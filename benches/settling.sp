@@ -52,7 +52,10 @@ cload out 0 10p
 * to ground) lets the operating point converge at the cold corners without gmin, and adds about
 * 0.01 LSB of drift between the readings.
 .options reltol = 1e-6 abstol = 1e-15 vntol = 1e-9 gmin = 1e-15 rshunt = 5e13 klu
-.tran 10n {teoc3 + tsettled + 100n} 0 50n
+* A 200 ns step limit gave every figure within 0.003 LSB and 0.001 mV of the earlier 50 ns one at
+* all eight corners. meas keeps seven digits of OUT, which is about 0.0013 LSB, so the LSB figures move
+* in steps of that size.
+.tran 10n {teoc3 + tsettled + 100n} 0 200n
 .csparam teoc1 = {teoc1}
 .csparam teoc2 = {teoc2}
 .csparam teoc3 = {teoc3}

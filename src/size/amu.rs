@@ -854,8 +854,8 @@ pub fn chain_deck(corner: &Corner, library: &Path, bus_n: f64) -> String {
         writeln!(deck, "vc{suffix} c{suffix} 0 0.75\nvb{suffix} b{suffix} 0 0.75").unwrap();
     }
     // the slowest chain, twelve stages at ss, -55 C, falls 14 ns after its input: stop at 60 ns,
-    // with 20 ps steps, which moved no delay by more than 2 ps against 5 ps steps over 400 ns
-    deck.push_str(".control\ntran 5p 60n 0 20p\n");
+    // with 50 ps steps, which moved no delay by more than 4 ps against 5 ps steps over 400 ns
+    deck.push_str(".control\ntran 5p 60n 0 50p\n");
     for &stages in &DELAY_STAGES {
         writeln!(deck, "meas tran chain_{stages} when v(top_{stages}) = {} fall = 1", vdd / 2.0).unwrap();
     }

@@ -78,6 +78,8 @@ cload1 out1 0 10p
 cload2 out2 0 10p
 
 * A largest step of 500 ns gave every figure within 0.001 LSB of 50 ns at tt, in half the time.
+* At ff_cold_hv a 250 ns step moved the first-frame figures by up to 0.009 LSB and ab_steady_lsb
+* by less than 0.003 LSB, so the figures carry about 0.01 LSB of integration error there.
 .options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 klu
 .tran 1n {tstop} 0 500n
 

@@ -248,7 +248,7 @@ doc/amu_results.md holds every bench's figures at each locked corner from `signo
 
 The extracted slice still reads capacitor A about 0.05 LSB under B at every code and corner, and the first frame about 0.03 to 0.07 LSB away from later ones on the same capacitor. Both are inside their rows, and the schematic shows neither.
 
-The 40 offset samples took about 70 s of wall time with `-j 2`. `make mc-long` runs the offset bench over 500 samples: 3 sigma from -3.59 to 3.62 mV (a sigma of 1.20 mV for the difference, 0.85 mV for one channel), in 355 s of wall time with `JOBS=6` on this machine, on the slice before the first-frame mends. doc/reports/amu_crossings.md holds the benches on the extracted slice at the 40 crossings of the specification's ranges (`make amu-crossings`, 31 minutes with `-j 5`). Every row holds at every crossing: the least phase margin is 61.5 degrees at ss, 1.6 V, 125 C, first_frame 0.142 LSB at sf, 1.95 V, 125 C and ab_match 0.121 LSB at ss, 1.95 V, -55 C, all with low passives.
+The 40 offset samples take 194 core-seconds of ngspice (doc/reports/bench_speed.md). `make mc-long` runs the offset bench over 500 samples: 3 sigma from -3.59 to 3.62 mV (a sigma of 1.20 mV for the difference, 0.85 mV for one channel), in 355 s of wall time with `JOBS=6` on this machine, on the slice before the first-frame mends. doc/reports/amu_crossings.md holds the benches on the extracted slice at the 40 crossings of the specification's ranges (`make amu-crossings`, 31 minutes with `-j 5`). Every row holds at every crossing: the least phase margin is 61.5 degrees at ss, 1.6 V, 125 C, first_frame 0.142 LSB at sf, 1.95 V, 125 C and ab_match 0.121 LSB at ss, 1.95 V, -55 C, all with low passives.
 
 The figures agree with the sizer's own, which come from other decks:
 

@@ -101,18 +101,23 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
     let source_a = interleave(&centroid_pattern(reference_a.len(), mirrored_a.len()), &[('A', reference_a), ('B', mirrored_a)])?;
     let source_b = interleave(&centroid_pattern(reference_b.len(), mirrored_b.len()), &[('A', reference_b), ('B', mirrored_b)])?;
 
-    // the cascodes sit in wells on their own sources, so the source's cascode takes the
-    // middle well between two halves of the reference's
+    // the cascodes sit in wells on their own sources, so in each of their two rows the source's
+    // cascode takes the middle well between two parts of the reference's
     let reference_cascode = fingers("MP0C")?;
     let source_cascode = fingers("MCAS")?;
-    let half = reference_cascode.len().div_ceil(2);
     let reference_body = parts.body("MP0C")?;
     let source_body = parts.body("MCAS")?;
-    let cascodes = vec![
-        dummied(&reference_body, reference_cascode[..half].to_vec(), true, false),
-        Segment::new(&source_body, source_cascode),
-        dummied(&reference_body, reference_cascode[half..].to_vec(), false, true),
-    ];
+    let (reference_a, reference_b) = halves(&reference_cascode);
+    let (source_cascode_a, source_cascode_b) = halves(&source_cascode);
+    let cascode_row = |reference: Vec<Finger>, source: Vec<Finger>| {
+        let half = reference.len().div_ceil(2);
+        vec![
+            dummied(&reference_body, reference[..half].to_vec(), true, false),
+            Segment::new(&source_body, source),
+            dummied(&reference_body, reference[half..].to_vec(), false, true),
+        ]
+    };
+    let (cascodes, cascodes_b) = (cascode_row(reference_a, source_cascode_a), cascode_row(reference_b, source_cascode_b));
 
     let resistor = sizes.resistor.iter().find(|r| r.name == "RZ").ok_or("sizes.toml has no resistor RZ")?;
     let resistor = ResistorSpec {
@@ -138,7 +143,7 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
         mos("bias", parts.flavour("MTAIL")?, vec![dummied(vss, bias, true, true)]),
     ];
 
-    // PMOS cascodes of the fold and of the source in one row of wells on their own sources
+    // PMOS cascodes of the fold and half of the source's in one row of wells on their own sources
     let mut cascode_segments = vec![
         dummied(&parts.body("M5")?, fold_cascodes.0, true, false),
         dummied(&parts.body("M6")?, fold_cascodes.1, false, true),
@@ -148,6 +153,7 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
         mos("output_p", parts.flavour("MOUT")?, vec![Segment::new(vdda, output_p)]),
         mos("fold", parts.flavour("M3")?, vec![dummied(vdda, fold, true, true)]),
         mos("cascodes", Flavour::PLvt, cascode_segments),
+        mos("cascodes_b", Flavour::PLvt, cascodes_b),
         mos("source_a", parts.flavour("MP0")?, vec![dummied(vdda, source_a, true, true)]),
         mos("source_b", parts.flavour("MP0")?, vec![dummied(vdda, source_b, true, true)]),
     ];

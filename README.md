@@ -143,11 +143,11 @@ These figures are from `panramp size spec/dac10.toml` on this machine. Each size
 
 | Figure | Value | Run |
 |---|---|---|
-| Outline | 370.8 by 176.9 um, 65,595 um2 | `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` |
+| Outline | 221.5 by 192.5 um, 42,636 um2 | `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` |
 | DRC, LVS, pex, lef | pass | same |
 | Ramp deviation on the extracted cell, worst of the locked corners | 0.167 LSB at ss_hot_lv (row: 0.25 LSB at most) | `signoff sim signoff/dac10.toml ramp` |
 | Ramp deviation on the schematic, worst of the locked corners | 0.274 LSB at ss_hot_lv, over the row, because the schematic lacks the node's wiring capacitance | `signoff sim signoff/dac10.toml ramp --schematic` |
-| Slope and span at tt, extracted | 10.00 mV/us, 0.7992 V from code 0 to code 1023 | `signoff sim signoff/dac10.toml ramp` |
+| Slope and span at tt, extracted | 9.99 mV/us, 0.7986 V from code 0 to code 1023 | `signoff sim signoff/dac10.toml ramp` |
 
 Magic extracts 1.8 pF of wiring beside the MIM units on the ramp node, from the met4 top plates over the met3 bottom plate. The MIM generator states that capacitance for each unit and the sizer counts it, so the extracted ramp spans 0.800 V at tt. `make check-mim` compares the stated figure with signoff's extraction of the ramp and of the hold-capacitor array, within 10%. doc/ramp.md gives the per-corner figures. Outside CI, `make crossings` runs the bench at the 40 crossings of process, supply, temperature and passives that the specification's ranges allow. With the earlier source (L = 16 um under a cascode of L = 4 um) every crossing met the row, and the worst was fs at 1.6 V and 125 C with low passives, 0.177 LSB (doc/reports/ramp_crossings.md). It was not run again for this source.
 

@@ -33,8 +33,8 @@ layouts: $(PANRAMP)
 sizes.toml: spec/dac10.toml signoff/dac10.limits.toml tables/nfet_01v8_lvt/tt_27.csv $(PANRAMP)
 	$(PANRAMP) size spec/dac10.toml --tables tables --out sizes.toml --runs $(BUILD)/size-run -j $(JOBS)
 
-# gm/ID tables of every device, corner and temperature, made again only when their sweep changes
-tables/nfet_01v8_lvt/tt_27.csv: src/tables/mod.rs src/spice.rs | $(PANRAMP)
+# gm/ID tables of every device, corner and temperature
+tables/nfet_01v8_lvt/tt_27.csv: $(PANRAMP)
 	$(PANRAMP) tables --devices $(DEVICES) --corners $(CORNERS) --temps $(TEMPS) -j $(JOBS) --out tables --runs $(BUILD)/tables-run
 
 # the tt, 27 C tables that the tests read

@@ -205,34 +205,41 @@ fn agree(what: &str, table: f64, other: f64, tolerance: f64) {
 fn one_point_per_device_agrees_with_a_second_run_and_a_hand_calculation() {
     spice::pdk_root().expect("the cross-check needs the kit");
     let thermal = 1.380649e-23 * 300.15 / 1.602176634e-19;
-    for device in DEVICES {
-        let t = Table::load(Path::new(CASES), device, "tt", 27).unwrap();
-        let plan = PLANS.iter().find(|p| p.name == device).unwrap();
-        let length_um = plan.lengths_um[plan.lengths_um.len() / 2];
-        let (length, vds) = (length_um * 1e-6, 0.8);
-        let width = plan.width_um * 1e-6;
-        let vth = t.value(length, vds, "Vth", Against::Vgs, 0.9).unwrap();
-        let vgs = ((vth + 0.2) / 0.025).round() * 0.025;
-        println!("{device}, L = {length_um} um, VDS = {vds} V, VGS = {vgs} V (Vth {vth:.3} V)");
-        let op = operating_point(device, length_um, vds, vgs, &format!("{device}_strong"));
-        agree("ID/W", t.value(length, vds, "ID/W", Against::Vgs, vgs).unwrap(), op["id"] / width, 0.005);
-        agree("gm/W", t.value(length, vds, "gm/W", Against::Vgs, vgs).unwrap(), op["gm"] / width, 0.005);
-        agree("gds/W", t.value(length, vds, "gds/W", Against::Vgs, vgs).unwrap(), op["gds"] / width, 0.005);
-        agree("Cgg/W", t.value(length, vds, "Cgg/W", Against::Vgs, vgs).unwrap(), op["cgg"] / width, 0.005);
-        agree("Vth", t.value(length, vds, "Vth", Against::Vgs, vgs).unwrap(), op["vth"], 0.005);
+    // one thread a device, each running its own ngspice processes
+    std::thread::scope(|scope| {
+        for device in DEVICES {
+            scope.spawn(move || cross_check(device, thermal));
+        }
+    });
+}
 
-        // weak inversion: gm/ID against 1/(n Ut), with n from the swing between two operating points
-        let low = ((vth - 0.2) / 0.025).round() * 0.025;
-        let below = operating_point(device, length_um, vds, low - 0.025, &format!("{device}_below"));
-        let above = operating_point(device, length_um, vds, low + 0.025, &format!("{device}_above"));
-        let slope = (above["id"] / below["id"]).ln() / 0.05;
-        let n = 1.0 / (slope * thermal);
-        let hand = 1.0 / (n * thermal);
-        let gm_id = t.value(length, vds, "gm/ID", Against::Vgs, low).unwrap();
-        println!("  weak inversion at VGS = {low:.3} V: n = {n:.3}, 1/(n Ut) = {hand:.2} /V");
-        agree("gm/ID in weak inversion", gm_id, hand, 0.05);
-        assert!(gm_id < 1.0 / thermal && gm_id > 0.5 / thermal, "gm/ID {gm_id} is outside 1/(2 Ut) to 1/Ut");
-    }
+fn cross_check(device: &str, thermal: f64) {
+    let t = Table::load(Path::new(CASES), device, "tt", 27).unwrap();
+    let plan = PLANS.iter().find(|p| p.name == device).unwrap();
+    let length_um = plan.lengths_um[plan.lengths_um.len() / 2];
+    let (length, vds) = (length_um * 1e-6, 0.8);
+    let width = plan.width_um * 1e-6;
+    let vth = t.value(length, vds, "Vth", Against::Vgs, 0.9).unwrap();
+    let vgs = ((vth + 0.2) / 0.025).round() * 0.025;
+    println!("{device}, L = {length_um} um, VDS = {vds} V, VGS = {vgs} V (Vth {vth:.3} V)");
+    let op = operating_point(device, length_um, vds, vgs, &format!("{device}_strong"));
+    agree("ID/W", t.value(length, vds, "ID/W", Against::Vgs, vgs).unwrap(), op["id"] / width, 0.005);
+    agree("gm/W", t.value(length, vds, "gm/W", Against::Vgs, vgs).unwrap(), op["gm"] / width, 0.005);
+    agree("gds/W", t.value(length, vds, "gds/W", Against::Vgs, vgs).unwrap(), op["gds"] / width, 0.005);
+    agree("Cgg/W", t.value(length, vds, "Cgg/W", Against::Vgs, vgs).unwrap(), op["cgg"] / width, 0.005);
+    agree("Vth", t.value(length, vds, "Vth", Against::Vgs, vgs).unwrap(), op["vth"], 0.005);
+
+    // weak inversion: gm/ID against 1/(n Ut), with n from the swing between two operating points
+    let low = ((vth - 0.2) / 0.025).round() * 0.025;
+    let below = operating_point(device, length_um, vds, low - 0.025, &format!("{device}_below"));
+    let above = operating_point(device, length_um, vds, low + 0.025, &format!("{device}_above"));
+    let slope = (above["id"] / below["id"]).ln() / 0.05;
+    let n = 1.0 / (slope * thermal);
+    let hand = 1.0 / (n * thermal);
+    let gm_id = t.value(length, vds, "gm/ID", Against::Vgs, low).unwrap();
+    println!("  weak inversion at VGS = {low:.3} V: n = {n:.3}, 1/(n Ut) = {hand:.2} /V");
+    agree("gm/ID in weak inversion", gm_id, hand, 0.05);
+    assert!(gm_id < 1.0 / thermal && gm_id > 0.5 / thermal, "gm/ID {gm_id} is outside 1/(2 Ut) to 1/Ut");
 }
 
 /// The table's Cgg is the model's intrinsic cgg. An AC run of the gate also sees the overlap

@@ -3,7 +3,8 @@
 
 use std::collections::BTreeMap;
 
-use crate::layout::geometry::Nm;
+use crate::layout::geometry::{Cell, Nm, Rect};
+use crate::layout::rules::Layer;
 use crate::layout::mos::{Finger, Flavour, Segment, Track};
 use crate::layout::rules;
 use crate::size::sizes::{Device, Sizes};
@@ -183,4 +184,22 @@ mod tests {
         assert!((y - 10_000).abs() >= 160 + TAB_CLEARANCE, "{y}");
         assert!(free_y(&[(0, 100)], 50, &[50]).is_err());
     }
+}
+
+/// Join the wells of neighbouring rows that lie on one net, so that each well's taps reach the
+/// diffusion of both rows within the latch-up distance; wells on other nets must keep their spacing
+pub fn join_wells(cell: &mut Cell, wells: &[Vec<(String, Rect)>]) -> Result<(), String> {
+    for pair in wells.windows(2) {
+        for (net, below) in &pair[0] {
+            for (other, above) in &pair[1] {
+                let (x0, x1) = (below.x0.max(above.x0), below.x1.min(above.x1));
+                if net == other && x1 - x0 >= rules::NWELL_WIDTH {
+                    cell.add(Layer::Nwell, Rect::new(x0, below.y1, x1, above.y0));
+                } else if below.x0 < above.x1 && above.x0 < below.x1 && above.y0 - below.y1 < rules::NWELL_SPACE {
+                    return Err(format!("wells on {net} and {other} of neighbouring rows lie closer than the nwell spacing"));
+                }
+            }
+        }
+    }
+    Ok(())
 }

@@ -3,7 +3,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::schematic::{self as amu, array_port, ARRAY_CELL, HOLD_NODE, OPAMP_CELL, OPAMP_INSTANCE, OPAMP_PORTS, THROUGH};
-use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, Parts, TAB_CLEARANCE};
+use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, join_wells, Parts, TAB_CLEARANCE};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
 use crate::layout::mim::{self, UnitKind};
@@ -416,18 +416,7 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     trunks.reach("OUT", tie_y);
 
     // join the wells of neighbouring rows on one net
-    for pair in wells.windows(2) {
-        for (net, below) in &pair[0] {
-            for (other, above) in &pair[1] {
-                let (x0, x1) = (below.x0.max(above.x0), below.x1.min(above.x1));
-                if net == other && x1 - x0 >= rules::NWELL_WIDTH {
-                    top.add(Layer::Nwell, Rect::new(x0, below.y1, x1, above.y0));
-                } else if below.x0 < above.x1 && above.x0 < below.x1 && above.y0 - below.y1 < rules::NWELL_SPACE {
-                    return Err(format!("wells on {net} and {other} of neighbouring rows lie closer than the nwell spacing"));
-                }
-            }
-        }
-    }
+    join_wells(&mut top, &wells)?;
 
     // n+ ring on VDDA around the PMOS rows, tied where a VDDA track crosses its left side
     let n_outer = Rect::new(

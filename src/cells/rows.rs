@@ -5,7 +5,8 @@ use std::collections::BTreeMap;
 
 use crate::layout::geometry::{Cell, Nm, Rect};
 use crate::layout::rules::Layer;
-use crate::layout::mos::{Finger, Flavour, Segment, Track};
+use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
+use crate::layout::mos::{self, Finger, Flavour, Segment, Track};
 use crate::layout::rules;
 use crate::size::sizes::{Device, Sizes};
 
@@ -202,4 +203,24 @@ pub fn join_wells(cell: &mut Cell, wells: &[Vec<(String, Rect)>]) -> Result<(), 
         }
     }
     Ok(())
+}
+
+/// Kept on top of the nwell spacing between the n+ ring and the wells inside it
+pub const WELL_MARGIN: Nm = 100;
+
+/// The n+ ring on VDDA around the PMOS rows, which lie from `p_rows.0` to `p_rows.1` and end at
+/// `rows_x1`, tied to the lowest VDDA track that crosses its left side at `x0`; its outline
+pub fn pmos_ring(cell: &mut Cell, tracks: &[Track], x0: Nm, rows_x1: Nm, p_rows: (Nm, Nm)) -> Result<Rect, String> {
+    let clearance = rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH;
+    let outer = Rect::new(x0, p_rows.0 - clearance, rows_x1 + rules::NWELL_ENCLOSURE + clearance, p_rows.1 + clearance);
+    let ring = Ring::new(RingKind::N, outer, "VDDA")?;
+    cell.add_all(ring.shapes());
+    let vdda = tracks
+        .iter()
+        .filter(|t| t.net == "VDDA" && t.y > outer.y0 && t.y < outer.y1)
+        .min_by_key(|t| t.y)
+        .ok_or("no VDDA track crosses the n+ ring")?;
+    cell.add_all(ring.tie(Side::Left, vdda.y - 400, vdda.y + 400));
+    mos::shapes_via(&mut cell.shapes, outer.x0 + RING_TAP_WIDTH / 2, vdda.y);
+    Ok(outer)
 }

@@ -3,7 +3,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::schematic::{self as amu, array_port, ARRAY_CELL, HOLD_NODE, OPAMP_CELL, OPAMP_INSTANCE, OPAMP_PORTS, THROUGH};
-use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, join_wells, Parts, TAB_CLEARANCE};
+use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, join_wells, pmos_ring, Parts, WELL_MARGIN, TAB_CLEARANCE};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
 use crate::layout::mim::{self, UnitKind};
@@ -37,8 +37,6 @@ const RING_GAP: Nm = 1500;
 const UNIT_GAP: Nm = 1200;
 const STRAP_WIDTH: Nm = 2000;
 const PIN_LENGTH: Nm = 1000;
-/// Kept on top of the nwell spacing between the n+ ring and the wells inside it
-const WELL_MARGIN: Nm = 100;
 /// Width of the supply lines that run through the slice
 const THROUGH_SUPPLY_WIDTH: Nm = 1200;
 /// Devices of a side's driver chain in its first logic row
@@ -419,21 +417,7 @@ pub fn slice(sizes: &Sizes) -> Result<Slice, String> {
     join_wells(&mut top, &wells)?;
 
     // n+ ring on VDDA around the PMOS rows, tied where a VDDA track crosses its left side
-    let n_outer = Rect::new(
-        trunks.x1 + RING_GAP,
-        p_y0 - rules::NWELL_SPACE - WELL_MARGIN - rules::NWELL_ENCLOSURE - RING_TAP_WIDTH,
-        rows_x1 + rules::NWELL_ENCLOSURE + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH,
-        p_y1 + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH,
-    );
-    let n_ring = Ring::new(RingKind::N, n_outer, "VDDA")?;
-    top.add_all(n_ring.shapes());
-    let vdda_track = tracks
-        .iter()
-        .filter(|t| t.net == "VDDA" && t.y > n_outer.y0 && t.y < n_outer.y1)
-        .min_by_key(|t| t.y)
-        .ok_or("no VDDA track crosses the n+ ring")?;
-    top.add_all(n_ring.tie(Side::Left, vdda_track.y - 400, vdda_track.y + 400));
-    mos::shapes_via(&mut top.shapes, n_outer.x0 + RING_TAP_WIDTH / 2, vdda_track.y);
+    let n_outer = pmos_ring(&mut top, &tracks, trunks.x1 + RING_GAP, rows_x1, (p_y0, p_y1))?;
 
     // the Miller capacitor over the NMOS rows, on one bottom plate (OUT), top plates joined on met4
     let side = rules::on_grid((cc.unit_w_um * 1000.0).round() as Nm);

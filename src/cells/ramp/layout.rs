@@ -3,7 +3,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::schematic::{self as ramp, BUFFER_CELL, BUFFER_PORTS, SOURCE_CELL, SOURCE_PORTS};
-use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, join_wells, Parts, TAB_CLEARANCE};
+use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, join_wells, pmos_ring, Parts, WELL_MARGIN, TAB_CLEARANCE};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
 use crate::layout::mim::{self, UnitKind};
@@ -24,8 +24,6 @@ const RING_GAP: Nm = 1500;
 const UNIT_GAP: Nm = 1200;
 const STRAP_WIDTH: Nm = 2000;
 const PIN_LENGTH: Nm = 1000;
-/// Kept on top of the nwell spacing between the n+ ring and the wells inside it
-const WELL_MARGIN: Nm = 100;
 
 /// Nets of the ramp cell's own devices, with the subcells' ports replaced by the nets that
 /// they meet and their inner nets named after their instance
@@ -260,22 +258,7 @@ pub fn layout(sizes: &Sizes) -> Result<Library, String> {
     join_wells(&mut top, &wells)?;
 
     // n+ ring on VDDA around the PMOS rows, tied where a VDDA track crosses its left side
-    let n_outer = Rect::new(
-        trunks.x1 + RING_GAP,
-        p_y0 - rules::NWELL_SPACE - WELL_MARGIN - rules::NWELL_ENCLOSURE - RING_TAP_WIDTH,
-        rows_x1 + rules::NWELL_ENCLOSURE + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH,
-        p_y1 + rules::NWELL_SPACE + WELL_MARGIN + rules::NWELL_ENCLOSURE + RING_TAP_WIDTH,
-    );
-    let n_ring = Ring::new(RingKind::N, n_outer, "VDDA")?;
-    top.add_all(n_ring.shapes());
-    let vdda_track = tracks
-        .iter()
-        .filter(|t| t.net == "VDDA" && t.y > n_outer.y0 && t.y < n_outer.y1)
-        .min_by_key(|t| t.y)
-        .ok_or("no VDDA track crosses the n+ ring")?;
-    let tie_x = n_outer.x0 + RING_TAP_WIDTH / 2;
-    top.add_all(n_ring.tie(Side::Left, vdda_track.y - 400, vdda_track.y + 400));
-    mos::shapes_via(&mut top.shapes, tie_x, vdda_track.y);
+    let n_outer = pmos_ring(&mut top, &tracks, trunks.x1 + RING_GAP, rows_x1, (p_y0, p_y1))?;
 
     // capacitors over the rows: the ramp capacitor on one VSS plate from the bottom row up, the
     // Miller capacitor above it

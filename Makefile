@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 STA_CORNERS := ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef
 
-.PHONY: all layouts test unit-tests check-layout check-mim check-predictions signoff views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta
+.PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta
 
 all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
@@ -96,9 +96,17 @@ doc/sequencer_frame.svg: rtl/sequencer.sv scripts/frame_wave_tb.sv scripts/plot_
 doc/predictions.md: sizes.toml
 	$(PANRAMP) check-predictions sizes.toml --runs $(BUILD)/predictions-run --report doc/predictions.md
 
-signoff: all
+signoff: signoff-dac10 signoff-sequencer
+
+signoff-dac10: all
 	signoff run signoff/dac10.toml
+
+signoff-sequencer: all
 	signoff run signoff/sequencer.toml
+
+# the unit tests and own checks leave a core idle most of the time, so the sequencer's sign-off
+# runs beside them; they share no output, and each target's output is printed when it ends
+early-checks: unit-tests check-layout check-predictions check-sta signoff-sequencer
 
 # ramp bench at every crossing of the specification's ranges, outside CI
 crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/benches/ramp.sp
@@ -112,7 +120,9 @@ mc-long: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 amu-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 	python3 scripts/amu_crossings.py -j $(JOBS) --out $(BUILD)/amu-crossings
 
-test: all unit-tests check-layout check-predictions check-sta signoff check-mim
+test: all
+	$(MAKE) --no-print-directory -j2 --output-sync=target early-checks
+	$(MAKE) --no-print-directory signoff-dac10 check-mim
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

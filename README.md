@@ -9,7 +9,7 @@ This version builds the gm/ID tables, sizes, netlists and draws the ramp generat
 | Command | What it does |
 |---|---|
 | `make` | Builds panramp and the gm/ID tables, sizes the ramp generator and the AMU into sizes.toml, and compiles every built cell of the default 3-channel, 10-bit DAC into build/ |
-| `make test` | Runs the unit tests and the cross-checks, the layout check, the prediction check, the sequencer's STA check, `signoff run signoff/dac10.toml` and `signoff run signoff/sequencer.toml`, then prints signoff/pending |
+| `make test` | Runs the unit tests and the cross-checks, the layout check, the prediction check and the sequencer's STA check beside `signoff run signoff/sequencer.toml` (two at a time, each target's output printed when it ends), then `signoff run signoff/dac10.toml` and the MIM check, and prints signoff/pending. The sizer test reads the sizes that `make` wrote, so CI sizes once |
 
 The project needs `signoff`, the sign-off command of this machine, to judge what it builds. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending.
 
@@ -18,6 +18,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds. Every check runs even when an earlier one fails, and the target then fails and names the cells that failed |
+| `make check-mim` | Compares the wiring capacitance that signoff's extraction finds between the plates of the ramp capacitor and of a hold capacitor (build/signoff/dac10/netlists) with the MIM generator's stated figure, within 10% |
 | `make check-predictions` | Simulates the sized ramp generator and AMU op-amp at tt, 27 C and holds the sizer's predictions to them |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
 | `make doc/amu_sizing.md` | Writes the AMU's devices, the sizer's checks at the locked corners and its hand predictions from sizes.toml |

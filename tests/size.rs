@@ -140,17 +140,8 @@ fn sizer_meets_r1_and_r8_and_its_hand_figures_hold() {
         assert!(failures.is_empty(), "{failures:?}");
     }
     let ramp_limits = ramp::limits(&spec);
-    for (k, corner) in spec.corners.iter().enumerate() {
-        let mut figures = vec![
-            ("residual_lsb", sizes.buffer_residual[k].value),
-            ("phase_margin", sizes.buffer_phase_margin[k].value),
-            ("tau", sizes.buffer_tau[k].value),
-            ("source_deviation", sizes.source_deviation[k].value),
-        ];
-        let margins: Vec<f64> = sizes.buffer_saturation.iter().filter(|f| f.corner.starts_with(&format!("{} ", corner.name))).map(|f| f.value).collect();
-        for (key, margin) in ["saturation_low", "saturation_high"].iter().zip(&margins) {
-            figures.push((key, *margin));
-        }
+    for corner in &spec.corners {
+        let figures = ramp::figures(&sizes, &corner.name);
         let failures = judge(&ramp_limits, &corner.name, &figures).unwrap();
         assert!(failures.is_empty(), "{failures:?}");
     }
@@ -263,4 +254,22 @@ fn every_sizer_limit_refuses_a_figure_just_past_it() {
         }
         println!("{label}: {} limits, each refused just past its bound at every corner that holds it", limits.len());
     }
+}
+
+/// A ramp figure that the sizes lack is refused by name, and the margins keep their order
+#[test]
+fn ramp_figures_come_from_the_sizes_by_corner() {
+    let spec = spec();
+    let (_, mut sizes) = made_sizes();
+    let limits = ramp::limits(&spec);
+    let figures = ramp::figures(&sizes, "ff_hot_lv");
+    let low = sizes.buffer_saturation.iter().find(|f| f.corner.starts_with("ff_hot_lv bus 0.337")).unwrap().value;
+    assert!(figures.contains(&("saturation_low", low)), "{figures:?}");
+    assert_eq!(figures.len(), 6);
+    assert_eq!(ramp::figures(&sizes, "tt").len(), 4, "no margins at 1.8 V");
+    sizes.buffer_tau.retain(|f| f.corner != "ss_hot_lv");
+    let error = judge(&limits, "ss_hot_lv", &ramp::figures(&sizes, "ss_hot_lv")).unwrap_err();
+    println!("{error}");
+    assert!(error.contains("tau"));
+    assert!(judge(&limits, "tt", &ramp::figures(&sizes, "tt")).unwrap().is_empty());
 }

@@ -197,8 +197,6 @@ pub fn source_candidates(tables: &mut Tables, spec: &Spec, vdda: f64, mid: f64) 
     Ok(candidates)
 }
 
-
-
 /// Time from the operating point to the ramp's release in the transient runs
 pub const RAMP_RELEASE: f64 = 1e-6;
 
@@ -630,7 +628,6 @@ pub struct CornerResult {
     pub gbw: f64,
 }
 
-
 /// Largest distance of the bus from its least-squares line over the window, in LSB of the window
 pub fn residual_lsb(rows: &[Vec<f64>], window: (f64, f64), codes: u32) -> Result<f64, String> {
     let inside: Vec<&Vec<f64>> = rows.iter().filter(|r| r[0] >= window.0 - 1e-9 && r[0] <= window.1 + 1e-9).collect();
@@ -816,9 +813,8 @@ pub fn run(options: &Options) -> Result<(Sizes, Vec<String>), String> {
         corner_checks(&sizes, &spec, corner, &options.runs, top)
     });
     let limits = limits(&spec);
-    let mut judged = Vec::new();
     let mut typical_loop = None;
-    for ((corner, result), deviation) in spec.corners.iter().zip(results).zip(&sizes.source_deviation) {
+    for (corner, result) in spec.corners.iter().zip(results) {
         let CornerResult { tau, margins, residual_lsb, phase_margin, gain, gbw } = result?;
         if corner.name == typical.name {
             typical_loop = Some((gain, gbw, phase_margin));
@@ -826,13 +822,11 @@ pub fn run(options: &Options) -> Result<(Sizes, Vec<String>), String> {
         sizes.buffer_residual.push(CornerFigure { corner: corner.name.clone(), value: residual_lsb, unit: "LSB".into(), note: "DC transfer against its line over the corner's window".into() });
         sizes.buffer_phase_margin.push(CornerFigure { corner: corner.name.clone(), value: phase_margin, unit: "degree".into(), note: "loop of the buffer alone into the bus load".into() });
         sizes.buffer_tau.push(CornerFigure { corner: corner.name.clone(), value: tau, unit: "s".into(), note: format!("{} mV step into {:.2} pF", TAU_STEP * 1e3, corner_load(&spec, corner) * 1e12) });
-        let mut figures = vec![("residual_lsb", residual_lsb), ("phase_margin", phase_margin), ("tau", tau), ("source_deviation", deviation.value)];
-        for ((condition, margin, device), key) in margins.into_iter().zip(["saturation_low", "saturation_high"]) {
-            figures.push((key, margin));
+        for (condition, margin, device) in margins {
             sizes.buffer_saturation.push(CornerFigure { corner: condition, value: margin, unit: "V".into(), note: format!("least margin, in {device}") });
         }
-        judged.push((corner.name.clone(), figures));
     }
+    let judged: Vec<(String, Vec<(&str, f64)>)> = spec.corners.iter().map(|c| (c.name.clone(), figures(&sizes, &c.name))).collect();
     let mut failures = Vec::new();
     for (corner, figures) in &judged {
         failures.extend(judge(&limits, corner, figures)?);
@@ -878,6 +872,26 @@ pub fn limits(spec: &Spec) -> Vec<Limit> {
         at_low(Limit::new("saturation_low", "least saturation margin with the bus at VRL", Bound::AtLeast(SATURATION_MARGIN), "mV", 1e3, 0)),
         at_low(Limit::new("saturation_high", "least saturation margin at the ramp's top", Bound::AtLeast(SATURATION_MARGIN), "mV", 1e3, 0)),
     ]
+}
+
+/// A corner's figures in the sizes under the names that the limits use; a figure that the sizes
+/// lack is left out, so that judging it fails with its name
+pub fn figures(sizes: &Sizes, corner: &str) -> Vec<(&'static str, f64)> {
+    let at = |list: &[CornerFigure]| list.iter().find(|f| f.corner == corner).map(|f| f.value);
+    let mut figures: Vec<(&'static str, f64)> = [
+        ("source_deviation", at(&sizes.source_deviation)),
+        ("residual_lsb", at(&sizes.buffer_residual)),
+        ("phase_margin", at(&sizes.buffer_phase_margin)),
+        ("tau", at(&sizes.buffer_tau)),
+    ]
+    .into_iter()
+    .filter_map(|(key, value)| value.map(|v| (key, v)))
+    .collect();
+    // the margins with the bus at VRL and then at the ramp's top
+    let prefix = format!("{corner} bus ");
+    let margins = sizes.buffer_saturation.iter().filter(|f| f.corner.starts_with(&prefix));
+    figures.extend(["saturation_low", "saturation_high"].into_iter().zip(margins.map(|f| f.value)));
+    figures
 }
 
 /// Least phase margin of the buffer's loop at any corner

@@ -4,7 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::benches::{self, RAMP_BENCH};
-use crate::cells::{self, amu, holdcaps, Inputs, Views, CELLS};
+use crate::cells::{self, amu, holdcaps, top, Inputs, Views, CELLS};
 use crate::sequencer;
 use crate::size::sizes::Sizes;
 
@@ -106,6 +106,21 @@ pub fn compile(options: &Options) -> Result<Vec<PathBuf>, String> {
     };
     flow.harden()?;
     written.push(out.join("gds").join(format!("{}.gds", sequencer::CELL)));
+
+    // the top, from the analog cells and the sequencer's views
+    let sequencer_views = top::SequencerViews {
+        gds: &out.join("gds").join(format!("{}.gds", sequencer::CELL)),
+        lef: &out.join("lef").join(format!("{}.lef", sequencer::CELL)),
+        spice: &out.join("spice").join(format!("{}.spice", sequencer::CELL)),
+    };
+    let views = top::build(&inputs, options.bits, &built, &sequencer_views)?;
+    println!("{}", views.summary);
+    let outputs = [
+        Output { path: out.join("spice").join(format!("{}.spice", views.cell)), bytes: views.spice.as_bytes() },
+        Output { path: out.join("gds").join(format!("{}.gds", views.cell)), bytes: &views.gds },
+        Output { path: out.join("lef").join(format!("{}.lef", views.cell)), bytes: views.lef.as_bytes() },
+    ];
+    written.extend(write_all(&outputs)?);
     Ok(written)
 }
 

@@ -11,6 +11,7 @@ pub mod devices;
 pub mod holdcaps;
 pub mod ramp;
 pub mod rows;
+pub mod top;
 
 /// What every cell is built from
 pub struct Inputs<'a> {

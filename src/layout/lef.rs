@@ -29,15 +29,7 @@ fn layer_geometries(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-/// An abstract of `top`: its outline from the origin, every pin, and every other metal as OBS
-pub fn abstract_of(library: &Library, top: &str) -> Result<LefLibrary, String> {
-    let cell = library.cell(top).ok_or_else(|| format!("no cell {top}"))?;
-    let bbox = library.bounding_box(top)?;
-    if bbox.x0 != 0 || bbox.y0 != 0 {
-        return Err(format!("cell {top} does not start at the origin"));
-    }
-    let shapes = library.flatten(top)?;
-
+fn pins_of(cell: &crate::layout::geometry::Cell) -> Vec<LefPin> {
     let mut pins: Vec<LefPin> = Vec::new();
     for pin in &cell.pins {
         let port = LefPort { class: None, layers: vec![layer_geometries(pin.layer, &[pin.rect])] };
@@ -53,7 +45,36 @@ pub fn abstract_of(library: &Library, top: &str) -> Result<LefLibrary, String> {
             }
         }
     }
+    pins
+}
 
+fn library_of(top: &str, width: Nm, height: Nm, pins: Vec<LefPin>, obs: Vec<LefLayerGeometries>) -> Result<LefLibrary, String> {
+    let mut lef_macro = LefMacro::new(top);
+    lef_macro.class = Some(LefMacroClass::Block { tp: None });
+    lef_macro.foreign = Some(LefForeign { cell_name: top.to_string(), pt: None, orient: Default::default() });
+    lef_macro.origin = Some(LefPoint::new(um(0), um(0)));
+    lef_macro.size = Some((um(width), um(height)));
+    lef_macro.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    lef_macro.pins = pins;
+    lef_macro.obs = obs;
+
+    let mut lef = LefLibrary::new();
+    lef.version = Some(LefDecimal::new(58, 1));
+    lef.bus_bit_chars = Some(('[', ']'));
+    lef.divider_char = Some('/');
+    lef.units = Some(LefUnits { database_microns: Some(lef21::LefDbuPerMicron::try_new(LefDecimal::new(1000, 0)).map_err(|e| format!("{e:?}"))?), ..Default::default() });
+    lef.macros.push(lef_macro);
+    Ok(lef)
+}
+
+/// An abstract of `top`: its outline from the origin, every pin, and every other metal as OBS
+pub fn abstract_of(library: &Library, top: &str) -> Result<LefLibrary, String> {
+    let cell = library.cell(top).ok_or_else(|| format!("no cell {top}"))?;
+    let bbox = library.bounding_box(top)?;
+    if bbox.x0 != 0 || bbox.y0 != 0 {
+        return Err(format!("cell {top} does not start at the origin"));
+    }
+    let shapes = library.flatten(top)?;
     let mut obs = Vec::new();
     for layer in Layer::ALL.into_iter().filter(|l| l.is_metal()) {
         let rects: Vec<Rect> = shapes
@@ -66,23 +87,33 @@ pub fn abstract_of(library: &Library, top: &str) -> Result<LefLibrary, String> {
             obs.push(layer_geometries(layer, &rects));
         }
     }
+    library_of(top, bbox.x1, bbox.y1, pins_of(cell), obs)
+}
 
-    let mut lef_macro = LefMacro::new(top);
-    lef_macro.class = Some(LefMacroClass::Block { tp: None });
-    lef_macro.foreign = Some(LefForeign { cell_name: top.to_string(), pt: None, orient: Default::default() });
-    lef_macro.origin = Some(LefPoint::new(um(0), um(0)));
-    lef_macro.size = Some((um(bbox.x1), um(bbox.y1)));
-    lef_macro.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
-    lef_macro.pins = pins;
-    lef_macro.obs = obs;
-
-    let mut lef = LefLibrary::new();
-    lef.version = Some(LefDecimal::new(58, 1));
-    lef.bus_bit_chars = Some(('[', ']'));
-    lef.divider_char = Some('/');
-    lef.units = Some(LefUnits { database_microns: Some(lef21::LefDbuPerMicron::try_new(LefDecimal::new(1000, 0)).map_err(|e| format!("{e:?}"))?), ..Default::default() });
-    lef.macros.push(lef_macro);
-    Ok(lef)
+/// An abstract of a block too large to list shape by shape: its outline, its pins, and every
+/// metal layer obstructed over the outline shrunk by `inset`. The pins must reach the edge and
+/// lie deeper than `inset`, so that every metal is under a pin or the obstruction
+pub fn block_abstract(library: &Library, top: &str, outline: &Rect, inset: Nm) -> Result<LefLibrary, String> {
+    let cell = library.cell(top).ok_or_else(|| format!("no cell {top}"))?;
+    if outline.x0 != 0 || outline.y0 != 0 {
+        return Err(format!("the outline of {top} does not start at the origin"));
+    }
+    let keep_out = outline.grow(-inset);
+    for pin in &cell.pins {
+        let sideways = pin.rect.x0 == outline.x0 || pin.rect.x1 == outline.x1;
+        let upright = pin.rect.y0 == outline.y0 || pin.rect.y1 == outline.y1;
+        let on_edge = sideways || upright;
+        let deep = (sideways && pin.rect.width() > inset) || (upright && pin.rect.height() > inset);
+        if !outline.contains(&pin.rect) || !on_edge || !deep {
+            return Err(format!("pin {} of {top} does not reach {inset} nm in from the edge", pin.name));
+        }
+    }
+    let obs = Layer::ALL.into_iter().filter(|l| l.is_metal()).map(|layer| layer_geometries(layer, &[keep_out])).collect();
+    let mut pins = pins_of(cell);
+    for pin in pins.iter_mut().filter(|p| p.name.starts_with("VDD")) {
+        pin.use_ = Some(LefPinUse::Power);
+    }
+    library_of(top, outline.x1, outline.y1, pins, obs)
 }
 
 /// The abstract as LEF text, with a comment that says what wrote it

@@ -3,7 +3,7 @@
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsArrayRef, GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 use super::geometry::{Library, Nm, Orient, Rect, Shape};
 use super::rules::{Layer, DATATYPE_DRAWING, DATATYPE_LABEL, DATATYPE_PIN};
@@ -86,12 +86,31 @@ pub struct Label {
     pub y: Nm,
 }
 
+/// One placement of a watched cell, with the extent of what it draws in the top's coordinates
+#[derive(Clone, Debug, PartialEq)]
+pub struct Placed {
+    pub cell: String,
+    pub extent: Rect,
+}
+
+/// Cells whose placements are noted as the top is read
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Watch {
+    /// Flattened with the rest, each placement taking the extent of its flattened shapes
+    pub flattened: Vec<String>,
+    /// Left unflattened, each placement taking the extent of every boundary, path and box that
+    /// the cell and its subcells draw, on any layer and of any outline
+    pub boxed: Vec<String>,
+}
+
 /// One cell's drawing layers and labels, flattened
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct FlatLayout {
     pub cell: String,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
+    /// Placements of the watched cells, in the order read
+    pub placed: Vec<Placed>,
 }
 
 /// Integer rotation and reflection matrix with a shift, for cells placed at right angles
@@ -109,6 +128,12 @@ impl Placement {
 
     fn point(&self, x: i64, y: i64) -> (i64, i64) {
         (self.m[0][0] * x + self.m[0][1] * y + self.dx, self.m[1][0] * x + self.m[1][1] * y + self.dy)
+    }
+
+    fn rect(&self, rect: &Rect) -> Rect {
+        let (xa, ya) = self.point(rect.x0, rect.y0);
+        let (xb, yb) = self.point(rect.x1, rect.y1);
+        Rect::new(xa, ya, xb, yb)
     }
 
     fn after(&self, inner: &Placement) -> Placement {
@@ -177,8 +202,41 @@ fn rect_of(xy: &[GdsPoint]) -> Option<Rect> {
     Some(Rect::new(x0, y0, x1, y1))
 }
 
+/// Bounding box of a list of points
+fn points_box(xy: &[GdsPoint]) -> Option<Rect> {
+    let first = xy.first()?;
+    let start = Rect::new(first.x as i64, first.y as i64, first.x as i64, first.y as i64);
+    Some(xy.iter().fold(start, |b, p| b.union(&Rect::new(p.x as i64, p.y as i64, p.x as i64, p.y as i64))))
+}
+
+/// Origin of every element of an array placement
+fn array_points(a: &GdsArrayRef) -> Result<Vec<GdsPoint>, String> {
+    let (cols, rows) = (a.cols as i64, a.rows as i64);
+    if cols < 1 || rows < 1 {
+        return Err(format!("array of {} by {} cells", a.cols, a.rows));
+    }
+    let origin = (a.xy[0].x as i64, a.xy[0].y as i64);
+    let col_step = ((a.xy[1].x as i64 - origin.0) / cols, (a.xy[1].y as i64 - origin.1) / cols);
+    let row_step = ((a.xy[2].x as i64 - origin.0) / rows, (a.xy[2].y as i64 - origin.1) / rows);
+    let mut points = Vec::new();
+    for i in 0..cols {
+        for j in 0..rows {
+            let x = origin.0 + i * col_step.0 + j * row_step.0;
+            let y = origin.1 + i * col_step.1 + j * row_step.1;
+            points.push(GdsPoint::new(x as i32, y as i32));
+        }
+    }
+    Ok(points)
+}
+
 /// Read a GDS file and flatten one cell, or the only top cell where `cell` is None
 pub fn read_flat(path: &Path, cell: Option<&str>) -> Result<FlatLayout, String> {
+    read_watching(path, cell, &Watch::default())
+}
+
+/// Read and flatten as `read_flat` does, noting the placements of the watched cells and leaving
+/// the boxed ones unflattened
+pub fn read_watching(path: &Path, cell: Option<&str>, watch: &Watch) -> Result<FlatLayout, String> {
     if !path.is_file() {
         return Err(format!("{}: no such GDS file", path.display()));
     }
@@ -209,76 +267,138 @@ pub fn read_flat(path: &Path, cell: Option<&str>) -> Result<FlatLayout, String> 
             }
         }
     };
+    if watch.boxed.contains(&top) {
+        return Err(format!("{}: the top cell {top} cannot be left unread", path.display()));
+    }
     let mut flat = FlatLayout { cell: top.clone(), ..FlatLayout::default() };
-    flatten(&structs, &top, &Placement::identity(), &mut flat, 0)?;
+    let mut reader = Reader { structs, watch, extents: HashMap::new() };
+    reader.flatten(&top, &Placement::identity(), &mut flat, 0)?;
     Ok(flat)
 }
 
-fn flatten(
-    structs: &HashMap<&str, &GdsStruct>,
-    name: &str,
-    at: &Placement,
-    flat: &mut FlatLayout,
-    depth: usize,
-) -> Result<(), String> {
-    if depth > 32 {
-        return Err(format!("cell {name} is nested more than 32 deep"));
+struct Reader<'a> {
+    structs: HashMap<&'a str, &'a GdsStruct>,
+    watch: &'a Watch,
+    /// Extents of the boxed cells and their subcells, once found
+    extents: HashMap<String, Option<Rect>>,
+}
+
+impl<'a> Reader<'a> {
+    fn structure(&self, name: &str) -> Result<&'a GdsStruct, String> {
+        self.structs.get(name).copied().ok_or_else(|| format!("cell {name} is placed but not in the file"))
     }
-    let structure = structs.get(name).ok_or_else(|| format!("cell {name} is placed but not in the file"))?;
-    for element in &structure.elems {
-        match element {
-            GdsElement::GdsBoundary(b) => {
-                let layer = match Layer::from_gds(b.layer, b.datatype) {
-                    Some(layer) => layer,
-                    None => continue,
-                };
-                let rect = rect_of(&b.xy).ok_or_else(|| {
-                    format!("cell {name}: a {layer:?} boundary is not a rectangle, which this reader does not take")
-                })?;
-                let (xa, ya) = at.point(rect.x0, rect.y0);
-                let (xb, yb) = at.point(rect.x1, rect.y1);
-                flat.shapes.push(Shape { layer, rect: Rect::new(xa, ya, xb, yb) });
+
+    /// Flatten one placement of a cell, or only note its extent where the cell is boxed
+    fn place(&mut self, name: &str, at: &Placement, flat: &mut FlatLayout, depth: usize) -> Result<(), String> {
+        if self.watch.boxed.iter().any(|b| b == name) {
+            let extent = self.extent(name, depth)?.ok_or_else(|| format!("cell {name} draws nothing, so it has no extent"))?;
+            flat.placed.push(Placed { cell: name.to_string(), extent: at.rect(&extent) });
+            return Ok(());
+        }
+        let first = flat.shapes.len();
+        self.flatten(name, at, flat, depth)?;
+        if self.watch.flattened.iter().any(|w| w == name) {
+            let extent = flat.shapes[first..]
+                .iter()
+                .map(|s| s.rect)
+                .reduce(|a, b| a.union(&b))
+                .ok_or_else(|| format!("cell {name} draws nothing on a layer that this reader knows, so it has no extent"))?;
+            flat.placed.push(Placed { cell: name.to_string(), extent });
+        }
+        Ok(())
+    }
+
+    /// Extent of a cell's boundaries, paths and boxes and those of its subcells, on every layer
+    fn extent(&mut self, name: &str, depth: usize) -> Result<Option<Rect>, String> {
+        if let Some(known) = self.extents.get(name) {
+            return Ok(*known);
+        }
+        if depth > 32 {
+            return Err(format!("cell {name} is nested more than 32 deep"));
+        }
+        let structure = self.structure(name)?;
+        let mut extent: Option<Rect> = None;
+        let mut add = |rect: Option<Rect>| {
+            if let Some(rect) = rect {
+                extent = Some(extent.map_or(rect, |e| e.union(&rect)));
             }
-            GdsElement::GdsTextElem(t) => {
-                if t.texttype != DATATYPE_PIN && t.texttype != DATATYPE_LABEL && t.texttype != DATATYPE_DRAWING {
-                    continue;
+        };
+        for element in &structure.elems {
+            match element {
+                GdsElement::GdsBoundary(b) => add(points_box(&b.xy)),
+                GdsElement::GdsBox(b) => add(points_box(&b.xy)),
+                GdsElement::GdsPath(p) => {
+                    // grow by half the width and the longer extension, which covers every end style
+                    let half = p.width.unwrap_or(0).unsigned_abs() as Nm / 2;
+                    let extension = p.begin_extn.unwrap_or(0).max(p.end_extn.unwrap_or(0)).max(0) as Nm;
+                    add(points_box(&p.xy).map(|b| b.grow(half + extension)));
                 }
-                if let Some(layer) = Layer::metal_from_gds_number(t.layer) {
-                    let (x, y) = at.point(t.xy.x as i64, t.xy.y as i64);
-                    flat.labels.push(Label { text: t.string.clone(), layer, x, y });
+                GdsElement::GdsStructRef(r) => {
+                    let at = Placement::from_gds(&r.xy, &r.strans).map_err(|e| format!("cell {name}: {e}"))?;
+                    add(self.extent(&r.name, depth + 1)?.map(|inner| at.rect(&inner)));
                 }
-            }
-            GdsElement::GdsStructRef(r) => {
-                let inner = Placement::from_gds(&r.xy, &r.strans).map_err(|e| format!("cell {name}: {e}"))?;
-                flatten(structs, &r.name, &at.after(&inner), flat, depth + 1)?;
-            }
-            GdsElement::GdsArrayRef(a) => {
-                let (cols, rows) = (a.cols as i64, a.rows as i64);
-                if cols < 1 || rows < 1 {
-                    return Err(format!("cell {name}: array of {} by {} cells", a.cols, a.rows));
-                }
-                let origin = (a.xy[0].x as i64, a.xy[0].y as i64);
-                let col_step = ((a.xy[1].x as i64 - origin.0) / cols, (a.xy[1].y as i64 - origin.1) / cols);
-                let row_step = ((a.xy[2].x as i64 - origin.0) / rows, (a.xy[2].y as i64 - origin.1) / rows);
-                for i in 0..cols {
-                    for j in 0..rows {
-                        let x = origin.0 + i * col_step.0 + j * row_step.0;
-                        let y = origin.1 + i * col_step.1 + j * row_step.1;
-                        let point = GdsPoint::new(x as i32, y as i32);
-                        let inner = Placement::from_gds(&point, &a.strans).map_err(|e| format!("cell {name}: {e}"))?;
-                        flatten(structs, &a.name, &at.after(&inner), flat, depth + 1)?;
+                GdsElement::GdsArrayRef(a) => {
+                    let inner = self.extent(&a.name, depth + 1)?;
+                    for point in array_points(a).map_err(|e| format!("cell {name}: {e}"))? {
+                        let at = Placement::from_gds(&point, &a.strans).map_err(|e| format!("cell {name}: {e}"))?;
+                        add(inner.map(|inner| at.rect(&inner)));
                     }
                 }
+                _ => {}
             }
-            GdsElement::GdsPath(p) => {
-                if Layer::from_gds(p.layer, p.datatype).is_some() {
-                    return Err(format!("cell {name}: paths are not read; draw rectangles"));
-                }
-            }
-            _ => {}
         }
+        self.extents.insert(name.to_string(), extent);
+        Ok(extent)
     }
-    Ok(())
+
+    fn flatten(&mut self, name: &str, at: &Placement, flat: &mut FlatLayout, depth: usize) -> Result<(), String> {
+        if depth > 32 {
+            return Err(format!("cell {name} is nested more than 32 deep"));
+        }
+        let structure = self.structure(name)?;
+        for element in &structure.elems {
+            match element {
+                GdsElement::GdsBoundary(b) => {
+                    let layer = match Layer::from_gds(b.layer, b.datatype) {
+                        Some(layer) => layer,
+                        None => continue,
+                    };
+                    let rect = rect_of(&b.xy).ok_or_else(|| {
+                        format!("cell {name}: a {layer:?} boundary is not a rectangle, which this reader does not take")
+                    })?;
+                    let (xa, ya) = at.point(rect.x0, rect.y0);
+                    let (xb, yb) = at.point(rect.x1, rect.y1);
+                    flat.shapes.push(Shape { layer, rect: Rect::new(xa, ya, xb, yb) });
+                }
+                GdsElement::GdsTextElem(t) => {
+                    if t.texttype != DATATYPE_PIN && t.texttype != DATATYPE_LABEL && t.texttype != DATATYPE_DRAWING {
+                        continue;
+                    }
+                    if let Some(layer) = Layer::metal_from_gds_number(t.layer) {
+                        let (x, y) = at.point(t.xy.x as i64, t.xy.y as i64);
+                        flat.labels.push(Label { text: t.string.clone(), layer, x, y });
+                    }
+                }
+                GdsElement::GdsStructRef(r) => {
+                    let inner = Placement::from_gds(&r.xy, &r.strans).map_err(|e| format!("cell {name}: {e}"))?;
+                    self.place(&r.name, &at.after(&inner), flat, depth + 1)?;
+                }
+                GdsElement::GdsArrayRef(a) => {
+                    for point in array_points(a).map_err(|e| format!("cell {name}: {e}"))? {
+                        let inner = Placement::from_gds(&point, &a.strans).map_err(|e| format!("cell {name}: {e}"))?;
+                        self.place(&a.name, &at.after(&inner), flat, depth + 1)?;
+                    }
+                }
+                GdsElement::GdsPath(p) => {
+                    if Layer::from_gds(p.layer, p.datatype).is_some() {
+                        return Err(format!("cell {name}: paths are not read; draw rectangles"));
+                    }
+                }
+                _ => {}
+            }
+        }
+        Ok(())
+    }
 }
 
 #[cfg(test)]
@@ -308,6 +428,77 @@ mod tests {
         assert_eq!(read, expected);
         assert_eq!(flat.cell, "top");
         assert!(flat.labels.iter().any(|l| l.text == "A" && l.layer == Layer::Met4 && (l.x, l.y) == (200, 200)));
+    }
+
+    /// A top that places a cell of rectangles and a block drawn with a bent polygon and a path,
+    /// which places a turned subcell of its own
+    fn top_with_a_block(path: &Path) {
+        let mut unit = Cell::new("unit");
+        unit.add(Layer::Met3, Rect::new(0, 0, 1000, 500));
+        let mut top = Cell::new("top");
+        top.place("u0", "unit", Transform::shift(2000, 0));
+        top.place("b0", "block", Transform { orient: Orient::FS, dx: 10_000, dy: 0 });
+        let mut gds = to_gds(&Library { cells: vec![top, unit] }, "test").unwrap();
+
+        let (met1, drawing) = Layer::Met1.gds();
+        let bent = GdsPoint::vec(&[(0, 0), (3000, 0), (3000, 1000), (1000, 1000), (1000, 2000), (0, 2000), (0, 0)]);
+        let mut block = GdsStruct::new("block");
+        block.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: met1, datatype: drawing, xy: bent, ..Default::default() }));
+        block.elems.push(GdsElement::GdsPath(gds21::GdsPath {
+            layer: met1,
+            datatype: drawing,
+            xy: GdsPoint::vec(&[(0, 3000), (2000, 3000)]),
+            width: Some(200),
+            ..Default::default()
+        }));
+        block.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: "inv".into(),
+            xy: GdsPoint::new(5000, 0),
+            strans: Some(GdsStrans { angle: Some(90.0), ..Default::default() }),
+            ..Default::default()
+        }));
+        let mut inv = GdsStruct::new("inv");
+        let notched = GdsPoint::vec(&[(0, 0), (400, 0), (400, 300), (200, 300), (200, 600), (0, 600), (0, 0)]);
+        inv.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: met1, datatype: drawing, xy: notched, ..Default::default() }));
+        gds.structs.push(block);
+        gds.structs.push(inv);
+        gds.save(path).unwrap();
+    }
+
+    #[test]
+    fn boxed_cell_is_read_as_its_extent_only() {
+        println!("check: a block of polygons and paths is read as its extent and never flattened");
+        let path = std::env::temp_dir().join(format!("panramp-gds-boxed-{}.gds", std::process::id()));
+        top_with_a_block(&path);
+        let plain = read_flat(&path, None);
+        let watch = Watch { flattened: vec!["unit".into()], boxed: vec!["block".into()] };
+        let watched = read_watching(&path, None, &watch);
+        std::fs::remove_file(&path).unwrap();
+
+        let error = plain.unwrap_err();
+        assert!(error.contains("cell block: a Met1 boundary is not a rectangle"), "{error}");
+        let flat = watched.unwrap();
+        assert_eq!(flat.shapes.len(), 1, "only the unit is flattened");
+
+        // the path's half width takes the block from x -100 to 5000 and y 0 to 3100, and the
+        // placement mirrors it about x and shifts it by 10 um
+        let expected = vec![
+            Placed { cell: "unit".into(), extent: Rect::new(2000, 0, 3000, 500) },
+            Placed { cell: "block".into(), extent: Rect::new(9900, -3100, 15_000, 0) },
+        ];
+        assert_eq!(flat.placed, expected);
+    }
+
+    #[test]
+    fn boxed_cell_missing_from_the_file_fails() {
+        let mut top = Cell::new("top");
+        top.add(Layer::Met3, Rect::new(0, 0, 1000, 500));
+        top.place("b0", "block", Transform::shift(0, 0));
+        let path = std::env::temp_dir().join(format!("panramp-gds-noblock-{}.gds", std::process::id()));
+        write(&Library { cells: vec![top] }, "test", &path).unwrap();
+        let read = read_watching(&path, Some("top"), &Watch { flattened: vec![], boxed: vec!["block".into()] });
+        std::fs::remove_file(&path).unwrap();
+        assert_eq!(read.unwrap_err(), "cell block is placed but not in the file");
     }
 
     #[test]

@@ -177,6 +177,12 @@ and its leftmost and rightmost gates (lowest and highest where the gates run alo
 dummies. A dummy is a gate whose poly is on the same net as the diffusion on both of its sides. The \
 diffusion is split at its gates and each piece is traced to its net like a ring's tie. The check \
 fails when no label of NET lies on metal or no gate on NET crosses a diffusion.\n\n\
+With --enclose CELL, one closed loop of each --ring, the analog ring, must hold every placement \
+of every --enclose cell, each placement taken as the extent of its flattened shapes. The loop \
+that holds the most of them is taken as the analog ring. An --outside cell is never flattened: \
+each of its placements is taken as the extent of everything that it and its subcells draw, of \
+any outline and on any layer, and must lie wholly outside the analog ring's tap and its hole. A \
+cell given to --enclose or --outside that the layout never places fails the check.\n\n\
 The summary ends in \"layout check PASS\" or \"layout check FAIL\", once for all the checks run. \
 The exit code is 1 on a failed check and 2 when the GDS or an argument cannot be read.")]
     CheckLayout {
@@ -191,6 +197,14 @@ The exit code is 1 on a failed check and 2 when the GDS or an argument cannot be
         /// Net whose gates' rows must end in a dummy at both ends (VREF); repeat for each net
         #[arg(long = "dummied", value_name = "NET")]
         dummied: Vec<String>,
+        /// Cell whose every placement must lie inside one loop of each --ring, the analog ring;
+        /// repeat for each cell
+        #[arg(long = "enclose", value_name = "CELL")]
+        enclose: Vec<String>,
+        /// Cell that must lie wholly outside the analog ring; it is read only as its extent and
+        /// never flattened; repeat for each cell
+        #[arg(long = "outside", value_name = "CELL")]
+        outside: Vec<String>,
     },
     /// Check the sequencer's sampling skew and swap order in OpenSTA's JSON reports of each corner
     #[command(long_about = "Check the sequencer's sampling skew and swap order in OpenSTA's JSON reports of each corner.\n\n\
@@ -340,9 +354,12 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Command::CheckLayout { gds: path, cell, rings, dummied } => {
-            let parsed = rings::parse_rings(&rings).and_then(|rings| Ok((rings, dummies::parse_nets(&dummied)?)));
-            let (rings, dummied) = match parsed {
+        Command::CheckLayout { gds: path, cell, rings, dummied, enclose, outside } => {
+            let parsed = rings::parse_rings(&rings).and_then(|rings| {
+                let analog = rings::Analog::new(&enclose, &outside, &rings)?;
+                Ok((rings, dummies::parse_nets(&dummied)?, analog))
+            });
+            let (rings, dummied, analog) = match parsed {
                 Ok(parsed) => parsed,
                 Err(e) => {
                     eprintln!("panramp check-layout: error: {e}");
@@ -350,7 +367,7 @@ fn main() -> ExitCode {
                     return ExitCode::from(2);
                 }
             };
-            match gds::read_flat(&path, cell.as_deref()) {
+            match gds::read_watching(&path, cell.as_deref(), &analog.watch()) {
                 Ok(flat) => {
                     let (summary, passed) = if rings.is_empty() && dummied.is_empty() {
                         let report = layout::check(&flat);
@@ -361,7 +378,7 @@ fn main() -> ExitCode {
                         let mut passed = true;
                         let mut reported: Vec<String> = Vec::new();
                         if !rings.is_empty() {
-                            let report = rings::check_rings(&flat, &rings);
+                            let report = rings::check_rings_around(&flat, &rings, &analog);
                             text += &report.details();
                             passed &= report.passed();
                             reported = report.failures;

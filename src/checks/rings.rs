@@ -2,11 +2,12 @@
 
 use std::collections::BTreeSet;
 use std::fmt::Write;
+use std::ops::Range;
 use std::str::FromStr;
 
 use super::layout::{connect, holders, name_nets, overlaps, verdict, Nets};
-use crate::layout::gds::FlatLayout;
-use crate::layout::geometry::{Nm, Rect};
+use crate::layout::gds::{FlatLayout, Placed, Watch};
+use crate::layout::geometry::{Nm, Rect, Shape};
 use crate::layout::guard::RingKind;
 use crate::layout::rules::Layer;
 
@@ -83,6 +84,65 @@ pub fn parse_rings(texts: &[String]) -> Result<Vec<RingSpec>, String> {
     Ok(rings)
 }
 
+/// Cells that the analog ring must hold, and cells that must lie wholly outside it
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Analog {
+    pub enclose: Vec<String>,
+    pub outside: Vec<String>,
+}
+
+impl Analog {
+    /// Take the cells of the command line, each once, with the rings that must hold them
+    pub fn new(enclose: &[String], outside: &[String], rings: &[RingSpec]) -> Result<Analog, String> {
+        let mut seen: Vec<(&str, &str)> = Vec::new();
+        for (option, names) in [("--enclose", enclose), ("--outside", outside)] {
+            for name in names {
+                if name.is_empty() || name.chars().any(char::is_whitespace) {
+                    return Err(format!("{option} {name:?} is not a cell name"));
+                }
+                match seen.iter().find(|(_, seen)| seen == name) {
+                    Some((first, _)) if *first == option => return Err(format!("{option} {name} is given twice")),
+                    Some(_) => return Err(format!("cell {name} is given to both --enclose and --outside")),
+                    None => seen.push((option, name)),
+                }
+            }
+        }
+        if !enclose.is_empty() && rings.is_empty() {
+            return Err("--enclose needs --ring KIND:NET, the ring that must hold the cells (p:VSS)".to_string());
+        }
+        if !outside.is_empty() && enclose.is_empty() {
+            return Err("--outside needs --enclose, because the cells outside are kept clear of the ring that holds the --enclose cells".to_string());
+        }
+        Ok(Analog { enclose: enclose.to_vec(), outside: outside.to_vec() })
+    }
+
+    /// What the GDS reader must note, and what it must leave unread
+    pub fn watch(&self) -> Watch {
+        Watch { flattened: self.enclose.clone(), boxed: self.outside.clone() }
+    }
+}
+
+/// Names as a list in a sentence: ramp, holdcaps and amu_array
+fn listed(names: &[String]) -> String {
+    match names {
+        [] => String::new(),
+        [one] => one.clone(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+/// How the loops of one kind hold the placements of the --enclose cells
+#[derive(Clone, Debug, PartialEq)]
+pub struct AnalogRing {
+    /// Index in the loops of the one that holds the most of them, where any holds one
+    pub ring: Option<usize>,
+    pub held: usize,
+    pub placed: usize,
+    /// Placements of the --outside cells that lie clear of that loop, and all of them
+    pub clear: usize,
+    pub outside: usize,
+}
+
 /// One loop of a ring's tap, or the largest tap of its kind where none closes
 #[derive(Clone, Debug, PartialEq)]
 pub struct Loop {
@@ -101,6 +161,8 @@ pub struct RingResult {
     pub loops: Vec<Loop>,
     pub checked: usize,
     pub inside: usize,
+    /// Where --enclose names cells
+    pub analog: Option<AnalogRing>,
 }
 
 impl RingResult {
@@ -112,6 +174,7 @@ impl RingResult {
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct RingReport {
     pub cell: String,
+    pub analog: Analog,
     pub rings: Vec<RingResult>,
     pub failures: Vec<String>,
 }
@@ -153,9 +216,13 @@ impl RingReport {
                 many => {
                     writeln!(text, "  {} {letter} rings on {net}: {} of {} {what} inside one of them", many.len(), ring.inside, ring.checked).unwrap();
                     for (k, one) in many.iter().enumerate() {
-                        writeln!(text, "    {letter} ring {} of {}: {}", k + 1, many.len(), loop_text(one, true)).unwrap();
+                        let analog = if ring.analog.as_ref().is_some_and(|a| a.ring == Some(k)) { " (the analog ring)" } else { "" };
+                        writeln!(text, "    {letter} ring {} of {}{analog}: {}", k + 1, many.len(), loop_text(one, true)).unwrap();
                     }
                 }
+            }
+            if let Some(analog) = &ring.analog {
+                writeln!(text, "  {}", self.analog_text(ring, analog)).unwrap();
             }
         }
         for failure in &self.failures {
@@ -166,6 +233,21 @@ impl RingReport {
 
     pub fn summary(&self) -> String {
         format!("{}{}\n", self.details(), verdict(self.passed()))
+    }
+
+    /// Which loop holds the --enclose cells, and how many placements it holds and keeps clear
+    fn analog_text(&self, ring: &RingResult, analog: &AnalogRing) -> String {
+        let (letter, net) = (ring.spec.letter(), &ring.spec.net);
+        let cells = listed(&self.analog.enclose);
+        let Some(k) = analog.ring else {
+            return format!("analog ring: no loop of the {letter} ring on {net} holds {cells}");
+        };
+        let which = if ring.loops.len() == 1 { format!("the {letter} ring on {net}") } else { format!("{letter} ring {} of {} on {net}", k + 1, ring.loops.len()) };
+        let mut text = format!("analog ring: {which}, holding {} of {} placements of {cells}", analog.held, analog.placed);
+        if !self.analog.outside.is_empty() {
+            text += &format!(", with {} of {} placements of {} clear of it", analog.clear, analog.outside, listed(&self.analog.outside));
+        }
+        text
     }
 }
 
@@ -280,6 +362,10 @@ impl Grid {
         self.cells().filter(|(k, _)| self.hole[*k].is_some()).map(|(_, r)| r.area()).sum()
     }
 
+    fn hole_size(&self, hole: usize) -> i128 {
+        self.hole_cells(hole).map(|r| r.area()).sum()
+    }
+
     fn hole_cells(&self, hole: usize) -> impl Iterator<Item = Rect> + '_ {
         self.cells().filter(move |(k, _)| self.hole[*k] == Some(hole)).map(|(_, r)| r)
     }
@@ -288,23 +374,85 @@ impl Grid {
         self.hole_cells(hole).reduce(|a, b| a.union(&b))
     }
 
-    /// The hole that holds every cell that the rectangle overlaps, if one does
-    fn hole_of(&self, rect: &Rect) -> Option<usize> {
+    /// Grid cells that the rectangle overlaps, as column and row ranges, where it lies on the grid
+    fn span(&self, rect: &Rect) -> Option<(Range<usize>, Range<usize>)> {
         let (first, last) = (self.xs[0], self.xs[self.xs.len() - 1]);
         let (bottom, top) = (self.ys[0], self.ys[self.ys.len() - 1]);
         if rect.x0 < first || rect.x1 > last || rect.y0 < bottom || rect.y1 > top {
             return None;
         }
-        let nx = self.xs.len() - 1;
         let (i0, i1) = (self.xs.partition_point(|&v| v <= rect.x0) - 1, self.col(rect.x1));
         let (j0, j1) = (self.ys.partition_point(|&v| v <= rect.y0) - 1, self.row(rect.y1));
-        let hole = self.hole[j0 * nx + i0]?;
-        (j0..j1).all(|j| (i0..i1).all(|i| self.hole[j * nx + i] == Some(hole))).then_some(hole)
+        Some((i0..i1, j0..j1))
+    }
+
+    /// The hole that holds every cell that the rectangle overlaps, if one does
+    fn hole_of(&self, rect: &Rect) -> Option<usize> {
+        let nx = self.xs.len() - 1;
+        let (cols, rows) = self.span(rect)?;
+        let hole = self.hole[rows.start * nx + cols.start]?;
+        rows.into_iter().all(|j| cols.clone().all(|i| self.hole[j * nx + i] == Some(hole))).then_some(hole)
+    }
+
+    /// True where the rectangle reaches a free cell that the outside floods, or leaves the grid
+    fn reaches_out(&self, rect: &Rect) -> bool {
+        let nx = self.xs.len() - 1;
+        match self.span(rect) {
+            Some((cols, rows)) => rows.into_iter().any(|j| cols.clone().any(|i| self.outside[j * nx + i])),
+            None => true,
+        }
+    }
+
+    /// Bounding box of the rectangles, inside the one-cell margin
+    fn bounds(&self) -> Rect {
+        let (nx, ny) = (self.xs.len() - 1, self.ys.len() - 1);
+        Rect::new(self.xs[1], self.ys[1], self.xs[nx - 1], self.ys[ny - 1])
+    }
+
+    /// Stretches of the edge of the bounding box that no rectangle covers, where a missing side
+    /// or a cut opens a frame, as the side and the two ends of each stretch
+    fn openings(&self) -> Vec<(&'static str, (Nm, Nm), (Nm, Nm))> {
+        let (nx, ny) = (self.xs.len() - 1, self.ys.len() - 1);
+        let mut found = Vec::new();
+
+        // walk the first and last rows and columns inside the margin
+        let rows = [("bottom", 1, self.ys[1]), ("top", ny - 2, self.ys[ny - 1])];
+        for (side, j, y) in rows {
+            let free: Vec<bool> = (1..nx - 1).map(|i| !self.covered[j * nx + i]).collect();
+            for (a, b) in runs(&free) {
+                found.push((side, (self.xs[a + 1], y), (self.xs[b + 1], y)));
+            }
+        }
+        let cols = [("left", 1, self.xs[1]), ("right", nx - 2, self.xs[nx - 1])];
+        for (side, i, x) in cols {
+            let free: Vec<bool> = (1..ny - 1).map(|j| !self.covered[j * nx + i]).collect();
+            for (a, b) in runs(&free) {
+                found.push((side, (x, self.ys[a + 1]), (x, self.ys[b + 1])));
+            }
+        }
+        found
     }
 
     fn holds(&self, rect: &Rect) -> bool {
         self.hole_of(rect).is_some()
     }
+}
+
+/// Each run of true values, as its first index and the index past its end
+fn runs(values: &[bool]) -> Vec<(usize, usize)> {
+    let mut out = Vec::new();
+    let mut start: Option<usize> = None;
+    for (k, &value) in values.iter().chain([&false]).enumerate() {
+        match (value, start) {
+            (true, None) => start = Some(k),
+            (false, Some(first)) => {
+                out.push((first, k));
+                start = None;
+            }
+            _ => {}
+        }
+    }
+    out
 }
 
 /// True where the union of `cover` covers the whole rectangle
@@ -353,11 +501,100 @@ fn at_um(rect: &Rect) -> String {
     format!("({:.3}, {:.3}) um", rect.x0 as f64 / 1000.0, rect.y0 as f64 / 1000.0)
 }
 
+/// A loop of one kind: the taps that border its hole, their extent, and the hole on its group's
+/// grid
+struct Found {
+    taps: Vec<usize>,
+    outer: Rect,
+    hole: Option<(usize, usize)>,
+    hole_box: Option<Rect>,
+}
+
+impl Found {
+    fn new(taps: Vec<usize>, shapes: &[Shape], hole: Option<(usize, usize)>, hole_box: Option<Rect>) -> Found {
+        let outer = taps.iter().map(|&t| shapes[t].rect).reduce(|a, b| a.union(&b)).expect("a loop has taps");
+        Found { taps, outer, hole, hole_box }
+    }
+}
+
+fn um(x: Nm) -> f64 {
+    x as f64 / 1000.0
+}
+
+/// Pick the loop that holds the most placements of the --enclose cells, the larger hole where
+/// two hold as many. Where it leaves some out, report them, or the gap in a tap that surrounds
+/// them all without closing.
+fn choose_analog(
+    name: &str,
+    spec: &RingSpec,
+    enclose: &[String],
+    grids: &[Grid],
+    found: &[Found],
+    held: &[&Placed],
+    failures: &mut Vec<String>,
+) -> AnalogRing {
+    let chosen = AnalogRing { ring: None, held: 0, placed: held.len(), clear: 0, outside: 0 };
+    if held.is_empty() {
+        return chosen;
+    }
+    let inside = |f: &Found, p: &Placed| f.hole.is_some_and(|(g, h)| grids[g].hole_of(&p.extent) == Some(h));
+
+    // count the placements in each closed loop
+    let mut best: Option<(usize, usize, i128)> = None;
+    for (k, f) in found.iter().enumerate() {
+        let Some((g, h)) = f.hole else { continue };
+        let count = held.iter().filter(|p| inside(f, p)).count();
+        let size = grids[g].hole_size(h);
+        if count > 0 && best.is_none_or(|(_, most, largest)| (count, size) > (most, largest)) {
+            best = Some((k, count, size));
+        }
+    }
+    if let Some((k, count, _)) = best {
+        if count == held.len() {
+            return AnalogRing { ring: Some(k), held: count, ..chosen };
+        }
+    }
+
+    // look for a tap around all of them that the outside still reaches through
+    let cells = listed(enclose);
+    let all = held.iter().skip(1).fold(held[0].extent, |b, p| b.union(&p.extent));
+    let open = grids.iter().find(|g| g.bounds().contains(&all) && held.iter().any(|p| g.reaches_out(&p.extent)));
+    if let Some(grid) = open {
+        let openings: Vec<String> = grid
+            .openings()
+            .iter()
+            .take(NAMED)
+            .map(|(side, a, b)| format!("on its {side} side from ({:.3}, {:.3}) to ({:.3}, {:.3}) um", um(a.0), um(a.1), um(b.0), um(b.1)))
+            .collect();
+        let place = if openings.is_empty() { String::new() } else { format!(" (the {} is open {})", spec.tap(), openings.join(" and ")) };
+        failures.push(format!("{name}: the analog ring has a gap, so no loop holds {cells}{place}"));
+        return chosen;
+    }
+
+    // name each placement that the best loop leaves out
+    let Some((k, count, _)) = best else {
+        failures.push(format!("{name}: no closed loop holds {cells}"));
+        return chosen;
+    };
+    for placement in held.iter().filter(|p| !inside(&found[k], p)) {
+        let how = if overlaps(&found[k].outer, &placement.extent) { "lies partly outside" } else { "lies outside" };
+        failures.push(format!("{name}: {} {how} the analog ring, at {}", placement.cell, at_um(&placement.extent)));
+    }
+    AnalogRing { ring: Some(k), held: count, ..chosen }
+}
+
 /// Check each kind of ring: every loop of its tap carries its implant (and an n ring its nwell)
 /// and reaches a label of its own net and of no other, and every shape that the kind must guard
 /// lies inside one of its loops
 pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
-    let mut report = RingReport { cell: layout.cell.clone(), ..RingReport::default() };
+    check_rings_around(layout, rings, &Analog::default())
+}
+
+/// Check the rings as `check_rings` does and, where `analog` names cells, that one loop of each
+/// kind holds every placement of the --enclose cells and that no --outside placement overlaps
+/// that loop
+pub fn check_rings_around(layout: &FlatLayout, rings: &[RingSpec], analog: &Analog) -> RingReport {
+    let mut report = RingReport { cell: layout.cell.clone(), analog: analog.clone(), ..RingReport::default() };
     if rings.is_empty() {
         report.failures.push("no ring to check; give --ring KIND:NET".to_string());
         return report;
@@ -369,11 +606,21 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
     let shapes = &layout.shapes;
     let on = |layer: Layer| -> Vec<Rect> { shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect() };
 
+    // find the placements of the named cells
+    for cell in analog.enclose.iter().chain(&analog.outside) {
+        if !layout.placed.iter().any(|p| &p.cell == cell) {
+            failures.push(format!("{cell} is never placed in {}", layout.cell));
+        }
+    }
+    let held: Vec<&Placed> = layout.placed.iter().filter(|p| analog.enclose.contains(&p.cell)).collect();
+    let clear: Vec<&Placed> = layout.placed.iter().filter(|p| analog.outside.contains(&p.cell)).collect();
+    let unplaced = AnalogRing { ring: None, held: 0, placed: held.len(), clear: 0, outside: clear.len() };
+
     for spec in rings {
         let name = format!("{} ring on {}", spec.letter(), spec.net);
         let implant = on(spec.implant());
         let nwell = on(Layer::Nwell);
-        let mut result = RingResult { spec: spec.clone(), loops: Vec::new(), checked: 0, inside: 0 };
+        let mut result = RingResult { spec: spec.clone(), loops: Vec::new(), checked: 0, inside: 0, analog: None };
 
         // taps of this kind
         let taps: Vec<usize> = shapes
@@ -384,6 +631,7 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
             .collect();
         if taps.is_empty() {
             failures.push(format!("{name}: the layout has no {} (tap under {:?})", spec.tap(), spec.implant()));
+            result.analog = (!analog.enclose.is_empty()).then(|| unplaced.clone());
             report.rings.push(result);
             continue;
         }
@@ -393,7 +641,7 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
         // side form one group with several holes, and each of its loops keeps only the taps that
         // border its own hole.
         let mut grids: Vec<Grid> = Vec::new();
-        let mut found: Vec<(Vec<usize>, Option<Rect>)> = Vec::new();
+        let mut found: Vec<Found> = Vec::new();
         let mut largest: Option<(i128, Vec<usize>)> = None;
         for group in groups(&tap_rects) {
             let rects: Vec<Rect> = group.iter().map(|&k| tap_rects[k]).collect();
@@ -406,26 +654,49 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
                     .filter(|&k| grid.holes == 1 || cells.iter().any(|c| c.touches(&tap_rects[k])))
                     .map(|k| taps[k])
                     .collect();
-                found.push((around, grid.hole_box(hole)));
+                found.push(Found::new(around, shapes, Some((grids.len(), hole)), grid.hole_box(hole)));
             }
             if largest.as_ref().is_none_or(|(area, _)| grid.tap_area() > *area) {
                 largest = Some((grid.tap_area(), group.iter().map(|&k| taps[k]).collect()));
             }
-            if grid.holes > 0 {
-                grids.push(grid);
-            }
+            grids.push(grid);
         }
-        if found.is_empty() {
+        let closed = !found.is_empty();
+        if !closed {
             failures.push(format!("{name}: the {} closes no loop", spec.tap()));
             let (_, group) = largest.expect("at least one tap group");
-            found.push((group, None));
+            found.push(Found::new(group, shapes, None, None));
         }
-        found.sort_by_key(|(_, hole)| hole.map(|h| (h.x0, h.y0)));
+        found.sort_by_key(|f| f.hole_box.map(|h| (h.x0, h.y0)));
 
-        for (k, (ring_taps, hole)) in found.iter().enumerate() {
-            let name = if found.len() == 1 { name.clone() } else { format!("{} ring {} of {} on {}", spec.letter(), k + 1, found.len(), spec.net) };
-            let rects: Vec<Rect> = ring_taps.iter().map(|&t| shapes[t].rect).collect();
-            let mut one = Loop { tap_area: Grid::new(&rects).tap_area(), hole: *hole, tie: Vec::new() };
+        // find the analog ring, and keep the --outside cells clear of it
+        if !analog.enclose.is_empty() {
+            let mut chosen = choose_analog(&name, spec, &analog.enclose, &grids, &found, &held, failures);
+            chosen.outside = clear.len();
+            if let Some(k) = chosen.ring {
+                let (g, h) = found[k].hole.expect("the analog ring is closed");
+                for placement in &clear {
+                    let within = grids[g].hole_of(&placement.extent) == Some(h);
+                    if !overlaps(&placement.extent, &found[k].outer) {
+                        chosen.clear += 1;
+                    } else if within {
+                        failures.push(format!("{name}: {} lies inside the analog ring, at {}", placement.cell, at_um(&placement.extent)));
+                    } else {
+                        failures.push(format!("{name}: {} overlaps the analog ring, at {}", placement.cell, at_um(&placement.extent)));
+                    }
+                }
+            }
+            result.analog = Some(chosen);
+        }
+
+        let count = found.len();
+        for (k, entry) in found.iter().enumerate() {
+            let mut name = if count == 1 { name.clone() } else { format!("{} ring {} of {count} on {}", spec.letter(), k + 1, spec.net) };
+            if result.analog.as_ref().is_some_and(|a| a.ring == Some(k)) {
+                name += " (the analog ring)";
+            }
+            let rects: Vec<Rect> = entry.taps.iter().map(|&t| shapes[t].rect).collect();
+            let mut one = Loop { tap_area: Grid::new(&rects).tap_area(), hole: entry.hole_box, tie: Vec::new() };
 
             // implant over the whole tap, and nwell too for an n ring
             let mut layers = vec![(spec.implant(), implant.clone())];
@@ -440,7 +711,7 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
             }
 
             // labels that the loop's net reaches
-            let root = nets.find(ring_taps[0]);
+            let root = nets.find(entry.taps[0]);
             let mut reached: BTreeSet<String> = BTreeSet::new();
             for (label, holder) in layout.labels.iter().zip(&label_holders) {
                 if let Some(holder) = holder {
@@ -462,7 +733,7 @@ pub fn check_rings(layout: &FlatLayout, rings: &[RingSpec]) -> RingReport {
         }
 
         // find the guarded shapes outside every loop
-        if !grids.is_empty() {
+        if closed {
             let guarded: Vec<(Layer, Rect)> = match spec.kind {
                 RingKind::P => shapes
                     .iter()

@@ -47,6 +47,7 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3, the Ope
     panramp check-layout build/gds/holdcaps.gds
     panramp check-layout build/gds/ramp.gds --ring p:VSS --ring n:VDDA
     panramp check-layout build/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF
+    panramp check-layout build/gds/dac10_3ch.gds --cell dac10_3ch --ring p:VSS --enclose ramp --enclose holdcaps --enclose amu_array --outside sequencer
     panramp ramp-line build/signoff/dac10.sim.ramp/spec/ramp/tt/ramp.txt --release 1e-6 --period 78.125e-9 --first-cycle 17 --codes 1024
 
 `tables` runs one single-threaded ngspice process per corner on the kit's combined model library, up to `-j` processes side by side (default: the cores available), each in its own folder under build/tables-run. The process's control script loops over temperatures, devices, drain voltages and lengths, and sweeps VGS in 25 mV steps with source and body tied. It writes tables/DEVICE/CORNER_TEMP.csv. A device or corner that the kit lacks fails before any process starts, and an ngspice error or a bad row fails the command with no table written.
@@ -84,6 +85,8 @@ With `--ring KIND:NET`, `check-layout` checks the cell's guard rings and leaves 
 The loop is found exactly: the tap's rectangles are placed on a grid of their own edges, and the free cells are flooded from outside. Rectangles that meet only at a corner leave the ring open. Where a cell holds several rings of one kind, as the row of AMU slices does with a p ring and an n ring in each slice, each ring is checked on its own and each guarded shape must lie inside one of them. Two neighbouring slices share the tap side between them, and that side counts as part of both rings. The tie is traced from the tap through licon, li1, mcon, met1 and the vias up to met5 and capm. Diffusion conducts only outside the gates over it, and poly only outside a resistor body, because a transistor or resistor must not join its own terminals.
 
 With `--dummied NET`, `check-layout` checks that the matched rows of the cell end in dummies. Every diffusion island that a gate on the labelled net NET crosses is taken as a row. The diffusion is split at its gates into source and drain pieces, and each piece is traced to its net as a ring's tie is. The row's leftmost and rightmost gates must both be dummies. A dummy is a gate whose poly is on the same net as the diffusion on both of its sides. The AMU's input pair is checked with `--dummied VREF`, because its other gate net, the hold node, carries no label. When no label of NET lies on metal, or no gate on NET crosses a diffusion, the check cannot judge the cell and fails. You can give `--dummied` for several nets, and together with `--ring`.
+
+On the top, every placement of each `--enclose` cell must lie inside one loop of the ring (the analog ring), and each `--outside` cell must lie wholly outside that loop and is read only as its bounding box, so that the sequencer's polygons and standard cells are never flattened.
 
 Every form prints a summary that ends in `layout check PASS` or `layout check FAIL`, once for all the checks run, and exits with 0 on a pass, 1 on a failed check and 2 when the GDS or an argument cannot be read. On build/gds/ramp.gds the ring check prints:
 

@@ -614,7 +614,7 @@ pub fn check_rings_around(layout: &FlatLayout, rings: &[RingSpec], analog: &Anal
     }
     let held: Vec<&Placed> = layout.placed.iter().filter(|p| analog.enclose.contains(&p.cell)).collect();
     let clear: Vec<&Placed> = layout.placed.iter().filter(|p| analog.outside.contains(&p.cell)).collect();
-    let unplaced = AnalogRing { ring: None, held: 0, placed: held.len(), clear: 0, outside: clear.len() };
+    let no_tap = AnalogRing { ring: None, held: 0, placed: held.len(), clear: 0, outside: clear.len() };
 
     for spec in rings {
         let name = format!("{} ring on {}", spec.letter(), spec.net);
@@ -631,7 +631,7 @@ pub fn check_rings_around(layout: &FlatLayout, rings: &[RingSpec], analog: &Anal
             .collect();
         if taps.is_empty() {
             failures.push(format!("{name}: the layout has no {} (tap under {:?})", spec.tap(), spec.implant()));
-            result.analog = (!analog.enclose.is_empty()).then(|| unplaced.clone());
+            result.analog = (!analog.enclose.is_empty()).then(|| no_tap.clone());
             report.rings.push(result);
             continue;
         }

@@ -14,6 +14,8 @@ PDK_ROOT ?= /opt/pdk
 # the kit's slow and fast Liberty corners that the sequencer's own STA check reads
 STA_CORNERS := ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
 TOP := dac$(BITS)_$(CHANNELS)ch
+# the top's analog ring must hold the analog cells and leave the sequencer outside
+TOP_RING := --ring p:VSS --enclose ramp --enclose holdcaps --enclose amu_array --outside sequencer
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef spice/$(TOP).spice lef/$(TOP).lef
 
 .PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta
@@ -48,12 +50,13 @@ unit-tests: sizes.toml
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # every cell is checked even after one fails, and the target fails at the end if any did
-check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/gds/amu.gds $(BUILD)/gds/amu_array.gds
+check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/gds/amu.gds $(BUILD)/gds/amu_array.gds $(BUILD)/gds/$(TOP).gds
 	failed=""; \
 	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds || failed="$$failed holdcaps"; \
 	$(PANRAMP) check-layout $(BUILD)/gds/ramp.gds --ring p:VSS --ring n:VDDA || failed="$$failed ramp"; \
 	$(PANRAMP) check-layout $(BUILD)/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF || failed="$$failed amu"; \
 	$(PANRAMP) check-layout $(BUILD)/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF || failed="$$failed amu_array"; \
+	$(PANRAMP) check-layout $(BUILD)/gds/$(TOP).gds --cell $(TOP) $(TOP_RING) || failed="$$failed $(TOP)"; \
 	if [ -n "$$failed" ]; then echo "check-layout failed on:$$failed"; exit 1; fi
 
 # the sequencer's phase skew and swap order from OpenSTA at the slow and fast corners

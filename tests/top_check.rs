@@ -417,3 +417,32 @@ fn built_cells_tiled_in_one_ring_pass() {
     assert!(text.contains("holding 3 of 3 placements of ramp, holdcaps and amu_array, with 1 of 1 placements of sequencer clear of it"));
     assert!(text.ends_with("layout check PASS\n"));
 }
+
+#[test]
+fn ports_meeting_under_other_names_name_the_top_net_by_its_own_pin() {
+    // the ramp generator's RAMP and the row's BUS on one wire, as in the real top
+    let mut library = Top::new().library();
+    let wire = Rect::new(21_000, 15_000, 49_000, 15_400);
+    library.cell_mut("ramp").unwrap().add_pin("RAMP", Layer::Met2, Rect::new(19_000, 15_000, 20_000, 15_400));
+    library.cell_mut("amu_array").unwrap().add_pin("BUS", Layer::Met2, Rect::new(0, 13_000, 1000, 13_400));
+    library.cell_mut(TOP).unwrap().add(Layer::Met2, wire);
+    library.cell_mut(TOP).unwrap().add_pin("bus", Layer::Met2, Rect::new(30_000, 15_000, 31_000, 15_400));
+    let path = scratch("renamed_ports");
+    let mut gds_library = gds::to_gds(&library, "test").unwrap();
+    gds_library.structs.extend(sequencer_structs());
+    gds_library.save(&path).unwrap();
+
+    println!("check: the top with RAMP and BUS on one net passes the top check");
+    let (code, text) = check_layout(&path, &COMMAND);
+    assert_eq!(code, Some(0), "{text}");
+
+    println!("check: two pins of the top itself on one net are still a short");
+    library.cell_mut(TOP).unwrap().add_pin("ramp", Layer::Met2, Rect::new(40_000, 15_000, 41_000, 15_400));
+    let path = scratch("renamed_ports_shorted");
+    let mut gds_library = gds::to_gds(&library, "test").unwrap();
+    gds_library.structs.extend(sequencer_structs());
+    gds_library.save(&path).unwrap();
+    let (code, text) = check_layout(&path, &COMMAND);
+    assert_eq!(code, Some(1), "{text}");
+    assert!(text.contains("nets bus and ramp are shorted"), "{text}");
+}

@@ -353,23 +353,35 @@ pub(crate) fn holders(layout: &FlatLayout) -> Vec<Option<usize>> {
         .collect()
 }
 
-/// Name the nets from their labels, and report labels on no metal and shorted nets
+/// Name the nets from their labels, and report labels on no metal and shorted nets. A net takes
+/// the names of its shallowest labels, because a placed cell's ports may meet under the names
+/// of the level above (a tiled top's ramp RAMP is its row's BUS).
 pub(crate) fn name_nets(layout: &FlatLayout, nets: &mut Nets, failures: &mut Vec<String>) -> HashMap<usize, String> {
-    let mut names: HashMap<usize, String> = HashMap::new();
+    let mut found: HashMap<usize, Vec<(usize, &str)>> = HashMap::new();
+    let mut order: Vec<usize> = Vec::new();
     for (label, holder) in layout.labels.iter().zip(holders(layout)) {
         let Some(holder) = holder else {
             failures.push(format!("label {} on {:?} is on no metal", label.text, label.layer));
             continue;
         };
         let net = nets.find(holder);
-        match names.get(&net) {
-            Some(existing) if existing != &label.text => {
-                failures.push(format!("nets {existing} and {} are shorted", label.text));
-            }
-            _ => {
-                names.insert(net, label.text.clone());
+        if !found.contains_key(&net) {
+            order.push(net);
+        }
+        found.entry(net).or_default().push((label.depth, label.text.as_str()));
+    }
+    let mut names: HashMap<usize, String> = HashMap::new();
+    for net in order {
+        let labels = &found[&net];
+        let shallowest = labels.iter().map(|(depth, _)| *depth).min().unwrap_or(0);
+        let mut texts = labels.iter().filter(|(depth, _)| *depth == shallowest).map(|(_, text)| *text);
+        let first = texts.next().unwrap_or_default();
+        for other in texts {
+            if other != first {
+                failures.push(format!("nets {first} and {other} are shorted"));
             }
         }
+        names.insert(net, first.to_string());
     }
     names
 }
@@ -531,6 +543,27 @@ pub fn check(layout: &FlatLayout) -> Report {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn shallowest_labels_name_a_net_in_either_order() {
+        use crate::layout::gds::Label;
+        use crate::layout::geometry::Shape;
+        let metal = Shape { layer: Layer::Met1, rect: Rect::new(0, 0, 1000, 1000) };
+        let label = |text: &str, depth: usize| Label { text: text.into(), layer: Layer::Met1, x: 500, y: 500, depth };
+        for labels in [vec![label("RAMP", 1), label("bus", 0)], vec![label("bus", 0), label("RAMP", 1)]] {
+            let layout = FlatLayout { cell: "top".into(), shapes: vec![metal.clone()], labels, placed: vec![] };
+            let mut failures = Vec::new();
+            let mut nets = connect(&layout, &mut failures);
+            let names = name_nets(&layout, &mut nets, &mut failures);
+            assert!(failures.is_empty(), "{failures:?}");
+            assert_eq!(names.values().collect::<Vec<_>>(), ["bus"]);
+        }
+        let layout = FlatLayout { cell: "top".into(), shapes: vec![metal], labels: vec![label("bus", 0), label("ramp", 0)], placed: vec![] };
+        let mut failures = Vec::new();
+        let mut nets = connect(&layout, &mut failures);
+        name_nets(&layout, &mut nets, &mut failures);
+        assert_eq!(failures, ["nets bus and ramp are shorted"]);
+    }
 
     #[test]
     fn clusters_tolerate_small_shifts() {

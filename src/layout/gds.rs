@@ -51,6 +51,11 @@ pub fn to_gds(library: &Library, name: &str) -> Result<GdsLibrary, String> {
             structure.elems.push(text(&pin.name, layer, DATATYPE_PIN, cx2 / 2, cy2 / 2));
             structure.elems.push(text(&pin.name, layer, DATATYPE_LABEL, cx2 / 2, cy2 / 2));
         }
+        for label in &cell.labels {
+            let (layer, _) = label.layer.gds();
+            let (cx2, cy2) = label.rect.centre2();
+            structure.elems.push(text(&label.name, layer, DATATYPE_LABEL, cx2 / 2, cy2 / 2));
+        }
         for instance in &cell.instances {
             let t = &instance.transform;
             let strans = match t.orient {
@@ -84,6 +89,8 @@ pub struct Label {
     pub layer: Layer,
     pub x: Nm,
     pub y: Nm,
+    /// Levels of placement between the label and the cell read, 0 for the cell's own
+    pub depth: usize,
 }
 
 /// One placement of a watched cell, with the extent of what it draws in the top's coordinates
@@ -376,7 +383,7 @@ impl<'a> Reader<'a> {
                     }
                     if let Some(layer) = Layer::metal_from_gds_number(t.layer) {
                         let (x, y) = at.point(t.xy.x as i64, t.xy.y as i64);
-                        flat.labels.push(Label { text: t.string.clone(), layer, x, y });
+                        flat.labels.push(Label { text: t.string.clone(), layer, x, y, depth });
                     }
                 }
                 GdsElement::GdsStructRef(r) => {

@@ -154,6 +154,8 @@ pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    /// Names of inner nets, drawn as text on metal already in place
+    pub labels: Vec<Pin>,
     pub instances: Vec<Instance>,
 }
 
@@ -174,6 +176,11 @@ impl Cell {
     pub fn add_pin(&mut self, name: impl Into<String>, layer: Layer, rect: Rect) {
         self.add(layer, rect);
         self.pins.push(Pin { name: name.into(), layer, rect });
+    }
+
+    /// Name an inner net where its metal lies, without making it a port
+    pub fn add_label(&mut self, name: impl Into<String>, layer: Layer, rect: Rect) {
+        self.labels.push(Pin { name: name.into(), layer, rect });
     }
 
     pub fn place(&mut self, name: impl Into<String>, cell: &str, transform: Transform) {

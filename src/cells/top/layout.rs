@@ -325,7 +325,9 @@ pub fn layout(parts: &Parts) -> Result<(Library, Plan), String> {
     if centre(bus.y0, bus.y1) != centre(row_bus.y0, row_bus.y1) {
         return Err("the ramp's output and the row's bus pin are not on one line".to_string());
     }
-    draw.rect(Layer::Met2, Rect::new(bus.x0, row_bus.y0, row_bus.x1, row_bus.y1));
+    let bus_wire = Rect::new(bus.x0, row_bus.y0, row_bus.x1, row_bus.y1);
+    draw.rect(Layer::Met2, bus_wire);
+    top.add_label(super::schematic::BUS, Layer::Met2, Rect::new(gap + 500, bus_wire.y0, gap + 1500, bus_wire.y1));
 
     // bias line from the ramp generator's sinks to the row, with a jog when they are not level
     let row_bias = array_pin("BIAS")?;

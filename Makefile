@@ -140,6 +140,7 @@ plots: all
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/ramp.gds -rd png=doc/ramp.png
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/ramp.gds -rd png=doc/ramp_rows.png -rd hide=70/20,70/44,71/20,71/44,89/44
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/amu.gds -rd png=doc/amu.png
+	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/$(TOP).gds -rd png=doc/top_floorplan.png -rd depth=1
 	python3 scripts/plot_tables.py tables tt 27 0.8 doc/gmid_tt_27.png
 
 clean:

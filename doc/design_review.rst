@@ -33,7 +33,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - The extracted top is flat, so CI cannot replace its sequencer with d_cosim, and three transistor-level frames take hours.
      - blocking
      - CI conversions use the extracted ramp, AMU and hold-capacitor cells with the sequencer in d_cosim. The extracted top runs outside CI.
-     - The CI conversion bench with its frame time printed, and the outside-CI report. Not built yet.
+     - The top dac10_3ch is drawn, and signoff extracts it in CI (drc, lvs and pex pass, 4,427 devices and 2,277 nets in netgen's match). The CI conversion bench with its frame time printed and the outside-CI transistor-level report of the extracted top are not built yet.
    * - R5
      - Three or four switch diffusions on the inverting input leak 21 to 56 pA at ff/125 C, against 7.8 pA for 0.5 LSB of droop in 100 us at 2 pF.
      - stretch

@@ -2,7 +2,7 @@
 
 panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits, 0.35 to 1.15 V at 10 kS/s per channel.
 
-This version builds the gm/ID tables, sizes, netlists and draws the ramp generator, the AMU hold-capacitor array and the analog memory unit (AMU), as one slice and as a row of slices, runs the AMU's benches on its extracted slice, and hardens and signs off the sequencer. Everything else of the design is listed as open in signoff/pending.
+This version builds the gm/ID tables, sizes, netlists and draws the ramp generator, the AMU hold-capacitor array and the analog memory unit (AMU), as one slice and as a row of slices, runs the AMU's benches on its extracted slice, hardens and signs off the sequencer, and tiles all of them into the top cell dac10_3ch (doc/top.md), which signoff checks with DRC, LVS and extraction. Everything else of the design is listed as open in signoff/pending.
 
 ## Commands
 
@@ -17,7 +17,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds. Every check runs even when an earlier one fails, and the target then fails and names the cells that failed |
+| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds, and the analog ring check on the top build/gds/dac10_3ch.gds. Every check runs even when an earlier one fails, and the target then fails and names the cells that failed |
 | `make check-mim` | Compares the wiring capacitance that signoff's extraction finds between the plates of the ramp capacitor and of a hold capacitor (build/signoff/dac10/netlists) with the MIM generator's stated figure, within 10% |
 | `make check-predictions` | Simulates the sized ramp generator and AMU op-amp at tt, 27 C and holds the sizer's predictions to them |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
@@ -32,7 +32,7 @@ Other targets:
 | `make mc-long` | Runs the offset bench over 500 mismatch samples at tt (`signoff sim signoff/dac10.toml offset --samples 500`) |
 | `make views` | Copies the built SPICE and LEF views over the committed ones in views/ |
 | `make cases` | Rebuilds the tt, 27 C tables in tests/cases/tables that the tests read |
-| `make plots` | Draws doc/holdcaps.png, doc/ramp.png and doc/ramp_rows.png from the built GDS and doc/gmid_tt_27.png from the tables (needs matplotlib) |
+| `make plots` | Draws doc/holdcaps.png, doc/ramp.png, doc/ramp_rows.png and the top's floorplan doc/top_floorplan.png from the built GDS, and doc/gmid_tt_27.png from the tables (needs matplotlib) |
 | `make review-leakage` | Runs the switch leakage deck behind the reset-drift case of the design review |
 
 The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3, the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow) with Yosys and OpenROAD, OpenSTA, Verilator and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`, which must end within 60 minutes on a 2-core machine. On a clean clone of commit 79ec922, pinned to two cores with `taskset -c 6,7` and run with an empty HOME, `.ci/run` took 24.2 minutes (1,454 s, `/usr/bin/time`) on this machine with no other run beside it. The build, the gm/ID tables, the sizing and the sequencer's flow took 283 s, the unit tests and own checks beside the sequencer's sign-off 145 s, signoff's drawn checks 43 s, its benches at the eight locked corners 659 s and its six fault runs 366 s. The same run on 05ee361, whose code is the same, took 27.3 minutes (spec 687 s, faults 430 s), so runs here vary by about 10%. The same run on commit 6bc8a9c, with other runs sharing the machine, took 49 minutes. CI sizes once, in `make`: the sizer test reads that sizes.toml, the fault amu_pair_shrunk is planted in it, and only the fault sizer_gds_as_gm sizes again, because its bug lies in the sizer. The tool is built unoptimised (Cargo.toml), so that each fault's copy rebuilds it in about 9 s, and doc/reports/bench_speed.md gives the benches' run times. The benches' time is now mostly ngspice at the AMU's phase edges, and ab_match alone takes almost half of it.

@@ -146,4 +146,26 @@ mod tests {
         assert!(!text.contains("capm"));
         assert!(text.contains("SIZE 4.000 BY 2.000"), "{text}");
     }
+
+    #[test]
+    fn a_block_abstract_obstructs_inside_its_pins() {
+        let mut top = Cell::new("top");
+        top.add_pin("A", Layer::Met2, Rect::new(0, 1000, 2000, 1400));
+        top.add_pin("B", Layer::Met3, Rect::new(9000, 8000, 9400, 10_000));
+        top.add(Layer::Met2, Rect::new(0, 1000, 6000, 1400));
+        let outline = Rect::new(0, 0, 10_000, 10_000);
+        let library = Library { cells: vec![top.clone()] };
+        let text = to_text(&block_abstract(&library, "top", &outline, 1500).unwrap()).unwrap();
+        assert!(text.contains("SIZE 10.000 BY 10.000"), "{text}");
+        assert!(text.contains("RECT 1.500 1.500 8.500 8.500"), "{text}");
+        assert!(text.contains("PIN A") && text.contains("PIN B"));
+
+        // a pin short of the obstruction, or inside the cell, is refused
+        let mut shallow = top.clone();
+        shallow.add_pin("C", Layer::Met2, Rect::new(0, 3000, 1400, 3400));
+        assert!(block_abstract(&Library { cells: vec![shallow] }, "top", &outline, 1500).unwrap_err().contains("pin C"));
+        let mut inner = top;
+        inner.add_pin("D", Layer::Met2, Rect::new(4000, 4000, 6000, 4400));
+        assert!(block_abstract(&Library { cells: vec![inner] }, "top", &outline, 1500).unwrap_err().contains("pin D"));
+    }
 }

@@ -23,7 +23,7 @@ pub struct Inputs<'a> {
 
 /// One built cell's views, held in memory until every cell is built
 pub struct Views {
-    pub cell: &'static str,
+    pub cell: String,
     pub spice: String,
     pub gds: Vec<u8>,
     pub lef: String,
@@ -37,11 +37,11 @@ pub struct Views {
 
 impl Views {
     /// Views of a drawn cell, with its GDS and LEF taken from the layout
-    pub fn drawn(cell: &'static str, spice: String, library: Library, summary: String) -> Result<Views, String> {
+    pub fn drawn(cell: &str, spice: String, library: Library, summary: String) -> Result<Views, String> {
         let mut gds_bytes = Vec::new();
         gds::to_gds(&library, cell)?.write(&mut gds_bytes).map_err(|e| format!("cannot encode GDS: {e}"))?;
         let lef = lef::to_text(&lef::abstract_of(&library, cell)?)?;
-        Ok(Views { cell, spice, gds: gds_bytes, lef, library, pitch: None, summary })
+        Ok(Views { cell: cell.to_string(), spice, gds: gds_bytes, lef, library, pitch: None, summary })
     }
 }
 
@@ -80,7 +80,7 @@ mod tests {
             assert!(!views.gds.is_empty());
             built.push(views);
         }
-        let names: Vec<&str> = built.iter().map(|views| views.cell).collect();
+        let names: Vec<&str> = built.iter().map(|views| views.cell.as_str()).collect();
         assert_eq!(names, ["holdcaps", "ramp", "amu", "amu_array"]);
         assert!(find(&built, amu::ARRAY_CELL).unwrap().summary.contains("2 slices"));
     }

@@ -51,7 +51,7 @@ pub fn build(inputs: &Inputs, bits: u32, built: &[Views], sequencer_views: &Sequ
     let block = Block::read(sequencer_views.lef, sequencer::CELL)?;
     let spice = std::fs::read_to_string(sequencer_views.spice).map_err(|e| format!("cannot read {}: {e}", sequencer_views.spice.display()))?;
     let sequencer_ports = schematic::sequencer_ports(&spice)?;
-    let name: &'static str = Box::leak(schematic::name(bits, inputs.channels).into_boxed_str());
+    let name = schematic::name(bits, inputs.channels);
     let parts = layout::Parts {
         ramp: &find(built, ramp::CELL)?.library,
         holdcaps: &find(built, holdcaps::CELL)?.library,
@@ -59,14 +59,14 @@ pub fn build(inputs: &Inputs, bits: u32, built: &[Views], sequencer_views: &Sequ
         sequencer: &block,
         channels: inputs.channels,
         bits: bits,
-        name,
+        name: &name,
     };
     let (library, plan) = layout::layout(&parts)?;
 
     let title = format!("{name}: {} channels of {} bits, the ramp generator, hold capacitors, AMU row and sequencer", inputs.channels, bits);
     let netlist = schematic::schematic(inputs.channels, bits, &sequencer_ports)?.to_spice(&title);
-    let gds_bytes = merged_gds(&library, name, sequencer_views.gds)?;
-    let abstract_ = lef::block_abstract(&library, name, &plan.outline, OBSTRUCTION_INSET)?;
+    let gds_bytes = merged_gds(&library, &name, sequencer_views.gds)?;
+    let abstract_ = lef::block_abstract(&library, &name, &plan.outline, OBSTRUCTION_INSET)?;
     let lef_text = lef::to_text(&abstract_)?;
     let area = plan.outline.area() as f64 / 1e6;
     let summary = format!(

@@ -18,7 +18,7 @@ TOP := dac$(BITS)_$(CHANNELS)ch
 TOP_RING := --ring p:VSS --enclose ramp --enclose holdcaps --enclose amu_array --outside sequencer
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef spice/$(TOP).spice lef/$(TOP).lef
 
-.PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta
+.PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta top16
 
 all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
@@ -123,6 +123,27 @@ mc-long: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 # AMU benches at every crossing of the specification's ranges, outside CI
 amu-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 	python3 scripts/amu_crossings.py -j $(JOBS) --out $(BUILD)/amu-crossings
+
+# the 16-channel top's drc and lvs beside the 3-channel top's, and Magic's antenna check on both tops,
+# outside CI, with the tables of the 16-channel top's report in $(BUILD)/top16/figures.md; every step
+# runs even after one fails, and the target fails at the end if any did.
+# The 3-channel top is read as make last built it, so that this target never sizes again.
+top16: $(PANRAMP)
+	mkdir -p $(BUILD)/16ch
+	@echo "compiling the 16-channel build into $(BUILD)/16ch/, log in $(BUILD)/16ch/compile.log"
+	$(PANRAMP) compile --channels 16 --bits $(BITS) --out $(BUILD)/16ch/ --sizes sizes.toml > $(BUILD)/16ch/compile.log 2>&1; \
+	status=$$?; tail -n 5 $(BUILD)/16ch/compile.log; exit $$status
+	failed=""; \
+	signoff run signoff/dac10_16ch.toml --only drc,lvs -D folder=$(BUILD)/16ch -j $(JOBS) || failed="$$failed signoff-16ch"; \
+	signoff run signoff/dac10.toml --only drc,lvs -j $(JOBS) --out $(BUILD)/top16/signoff-3ch || failed="$$failed signoff-3ch"; \
+	python3 scripts/antenna_check.py $(BUILD)/gds/$(TOP).gds --cell $(TOP) --out $(BUILD)/top16/antenna-$(TOP) --pending signoff/pending || failed="$$failed antenna-$(TOP)"; \
+	python3 scripts/antenna_check.py $(BUILD)/16ch/gds/dac$(BITS)_16ch.gds --cell dac$(BITS)_16ch --out $(BUILD)/top16/antenna-dac$(BITS)_16ch --pending signoff/pending || failed="$$failed antenna-dac$(BITS)_16ch"; \
+	python3 scripts/top16_figures.py --run "make top16" --compile-log $(BUILD)/16ch/compile.log \
+	  --signoff-3 $(BUILD)/top16/signoff-3ch/report.json --signoff-16 $(BUILD)/signoff/dac10_16ch/report.json \
+	  --lef-3 $(BUILD)/lef/$(TOP).lef --lef-16 $(BUILD)/16ch/lef/dac$(BITS)_16ch.lef \
+	  --antenna $(BUILD)/top16/antenna-$(TOP)/antenna.json --antenna $(BUILD)/top16/antenna-dac$(BITS)_16ch/antenna.json \
+	  $(BUILD)/top16/figures.md || failed="$$failed figures"; \
+	if [ -n "$$failed" ]; then echo "top16 failed on:$$failed"; exit 1; fi
 
 test: all
 	$(MAKE) --no-print-directory -j2 --output-sync=target early-checks

@@ -45,7 +45,7 @@ expand
 quit -noprompt
 """
 
-# Name the net on the antenna's metal, and the gate's own net as a cross-check
+# Name the net by the gate, and by the antenna's metal, which finds nothing where the rectangle is a via
 QUERY = """units internal
 select clear
 box values {antenna}
@@ -167,8 +167,8 @@ def main():
     result["status"] = "ran"
     (out / "antenna.json").write_text(json.dumps(result, indent=1) + "\n")
     for violation in result["violations"]:
-        print(f"  {violation.get('net', '?')} at plane {violation['plane']}: ratio {violation['ratio']:g} over "
-              f"{violation['limit']:g}, gate in {violation['instance']} at ({violation.get('gate_um', violation['gate'])})")
+        print(f"  {violation.get('gate_net') or violation.get('net') or 'net not named'} at plane {violation['plane']}: ratio {violation['ratio']:g} over "
+              f"{violation['limit']:g}, device in {violation['instance']}, a gate at ({violation.get('gate_um', violation['gate'])})")
     count = len(result["violations"])
     print(f"{args.cell}: {count} antenna violations, {result['seconds']} s")
 
@@ -177,7 +177,7 @@ def main():
     if row is not None and count == 0:
         print(f"{args.cell}: no violation, so remove the row panramp:antenna:{args.cell} from {args.pending}")
         return 1
-    if row is not None and re.match(rf"{count} violations? ", row):
+    if row is not None and re.match(rf"{count} violations?\b", row):
         print(f"{args.cell}: open, as {args.pending} lists")
         return 0
     if count and row is not None:

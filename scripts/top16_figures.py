@@ -53,7 +53,8 @@ def antenna_rows(result):
     rows = []
     for violation in result["violations"]:
         gate = violation.get("gate_um", violation["gate"] + " (internal units)")
-        rows.append(f"| {name} | {violation.get('net', 'not named')} | {violation['plane']} | "
+        net = violation.get("gate_net") or violation.get("net") or "not named"
+        rows.append(f"| {name} | {net} | {violation['plane']} | "
                     f"{violation['ratio']:g} | {violation['limit']:g} | {violation['instance']} | {gate} |")
     return summary, rows
 
@@ -69,7 +70,7 @@ def version(command):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="the command that made the figures")
-    parser.add_argument("--compile-log", type=Path, required=True)
+    parser.add_argument("--compile-log", type=Path, help="what the 16-channel compile printed")
     parser.add_argument("--signoff-3", type=Path, required=True, help="report.json of the 3-channel run")
     parser.add_argument("--signoff-16", type=Path, required=True, help="report.json of the 16-channel run")
     parser.add_argument("--lef-3", type=Path, required=True, help="the 3-channel top's LEF, which names the top")
@@ -80,14 +81,18 @@ def main():
 
     small, large = load(args.signoff_3), load(args.signoff_16)
     tops = [(small, args.lef_3.stem, 3, args.lef_3), (large, args.lef_16.stem, 16, args.lef_16)]
-    summary = [line for line in args.compile_log.read_text().splitlines() if line.startswith("dac")]
+    summary = []
+    if args.compile_log:
+        summary = [line for line in args.compile_log.read_text().splitlines() if line.startswith("dac")]
     antennas = [load(path) for path in args.antenna]
 
     text = ["# 16-channel top figures", ""]
-    text.append(f"Written by `{args.run}`. The 16-channel compile printed:")
+    text.append(f"Written by `{args.run}`.")
     text.append("")
-    text += [f"    {line}" for line in summary] or ["    (no summary line)"]
-    text.append("")
+    if args.compile_log:
+        text += ["The 16-channel compile printed:", ""]
+        text += [f"    {line}" for line in summary] or ["    (no summary line)"]
+        text.append("")
 
     # Size and area
     text += ["## Area", ""]
@@ -132,7 +137,7 @@ def main():
         violations += rows
     text.append("")
     if violations:
-        text += ["| Top | Net | Plane | Ratio | Limit | Gate instance | Gate (um) |", "|---|---|---|---|---|---|---|"]
+        text += ["| Top | Net | Plane | Ratio | Limit | Device's cell | A gate on the net (um) |", "|---|---|---|---|---|---|---|"]
         text += violations
         text.append("")
 

@@ -14,7 +14,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.tech"
 MAGICRC = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
 
-# The GDS is read and wrapped in catch, so that a Magic error is printed and not lost in the batch run.
+# Wrap the run in catch, so that a Magic error is printed rather than lost in the batch run
 CHECK = """crashbackups stop
 drc off
 if {{[catch {{
@@ -28,7 +28,6 @@ extract all
 feedback clear
 antennacheck debug
 antennacheck
-puts "FEEDBACK [feedback count]"
 }} problem]}} {{ puts "Error: $problem" }} else {{ puts "SCRIPT FINISHED" }}
 quit -noprompt
 """
@@ -167,8 +166,9 @@ def main():
     result["status"] = "ran"
     (out / "antenna.json").write_text(json.dumps(result, indent=1) + "\n")
     for violation in result["violations"]:
-        print(f"  {violation.get('gate_net') or violation.get('net') or 'net not named'} at plane {violation['plane']}: ratio {violation['ratio']:g} over "
-              f"{violation['limit']:g}, device in {violation['instance']}, a gate at ({violation.get('gate_um', violation['gate'])})")
+        net = violation.get("gate_net") or violation.get("net") or "net not named"
+        print(f"  {net} at plane {violation['plane']}: ratio {violation['ratio']:g} over {violation['limit']:g}, "
+              f"device in {violation['instance']}, a gate at ({violation.get('gate_um', violation['gate'])})")
     count = len(result["violations"])
     print(f"{args.cell}: {count} antenna violations, {result['seconds']} s")
 

@@ -22,6 +22,9 @@ const PIN_WIDTH_UM: f64 = 2.0 * 0.14;
 /// Threads of the flow's tools, fixed so that a run on any machine routes alike
 const FLOW_THREADS: usize = 2;
 const PIN_DEPTH_UM: f64 = 1.0;
+/// The kit's met2 routing tracks
+const TRACK_PITCH_UM: f64 = 0.46;
+const TRACK_OFFSET_UM: f64 = 0.23;
 
 /// One phase output of the block and the x of the AMU input under it
 #[derive(Clone, Debug, PartialEq)]
@@ -55,9 +58,33 @@ pub fn phase_pins(array: &Library, channels: usize) -> Result<Vec<PhasePin>, Str
     Ok(pins)
 }
 
-/// place_pin commands that fix the phase outputs on the bottom edge
-pub fn pins_tcl(pins: &[PhasePin]) -> String {
+/// The other pins on the top edge in a fixed order, the ramp reset first because it turns left,
+/// spread over the width on the met2 tracks. Left to the pin placer, they would move with every
+/// build folder, and the DAC's own pins with them.
+pub fn top_pins(channels: usize, bits: u32, width_um: f64) -> Vec<PhasePin> {
+    let mut ports: Vec<String> = ["ramp_rst", "clk", "rst_n", "soc", "eoc"].map(String::from).to_vec();
+    ports.extend((0..channels * bits as usize).map(|k| format!("code[{k}]")));
+    let margin = 10.0;
+    let step = ((width_um - 2.0 * margin) / ports.len() as f64 / TRACK_PITCH_UM).floor().max(2.0);
+    let first = ((margin - TRACK_OFFSET_UM) / TRACK_PITCH_UM).ceil();
+    ports
+        .into_iter()
+        .enumerate()
+        .map(|(k, port)| PhasePin { port, x_um: TRACK_OFFSET_UM + TRACK_PITCH_UM * (first + step * k as f64) })
+        .collect()
+}
+
+/// place_pin commands that fix the phase outputs on the bottom edge and the rest on the top
+pub fn pins_tcl(pins: &[PhasePin], top: &[PhasePin]) -> String {
     let mut text = String::from("# phase outputs over the AMU slices' inputs, written by panramp compile\n");
+    for pin in top {
+        text += &format!(
+            "place_pin -pin_name {{{}}} -layer met2 -location {{{:.3} {:.3}}} -pin_size {{{PIN_WIDTH_UM} {PIN_DEPTH_UM}}}\n",
+            pin.port,
+            pin.x_um,
+            HEIGHT_UM - PIN_DEPTH_UM / 2.0
+        );
+    }
     for pin in pins {
         text += &format!(
             "place_pin -pin_name {{{}}} -layer met2 -location {{{:.3} {:.3}}} -pin_size {{{PIN_WIDTH_UM} {PIN_DEPTH_UM}}}\n",
@@ -121,7 +148,11 @@ impl Flow {
         }
         let folder = self.folder();
         fs::create_dir_all(&folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-        let pins_text = pins_tcl(&self.pins);
+        let top = top_pins(self.channels, self.bits, self.width_um);
+        if top.last().is_some_and(|pin| pin.x_um > self.width_um - 2.0 * CORE_INSET_X_UM) {
+            return Err(format!("{} pins do not fit on the top edge of a {:.2} um sequencer", top.len(), self.width_um));
+        }
+        let pins_text = pins_tcl(&self.pins, &top);
         let inputs = self.inputs(&pins_text)?;
         let stamp = folder.join("inputs.txt");
         let spice = self.out.join("spice").join(format!("{CELL}.spice"));
@@ -271,9 +302,30 @@ mod tests {
 
     #[test]
     fn pins_go_on_the_bottom_edge_in_tcl() {
-        let text = pins_tcl(&[PhasePin { port: port_name("PH_TRACK_A", 2), x_um: 310.825 }]);
+        let text = pins_tcl(&[PhasePin { port: port_name("PH_TRACK_A", 2), x_um: 310.825 }], &[PhasePin { port: "clk".into(), x_um: 22.31 }]);
         println!("{text}");
         assert!(text.contains("place_pin -pin_name {ph_track_a[2]} -layer met2 -location {310.825 0.500}"));
+        assert!(text.contains("place_pin -pin_name {clk} -layer met2 -location {22.310 69.500}"));
+    }
+
+    #[test]
+    fn top_pins_sit_on_tracks_in_order() {
+        let pins = top_pins(3, 10, 444.45);
+        assert_eq!(pins.len(), 35);
+        assert_eq!(pins[0].port, "ramp_rst");
+        assert_eq!(pins[5].port, "code[0]");
+        assert_eq!(pins[34].port, "code[29]");
+        for pair in pins.windows(2) {
+            assert!(pair[1].x_um > pair[0].x_um + 2.0 * TRACK_PITCH_UM - 1e-9);
+        }
+        for pin in &pins {
+            let tracks = (pin.x_um - TRACK_OFFSET_UM) / TRACK_PITCH_UM;
+            assert!((tracks - tracks.round()).abs() < 1e-6, "{} off the tracks", pin.port);
+            assert!(pin.x_um >= 10.0 && pin.x_um <= 444.45 - 10.0);
+        }
+        let sixteen = top_pins(16, 10, 2378.4);
+        assert_eq!(sixteen.len(), 165);
+        assert!(sixteen.last().unwrap().x_um < 2378.4 - 10.0);
     }
 
     #[test]

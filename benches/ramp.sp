@@ -16,7 +16,11 @@ vvref vref 0 0.75
 * reset from the operating point until cycle 0
 vrst rst 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 100p} 0)
 
-xramp vdda 0 ibias vrl rst ramp ramp
+xramp vdda 0 ibias vrl rst ramp bias ramp
+
+* The AMU row's PMOS bias diodes, which the sink legs pull their current through, stand as a
+* source 0.6 V below the supply.
+vbias vdda bias 0.6
 
 * bus load: every A capacitor tracks, every B capacitor is off the bus. panramp compile writes
 * this deck to build/benches/ramp.sp with the xcaps line for its channel count, and signoff runs

@@ -408,7 +408,7 @@ fn sizes() -> Sizes {
 
 #[test]
 fn ramp_cell_rings_pass() {
-    let library = ramp::layout::layout(&sizes()).unwrap();
+    let library = ramp::layout::layout(&sizes(), 3).unwrap();
     let path = scratch("ramp");
     gds::write(&library, ramp::CELL, &path).unwrap();
 

@@ -94,7 +94,8 @@ fn residual_of_a_parabola() {
 #[test]
 fn every_transistor_carries_its_diffusions() {
     let sizes = Sizes::load(&Path::new(ROOT).join("sizes.toml")).unwrap();
-    let text = netlist::to_spice(&sizes) + &amu_netlist::to_spice(&sizes);
+    let legs = 3;
+    let text = netlist::to_spice(&sizes, legs).unwrap() + &amu_netlist::to_spice(&sizes);
     let mut transistors = 0;
     let cards: Vec<String> = text.replace("\n+", " ").lines().map(str::to_string).collect();
     for card in cards.iter().filter(|c| c.contains("fet_")) {
@@ -105,7 +106,7 @@ fn every_transistor_carries_its_diffusions() {
         assert!(!card.contains(" m="), "{card}");
     }
     println!("{transistors} transistor cards in the ramp generator and the AMU");
-    assert_eq!(transistors, sizes.device.len());
+    assert_eq!(transistors, sizes.device.len() + 2 * legs);
     let amu = amu_netlist::to_spice(&sizes).replace("\n+", " ").lines().filter(|c| c.contains("fet_")).count();
     assert_eq!(amu, sizes.device.iter().filter(|d| amu_netlist::is_amu(d)).count());
     assert!(amu > 0);

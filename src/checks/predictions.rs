@@ -184,12 +184,14 @@ pub fn simulate(sizes: &Sizes, runs: &Path) -> Result<Simulated, String> {
     let mut simulated = Simulated::default();
 
     // every device at the operating point
-    let mut deck = format!("ramp generator operating point\n{header}{}", netlist::to_spice(sizes));
+    // One sink leg is enough here, because the legs draw no current from nbias or IBIAS.
+    let mut deck = format!("ramp generator operating point\n{header}{}", netlist::to_spice(sizes, 1)?);
     writeln!(
         deck,
-        "vdda vdda 0 {}\niibias vdda ibias {ibias}\nvvrl vrl 0 {mid}\nvrst rst 0 0\nxdut vdda 0 ibias vrl rst bus ramp\nvforce xdut.{} 0 {mid}\n.control\nop",
+        "vdda vdda 0 {}\niibias vdda ibias {ibias}\nvvrl vrl 0 {mid}\nvrst rst 0 0\nxdut vdda 0 ibias vrl rst bus bias ramp\nvforce xdut.{} 0 {mid}\nvbias bias 0 {}\n.control\nop",
         sizes.design.vdda,
-        netlist::RAMP_NODE
+        netlist::RAMP_NODE,
+        sizes.design.vdda - netlist::BIAS_DROP
     )
     .unwrap();
     let devices: Vec<_> = sizes.device.iter().filter(|d| !d.switch && !amu::is_amu(d)).collect();
@@ -210,7 +212,7 @@ pub fn simulate(sizes: &Sizes, runs: &Path) -> Result<Simulated, String> {
     // the source alone, with ideal bias sinks, 10 mV either side of the middle of the window
     let reference = sizes.device("MP0").ok_or("sizes have no MP0")?.id;
     let cascode = sizes.device("MPCB").ok_or("sizes have no MPCB")?.id;
-    let mut deck = format!("ramp source output resistance\n{header}{}", netlist::to_spice(sizes));
+    let mut deck = format!("ramp source output resistance\n{header}{}", netlist::to_spice(sizes, 1)?);
     writeln!(
         deck,
         "vdda vdda 0 {}\nipbias pbias 0 {reference}\nipcb pcb 0 {cascode}\nvout out 0 {mid}\nxsrc vdda pbias pcb out {}\n\

@@ -582,21 +582,22 @@ pub fn low_capacitance_top(spec: &Spec, ramp: &Capacitor) -> f64 {
 
 /// The ramp generator's netlist under a bench: supplies, IBIAS, VRL, the bus load and a source
 /// that forces the ramp capacitor's node
-fn ramp_bench(sizes: &Sizes, spec: &Spec, corner: &Corner, library: &Path, force: &str) -> String {
+fn ramp_bench(sizes: &Sizes, spec: &Spec, corner: &Corner, library: &Path, force: &str) -> Result<String, String> {
     let mut deck = format!("ramp generator at {}\n{}", corner.name, corner_header(corner, library));
     let load = corner_load(spec, corner);
-    deck.push_str(&netlist::to_spice(sizes));
+    deck.push_str(&netlist::to_spice(sizes, spec.channels)?);
     writeln!(
         deck,
-        "vdda vdda 0 {}\niibias vdda ibias {}\nvvrl vrl 0 {}\nvrst rst 0 0\nxdut vdda 0 ibias vrl rst bus ramp\ncbus bus 0 {}\nvforce xdut.{} 0 {force}",
+        "vdda vdda 0 {}\niibias vdda ibias {}\nvvrl vrl 0 {}\nvrst rst 0 0\nxdut vdda 0 ibias vrl rst bus bias ramp\ncbus bus 0 {}\nvforce xdut.{} 0 {force}\nvbias bias 0 {}",
         corner.vdd,
         spec.ibias,
         spec.vrl,
         load,
-        netlist::RAMP_NODE
+        netlist::RAMP_NODE,
+        corner.vdd - netlist::BIAS_DROP
     )
     .unwrap();
-    deck
+    Ok(deck)
 }
 
 /// Buffer devices that can leave saturation: a diode-connected device cannot
@@ -649,7 +650,7 @@ fn corner_checks(sizes: &Sizes, spec: &Spec, corner: &Corner, runs: &Path, top: 
     let mid = sizes.design.mid_window;
     let step_at = 100e-9;
     let force = format!("dc {mid} pwl(0 {mid} {step_at} {mid} {} {})", step_at + 1e-9, mid + TAU_STEP);
-    let mut deck = ramp_bench(sizes, spec, corner, &library, &force);
+    let mut deck = ramp_bench(sizes, spec, corner, &library, &force)?;
     deck.push_str(".control\n");
     let check_saturation = (corner.vdd - spec.vdda_min).abs() < 1e-9;
     if check_saturation {
@@ -722,7 +723,8 @@ pub fn step_tau(rows: &[Vec<f64>], step_at: f64) -> Result<f64, String> {
 /// unity-gain frequency and the phase margin.
 pub fn loop_gain_deck(sizes: &Sizes, corner: &Corner, library: &Path) -> Result<String, String> {
     let mut deck = format!("ramp buffer loop gain at {}\n{}", corner.name, corner_header(corner, library));
-    deck.push_str(&netlist::to_spice(sizes));
+    // One sink leg is enough, because the deck uses the buffer alone.
+    deck.push_str(&netlist::to_spice(sizes, 1)?);
     let bias = sizes.device("MB0").ok_or("sizes have no MB0")?;
     let mut card = crate::cells::devices::device_card(bias);
     card.nodes = vec!["nbias".into(), "nbias".into(), "0".into(), "0".into()];

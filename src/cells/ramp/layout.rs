@@ -19,11 +19,14 @@ pub const MILLER_CAP_UNIT_CELL: &str = "ramp_cc_unit";
 
 /// Gap between the rows, and between rows and rings
 const ROW_GAP: Nm = 600;
-const RING_GAP: Nm = 1500;
+pub const RING_GAP: Nm = 1500;
 /// Gap between MIM units on the ramp capacitor's shared bottom plate
 const UNIT_GAP: Nm = 1200;
 const STRAP_WIDTH: Nm = 2000;
-const PIN_LENGTH: Nm = 1000;
+pub const PIN_LENGTH: Nm = 1000;
+/// Distance of the BIAS pin's centre below the RAMP pin's, the spacing of the AMU row's BIAS and
+/// BUS pins
+pub const BIAS_BELOW_RAMP: Nm = 880;
 
 /// Nets of the ramp cell's own devices, with the subcells' ports replaced by the nets that
 /// they meet and their inner nets named after their instance
@@ -40,8 +43,8 @@ pub fn top_net(cell: &str, net: &str) -> String {
 }
 
 /// Check that the ramp cell's instances meet the subcells as `top_net` assumes
-fn check_instances(sizes: &Sizes) -> Result<(), String> {
-    let cells = ramp::schematic(sizes);
+fn check_instances(sizes: &Sizes, channels: usize) -> Result<(), String> {
+    let cells = ramp::schematic(sizes, channels)?;
     let top = cells.last().ok_or("the ramp schematic is empty")?;
     for card in top.devices.iter().filter(|d| d.model == SOURCE_CELL || d.model == BUFFER_CELL) {
         let ports: &[&str] = if card.model == SOURCE_CELL { &SOURCE_PORTS } else { &BUFFER_PORTS };
@@ -59,8 +62,9 @@ enum Part {
     Resistor(ResistorSpec),
 }
 
-/// The rows from bottom to top: NMOS rows first, then the PMOS rows inside the n+ ring
-fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
+/// The rows from bottom to top: NMOS rows first, then the PMOS rows inside the n+ ring. The sizes
+/// carry the sink legs of `channels`.
+fn rows(sizes: &Sizes, channels: usize) -> Result<(Vec<Part>, usize), String> {
     let parts = Parts { sizes, net: top_net };
     let mos = |name: &str, flavour: Flavour, segments: Vec<Segment>| Part::Mos(RowSpec { name: name.into(), flavour, segments, low_tracks: vec![] });
     let fingers = |name: &str| parts.fingers(name);
@@ -75,9 +79,19 @@ fn rows(sizes: &Sizes) -> Result<(Vec<Part>, usize), String> {
     output.extend(fingers("MNS")?);
     output.extend(fingers("MRST")?);
 
-    // bias stacks, the PMOS bias legs and the tail
+    // bias stacks, the sink legs beside the diode that they mirror, the PMOS bias legs and the tail
     let mut bias = Vec::new();
-    for name in ["MB0C", "MB0", "MB1", "MB1C", "MB2C", "MB2", "MB4", "MB3", "MTAIL"] {
+    for name in ["MB0C", "MB0", "MB1", "MB1C"] {
+        bias.extend(fingers(name)?);
+    }
+    for k in 0..channels {
+        let [mirror, cascode] = ramp::leg_names(k);
+        let pair = if k % 2 == 0 { [cascode, mirror] } else { [mirror, cascode] };
+        for name in pair {
+            bias.extend(fingers(&name)?);
+        }
+    }
+    for name in ["MB2C", "MB2", "MB4", "MB3", "MTAIL"] {
         bias.extend(fingers(name)?);
     }
 
@@ -166,7 +180,9 @@ mod tests {
     #[test]
     fn every_device_is_drawn_once() {
         let sizes = Sizes::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/sizes.toml"))).unwrap();
-        let (parts, _) = rows(&sizes).unwrap();
+        let sizes = ramp::with_legs(&sizes, 3).unwrap();
+        let (parts, _) = rows(&sizes, 3).unwrap();
+        assert!(sizes.device.iter().any(|d| d.name == "MLEG2C"));
         for device in sizes.device.iter().filter(|d| !crate::cells::amu::is_amu(d)) {
             let drawn: usize = parts
                 .iter()
@@ -179,10 +195,11 @@ mod tests {
     }
 }
 
-/// The ramp generator's layout
-pub fn layout(sizes: &Sizes) -> Result<Library, String> {
-    check_instances(sizes)?;
-    let (parts, n_count) = rows(sizes)?;
+/// The ramp generator's layout, with a sink leg for each of `channels`
+pub fn layout(sizes: &Sizes, channels: usize) -> Result<Library, String> {
+    check_instances(sizes, channels)?;
+    let sizes = &ramp::with_legs(sizes, channels)?;
+    let (parts, n_count) = rows(sizes, channels)?;
     let mut drawn: Vec<(String, Row)> = Vec::new();
     for part in &parts {
         match part {
@@ -206,10 +223,13 @@ pub fn layout(sizes: &Sizes) -> Result<Library, String> {
     wanted.extend(ramp::PORTS.iter().map(|p| p.to_string()));
     wanted.extend(cap_nets.iter().cloned());
     for net in wanted {
-        if !order.contains(&net) {
+        if !order.contains(&net) && net != "BIAS" {
             order.push(net);
         }
     }
+
+    // give BIAS the last trunk, so that its track to the right edge passes no other port's via
+    order.push("BIAS".into());
     for net in ramp::PORTS {
         if !count.contains_key(net) {
             return Err(format!("port {net} reaches no device"));
@@ -355,18 +375,24 @@ pub fn layout(sizes: &Sizes) -> Result<Library, String> {
     let mut port_y = (rows_y1 + n_ring_space).max(caps_top) + RING_GAP;
     let p_outer_x1 = rows_x1.max(n_outer.x1) + RING_GAP + ring;
     let mut pins: Vec<(String, Rect)> = Vec::new();
+    let mut ramp_y = 0;
     for port in ramp::PORTS {
         let w = route::trunk_width(port).min(mos::SUPPLY_TRACK_WIDTH);
         let x = trunks.x[port];
-        let y = port_y + w / 2;
-        let right = port == "RAMP";
+        let y = if port == "BIAS" { ramp_y - BIAS_BELOW_RAMP } else { port_y + w / 2 };
+        let right = port == "RAMP" || port == "BIAS";
         let (x0, x1) = if right { (x - mos::PAD_HEIGHT / 2, p_outer_x1 + PIN_LENGTH) } else { (-PIN_LENGTH, x + mos::PAD_HEIGHT / 2) };
         top.add(Layer::Met2, Rect::new(x0, y - w / 2, x1, y - w / 2 + w));
         mos::shapes_via(&mut top.shapes, x, y);
         trunks.reach(port, y);
         let pin = if right { Rect::new(x1 - PIN_LENGTH, y - w / 2, x1, y - w / 2 + w) } else { Rect::new(x0, y - w / 2, x0 + PIN_LENGTH, y - w / 2 + w) };
         pins.push((port.to_string(), pin));
-        port_y += w + 2 * mos::TRACK_SPACE;
+        if port == "RAMP" {
+            ramp_y = y;
+        }
+        if port != "BIAS" {
+            port_y += w + 2 * mos::TRACK_SPACE;
+        }
     }
     let port_top = port_y;
 

@@ -13,7 +13,7 @@ SEQUENCER_SOURCES := rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/pos
 PDK_ROOT ?= /opt/pdk
 # the kit's slow and fast Liberty corners that the sequencer's own STA check reads
 STA_CORNERS := ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
-VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef
+VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef spice/bias_sinks.spice lef/bias_sinks.lef
 
 .PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta
 
@@ -22,7 +22,7 @@ all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
-$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/gds/sequencer.gds $(BUILD)/benches/ramp.sp &: $(PANRAMP) sizes.toml benches/ramp.sp $(SEQUENCER_SOURCES)
+$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/spice/bias_sinks.spice $(BUILD)/gds/bias_sinks.gds $(BUILD)/lef/bias_sinks.lef $(BUILD)/gds/sequencer.gds $(BUILD)/benches/ramp.sp &: $(PANRAMP) sizes.toml benches/ramp.sp $(SEQUENCER_SOURCES)
 	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
 
 # every cell again from the sizes as they are, without sizing again
@@ -47,12 +47,13 @@ unit-tests: sizes.toml
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # every cell is checked even after one fails, and the target fails at the end if any did
-check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/gds/amu.gds $(BUILD)/gds/amu_array.gds
+check-layout: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/gds/amu.gds $(BUILD)/gds/amu_array.gds $(BUILD)/gds/bias_sinks.gds
 	failed=""; \
 	$(PANRAMP) check-layout $(BUILD)/gds/holdcaps.gds || failed="$$failed holdcaps"; \
 	$(PANRAMP) check-layout $(BUILD)/gds/ramp.gds --ring p:VSS --ring n:VDDA || failed="$$failed ramp"; \
 	$(PANRAMP) check-layout $(BUILD)/gds/amu.gds --ring p:VSS --ring n:VDDA --dummied VREF || failed="$$failed amu"; \
 	$(PANRAMP) check-layout $(BUILD)/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF || failed="$$failed amu_array"; \
+	$(PANRAMP) check-layout $(BUILD)/gds/bias_sinks.gds --ring p:VSS || failed="$$failed bias_sinks"; \
 	if [ -n "$$failed" ]; then echo "check-layout failed on:$$failed"; exit 1; fi
 
 # the sequencer's phase skew and swap order from OpenSTA at the slow and fast corners

@@ -27,7 +27,7 @@ fn compile_writes_every_view() {
     let out = scratch("good").join("build");
     let output = compile(&out, "3");
     assert!(output.status.success(), "{}", text(&output));
-    for cell in ["holdcaps", "ramp", "amu", "amu_array"] {
+    for cell in ["holdcaps", "ramp", "amu", "amu_array", "bias_sinks"] {
         for view in [format!("spice/{cell}.spice"), format!("gds/{cell}.gds"), format!("lef/{cell}.lef")] {
             assert!(out.join(&view).is_file(), "{view} missing");
         }
@@ -147,7 +147,7 @@ fn failed_run_keeps_the_earlier_views() {
     assert_eq!(std::fs::read(out.join("benches/ramp.sp")).unwrap(), bench);
     let mut names: Vec<String> = std::fs::read_dir(out.join("gds")).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
     names.sort();
-    assert_eq!(names, vec!["amu.gds", "amu_array.gds", "holdcaps.gds", "ramp.gds"]);
+    assert_eq!(names, vec!["amu.gds", "amu_array.gds", "bias_sinks.gds", "holdcaps.gds", "ramp.gds"]);
 }
 
 #[test]

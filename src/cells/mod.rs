@@ -7,6 +7,7 @@ use crate::layout::{gds, lef};
 use crate::size::sizes::Sizes;
 
 pub mod amu;
+pub mod bias_sinks;
 pub mod devices;
 pub mod holdcaps;
 pub mod ramp;
@@ -53,6 +54,7 @@ pub const CELLS: &[(&str, Build)] = &[
     (ramp::CELL, ramp::build),
     (amu::CELL, amu::build_slice),
     (amu::ARRAY_CELL, amu::build_array),
+    (bias_sinks::CELL, bias_sinks::build),
 ];
 
 /// The views of a cell built earlier
@@ -80,7 +82,7 @@ mod tests {
             built.push(views);
         }
         let names: Vec<&str> = built.iter().map(|views| views.cell).collect();
-        assert_eq!(names, ["holdcaps", "ramp", "amu", "amu_array"]);
+        assert_eq!(names, ["holdcaps", "ramp", "amu", "amu_array", "bias_sinks"]);
         assert!(find(&built, amu::ARRAY_CELL).unwrap().summary.contains("2 slices"));
     }
 

@@ -26,12 +26,13 @@ AMU capacitors A and B in steady state, and the first frame against later ones
 .param eoc4 = {soc4 + 1042 * tclk}
 .param tstop = {eoc4 + settle + 100n}
 
-* supplies, reference and bias
+* supplies and reference
 vdda vdda 0 {vdd}
 vvref vref 0 0.75
-ibias0 bias0 0 1u
-ibias1 bias1 0 1u
-ibias2 bias2 0 1u
+
+* drawn bias sinks, one leg a channel
+iibias vdda ibias 1u
+xsinks 0 ibias bias0 bias1 bias2 bias_sinks
 
 * still bus of each channel at its code's level
 vbus0 bus0 0 {0.35 + code0 * lsb}

@@ -3,11 +3,16 @@ AMU hold loop, double injection at capacitor A's bottom plate
 * between holdcaps CA0_BOT (ca_plate) and the AMU's CA_BOT pin (ca_pin), so the inverting-input
 * switch stays inside the loop that is measured.
 
-* supplies, references and phases
+* supplies and references
 vdda vdda 0 {vdd}
 vvref vref 0 0.75
 vbus bus 0 0.75
-ibias bias 0 1u
+
+* drawn bias sinks, one leg a channel, the spare legs on VDDA
+iibias vdda ibias 1u
+xsinks 0 ibias bias vdda vdda bias_sinks
+
+* phases
 vtrack_a track_a 0 0
 vtrack_b track_b 0 {vdd}
 vhold_a hold_a 0 {vdd}

@@ -10,11 +10,14 @@ AMU driver timing on the drawn slice: bottom-to-top delay at the sample and the 
 .param teoc = 3u
 .param tedge = 50p
 
-* supplies, reference and bias
+* supplies and reference
 vdda vdda 0 {vdd}
 vvref vref 0 0.75
-ibias bias 0 1u
 vbus bus 0 0.75
+
+* drawn bias sinks, one leg a channel, the spare legs on VDDA
+iibias vdda ibias 1u
+xsinks 0 ibias bias vdda vdda bias_sinks
 
 * phases as in reset: clamp on, B in feedback, A tracking
 vclamp clamp 0 pwl(0 {vdd} {tclamp} {vdd} {tclamp + tedge} 0)

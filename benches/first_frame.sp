@@ -32,8 +32,10 @@ vdda vdda 0 {vdd}
 vvref vref 0 0.75
 vbus_vss bus_vss 0 {level_vss}
 vbus_vdda bus_vdda 0 {level_vdda}
-ibias_vss bias_vss 0 1u
-ibias_vdda bias_vdda 0 1u
+
+* drawn bias sinks, one leg a channel, the spare leg on VDDA
+iibias vdda ibias 1u
+xsinks 0 ibias bias_vss bias_vdda vdda bias_sinks
 
 * phases shared by both AMUs
 vclamp clamp 0 pwl(0 {vdd} {soc1} {vdd} {soc1 + edge} 0)

@@ -12,11 +12,13 @@ AMU output droop over 100 us of hold at both ends of the output range
 .param thold = 100u
 .param tedge = 1n
 
-* supplies, reference and bias
+* supplies and reference
 vdda vdda 0 {vdd}
 vvref vref 0 0.75
-ibias0 bias0 0 1u
-ibias1 bias1 0 1u
+
+* drawn bias sinks, one leg a channel, the spare leg on VDDA
+iibias vdda ibias 1u
+xsinks 0 ibias bias0 bias1 vdda bias_sinks
 
 * ideal bus of each channel
 vbus0 bus0 0 {vlow}

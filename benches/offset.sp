@@ -11,11 +11,13 @@ channel offset of two AMUs that sample the same bus level
 .param tclk = 78.125n
 .param vbus = {0.337 + 10e3 * (17 + 512) * tclk}
 
-* supplies, reference and bias
+* supplies and reference
 vdda vdda 0 {vdd}
 vvref vref 0 0.75
-ibias0 bias0 0 1u
-ibias1 bias1 0 1u
+
+* drawn bias sinks, one leg a channel, the spare leg on VDDA
+iibias vdda ibias 1u
+xsinks 0 ibias bias0 bias1 vdda bias_sinks
 
 * ideal bus at the code's level
 vbus bus 0 {vbus}

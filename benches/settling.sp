@@ -24,10 +24,13 @@ AMU full-scale updates into the output load, rising and falling
 .param tedge = 1n
 .param tbus = 1u
 
-* supplies, reference and bias
+* supplies and reference
 vdda vdda 0 {vdd}
 vvref vref 0 0.75
-ibias bias 0 1u
+
+* drawn bias sinks, one leg a channel, the spare legs on VDDA
+iibias vdda ibias 1u
+xsinks 0 ibias bias vdda vdda bias_sinks
 
 * ideal bus at the level of each frame's code, moved after each EOC
 vbus bus 0 pwl(0 {vlow} {teoc1 + tbefore} {vlow} {teoc1 + tbefore + tbus} {vhigh}

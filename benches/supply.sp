@@ -1,7 +1,8 @@
 AMU supply current over one conversion frame
 * The channel samples code 1023, so the update at EOC is the largest step up from the reset
 * level. The bias current that BIAS sinks flows from VDDA through the AMU's bias diode, so the
-* average of i(vdda) includes it.
+* average of i(vdda) includes it. The sinks' reference current and spare legs are fed from vsinks,
+* a supply of their own at the same level, to keep them out of that average.
 
 .param tclk = 78.125n
 .param vrl = 0.337
@@ -14,10 +15,14 @@ AMU supply current over one conversion frame
 .param tedge = 1n
 .param tbusfall = 1u
 
-* supplies, reference and bias
+* supplies and reference
 vdda vdda 0 {vdd}
 vvref vref 0 0.75
-ibias bias 0 1u
+vsinks vsinks 0 {vdd}
+
+* drawn bias sinks, one leg a channel, the spare legs on vsinks
+iibias vsinks ibias 1u
+xsinks 0 ibias bias vsinks vsinks bias_sinks
 
 * ideal ramp bus: 10 mV/us from cycle 0 to EOC, then back to VRL
 vbus bus 0 pwl(0 {vrl} {tframe} {vrl} {teoc} {vrl + 10e3 * (teoc - tframe)}

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ramp_crossings import TYPICAL, condition_lines, corner_lines, crossings, quoted, run_streamed  # noqa: E402
 
 BENCHES = ["offset", "supply", "settling", "hold", "amu_loop", "first_frame", "ab_match", "amu_timing"]
-CELLS = ["holdcaps", "amu"]
+CELLS = ["holdcaps", "amu", "bias_sinks"]
 
 
 def rows_of(benches, project, limits):

@@ -12,7 +12,7 @@ The cell is built of rows of fingers. Every row has a tap strip at its bottom, a
 | cascodes, cascodes_b | M5 and M6 in wells on foldp and foldn in the first row; MP0C and MCAS in wells on p0c and nsrc, L = 8 um, half of each in each row | M5 and M6 side by side, then MP0C, MCAS, MP0C, each in its own well, dummies at the outer ends |
 | fold | MPB, M3 and M4 in pairs that share a drain, MPNS, L = 2 um | M3 and M4 as ABAB...AB BA...BA, a common centroid |
 | output_p | MOUT, MPC2, MPCB | |
-| bias | MB0 to MB4 with their cascodes, MTAIL, L = 2 um | stacks share their middle node, dummies at both ends |
+| bias | MB0 to MB4 with their cascodes, the sink legs MLEG0 to MLEG2 with their cascodes, MTAIL, L = 2 um | stacks share their middle node, the sink legs follow MB1 and MB1C in pairs that share a source or a drain, dummies at both ends |
 | native | M1 and M2, nfet_03v3_nvt in hvi, L = 0.8 um | dummy, M1, shared tail, M2, dummy; the dummies sit on diffusions of their own, because a native device with its gate on VSS conducts |
 | resistor_rz | RZ, res_high_po 0.69 by 12.94 um | |
 | output | MSINK, MNS, MRST, then M7 and M8, then M9 and M10 | M7 and M8 as ABBA, M9 and M10 as ABABBA, each pair between dummies |
@@ -27,8 +27,9 @@ The ramp capacitor lies over the rows. Its 40 units of 21.69 um stand on one met
 |---|---|---|
 | VDDA, VSS, IBIAS, VRL, RAMP_RST | left, top corner | met2 |
 | RAMP | right, top corner | met2 |
+| BIAS | right, centre 880 nm below the centre of RAMP | met2 |
 
-The right edge faces the AMU slices and carries only RAMP. The per-channel AMU bias outputs come with the AMU.
+The right edge faces the AMU slices and carries RAMP and BIAS. Every pin is 1 um long. RAMP and BIAS are 400 nm tall, and BIAS lies at (221.23, 191.83) to (222.23, 192.23) um in a cell of 222.23 by 195.795 um. The 880 nm between the two pins equal the spacing of the BIAS and BUS pins of amu_array. BIAS has the last trunk of the column, so its track to the right edge passes no other port's via.
 
 ![ramp generator](ramp.png)
 
@@ -40,14 +41,20 @@ Figures from `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` on this mac
 
 | Figure | Value |
 |---|---|
-| Outline | 221.5 by 192.5 um |
-| Area | 42,636 um2 (ramp.area_um2) |
-| Extracted wiring capacitance | 4,796 fF, of which 1,869 fF lies on the ramp node, 1,786 fF of it to VSS |
+| Outline | 222.2 by 195.8 um |
+| Area | 43,512 um2 (ramp.area_um2) |
+| Extracted wiring capacitance | 4,830 fF, of which 1,863 fF lies on the ramp node, 1,778 fF of it to VSS |
 | DRC (KLayout deck and Magic full rules), LVS, pex, lef | pass |
 
 The area is more than two thirds of the 60,000 um2 that the stretch row area allows for the whole 3-channel DAC. The ramp capacitor alone needs about 19,000 um2 of plate. The source's cascodes have fingers of 8 um length, and they take two rows, because in one row they made the cell 370.8 um wide (65,595 um2). The earlier source, with 4 um cascodes, gave 180.8 by 183.3 um (33,141 um2).
 
 `panramp check-layout build/gds/ramp.gds --ring p:VSS --ring n:VDDA` checks both rings: each must be closed, carry its implant (and the n ring its nwell), reach a label of its own net and no other, and enclose every shape it must.
+
+## Bias sinks
+
+Every AMU slice hangs its PMOS bias diode on the row's shared BIAS line, and each slice needs 1 uA sunk from it. The ramp generator sinks that current through one leg for each channel of `--channels`, drawn in the bias row beside MB1. Each leg is a copy of MB1 with its gate on nbias under a copy of the cascode MB1C with its gate on IBIAS (MLEG*k* and MLEG*k*C, middle node nleg*k*), so it mirrors IBIAS from the diodes MB0 and MB0C at the same drain-source voltage. The legs' drains join at BIAS.
+
+A leg carries 99% of its current once BIAS is above 0.37 to 0.53 V (ff at 125 C to ss at -55 C, kit models on the schematic). The AMU's diode holds BIAS 0.27 to 0.75 V below VDDA over the same corners, so BIAS stays above 0.85 V on a 1.6 V supply. The ramp bench, the sizer's decks and the prediction check hold BIAS 0.6 V below VDDA with an ideal source.
 
 ## Extracted ramp node
 
@@ -57,10 +64,10 @@ The MIM generator states this capacitance for each unit (`mim::unit_parasitic`),
 
 | Cell | Plates | Units | Stated | Extracted | Difference |
 |---|---|---|---|---|---|
-| ramp | ramp_node to VSS | 40 of 21.69 um | 1,826 fF | 1,786 fF | -2.2% |
+| ramp | ramp_node to VSS | 40 of 21.69 um | 1,826 fF | 1,778 fF | -2.6% |
 | holdcaps | CA0_TOP to CA0_BOT | 4 of 15.66 um | 100.1 fF | 94.8 fF | -5.3% |
 
-The check allows 10% either way. The extracted ramp spans 0.7986 V at tt, 0.2% under the 0.800 V of the specification's window from 0.35 to 1.15 V (`signoff sim signoff/dac10.toml ramp -j 4`, after the sizing of this change).
+The check allows 10% either way. The extracted ramp spans 0.7988 V at tt, 0.2% under the 0.800 V of the specification's window from 0.35 to 1.15 V (`signoff sim signoff/dac10.toml ramp -j 2`, with the sink legs drawn).
 
 ## Ramp bench
 
@@ -72,6 +79,7 @@ The committed deck carries the bus load of three channels. `panramp compile` wri
 |---|---|
 | VDDA | the corner's supply, {vdd} |
 | IBIAS | 1 uA from VDDA into the pin |
+| BIAS | an ideal source 0.6 V below VDDA, in place of the AMU row's bias diodes |
 | VRL | 0.337 V |
 | VREF | 0.75 V |
 | Bus load | cell holdcaps with every A capacitor's top plate on the bus and its bottom plate on VREF, every B capacitor with both plates on VREF, and 1 pF of routing |
@@ -97,24 +105,24 @@ The release time, the clock period and the first sample cycle appear both in the
 
 The sizer first checked the buffer with the typical resistor and MIM models at every corner, because the kit's library sections load those. With each corner's own passives, the buffer's phase margin at ss_hot_lv fell to 49 degrees, under the sizer's 50. The nulling resistor is now 1.2 times the one that puts the zero on the output pole (RZ 0.69 by 12.94 um, 6.6 kOhm, against 10.6 um before), which gives 53 degrees there and a closed-loop time constant of 12.3 ns at worst. No other device changed, the cell keeps its outline, and the extracted figures below moved by 2e-4 LSB at most (ff_cold_hv, 0.08527 to 0.08506 LSB) against those of the earlier resistor.
 
-The schematic figures are from `signoff sim signoff/dac10.toml ramp --schematic -j 2 --out build/ramp-schematic`, and the extracted ones from `signoff sim signoff/dac10.toml ramp -j 4 --out build/ramp-sim2`, both on this machine with the committed sizes.toml of this source (L = 8 um under a cascode of L = 8 um at 0.175 V VSD). Source and buffer are the sizer's figures in sizes.toml (source_deviation and buffer_residual), and the sum is the sizer's allotment figure for the row. Deviations are in LSB.
+The schematic figures are from `signoff sim signoff/dac10.toml ramp --schematic -j 2 --out build/ramp-schematic`, and the extracted ones from `signoff sim signoff/dac10.toml ramp -j 2 --out build/sim-ramp` with the sink legs drawn, both on this machine with the committed sizes.toml of this source (L = 8 um under a cascode of L = 8 um at 0.175 V VSD). Source and buffer are the sizer's figures in sizes.toml (source_deviation and buffer_residual), and the sum is the sizer's allotment figure for the row. Deviations are in LSB.
 
 | Corner | Source | Buffer | Sum | Schematic | Extracted | Extracted minus sum | Extracted span (V) | Extracted slope (mV/us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.054 | 0.002 | 0.055 | 0.058 | 0.068 | +0.013 | 0.7986 | 9.992 |
-| ss_cold_lv | 0.117 | 0.031 | 0.148 | 0.176 | 0.163 | +0.015 | 0.8981 | 11.237 |
-| ss_hot_lv | 0.115 | 0.012 | 0.126 | 0.274 | 0.167 | +0.040 | 0.8992 | 11.251 |
-| ff_hot_lv | 0.043 | 0.030 | 0.072 | 0.027 | 0.037 | -0.035 | 0.7150 | 8.947 |
-| ff_hot_hv | 0.034 | 0.036 | 0.070 | 0.007 | 0.024 | -0.045 | 0.7155 | 8.952 |
-| ff_cold_hv | 0.072 | 0.003 | 0.075 | 0.076 | 0.087 | +0.011 | 0.7141 | 8.935 |
-| sf_hot_hv | 0.040 | 0.012 | 0.052 | 0.031 | 0.051 | -0.001 | 0.7990 | 9.997 |
-| fs_cold_lv | 0.087 | 0.019 | 0.107 | 0.124 | 0.134 | +0.027 | 0.7980 | 9.985 |
+| tt | 0.054 | 0.002 | 0.055 | 0.058 | 0.069 | +0.014 | 0.7988 | 9.995 |
+| ss_cold_lv | 0.117 | 0.031 | 0.148 | 0.176 | 0.164 | +0.016 | 0.8983 | 11.240 |
+| ss_hot_lv | 0.115 | 0.012 | 0.126 | 0.274 | 0.167 | +0.041 | 0.8994 | 11.254 |
+| ff_hot_lv | 0.043 | 0.030 | 0.072 | 0.027 | 0.037 | -0.035 | 0.7152 | 8.949 |
+| ff_hot_hv | 0.034 | 0.036 | 0.070 | 0.007 | 0.026 | -0.044 | 0.7156 | 8.954 |
+| ff_cold_hv | 0.072 | 0.003 | 0.075 | 0.076 | 0.088 | +0.012 | 0.7142 | 8.937 |
+| sf_hot_hv | 0.040 | 0.012 | 0.052 | 0.031 | 0.052 | +0.000 | 0.7992 | 9.999 |
+| fs_cold_lv | 0.087 | 0.019 | 0.107 | 0.124 | 0.135 | +0.028 | 0.7982 | 9.987 |
 
-The row ramp_deviation (0.25 LSB at most) holds on the extracted netlist at every corner, with 0.167 LSB at ss_hot_lv as the worst. The schematic misses the row at ss_hot_lv with 0.274 LSB. It lacks the wiring capacitance of the ramp node, so its ramp is 5% faster and reaches 1.30 V at that corner, where the source's cascode nears triode. The sizer's candidate runs count that capacitance, as the extraction does, and the row is held on the extracted cell.
+The row ramp_deviation (0.25 LSB at most) holds on the extracted netlist at every corner, with 0.167 LSB at ss_hot_lv as the worst. Against the cell of commit d6421f7, which had no sink legs, the extracted deviation rose by 0.0005 to 0.0012 LSB at every corner (0.1667 to 0.1672 LSB at ss_hot_lv, 0.0243 to 0.0255 LSB at ff_hot_hv), and the span and slope moved by 0.03% at most. The schematic misses the row at ss_hot_lv with 0.274 LSB. It lacks the wiring capacitance of the ramp node, so its ramp is 5% faster and reaches 1.30 V at that corner, where the source's cascode nears triode. The sizer's candidate runs count that capacitance, as the extraction does, and the row is held on the extracted cell.
 
-The extracted figure exceeds the sum of the allotments by up to 0.040 LSB (ss_hot_lv). The sum is 0.148 LSB at most, and the worst extracted corner leaves 0.083 LSB to the row.
+The extracted figure exceeds the sum of the allotments by up to 0.041 LSB (ss_hot_lv). The sum is 0.148 LSB at most, and the worst extracted corner leaves 0.083 LSB to the row.
 
-At tt the fitted slope of the extracted cell is 9.992 mV/us, within 0.1% of the 0.40 uA of I_R over the 40.0 pF of C_R with its wiring.
+At tt the fitted slope of the extracted cell is 9.995 mV/us, within 0.1% of the 0.40 uA of I_R over the 40.0 pF of C_R with its wiring.
 
 The tables below, down to the integration accuracy, were made with the earlier source of L = 16 um under a cascode of L = 4 um at 0.2 V VSD, before the sizer counted the wiring capacitance, and were not made again.
 

@@ -44,10 +44,12 @@ pub enum Layer {
     Rpm,
     /// Poly resistor body marker (poly.res)
     PolyRes,
+    /// Diode marker (areaid.diode)
+    DiodeArea,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 26] = [
+    pub const ALL: [Layer; 27] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -74,6 +76,7 @@ impl Layer {
         Layer::Npc,
         Layer::Rpm,
         Layer::PolyRes,
+        Layer::DiodeArea,
     ];
 
     /// GDS layer and drawing datatype
@@ -105,6 +108,7 @@ impl Layer {
             Layer::Npc => (95, 20),
             Layer::Rpm => (86, 20),
             Layer::PolyRes => (66, 13),
+            Layer::DiodeArea => (81, 23),
         }
     }
 

@@ -28,6 +28,25 @@ const RAMP_RST_X: Nm = 15_500;
 const RAMP_X: Nm = 18_000;
 const RING_Y0: Nm = 3000;
 
+/// Side of the reset line's antenna diode, and its place below the ramp generator's RAMP_RST pin
+pub const DIODE_SIDE: Nm = 1000;
+const DIODE_DROP: Nm = 4000;
+
+/// An n+ diffusion diode to the substrate at (x, y), contacted up to met2
+fn diode(x: Nm, y: Nm) -> Result<Vec<Shape>, String> {
+    let diff = Rect::centred(x, y, DIODE_SIDE, DIODE_SIDE);
+    let contact = Rect::centred(x, y, rules::LICON_SIZE, rules::LICON_SIZE);
+    let mut shapes = vec![
+        Shape { layer: Layer::Diff, rect: diff },
+        Shape { layer: Layer::DiodeArea, rect: diff },
+        Shape { layer: Layer::Nsdm, rect: diff.grow(rules::IMPLANT_ENCLOSURE) },
+        Shape { layer: Layer::Licon, rect: contact },
+        Shape { layer: Layer::Li, rect: contact.grow(rules::LI_LICON_ENCLOSURE) },
+    ];
+    shapes.extend(vias::stack(Layer::Li, Layer::Met2, x, y)?);
+    Ok(shapes)
+}
+
 /// Where the cells went, for the summary, the documents and the checks
 #[derive(Clone, Debug)]
 pub struct Plan {
@@ -446,6 +465,12 @@ pub fn layout(parts: &Parts) -> Result<(Library, Plan), String> {
     draw.vertical(Layer::Met3, RAMP_RST_X, ramp_reset_y, rst_y + 200, TRACK);
     draw.stack(Layer::Met2, Layer::Met3, RAMP_RST_X, ramp_reset_y)?;
     draw.rect(Layer::Met2, Rect::new(RAMP_RST_X, ramp_reset.y0, ramp_reset.x1, ramp_reset.y1));
+
+    // an n+ diode on the reset below its pin, joined on met2, because the long met3 route
+    // would otherwise collect charge on the reset switch's small gate during the met3 etch
+    let diode_y = ramp_reset_y - DIODE_DROP;
+    draw.shapes.extend(diode(RAMP_RST_X, diode_y)?);
+    draw.vertical(Layer::Met2, RAMP_RST_X, diode_y, ramp_reset_y, TRACK);
 
     // digital supplies: the sequencer's met5 straps out to its own trunks on the left
     let vddd_x = array_x - 5000;

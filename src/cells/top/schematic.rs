@@ -10,6 +10,8 @@ pub const SEQUENCER_INSTANCE: &str = "xseq";
 pub const RAMP_INSTANCE: &str = "xramp";
 pub const CAPS_INSTANCE: &str = "xcaps";
 pub const ARRAY_INSTANCE: &str = "xamu";
+pub const DIODE_INSTANCE: &str = "XD_RST";
+pub const DIODE_MODEL: &str = "sky130_fd_pr__diode_pw2nd_05v5";
 
 /// Name of the top for a channel count, as signoff/dac10.toml names the default one
 pub fn name(bits: u32, channels: usize) -> String {
@@ -113,6 +115,15 @@ pub fn schematic(channels: usize, bits: u32, sequencer_ports: &[String]) -> Resu
     top.devices.push(card(ARRAY_INSTANCE, array_nodes, amu::ARRAY_CELL));
     let nodes = sequencer_ports.iter().map(|p| sequencer_net(p, channels, bits)).collect::<Result<Vec<_>, _>>()?;
     top.devices.push(card(SEQUENCER_INSTANCE, nodes, crate::sequencer::CELL));
+
+    // the reset line's antenna diode, area in um2 and perimeter in um as Magic extracts them
+    let side_um = super::layout::DIODE_SIDE as f64 / 1000.0;
+    top.devices.push(Card {
+        name: DIODE_INSTANCE.to_string(),
+        nodes: vec!["VSS".into(), RAMP_RST.into()],
+        model: DIODE_MODEL.to_string(),
+        params: vec![("area".into(), format!("{}", side_um * side_um)), ("perim".into(), format!("{}", 4.0 * side_um))],
+    });
     Ok(top)
 }
 
@@ -143,6 +154,9 @@ mod tests {
         for port in &top.ports {
             assert!(top.devices.iter().any(|d| d.nodes.contains(port)), "{port} reaches no cell");
         }
+        let diode = top.devices.iter().find(|d| d.name == DIODE_INSTANCE).unwrap();
+        assert_eq!(diode.nodes, ["VSS", RAMP_RST]);
+        assert_eq!(diode.params, [("area".to_string(), "1".to_string()), ("perim".to_string(), "4".to_string())]);
         let array = top.devices.iter().find(|d| d.name == ARRAY_INSTANCE).unwrap();
         assert!(array.nodes.contains(&BUS.to_string()) && !array.nodes.contains(&"BUS".to_string()));
     }

@@ -125,10 +125,10 @@ mc-long: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 amu-crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds
 	python3 scripts/amu_crossings.py -j $(JOBS) --out $(BUILD)/amu-crossings
 
-# the 16-channel top's drc and lvs beside the 3-channel top's, and Magic's antenna check on both tops,
-# outside CI, with the tables of the 16-channel top's report in $(BUILD)/top16/figures.md; every step
-# runs even after one fails, and the target fails at the end if any did.
-# The 3-channel top is read as make last built it, so that this target never sizes again.
+# the 16-channel top's drc and lvs beside the 3-channel top's, and Magic's antenna check on both
+# tops, outside CI, with the tables of the 16-channel top's report in $(BUILD)/top16/figures.md.
+# Every step runs even after one fails, and the target fails at the end if any did. The 3-channel
+# top is read as make last built it, so that this target never sizes again.
 top16: $(PANRAMP)
 	mkdir -p $(BUILD)/16ch
 	@echo "compiling the 16-channel build into $(BUILD)/16ch/, log in $(BUILD)/16ch/compile.log"

@@ -101,8 +101,8 @@ def main():
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--pending", type=Path, help="signoff's pending list; a row panramp:antenna:CELL that "
-                        "gives the count leaves the violations open")
+    parser.add_argument("--pending", type=Path, help="signoff's pending list, where a row panramp:antenna:CELL "
+                        "that gives the count leaves the violations open")
     args = parser.parse_args()
 
     out = args.out.resolve()

@@ -2,7 +2,7 @@
 
 panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits, 0.35 to 1.15 V at 10 kS/s per channel.
 
-This version builds the gm/ID tables, sizes, netlists and draws the ramp generator, the AMU hold-capacitor array and the analog memory unit (AMU), as one slice and as a row of slices, runs the AMU's benches on its extracted slice, and hardens and signs off the sequencer. Everything else of the design is listed as open in signoff/pending.
+This version builds the gm/ID tables, sizes, netlists and draws the ramp generator with the sinks of the AMUs' bias line, the AMU hold-capacitor array and the analog memory unit (AMU), as one slice and as a row of slices, runs the AMU's benches on its extracted slice with a drawn copy of those sinks, and hardens and signs off the sequencer. Everything else of the design is listed as open in signoff/pending.
 
 ## Commands
 
@@ -17,7 +17,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds. Every check runs even when an earlier one fails, and the target then fails and names the cells that failed |
+| `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds and build/gds/bias_sinks.gds, and the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds. Every check runs even when an earlier one fails, and the target then fails and names the cells that failed |
 | `make check-mim` | Compares the wiring capacitance that signoff's extraction finds between the plates of the ramp capacitor and of a hold capacitor (build/signoff/dac10/netlists) with the MIM generator's stated figure, within 10% |
 | `make check-predictions` | Simulates the sized ramp generator and AMU op-amp at tt, 27 C and holds the sizer's predictions to them |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
@@ -46,6 +46,7 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3, the Ope
     panramp check-predictions sizes.toml
     panramp check-layout build/gds/holdcaps.gds
     panramp check-layout build/gds/ramp.gds --ring p:VSS --ring n:VDDA
+    panramp check-layout build/gds/bias_sinks.gds --ring p:VSS
     panramp check-layout build/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF
     panramp ramp-line build/signoff/dac10.sim.ramp/spec/ramp/tt/ramp.txt --release 1e-6 --period 78.125e-9 --first-cycle 17 --codes 1024
 
@@ -63,7 +64,7 @@ The whole command above took 5.2 s of wall time on this 8-core machine with its 
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
-`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, and build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel. It also writes build/benches/ramp.sp, the ramp bench with the bus load of its channel count. The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist. It prints one line on each cell as it is built.
+`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel, and build/spice/bias_sinks.spice, build/gds/bias_sinks.gds and build/lef/bias_sinks.lef for the bias sinks that the AMU benches use. It also writes build/benches/ramp.sp, the ramp bench with the bus load of its channel count. The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist. It prints one line on each cell as it is built.
 
 Each cell is built by one function of its module under src/cells, from the sizes, the channel count and the views of the cells built before it (the row of AMU slices tiles the slice, and the sequencer takes the row's pins and width). The list CELLS in src/cells/mod.rs gives the order, so a new cell is one more entry there.
 
@@ -120,7 +121,7 @@ The ramp generator is sized by `panramp size spec/dac10.toml` from the tt, 27 C 
 
 | Block | Design |
 |---|---|
-| Bias | IBIAS into a cascoded NMOS diode stack (L = 2 um, gm/ID 20). The legs that feed the ramp source are cascoded as well, so their VDS equals the diode's. |
+| Bias | IBIAS into a cascoded NMOS diode stack (L = 2 um, gm/ID 20). The legs that feed the ramp source are cascoded as well, so their VDS equals the diode's. One more such leg for each channel sinks 1 uA from the AMU row's BIAS line at the port BIAS. |
 | Ramp source | Cascoded PMOS mirror, 2:5 from IBIAS for 0.40 uA. The reference has its own cascode on the source cascode's gate, so both mirror devices see the same VSD. The source's length, the cascode's length and its VSD are chosen among 18 candidates by the ramp deviation that each gives at every locked corner, in a transient onto that corner's C_R from VRL, sampled at every code. The chosen source has L = 8 um under a cascode of L = 8 um at 0.175 V VSD. |
 | Ramp capacitor | 40 cap_mim_m3_1 units of 21.69 um, 38.2 pF of device and 1.8 pF of the wiring that extraction finds beside the units, bottom plate on VSS |
 | Reset switch | nfet_01v8_lvt, 1/0.15 um, from the ramp node to VRL |
@@ -138,13 +139,13 @@ The sizer then simulates the whole generator at every locked corner and refuses 
 
 These figures are from `panramp size spec/dac10.toml` on this machine. Each sizer holds its corner figures to one table of limits (src/size/ramp.rs and src/size/amu.rs, `limits`), judged by one function that both use, and prints the worst corner of every limit. The sizer simulates each locked corner with that corner's own resistor and MIM models, because the kit's library sections load the typical ones. sizes.toml holds them for each corner, with the hand predictions: gm and ro of every device, the source's output impedance at mid-window, the buffer's DC gain, unity-gain frequency, phase margin and time constant, and the supply current (183 uA, IBIAS included). `panramp check-predictions sizes.toml` simulates the sized schematic at tt, 27 C and requires gm, ro, the source's output impedance and the buffer's DC gain to agree with the predictions within 25%. It holds the AMU op-amp to the same tolerance: gm and ro of each of its devices and its DC gain, with the op-amp alone as a follower at VREF and the gain read at 10 Hz. The AMU's switches and logic have no small-signal prediction and are left out. doc/predictions.md holds its table.
 
-`panramp compile` draws the generator from sizes.toml with its own MOS, resistor, MIM and guard-ring generators. The transistors stand in rows of fingers, with matched pairs interdigitated or in a common centroid between dummies, and met1 trunks on the left join the rows' met2 tracks. The 40 pF ramp capacitor lies over the rows on one VSS plate. A p+ ring on VSS encloses the cell and an n+ ring on VDDA the PMOS rows. The ports are on met2 at the left edge, and RAMP at the right edge, which faces the AMU slices. doc/ramp.md describes the rows and the figures below in full.
+`panramp compile` draws the generator from sizes.toml with its own MOS, resistor, MIM and guard-ring generators. The transistors stand in rows of fingers, with matched pairs interdigitated or in a common centroid between dummies, and met1 trunks on the left join the rows' met2 tracks. The 40 pF ramp capacitor lies over the rows on one VSS plate. A p+ ring on VSS encloses the cell and an n+ ring on VDDA the PMOS rows. The ports are on met2 at the left edge, and RAMP and BIAS at the right edge, which faces the AMU slices. doc/ramp.md describes the rows and the figures below in full.
 
 ![ramp generator](doc/ramp.png)
 
 | Figure | Value | Run |
 |---|---|---|
-| Outline | 221.5 by 192.5 um, 42,636 um2 | `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` |
+| Outline | 222.2 by 195.8 um, 43,512 um2 | `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` |
 | DRC, LVS, pex, lef | pass | same |
 | Ramp deviation on the extracted cell, worst of the locked corners | 0.167 LSB at ss_hot_lv (row: 0.25 LSB at most) | `signoff sim signoff/dac10.toml ramp` |
 | Ramp deviation on the schematic, worst of the locked corners | 0.274 LSB at ss_hot_lv, over the row, because the schematic lacks the node's wiring capacitance | `signoff sim signoff/dac10.toml ramp --schematic` |
@@ -174,12 +175,12 @@ Each channel's AMU is a flip-around hold of two capacitors of the array: one tra
 
 These figures are from `panramp size spec/dac10.toml` on this machine, and doc/amu_sizing.md lists every device and every corner. `panramp size spec/dac10.toml --amu-only` sizes the AMU again into an existing sizes.toml and keeps its ramp generator.
 
-Eight benches hold the AMU to its rows, and signoff runs them on the extracted slice ("c", capacitance only) with the extracted hold-capacitor array.
+Eight benches hold the AMU to its rows, and signoff runs them on the extracted slice ("c", capacitance only) with the extracted hold-capacitor array, each slice's BIAS sunk by a leg of the extracted cell bias_sinks, a copy of the ramp generator's bias and sink legs.
 
 | Row | Bench | Limit | Worst of the locked corners, extracted slice |
 |---|---|---|---|
-| offset | benches/offset.sp, 40 mismatch samples at tt | 3 sigma within +-6 mV | -3.80 to 3.96 mV |
-| amu_current | benches/supply.sp | 60 uA | 46.75 uA (ff_hot_hv) |
+| offset | benches/offset.sp, 40 mismatch samples at tt | 3 sigma within +-6 mV | -3.61 to 3.53 mV |
+| amu_current | benches/supply.sp | 60 uA | 46.78 uA (ff_hot_hv) |
 | settling | benches/settling.sp | 0.5 LSB | 0.059 LSB (ss_hot_lv) |
 | droop (stretch) | benches/hold.sp, ff_hot_lv and ff_hot_hv | +-0.5 LSB | -0.226 LSB |
 | hold_phase_margin (the project's) | benches/amu_loop.sp | at least 60 degrees | 61.5 degrees (ss_hot_lv) |
@@ -187,7 +188,7 @@ Eight benches hold the AMU to its rows, and signoff runs them on the extracted s
 | ab_match (the project's) | benches/ab_match.sp | 0.25 LSB | 0.105 LSB (sf_hot_hv) |
 | bottom_to_top, bottom_to_top_longest, swap_gap (the project's) | benches/amu_timing.sp | over the need, 18.1 ns, 1 ns | 2.63 ns over (ff_cold_hv), 10.22 ns (ss_cold_lv), 2.90 ns (ff_hot_hv) |
 
-The figures are from `signoff run signoff/dac10.toml` on this machine, and doc/amu_results.md holds every corner beside the schematic's. The 40 offset samples take about 70 s of wall time with `-j 2`. `panramp couplings` lists the couplings of a held capacitor's bottom plate and of the hold node in extracted netlists and predicts the output error that moving nets leave on the sample (doc/amu.md, section Capacitors A and B after extraction). Outside CI, `make amu-crossings` runs the AMU benches at the 40 crossings of process, supply, temperature and passives, without mismatch, and every row holds at every crossing (doc/reports/amu_crossings.md), and `signoff sim` with `-D amu_parasitics=rc` runs them on the slice extracted with resistance (doc/reports/amu_rc.md).
+The figures are from `signoff sim signoff/dac10.toml offset supply settling hold amu_loop amu_timing first_frame ab_match -j 2` on this machine, which runs the same benches on the same extracted cells as `signoff run`, and doc/amu_results.md holds every corner beside the schematic's. The 40 offset samples take about 70 s of wall time with `-j 2`. `panramp couplings` lists the couplings of a held capacitor's bottom plate and of the hold node in extracted netlists and predicts the output error that moving nets leave on the sample (doc/amu.md, section Capacitors A and B after extraction). Outside CI, `make amu-crossings` runs the AMU benches at the 40 crossings of process, supply, temperature and passives, without mismatch, and every row holds at every crossing (doc/reports/amu_crossings.md), and `signoff sim` with `-D amu_parasitics=rc` runs them on the slice extracted with resistance (doc/reports/amu_rc.md). Both reports were made with ideal 1 uA sinks on BIAS, before bias_sinks, and were not made again.
 
 ## Sequencer
 

@@ -13,7 +13,7 @@ In hold, the op-amp's inputs sit at VREF whatever the code, and the output is th
 | VDDA, VSS | supply | Analog supply and ground; the drivers run on VDDA |
 | VREF | input | 0.75 V, the op-amp's non-inverting input and the tracking capacitor's bottom plate |
 | BUS | input | The ramp bus |
-| BIAS | input | Gate of the op-amp's PMOS bias diode; 1 uA must be sunk from it (in the top, by a leg of the ramp generator's bias) |
+| BIAS | input | Gate of the op-amp's PMOS bias diode. 1 uA must be sunk from it for each slice, which the ramp generator's sink legs do at its BIAS pin. |
 | PH_TRACK_A, PH_TRACK_B | input | High: the capacitor tracks the bus, unless it is in feedback. The falling edge samples. |
 | PH_HOLD_A | input | High: A is in feedback. Low: B is in feedback. |
 | PH_CLAMP | input | High: OUT is switched to the inverting input, so the op-amp is a follower at VREF |
@@ -112,7 +112,7 @@ The op-amp's inner nets (the first stage's output, the mirror and the tail) have
 | Top, toward the sequencer | PH_CLAMP, PH_HOLD_A, PH_TRACK_A, PH_TRACK_B, OUT | met1 |
 | Bottom, toward the hold-capacitor array | CA_TOP, CA_BOT, CB_TOP, CB_BOT | met1 |
 
-Slices abut at a pitch of 147.90 um, where the right side of one slice's p+ ring lies on the left side of the next one's. The pitch is a whole number of the ring's contact pitch, so that the contacts of the shared side fall on each other. In amu_array the slices carry no labels of their own, and the array labels each channel's ports (PH_TRACK_A0, CA0_TOP, OUT0 and so on) and the through lines once, at the left edge. The BIAS line is shared: every slice's bias diode hangs on it, and the ramp generator must sink 1 uA for each channel into it.
+Slices abut at a pitch of 147.90 um, where the right side of one slice's p+ ring lies on the left side of the next one's. The pitch is a whole number of the ring's contact pitch, so that the contacts of the shared side fall on each other. In amu_array the slices carry no labels of their own, and the array labels each channel's ports (PH_TRACK_A0, CA0_TOP, OUT0 and so on) and the through lines once, at the left edge. The BIAS line is shared. Every slice's bias diode hangs on it, and the ramp generator sinks 1 uA for each channel from it through its BIAS pin.
 
 | Cell | Size | Area |
 |---|---|---|
@@ -188,7 +188,7 @@ On the slice as it now stands, the tool finds 0.143 fF from CA_BOT to B's top pl
 
 ## Benches
 
-Eight decks in benches/ hold the AMU to its rows, four of the specification and the others the project's own, and `signoff run signoff/dac10.toml --only spec` runs them on the extracted slice with the extracted hold-capacitor array. In CI the slice is extracted with capacitance only ("c"), as the variable amu_parasitics of signoff/dac10.toml gives. `make amu-rc` runs the same benches on the slice extracted with resistance (`-D amu_parasitics=rc`), outside CI, and writes doc/reports/amu_rc.md. Every deck starts in reset with PH_CLAMP high, so the hold node has a DC path at the operating point, and drives the bus from an ideal source. BIAS sinks 1 uA to VSS through an ideal current source, and OUT carries 10 pF.
+Eight decks in benches/ hold the AMU to its rows, four of the specification and the others the project's own, and `signoff run signoff/dac10.toml --only spec` runs them on the extracted slice with the extracted hold-capacitor array. In CI the slice is extracted with capacitance only ("c"), as the variable amu_parasitics of signoff/dac10.toml gives. `make amu-rc` runs the same benches on the slice extracted with resistance (`-D amu_parasitics=rc`), outside CI, and writes doc/reports/amu_rc.md. Every deck starts in reset with PH_CLAMP high, so the hold node has a DC path at the operating point, and drives the bus from an ideal source. OUT carries 10 pF. Each slice's BIAS is sunk by one leg of the extracted bench cell bias_sinks, described below, and a leg that a deck does not use has its drain on VDDA.
 
 | Bench | Deck | Stimulus | Row |
 |---|---|---|---|
@@ -227,14 +227,41 @@ While you work on one bench, run it at every locked corner on the schematic with
 
 The offset row takes its 40 samples when you leave out --corner, and `--samples 0` leaves them out.
 
+### Bias sinks
+
+The decks sink each slice's BIAS through bias_sinks, a small cell that `panramp compile` builds beside the others for the benches alone. It holds a copy of the ramp generator's NMOS bias diodes (MB0 and MB0C) and one sink leg for each channel of the build, each leg a copy of the ramp's cascoded leg MB1 and MB1C, so a slice in a bench meets the same sink as in the top. The devices stand in one row between dummies, inside a p+ ring on VSS, and signoff extracts the cell with capacitance only.
+
+| Port | Function |
+|---|---|
+| VSS | Ground, and the ring |
+| IBIAS | Reference current into the diodes, 1 uA from VDDA in every deck |
+| BIAS0 to BIAS2 | Drain of each sink leg, one for each channel |
+
+The supply deck feeds IBIAS and the spare legs from a source of their own at the supply's level, so that supply.amu_current_ua counts only the slice with its bias diode.
+
+Against the same decks with ideal 1 uA sinks (commit d6421f7), on the same extracted slice and array, the drawn sinks changed the figures at the eight locked corners by these amounts at most:
+
+| Row | Largest change over the corners |
+|---|---|
+| amu_current | +0.031 uA at ff_hot_hv (46.746 to 46.777 uA), -0.025 uA at ss_cold_lv |
+| settling | +0.0013 LSB at sf_hot_hv, one step of the printed voltages |
+| droop | none |
+| hold_phase_margin | +0.008 degrees at ff_hot_hv |
+| bottom_to_top, bottom_to_top_longest, swap_gap | none |
+| first_frame | -0.0003 LSB at ff_cold_hv |
+| ab_match | +0.00006 LSB at ff_hot_hv |
+| offset, 40 samples at tt | -3.80 to 3.96 mV with the ideal sink, -3.61 to 3.53 mV with the drawn one |
+
+The offset samples are not the same draws in the two runs, because the sinks' own devices take their share of the fixed seeds' random numbers. Without mismatch, both decks give the same offset (-0.0026 mV) and the same outputs to 0.1 uV.
+
 ## Bench results
 
-doc/amu_results.md holds every bench's figures at each locked corner from `signoff run signoff/dac10.toml` on this machine, with the slice extracted with capacitance only, beside the same benches on the AMU's schematic (`make amu-results`). doc/reports/amu_rc.md holds the same benches on the slice extracted with resistance (`make amu-rc`, outside CI).
+doc/amu_results.md holds every bench's figures at each locked corner from `signoff run signoff/dac10.toml` on this machine, with the slice extracted with capacitance only, beside the same benches on the AMU's schematic (`make amu-results`). doc/reports/amu_rc.md holds the same benches on the slice extracted with resistance (`make amu-rc`, outside CI), and doc/reports/amu_crossings.md the crossings. Both reports were made with ideal sinks on BIAS and were not made again.
 
 | Row | Limit | Extracted, "c" | Schematic |
 |---|---|---|---|
-| offset, 40 samples at tt | 3 sigma within +-6 mV | -3.80 to 3.96 mV | -3.90 to 3.71 mV |
-| amu_current | 60 uA | 46.75 uA at ff_hot_hv | 46.60 uA |
+| offset, 40 samples at tt | 3 sigma within +-6 mV | -3.61 to 3.53 mV | -3.90 to 3.71 mV |
+| amu_current | 60 uA | 46.78 uA at ff_hot_hv | 46.60 uA |
 | settling | 0.5 LSB | 0.059 LSB at ss_hot_lv | 0.073 LSB |
 | droop (stretch) | +-0.5 LSB | -0.226 LSB at ff_hot_lv | -0.219 LSB |
 | hold_phase_margin (the project's) | at least 60 degrees | 61.5 degrees at ss_hot_lv | 61.8 degrees |

@@ -4,10 +4,10 @@ use std::collections::BTreeMap;
 
 use super::devices::device_card;
 use super::ramp::{self, layout::{PIN_LENGTH, RING_GAP}};
-use super::rows::{dummied, Parts};
+use super::rows::{dummied, vss_ring, Parts};
 use super::{Inputs, Views};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
-use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
+use crate::layout::guard::RING_TAP_WIDTH;
 use crate::layout::mos::{self, RowSpec, Track};
 use crate::layout::route::{self, Trunks};
 use crate::layout::rules::{self, Layer};
@@ -124,15 +124,7 @@ pub fn layout(sizes: &Sizes, channels: usize) -> Result<Library, String> {
 
     // p+ ring on VSS around everything, tied where the VSS trunk crosses its bottom and top
     let p_outer = Rect::new(rules::IMPLANT_ENCLOSURE, rules::IMPLANT_ENCLOSURE, rows_x1 + RING_GAP + ring, port_y + RING_GAP + RING_TAP_WIDTH);
-    let p_ring = Ring::new(RingKind::P, p_outer, "VSS")?;
-    top.add_all(p_ring.shapes());
-    let vss_x = trunks.x["VSS"];
-    let half = route::SUPPLY_TRUNK_WIDTH / 2;
-    top.add_all(p_ring.tie(Side::Bottom, vss_x - half, vss_x + half));
-    top.add_all(p_ring.tie(Side::Top, vss_x - half, vss_x + half));
-    trunks.reach("VSS", p_outer.y0 + RING_TAP_WIDTH / 2);
-    trunks.reach("VSS", p_outer.y1 - RING_TAP_WIDTH / 2);
-    top.add_all(trunks.shapes());
+    vss_ring(&mut top, &mut trunks, p_outer)?;
 
     for (name, rect) in pins {
         top.add_pin(name, Layer::Met2, rect);

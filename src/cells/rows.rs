@@ -7,6 +7,7 @@ use crate::layout::geometry::{Cell, Nm, Rect};
 use crate::layout::rules::Layer;
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
 use crate::layout::mos::{self, Finger, Flavour, Segment, Track};
+use crate::layout::route::{self, Trunks};
 use crate::layout::rules;
 use crate::size::sizes::{Device, Sizes};
 
@@ -224,3 +225,19 @@ pub fn pmos_ring(cell: &mut Cell, tracks: &[Track], x0: Nm, rows_x1: Nm, p_rows:
     mos::shapes_via(&mut cell.shapes, outer.x0 + RING_TAP_WIDTH / 2, vdda.y);
     Ok(outer)
 }
+
+/// The p+ ring on VSS at `outer` around a whole cell, tied where the VSS trunk crosses its bottom
+/// and top sides, then the trunks themselves, drawn once they reach both ties
+pub fn vss_ring(cell: &mut Cell, trunks: &mut Trunks, outer: Rect) -> Result<(), String> {
+    let ring = Ring::new(RingKind::P, outer, "VSS")?;
+    cell.add_all(ring.shapes());
+    let vss_x = *trunks.x.get("VSS").ok_or("no VSS trunk to tie the p+ ring to")?;
+    let half = route::SUPPLY_TRUNK_WIDTH / 2;
+    cell.add_all(ring.tie(Side::Bottom, vss_x - half, vss_x + half));
+    cell.add_all(ring.tie(Side::Top, vss_x - half, vss_x + half));
+    trunks.reach("VSS", outer.y0 + RING_TAP_WIDTH / 2);
+    trunks.reach("VSS", outer.y1 - RING_TAP_WIDTH / 2);
+    cell.add_all(trunks.shapes());
+    Ok(())
+}
+

@@ -3,9 +3,9 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::schematic::{self as ramp, BUFFER_CELL, BUFFER_PORTS, SOURCE_CELL, SOURCE_PORTS};
-use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, join_wells, pmos_ring, Parts, WELL_MARGIN, TAB_CLEARANCE};
+use crate::cells::rows::{centroid_pattern, dummied, free_spans, free_y, interleave, join_wells, pmos_ring, vss_ring, Parts, WELL_MARGIN, TAB_CLEARANCE};
 use crate::layout::geometry::{Cell, Library, Nm, Rect, Transform};
-use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
+use crate::layout::guard::RING_TAP_WIDTH;
 use crate::layout::mim::{self, UnitKind};
 use crate::layout::mos::{self, Finger, Flavour, Row, RowSpec, Segment, Track};
 use crate::layout::resistor::{self, ResistorSpec};
@@ -398,15 +398,7 @@ pub fn layout(sizes: &Sizes, channels: usize) -> Result<Library, String> {
 
     // p+ ring on VSS around everything, tied where the VSS trunk crosses its bottom and top
     let p_outer = Rect::new(rules::IMPLANT_ENCLOSURE, rules::IMPLANT_ENCLOSURE, p_outer_x1 - rules::IMPLANT_ENCLOSURE, port_top + RING_GAP + RING_TAP_WIDTH);
-    let p_ring = Ring::new(RingKind::P, p_outer, "VSS")?;
-    top.add_all(p_ring.shapes());
-    let vss_x = trunks.x["VSS"];
-    let half = route::SUPPLY_TRUNK_WIDTH / 2;
-    top.add_all(p_ring.tie(Side::Bottom, vss_x - half, vss_x + half));
-    top.add_all(p_ring.tie(Side::Top, vss_x - half, vss_x + half));
-    trunks.reach("VSS", p_outer.y0 + RING_TAP_WIDTH / 2);
-    trunks.reach("VSS", p_outer.y1 - RING_TAP_WIDTH / 2);
-    top.add_all(trunks.shapes());
+    vss_ring(&mut top, &mut trunks, p_outer)?;
 
     for (name, rect) in pins {
         top.add_pin(name, Layer::Met2, rect);

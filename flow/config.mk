@@ -10,9 +10,10 @@ export VERILOG_TOP_PARAMS = CHANNELS $(SEQUENCER_CHANNELS) BITS $(SEQUENCER_BITS
 export SDC_FILE = $(PANRAMP_ROOT)/flow/sequencer.sdc
 export SEQUENCER_SDC = $(PANRAMP_ROOT)/flow/sequencer.sdc
 
-# Magic's licon.8a flags two spots inside every clkdlybuf4s cell of the kit, and the DAC's DRC
-# runs Magic's full deck on the block, so hold repair takes other delay cells
-export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*
+# Magic's licon.8a flags two spots inside every clkdlybuf4s and buf_16 cell of the kit, and the
+# DAC's DRC runs Magic's full deck on the block, so hold repair takes other delay cells and the
+# resizer other wire buffers (the 16-channel block took five buf_16)
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__buf_16
 
 # the locked slow and fast corners for repair, as signoff times them
 export CORNERS = ss_hot ss_cold ff_cold ff_hot

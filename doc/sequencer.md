@@ -69,7 +69,7 @@ The testbench (`tb/sequencer_tb.sv`) holds a cycle-exact model of the frame and 
 
 ## Layout
 
-`panramp compile` hardens the sequencer with the OpenROAD flow scripts on sky130_fd_sc_hd (flow/config.mk, flow/sequencer.sdc), repairing at the four locked slow and fast Liberty corners. With the slow corner at 100 C alone, two nets broke the slew and capacitance limits at ss_n40C_1v60. The block is as wide as the row of AMU slices (444.45 um for 3 channels) and 70 um high. Its phase outputs lie on the bottom edge on met2, each over the AMU input that it drives. The other ports lie on the top edge at places that compile fixes on the met2 tracks, spread over the width in the order ramp_rst, clk, rst_n, soc, eoc, code[0] and up, so that the DAC's own pins above them do not move when the placement does. compile writes the routed GDS to build/gds/sequencer.gds with every pin shape drawn on its metal, the gate netlist in SPICE to build/spice/sequencer.spice, the LEF to build/lef/sequencer.lef, and the files that signoff reads to build/sequencer/. The flow runs again only when its inputs change (the RTL, the flow files, the channel count, the bits and the pins). It took 90 s on two cores. The flow routes alike from run to run, but the same inputs gave another placement when the flow ran under another Python than CI's (the system's Python 3.13 on PATH=/usr/local/bin:/usr/bin:/bin), so the recorded figures come from a run in CI's environment.
+`panramp compile` hardens the sequencer with the OpenROAD flow scripts on sky130_fd_sc_hd (flow/config.mk, flow/sequencer.sdc), repairing at the four locked slow and fast Liberty corners. With the slow corner at 100 C alone, two nets broke the slew and capacitance limits at ss_n40C_1v60. The block is as wide as the row of AMU slices (444.45 um for 3 channels) and 70 um high. Its phase outputs lie on the bottom edge on met2, each over the AMU input that it drives. The other ports lie on the top edge at places that compile fixes on the met2 tracks, spread over the width in the order ramp_rst, clk, rst_n, soc, eoc, code[0] and up, so that the DAC's own pins above them do not move when the placement does. compile writes the routed GDS to build/gds/sequencer.gds with every pin shape drawn on its metal, the gate netlist in SPICE to build/spice/sequencer.spice, the LEF to build/lef/sequencer.lef, and the files that signoff reads to build/sequencer/. The flow runs again only when its inputs change (the RTL, the flow files, the channel count, the bits and the pins). It took 90 s on two cores. The flow routes alike from run to run, but the same inputs gave another placement when the flow ran under another Python than CI's (the system's Python 3.13 on PATH=/usr/local/bin:/usr/bin:/bin), so the recorded figures come from a run in CI's environment. The folder of the build matters too: a clone under /tmp and one under /work gave 8% apart in power with the same inputs, probably because Yosys names inner cells after the RTL's path and orders them by name. The recorded figures come from a clean clone under /tmp, as CI's are.
 
 The flow does not use the kit's clkdlybuf4s delay cells or its buf_16 buffer, because Magic's full deck flags two spots of licon.8a inside each of them, and the DAC's DRC runs that deck on the block. The resizer had put five buf_16 on the outer channels' phase lines of the 16-channel block (16-channel top report, section DRC and LVS).
 

@@ -65,7 +65,7 @@ The whole command above took 5.2 s of wall time on this 8-core machine with its 
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
-`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel, and build/spice/bias_sinks.spice, build/gds/bias_sinks.gds and build/lef/bias_sinks.lef for the bias sinks that the AMU benches use. It also writes build/benches/ramp.sp, the ramp bench with the bus load of its channel count. The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist. It prints one line on each cell as it is built.
+`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel, and build/spice/bias_sinks.spice, build/gds/bias_sinks.gds and build/lef/bias_sinks.lef for the bias sinks that the AMU benches use. It also writes build/benches/ramp.sp, the ramp bench with the bus load of its channel count. After the sequencer's flow it writes the top, build/spice/dac10_3ch.spice, build/gds/dac10_3ch.gds and build/lef/dac10_3ch.lef (dacB_Nch for other counts), and prints its size, its area a channel and the number of crossings between different channels' capacitor routes (doc/top.md). The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist. It prints one line on each cell as it is built.
 
 Each cell is built by one function of its module under src/cells, from the sizes, the channel count and the views of the cells built before it (the row of AMU slices tiles the slice, and the sequencer takes the row's pins and width). The list CELLS in src/cells/mod.rs gives the order, so a new cell is one more entry there.
 
@@ -195,7 +195,7 @@ The figures are from `signoff sim signoff/dac10.toml offset supply settling hold
 
 ## Sequencer
 
-The sequencer runs the conversion frame: it latches the codes at SOC, runs the Gray counter, retimes each channel's match with a flop on CLK and drives the AMUs' phases, EOC and RAMP_RST (rtl/sequencer.sv, doc/sequencer.md). `panramp compile` hardens it with the OpenROAD flow scripts on sky130_fd_sc_hd into a block as wide as the row of AMU slices, with each phase output on the bottom edge over the AMU input that it drives. The flow runs again only when its inputs change. `panramp compile --without-sequencer` builds the analog cells alone.
+The sequencer runs the conversion frame: it latches the codes at SOC, runs the Gray counter, retimes each channel's match with a flop on CLK and drives the AMUs' phases, EOC and RAMP_RST (rtl/sequencer.sv, doc/sequencer.md). `panramp compile` hardens it with the OpenROAD flow scripts on sky130_fd_sc_hd into a block as wide as the row of AMU slices, with each phase output on the bottom edge over the AMU input that it drives. The flow runs again only when its inputs change. `panramp compile --without-sequencer` builds the analog cells alone, without the top.
 
 `signoff run signoff/sequencer.toml` signs the block off as a digital design (bench, gate-level simulation, coverage, mutants, equivalence, timing at five corners, layout, DRC and LVS): SIGNOFF PASS in 78 s of wall time with `-j 4` on this machine. In signoff/dac10.toml the sequencer is a cell with its routed GDS and its gate netlist, and passes drc, lvs, pex and lef there.
 

@@ -17,7 +17,9 @@ You run every check of this report with `make top16`, outside CI. The target com
 
 The 3-channel top is read as `make` last built it in build/, so that the target never sizes again. signoff/dac10_16ch.toml includes the locked limits of dac10 and lists the six cells of the 16-channel build (holdcaps, ramp, amu, amu_array, sequencer and dac10_16ch) with their schematics in build/16ch/spice/. Its `folder` entry moves the cells to another build folder. `signoff validate` accepts it. The target fails at the end if any step failed. Antenna violations whose count is given by a row panramp:antenna:TOP on signoff's pending list are open and do not fail it.
 
-The figures below were made by these steps, run one at a time on two cores that other jobs shared, with `taskset -c 4,5` and `-j 2`. The wall times are therefore several times longer than on an idle machine. The 3-channel DRC and LVS took 241 s and 229 s here, against 56 s and 30 s in CI's run (Top cell document, section Checks).
+The figures below were made by these steps, run one at a time on build/16ch/ and build/, on two cores that other jobs shared, with `taskset -c 4,5` and `-j 2`. The wall times are therefore several times longer than on an idle machine. The 3-channel DRC and LVS took 241 s and 229 s here, against 56 s and 30 s in CI's run (Top cell document, section Checks).
+
+`make top16 JOBS=2` was then run as one command in a fresh clone of commit 691883e, after a 3-channel compile there, on the same two shared cores. Its compile printed the same summary line, and its 16-channel GDS differs from the one in build/16ch/ only by one more label (bus) in the top cell. Every verdict, area and antenna result of the 16-channel top came out as below. It took 1,579 s for DRC, 1,175 s for LVS and 1,823 s for the antenna check, and the target failed on the 16-channel drc alone. On the clone's own 3-channel top the ramp reset's ratio was 11,336 over a limit of 2,745, and its DRC and LVS took 133 s and 125 s.
 
 ## Area
 

@@ -252,7 +252,7 @@ Against the same decks with ideal 1 uA sinks (commit d6421f7), on the same extra
 | ab_match | +0.00006 LSB at ff_hot_hv |
 | offset, 40 samples at tt | -3.80 to 3.96 mV with the ideal sink, -3.61 to 3.53 mV with the drawn one |
 
-The offset samples are not the same draws in the two runs, because the sinks' own devices take their share of the fixed seeds' random numbers. Without mismatch, both decks give the same offset (-0.0026 mV) and the same outputs to 0.1 uV.
+The offset samples are not the same draws in the two runs, because the sinks' own devices take their share of the fixed seeds' random numbers. Without mismatch, both decks give the same offset (-0.0026 mV) and the same outputs to 0.1 uV. Over 500 samples at tt (`signoff sim signoff/dac10.toml offset --samples 500 -j 2`), the offset's sigma is 1.18 mV with the ideal sinks and 1.22 mV with the drawn ones, 3 sigma -3.65 to 3.46 mV and -3.68 to 3.63 mV. The difference lies within the spread of a 500-sample estimate (about 3% of sigma).
 
 ## Bench results
 

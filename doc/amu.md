@@ -256,20 +256,20 @@ The offset samples are not the same draws in the two runs, because the sinks' ow
 
 ## Bench results
 
-doc/amu_results.md holds every bench's figures at each locked corner from `signoff run signoff/dac10.toml` on this machine, with the slice extracted with capacitance only, beside the same benches on the AMU's schematic (`make amu-results`). doc/reports/amu_rc.md holds the same benches on the slice extracted with resistance (`make amu-rc`, outside CI), and doc/reports/amu_crossings.md the crossings. Both reports were made with ideal sinks on BIAS and were not made again.
+doc/amu_results.md holds every bench's figures at each locked corner from `signoff sim signoff/dac10.toml` of the eight benches on this machine, with the slice extracted with capacitance only, beside the same benches on the AMU's schematic (`make amu-results` writes it from a `signoff run` instead). doc/reports/amu_rc.md holds the same benches on the slice extracted with resistance (`make amu-rc`, outside CI), and doc/reports/amu_crossings.md the crossings. Both reports were made with ideal sinks on BIAS and were not made again.
 
 | Row | Limit | Extracted, "c" | Schematic |
 |---|---|---|---|
-| offset, 40 samples at tt | 3 sigma within +-6 mV | -3.61 to 3.53 mV | -3.90 to 3.71 mV |
-| amu_current | 60 uA | 46.78 uA at ff_hot_hv | 46.60 uA |
+| offset, 40 samples at tt | 3 sigma within +-6 mV | -3.61 to 3.53 mV | -3.38 to 3.41 mV |
+| amu_current | 60 uA | 46.78 uA at ff_hot_hv | 46.64 uA |
 | settling | 0.5 LSB | 0.059 LSB at ss_hot_lv | 0.073 LSB |
 | droop (stretch) | +-0.5 LSB | -0.226 LSB at ff_hot_lv | -0.219 LSB |
 | hold_phase_margin (the project's) | at least 60 degrees | 61.5 degrees at ss_hot_lv | 61.8 degrees |
 | bottom_to_top (the project's) | over its need | 2.63 ns over at ff_cold_hv | 1.19 ns under, without wiring |
 | bottom_to_top_longest (the project's) | 18.1 ns | 10.22 ns at ss_cold_lv | 0.71 ns |
 | swap_gap (the project's) | 1 ns | 2.90 ns at ff_hot_hv | 0.20 ns, without wiring |
-| first_frame (the project's) | 0.5 LSB | 0.128 LSB at sf_hot_hv | 0.018 LSB |
-| ab_match (the project's) | 0.25 LSB | 0.105 LSB at sf_hot_hv | 0.001 LSB |
+| first_frame (the project's) | 0.5 LSB | 0.128 LSB at sf_hot_hv | 0.019 LSB |
+| ab_match (the project's) | 0.25 LSB | 0.105 LSB at sf_hot_hv | 0.005 LSB |
 
 `make amu-rc` ran every AMU bench on the "rc" extraction of the slice as it stands, at the eight locked corners, in 62 minutes of wall time with JOBS=3 while other runs shared the machine, and every row held (doc/reports/amu_rc.md): hold_phase_margin 60.76 degrees at ss_hot_lv, settling 0.050 LSB, first_frame 0.107 LSB at ss_cold_lv and ab_match 0.103 LSB at tt. The loop bench alone at ff_hot_lv (`signoff sim signoff/dac10.toml amu_loop --corner ff_hot_lv -D amu_parasitics=rc -j 1`) took 278 s on one core on this slice, and 96 s on the slice of 88bd3e7 with its configuration set to "rc". In both, every operating point of the bench fails ngspice's gmin stepping and converges by source stepping, which is where its time goes. The earlier run that passed 30 minutes at ff_hot_lv and ff_hot_hv ran seven corners side by side on a fully loaded machine and was not repeated as it was, so what made it that slow is not known.
 
@@ -281,7 +281,7 @@ The figures agree with the sizer's own, which come from other decks:
 
 | Figure | Sizer | Bench on the schematic |
 |---|---|---|
-| Offset sigma of one channel | 0.89 mV (hand, from the kit's mismatch parameters) | 0.90 mV (the difference's 1.269 mV over the square root of 2) |
+| Offset sigma of one channel | 0.89 mV (hand, from the kit's mismatch parameters) | 0.80 mV (the difference's 1.133 mV over the square root of 2) |
 | Hold-loop phase margin at tt and at ss_hot_lv | 73.2 and 61.7 degrees | 72.5 and 61.8 degrees |
 | Droop at ff_hot_lv | -0.01 LSB (its droop transient) | -0.219 LSB |
 | Supply current at tt | 42.6 uA in hold | 41.8 uA averaged over a frame |

@@ -105,7 +105,7 @@ The release time, the clock period and the first sample cycle appear both in the
 
 The sizer first checked the buffer with the typical resistor and MIM models at every corner, because the kit's library sections load those. With each corner's own passives, the buffer's phase margin at ss_hot_lv fell to 49 degrees, under the sizer's 50. The nulling resistor is now 1.2 times the one that puts the zero on the output pole (RZ 0.69 by 12.94 um, 6.6 kOhm, against 10.6 um before), which gives 53 degrees there and a closed-loop time constant of 12.3 ns at worst. No other device changed, the cell keeps its outline, and the extracted figures below moved by 2e-4 LSB at most (ff_cold_hv, 0.08527 to 0.08506 LSB) against those of the earlier resistor.
 
-The schematic figures are from `signoff sim signoff/dac10.toml ramp --schematic -j 2 --out build/ramp-schematic`, and the extracted ones from `signoff sim signoff/dac10.toml ramp -j 2 --out build/sim-ramp` with the sink legs drawn, both on this machine with the committed sizes.toml of this source (L = 8 um under a cascode of L = 8 um at 0.175 V VSD). Source and buffer are the sizer's figures in sizes.toml (source_deviation and buffer_residual), and the sum is the sizer's allotment figure for the row. Deviations are in LSB.
+The schematic figures are from `signoff sim signoff/dac10.toml ramp --schematic -j 2 --out build/ramp-schematic` and the extracted ones from `signoff sim signoff/dac10.toml ramp -j 2 --out build/sim-ramp`, both with the sink legs and both on this machine with the committed sizes.toml of this source (L = 8 um under a cascode of L = 8 um at 0.175 V VSD). Source and buffer are the sizer's figures in sizes.toml (source_deviation and buffer_residual), and the sum is the sizer's allotment figure for the row. Deviations are in LSB.
 
 | Corner | Source | Buffer | Sum | Schematic | Extracted | Extracted minus sum | Extracted span (V) | Extracted slope (mV/us) |
 |---|---|---|---|---|---|---|---|---|

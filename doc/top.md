@@ -50,7 +50,7 @@ Figures from `signoff run signoff/dac10.toml --only drc,lvs,pex,lef` on this mac
 | dac10_3ch | 455,990 |
 | dac10_3ch, a channel | 151,997 |
 
-The specification's stretch row asks for 60,000 um2 for three channels. Two large empty regions remain inside the ring, above the ramp generator and beside the hold-capacitor array, because the floorplan keeps the architecture's rows (sequencer, AMU row, array) and every route straight. The 16-channel top is reported in the 16-channel top's report (doc/reports).
+The specification's stretch row asks for 60,000 um2 for three channels. The four cells that the top places take 263,008 um2 between them, 4.4 times that, before any route or ring, so no floorplan of these cells can meet the row. Two large empty regions remain inside the ring, above the ramp generator and beside the hold-capacitor array, because the floorplan keeps the architecture's rows (sequencer, AMU row, array) and every route straight. The 16-channel top is reported in the 16-channel top's report (doc/reports).
 
 ## Checks
 

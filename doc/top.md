@@ -10,7 +10,7 @@ The picture shows the cells as outlines with the top's own routes, and `make plo
 
 The row of AMU slices is placed at the centre, with the sequencer above it and the hold-capacitor array below it. The ramp generator is placed to the left of the row and mirrored top to bottom, so that its RAMP pin faces the row's BUS pin on one met2 line across a 12 um gap. The row's other left-edge pins (VSS, VREF, BIAS and VDDA) are fed from met3 trunks in that gap. The bus line lies between VREF and BIAS, and the nearest phase line is 370 um above it.
 
-The sequencer is hardened as wide as the row, with each phase output over the slice's input, so the phase lines run straight down on met2 and step to met1 just above the row. The outputs leave the row's top edge on met1 and turn right on met3 to the OUT pins, each channel one track higher than the next, so that no output crosses another. The sequencer's inputs and EOC run straight up to the top edge, from pins that compile fixes on the sequencer's top edge, so that the top's pins stay where they are when the flow places the block differently. Its ramp reset runs over it on met3 and down the left column to the ramp generator. That route is about 800 um long and ends on the gate of the ramp's reset switch, so a 1 by 1 um n+ diode to the substrate (sky130_fd_pr__diode_pw2nd_05v5, in the schematic as XD_RST) is joined to it on met2 just below the ramp generator's RAMP_RST pin, to carry away the charge of the met3 etch.
+The sequencer is hardened as wide as the row, with each phase output over the slice's input, so the phase lines run straight down on met2 and step to met1 just above the row. The outputs leave the row's top edge on met1 and turn right on met3 to the OUT pins, each channel one track higher than the next, so that no output crosses another. The sequencer's inputs and EOC run straight up to the top edge, from pins that compile fixes on the sequencer's top edge, so that the top's pins stay where they are when the flow places the block differently. Its ramp reset runs over it on met3 and down the left column to the ramp generator. That route is about 700 um long and ends on the gate of the ramp's reset switch, so a 1 by 1 um n+ diode to the substrate (sky130_fd_pr__diode_pw2nd_05v5, in the schematic as XD_RST) is joined to it on met2 just below the ramp generator's RAMP_RST pin, to carry away the charge of the met3 etch.
 
 The capacitor straps lie in a channel between the array and the row, one met2 track a net. Each channel's top plates take the two upper tracks and its bottom plates the lower ones, each bottom plate between two VSS shield tracks. The first channel's tracks lie nearest the row, so that no strap of one channel crosses a track of another (compile prints the count, which is 0 at 3 and at 16 channels). Straps rise from the array on met3 (bottom plates) and met4 (top plates), and drop from the row on met1.
 

@@ -12,3 +12,4 @@ pub mod size;
 pub mod spec;
 pub mod spice;
 pub mod tables;
+pub mod waveform;

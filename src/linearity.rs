@@ -146,6 +146,181 @@ pub fn fit(samples: &[f64]) -> Result<RampLine, String> {
     Ok(line)
 }
 
+/// A channel's output against the bus level that its capacitor sampled, as a polynomial in the
+/// level's distance from a center
+#[derive(Clone, Debug, PartialEq)]
+pub struct Transfer {
+    pub center: f64,
+    pub offset: f64,
+    pub gain: f64,
+    pub curvature: f64,
+    /// Lowest and highest level that the channel sampled
+    pub range: (f64, f64),
+}
+
+impl Transfer {
+    /// Least-squares fit of one channel's (bus level, output) points
+    pub fn fit(points: &[(f64, f64)]) -> Result<Transfer, String> {
+        let points: Vec<(usize, f64, f64)> = points.iter().map(|&(x, y)| (0, x, y)).collect();
+        Ok(fit_transfers(&points, 1)?.remove(0))
+    }
+
+    pub fn apply(&self, level: f64) -> f64 {
+        let x = level - self.center;
+        self.offset + self.gain * x + self.curvature * x * x
+    }
+
+    /// Slope of the transfer at a level
+    pub fn gain_at(&self, level: f64) -> f64 {
+        self.gain + 2.0 * self.curvature * (level - self.center)
+    }
+
+    /// How far the middle of the sampled range lies off the line through its ends
+    pub fn bow(&self) -> f64 {
+        let (low, high) = self.range;
+        self.apply((low + high) / 2.0) - (self.apply(low) + self.apply(high)) / 2.0
+    }
+}
+
+/// Least-squares fit of several channels' transfers on one capacitor from (channel, bus level,
+/// output) points. Each channel has an offset and a gain of its own. The channels are drawn
+/// alike, so they share one curvature, which is fitted where the points outnumber the offsets
+/// and gains and hold three levels or more.
+pub fn fit_transfers(points: &[(usize, f64, f64)], channels: usize) -> Result<Vec<Transfer>, String> {
+    if points.iter().any(|(_, x, y)| !(x.is_finite() && y.is_finite())) {
+        return Err("a sampled level or output is not a number".to_string());
+    }
+    let levels_of = |channel: Option<usize>| {
+        let mut levels: Vec<f64> = points.iter().filter(|p| channel.map_or(true, |c| p.0 == c)).map(|p| p.1).collect();
+        levels.sort_by(f64::total_cmp);
+        levels.dedup();
+        levels
+    };
+    let mut ranges = Vec::new();
+    for channel in 0..channels {
+        let levels = levels_of(Some(channel));
+        if levels.len() < 2 {
+            return Err(format!("channel {channel} sampled {} distinct levels, too few to fit a transfer to", levels.len()));
+        }
+        ranges.push((levels[0], levels[levels.len() - 1]));
+    }
+    if let Some(point) = points.iter().find(|p| p.0 >= channels) {
+        return Err(format!("a point names channel {}, past the {channels} channels", point.0));
+    }
+
+    // unknowns: every channel's offset, then every channel's gain, then the shared curvature
+    let curved = points.len() > 2 * channels && levels_of(None).len() >= 3;
+    let center = points.iter().map(|p| p.1).sum::<f64>() / points.len() as f64;
+    let unknowns = 2 * channels + usize::from(curved);
+    let rows: Vec<Vec<f64>> = points
+        .iter()
+        .map(|&(channel, level, _)| {
+            let mut row = vec![0.0; unknowns];
+            row[channel] = 1.0;
+            row[channels + channel] = level - center;
+            if curved {
+                row[2 * channels] = (level - center) * (level - center);
+            }
+            row
+        })
+        .collect();
+    let values: Vec<f64> = points.iter().map(|p| p.2).collect();
+    let solution = solve_least_squares(&rows, &values)?;
+
+    let mut transfers = Vec::new();
+    for (channel, &range) in ranges.iter().enumerate() {
+        let transfer = Transfer {
+            center,
+            offset: solution[channel],
+            gain: solution[channels + channel],
+            curvature: if curved { solution[2 * channels] } else { 0.0 },
+            range,
+        };
+        let (low, high) = (transfer.gain_at(range.0), transfer.gain_at(range.1));
+        if !(low > 0.0 && high > 0.0) {
+            return Err(format!(
+                "channel {channel}'s output does not rise with the bus level: gain {low:e} at its lowest level, {high:e} at its highest"
+            ));
+        }
+        transfers.push(transfer);
+    }
+    Ok(transfers)
+}
+
+/// Least-squares solution of rows x = values, from the normal equations by elimination with
+/// partial pivoting
+fn solve_least_squares(rows: &[Vec<f64>], values: &[f64]) -> Result<Vec<f64>, String> {
+    let size = rows.first().map_or(0, Vec::len);
+    let mut matrix = vec![vec![0.0; size + 1]; size];
+    for (row, value) in rows.iter().zip(values) {
+        for i in 0..size {
+            for j in 0..size {
+                matrix[i][j] += row[i] * row[j];
+            }
+            matrix[i][size] += row[i] * value;
+        }
+    }
+    let scale = matrix.iter().enumerate().map(|(i, r)| r[i].abs()).fold(0.0, f64::max);
+    for pivot in 0..size {
+        let best = (pivot..size).max_by(|&a, &b| matrix[a][pivot].abs().total_cmp(&matrix[b][pivot].abs())).unwrap();
+        matrix.swap(pivot, best);
+        if !(matrix[pivot][pivot].abs() > 1e-12 * scale) {
+            return Err("the sampled levels leave the transfer undetermined".to_string());
+        }
+        for row in 0..size {
+            if row != pivot {
+                let factor = matrix[row][pivot] / matrix[pivot][pivot];
+                for column in pivot..=size {
+                    matrix[row][column] -= factor * matrix[pivot][column];
+                }
+            }
+        }
+    }
+    Ok((0..size).map(|k| matrix[k][size] / matrix[k][k]).collect())
+}
+
+/// INL and DNL of one channel over every code, in LSB of its own span from the first code to
+/// the last. dnl[0] is zero, because code 0 has no step below it.
+#[derive(Clone, Debug)]
+pub struct Nonlinearity {
+    pub lsb: f64,
+    /// Against the line through the first and the last code
+    pub inl: Vec<f64>,
+    /// Against the least-squares line over every code
+    pub inl_best_fit: Vec<f64>,
+    pub dnl: Vec<f64>,
+}
+
+pub fn nonlinearity(outputs: &[f64]) -> Result<Nonlinearity, String> {
+    if outputs.len() < 3 {
+        return Err(format!("{} codes are too few for INL and DNL", outputs.len()));
+    }
+    if let Some(code) = outputs.iter().position(|v| !v.is_finite()) {
+        return Err(format!("the output at code {code} is not a number"));
+    }
+    let last = outputs.len() - 1;
+    let lsb = (outputs[last] - outputs[0]) / last as f64;
+    if !(lsb > 0.0) {
+        return Err(format!("the output does not rise from code 0 to code {last}: {:e} V", outputs[last] - outputs[0]));
+    }
+    let (slope, intercept) = least_squares(outputs);
+    let inl = outputs.iter().enumerate().map(|(k, v)| (v - outputs[0]) / lsb - k as f64).collect();
+    let inl_best_fit = outputs.iter().enumerate().map(|(k, v)| (v - intercept - slope * k as f64) / lsb).collect();
+    let dnl = std::iter::once(0.0).chain(outputs.windows(2).map(|w| (w[1] - w[0]) / lsb - 1.0)).collect();
+    Ok(Nonlinearity { lsb, inl, inl_best_fit, dnl })
+}
+
+/// Index and signed value of the largest magnitude; the first of equal magnitudes wins
+pub fn peak(values: &[f64]) -> (usize, f64) {
+    let mut best = 0;
+    for (k, v) in values.iter().enumerate() {
+        if v.abs() > values[best].abs() {
+            best = k;
+        }
+    }
+    (best, values[best])
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -238,6 +413,154 @@ mod tests {
         assert!(sample(&waveform[..1], &grid).unwrap_err().contains("too few"));
         let backwards = [(0.0, 0.0), (20e-9, 1.0), (10e-9, 3.0)];
         assert!(sample(&backwards, &grid).unwrap_err().contains("does not rise"));
+    }
+
+    #[test]
+    fn straight_outputs_have_no_inl_or_dnl() {
+        let outputs = straight();
+        let result = nonlinearity(&outputs).unwrap();
+        assert!((result.lsb - STEP).abs() < 1e-15);
+        for curve in [&result.inl, &result.inl_best_fit, &result.dnl] {
+            let (code, value) = peak(curve);
+            println!("straight: {value:e} LSB at code {code}");
+            assert!(value.abs() < 1e-9);
+        }
+    }
+
+    // y_k = v0 + s k + a k^2. The end-point line is v0 + (s + a (N - 1)) k, which leaves
+    // a k (k - N + 1); its peak is at the middle codes, -a (N/2 - 1) N/2 for even N, against an LSB of
+    // s + a (N - 1). The best-fit residual peaks at both ends, a (N - 1)(N - 2)/6 (see above), and
+    // the DNL is 2 a k / LSB - a (N - 2) / LSB at code k, so a (N - 2) / LSB at the last code.
+    #[test]
+    fn parabola_gives_its_closed_form_inl_and_dnl() {
+        let n = CODES as f64;
+        let a = 3.0 * STEP / ((n - 1.0) * (n - 2.0));
+        let outputs: Vec<f64> = (0..CODES).map(|k| 0.35 + STEP * k as f64 + a * (k * k) as f64).collect();
+        let result = nonlinearity(&outputs).unwrap();
+        let lsb = STEP + a * (n - 1.0);
+        let (code, inl) = peak(&result.inl);
+        let hand = -a * (n / 2.0 - 1.0) * (n / 2.0) / lsb;
+        println!("parabola: end-point INL {inl:.9} LSB at code {code}, closed form {hand:.9}");
+        assert!((inl - hand).abs() < 1e-9);
+        assert!(code == CODES / 2 - 1 || code == CODES / 2);
+
+        let (code, best) = peak(&result.inl_best_fit);
+        let hand = a * (n - 1.0) * (n - 2.0) / 6.0 / lsb;
+        println!("parabola: best-fit INL {best:.9} LSB at code {code}, closed form {hand:.9}");
+        assert!((best - hand).abs() < 1e-9);
+
+        let (code, dnl) = peak(&result.dnl);
+        let hand = a * (n - 2.0) / lsb;
+        println!("parabola: DNL {dnl:.9} LSB at code {code}, closed form {hand:.9}");
+        assert!((dnl - hand).abs() < 1e-9);
+        assert_eq!(code, CODES - 1);
+    }
+
+    // A step left out at code k: the span holds N - 2 steps, so an LSB is s (N - 2)/(N - 1).
+    // The DNL at k is exactly -1, and every other step reads (N - 1)/(N - 2) - 1 high.
+    #[test]
+    fn missing_step_gives_minus_one_lsb_of_dnl_at_its_code() {
+        let n = CODES as f64;
+        for missing in [1, 512, CODES - 1] {
+            let outputs: Vec<f64> = (0..CODES).map(|k| 0.35 + STEP * (k - usize::from(k >= missing)) as f64).collect();
+            let result = nonlinearity(&outputs).unwrap();
+            let (code, dnl) = peak(&result.dnl);
+            println!("step missing at {missing}: DNL {dnl:.9} LSB at code {code}, others {:.9}", result.dnl[if missing == 1 { 2 } else { 1 }]);
+            assert_eq!(code, missing);
+            assert!((dnl + 1.0).abs() < 1e-9);
+            assert!((result.dnl[if missing == 1 { 2 } else { 1 }] - ((n - 1.0) / (n - 2.0) - 1.0)).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn peak_keeps_the_sign_of_the_largest_magnitude_in_either_order() {
+        assert_eq!(peak(&[0.1, -0.3, 0.2]), (1, -0.3));
+        assert_eq!(peak(&[0.2, -0.3, 0.1]), (1, -0.3));
+        assert_eq!(peak(&[-0.1, 0.3, -0.2]), (1, 0.3));
+        assert_eq!(peak(&[0.3, -0.3]), (0, 0.3));
+        assert_eq!(peak(&[-0.3, 0.3]), (0, -0.3));
+    }
+
+    #[test]
+    fn flat_or_broken_outputs_are_refused() {
+        assert!(nonlinearity(&[0.35; CODES]).unwrap_err().contains("does not rise"));
+        let falling: Vec<f64> = straight().into_iter().rev().collect();
+        assert!(nonlinearity(&falling).unwrap_err().contains("does not rise"));
+        let mut broken = straight();
+        broken[7] = f64::NAN;
+        assert!(nonlinearity(&broken).unwrap_err().contains("code 7"));
+        assert!(nonlinearity(&[0.35, 0.36]).is_err());
+    }
+
+    #[test]
+    fn transfer_through_two_levels_is_their_line() {
+        let transfer = Transfer::fit(&[(0.35, 0.351), (1.15, 1.1508), (0.35, 0.351)]).unwrap();
+        assert_eq!(transfer.curvature, 0.0);
+        assert!((transfer.gain_at(0.9) - 0.99975).abs() < 1e-12, "{transfer:?}");
+        assert!((transfer.apply(0.75) - 0.7509).abs() < 1e-12);
+        assert!(transfer.bow().abs() < 1e-15);
+    }
+
+    // the middle point lies 0.3 mV over the line through the ends: three levels give the
+    // parabola through them, whose bow is that 0.3 mV
+    #[test]
+    fn transfer_through_three_levels_keeps_their_bow() {
+        let transfer = Transfer::fit(&[(0.35, 0.351), (0.75, 0.7512), (1.15, 1.1508)]).unwrap();
+        for (level, output) in [(0.35, 0.351), (0.75, 0.7512), (1.15, 1.1508)] {
+            assert!((transfer.apply(level) - output).abs() < 1e-12, "{transfer:?}");
+        }
+        assert!((transfer.bow() - 0.3e-3).abs() < 1e-12, "{}", transfer.bow());
+        assert!((transfer.apply(0.55) - (0.351 + 0.2 * 0.99975 + 0.3e-3 * 0.75)).abs() < 1e-12);
+    }
+
+    // four levels on y = v + 1e-3 (v - 0.75)^2 with 0.1 mV added to one: least squares over a
+    // parabola moves each fitted point by less than the added 0.1 mV, and the curvature stays
+    #[test]
+    fn transfer_over_four_levels_is_the_least_squares_parabola() {
+        let exact = |v: f64| v + 1e-3 * (v - 0.75) * (v - 0.75);
+        let levels = [0.35, 0.6, 0.9, 1.15];
+        let points: Vec<(f64, f64)> = levels.iter().map(|&v| (v, exact(v))).collect();
+        let transfer = Transfer::fit(&points).unwrap();
+        assert!((transfer.curvature - 1e-3).abs() < 1e-9, "{transfer:?}");
+        let mut bumped = points.clone();
+        bumped[1].1 += 1e-4;
+        let transfer = Transfer::fit(&bumped).unwrap();
+        let residual = bumped[1].1 - transfer.apply(0.6);
+        println!("residual at the bumped level: {residual:e} V");
+        assert!(residual > 0.0 && residual < 1e-4);
+    }
+
+    // two channels 3 mV apart with gains 0.999 and 1.001 on one curvature give back all five
+    #[test]
+    fn channels_share_one_curvature() {
+        let exact = |channel: usize, v: f64| {
+            let (offset, gain) = if channel == 0 { (0.001, 0.999) } else { (-0.002, 1.001) };
+            offset + gain * v + 2e-3 * (v - 0.75) * (v - 0.75)
+        };
+        let points: Vec<(usize, f64, f64)> =
+            [(0, 0.35), (0, 0.55), (0, 0.95), (1, 0.36), (1, 0.75), (1, 1.15)].iter().map(|&(c, v)| (c, v, exact(c, v))).collect();
+        let transfers = fit_transfers(&points, 2).unwrap();
+        for (channel, transfer) in transfers.iter().enumerate() {
+            println!("channel {channel}: {transfer:?}");
+            assert!((transfer.curvature - 2e-3).abs() < 1e-9);
+            for v in [0.35, 0.6, 1.2] {
+                assert!((transfer.apply(v) - exact(channel, v)).abs() < 1e-12);
+            }
+        }
+        assert_eq!(transfers[0].range, (0.35, 0.95));
+
+        // one level on a channel, or a channel past the count, is refused
+        assert!(fit_transfers(&points[..4], 2).unwrap_err().contains("channel 1 sampled 1 distinct levels"));
+        assert!(fit_transfers(&points, 1).unwrap_err().contains("past the 1 channels"));
+    }
+
+    #[test]
+    fn transfer_without_two_rising_levels_is_refused() {
+        assert!(Transfer::fit(&[(0.75, 0.75)]).unwrap_err().contains("too few"));
+        assert!(Transfer::fit(&[(0.75, 0.75), (0.75, 0.76)]).unwrap_err().contains("too few"));
+        assert!(Transfer::fit(&[(0.35, 1.1), (1.15, 0.35)]).unwrap_err().contains("does not rise"));
+        assert!(Transfer::fit(&[(0.35, 0.35), (0.75, 1.0), (1.15, 0.9)]).unwrap_err().contains("does not rise"));
+        assert!(Transfer::fit(&[(0.35, f64::NAN), (1.15, 0.35)]).unwrap_err().contains("not a number"));
     }
 
     #[test]

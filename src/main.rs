@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use panramp::checks::{couplings, dummies, layout, ramp_line, rings, sta};
+use panramp::checks::{couplings, dummies, inl_dnl, layout, ramp_line, rings, sta};
 use panramp::compile::{self, Options};
 use panramp::layout::gds;
 use panramp::linearity::Grid;
@@ -120,6 +120,68 @@ enum Command {
         /// Number of codes
         #[arg(long)]
         codes: u32,
+    },
+    /// Compute full-code INL and DNL of every channel and capacitor from the linearity bench's
+    /// waveform of the bus and the outputs
+    #[command(long_about = "Compute full-code INL and DNL of every channel and capacitor from the linearity bench's waveform.\n\n\
+The waveform holds the time, the bus and each channel's output, one line a time point (wrdata with \
+wr_singlescale). Frame k starts at the clock edge --first-soc plus k - 1 frames, and each --frame \
+gives that frame's code on every channel. A tracks in the first frame after reset, and every EOC \
+swaps the capacitors, so A samples in frames 1, 3, 5 and B in frames 2, 4, 6. A channel samples \
+code c at cycle --first-cycle + c, --delay after the clock edge and --skew later on its own, and \
+its output is read --settle after the EOC edge (cycle --eoc-cycle plus --delay). Each \
+--check-frame follows the frames of --frame, and its conversions are compared with the loop's \
+output at the same code on the same channel and capacitor, and left out of the loop.\n\n\
+Each channel's transfer on each capacitor is fitted by least squares from the bus level at its \
+sampling instants to the outputs read: an offset and a gain of its own and, where the points \
+allow, one curvature that the channels of the capacitor share. Every frame's bus, read at each \
+clock edge's first phase edge and at each channel's own instant on the line to the next edge, \
+and passed through the channel's transfer, gives a curve of outputs, whose INL against the end points and the best-fit line, and \
+DNL, are in LSB of the curve's own span. The figures are the peaks of largest magnitude over every \
+curve, with their sign. The curves are written to --curves as CSV.\n\n\
+Exit code 2, with no figure printed, on a missing, short or garbled waveform, or a schedule that \
+leaves a transfer undetermined.")]
+    Linearity {
+        /// Waveform written by wrdata: time, v(BUS) and each channel's output
+        waveform: PathBuf,
+        /// Counter clock period in seconds
+        #[arg(long)]
+        period: f64,
+        /// Clock edge that accepts the first frame's SOC, in seconds
+        #[arg(long, allow_hyphen_values = true)]
+        first_soc: f64,
+        /// Clock edge to phase pin in seconds, the sequencer's delay
+        #[arg(long, allow_hyphen_values = true)]
+        delay: f64,
+        /// Each channel's sampling edge against the delay in seconds, later when positive, with
+        /// commas between them
+        #[arg(long, value_delimiter = ',', allow_hyphen_values = true, required = true)]
+        skew: Vec<f64>,
+        /// One frame's code on every channel, with commas between them; repeat for each frame
+        #[arg(long = "frame", value_name = "CODES", required = true)]
+        frames: Vec<String>,
+        /// A frame after those of --frame, whose conversions are held against the loop's output
+        /// at the same codes and left out of the loop; repeat for each frame
+        #[arg(long = "check-frame", value_name = "CODES")]
+        check_frames: Vec<String>,
+        /// Clock cycles in a frame
+        #[arg(long, default_value_t = 1280)]
+        frame_cycles: u32,
+        /// Cycle at which code 0 is sampled
+        #[arg(long, default_value_t = 17)]
+        first_cycle: u32,
+        /// Cycle of EOC and the swap
+        #[arg(long, default_value_t = 1042)]
+        eoc_cycle: u32,
+        /// Output read this long after EOC, in seconds
+        #[arg(long, default_value_t = 5e-6)]
+        settle: f64,
+        /// Number of codes
+        #[arg(long, default_value_t = 1024)]
+        codes: u32,
+        /// CSV of every curve at every code (default: linearity_curves.csv beside the waveform)
+        #[arg(long)]
+        curves: Option<PathBuf>,
     },
     /// List the couplings of held capacitor plates and the hold node in extracted netlists, and
     /// predict the output error that moving nets leave on a held sample
@@ -329,6 +391,28 @@ fn main() -> ExitCode {
                 }
                 Err(e) => {
                     eprintln!("panramp ramp-line: error: {e}");
+                    ExitCode::from(2)
+                }
+            }
+        }
+        Command::Linearity { waveform, period, first_soc, delay, skew, frames, check_frames, frame_cycles, first_cycle, eoc_cycle, settle, codes, curves } => {
+            let parse = |list: &[String]| list.iter().map(|f| inl_dnl::parse_frame(f)).collect::<Result<Vec<_>, _>>();
+            let (frames, checks) = match parse(&frames).and_then(|frames| Ok((frames, parse(&check_frames)?))) {
+                Ok(parsed) => parsed,
+                Err(e) => {
+                    eprintln!("panramp linearity: error: {e}");
+                    return ExitCode::from(2);
+                }
+            };
+            let timing = inl_dnl::Timing { period, first_soc, frame_cycles, first_cycle, eoc_cycle, delay, skew, settle, codes };
+            let curves = curves.unwrap_or_else(|| waveform.with_file_name("linearity_curves.csv"));
+            match inl_dnl::run(&waveform, &inl_dnl::Options { timing, frames, checks }, &curves) {
+                Ok(report) => {
+                    print!("{}", report.text());
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("panramp linearity: error: {e}");
                     ExitCode::from(2)
                 }
             }

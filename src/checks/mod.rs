@@ -2,6 +2,7 @@
 
 pub mod couplings;
 pub mod dummies;
+pub mod inl_dnl;
 pub mod layout;
 pub mod mim;
 pub mod predictions;

@@ -4,6 +4,7 @@ use std::fs;
 use std::path::Path;
 
 use crate::linearity::{fit, sample, Grid, RampLine};
+use crate::waveform;
 
 /// Time and voltage pairs of a wrdata file, one pair a line, times rising
 pub fn read_waveform(path: &Path) -> Result<Vec<(f64, f64)>, String> {
@@ -12,31 +13,8 @@ pub fn read_waveform(path: &Path) -> Result<Vec<(f64, f64)>, String> {
 }
 
 pub fn parse_waveform(text: &str) -> Result<Vec<(f64, f64)>, String> {
-    let mut points: Vec<(f64, f64)> = Vec::new();
-    for (index, line) in text.lines().enumerate() {
-        if line.trim().is_empty() {
-            continue;
-        }
-        let number = index + 1;
-        let values: Vec<f64> = line
-            .split_whitespace()
-            .map(|word| word.parse::<f64>().ok().filter(|v| v.is_finite()))
-            .collect::<Option<_>>()
-            .ok_or_else(|| format!("line {number} is not a time and a voltage: {:?}", line.trim()))?;
-        let [time, volts] = values[..] else {
-            return Err(format!("line {number} holds {} numbers, not a time and a voltage", values.len()));
-        };
-        if let Some(&(last, _)) = points.last() {
-            if time <= last {
-                return Err(format!("line {number}: the time {time:e} s does not rise past {last:e} s"));
-            }
-        }
-        points.push((time, volts));
-    }
-    if points.len() < 2 {
-        return Err(format!("the waveform holds {} points, too few to interpolate", points.len()));
-    }
-    Ok(points)
+    let waveform = waveform::parse(text, 1)?;
+    Ok(waveform.time.into_iter().zip(waveform.columns[0].iter().copied()).collect())
 }
 
 /// Read a ramp waveform, sample it at every code and fit its line

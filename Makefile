@@ -18,7 +18,7 @@ TOP := dac$(BITS)_$(CHANNELS)ch
 TOP_RING := --ring p:VSS --enclose ramp --enclose holdcaps --enclose amu_array --outside sequencer
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef spice/bias_sinks.spice lef/bias_sinks.lef spice/$(TOP).spice lef/$(TOP).lef
 
-.PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta top16
+.PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta top16 linearity-results linearity-check
 
 all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
@@ -84,6 +84,24 @@ doc/amu_sizing.md: sizes.toml scripts/amu_tables.py
 amu-results:
 	signoff sim signoff/dac10.toml offset supply settling hold amu_loop first_frame ab_match amu_timing --schematic -j $(JOBS) --out $(BUILD)/amu-schematic
 	python3 scripts/amu_results.py $(BUILD)/signoff/dac10/spec doc/amu_results.md --schematic $(BUILD)/amu-schematic/spec --netlist 'the extracted AMU slice (parasitics "c")'
+
+# the linearity bench's schedule as its post line in signoff/dac10.toml gives it, and the check
+# frames that benches/linearity.sp runs with frames = 10 (tests/linearity.rs holds all three alike)
+LINEARITY_SCHEDULE := --period 78.125e-9 --first-soc 5e-6 --delay 2.15e-9 --skew 0,-1e-9,0 --frame 0,1,255 --frame 0,1,255 --frame 256,511,512 --frame 256,511,512 --frame 767,768,1023 --frame 767,768,1023
+LINEARITY_CHECKS := --check-frame 128,383,640 --check-frame 128,383,640 --check-frame 896,1000,200 --check-frame 896,1000,200
+
+# the linearity bench at the locked corners, with its plot and table for the documentation
+linearity-results: $(PANRAMP) $(BUILD)/gds/holdcaps.gds
+	signoff sim signoff/dac10.toml linearity -j $(JOBS) --out $(BUILD)/sim-linearity
+	python3 scripts/linearity_report.py $(BUILD)/sim-linearity/spec --svg doc/linearity.svg --table doc/linearity_results.md \
+	  --run "signoff sim signoff/dac10.toml linearity -j $(JOBS) --out $(BUILD)/sim-linearity"
+
+# the loop against four more frames of conversions at codes between the bench's, at tt, outside CI
+linearity-check: $(PANRAMP) $(BUILD)/gds/holdcaps.gds
+	signoff sim signoff/dac10.toml linearity --corner tt --at frames=10 -j 1 --out $(BUILD)/linearity-check
+	$(PANRAMP) linearity $(BUILD)/linearity-check/spec/linearity/tt_frames_10.0/linearity.txt $(LINEARITY_SCHEDULE) $(LINEARITY_CHECKS) \
+	  --curves $(BUILD)/linearity-check/curves.csv > $(BUILD)/linearity-check/check.txt
+	sed -n '/^check frames/,$$p' $(BUILD)/linearity-check/check.txt
 
 # the AMU benches on the slice extracted with resistance, outside CI
 amu-rc: $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/amu.gds

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the plan before design work found R1 to R8, and a second reading of the plan and the specification found S1 and S2. Each finding below has the case that fails, its severity, the fix that the design follows, and the test or run that covers it. A row whose test or run is not built yet stands on signoff/pending under ``panramp:review``.
+Two readings of the plan before design work found R1 to R8, and a second reading of the plan and the specification found S1 and S2. A reading of the analog core, the area plan and the radiation plan found R9 to R13. Each finding below has the case that fails, its severity, the fix that the design follows, and the test or run that covers it. A row whose test or run is not built yet stands on signoff/pending under ``panramp:review``.
 
 Severity is *blocking* where a binding row or CI cannot pass, *major* where a check or a row can fail at some corners, and *stretch* where only a stretch row is at risk.
 
@@ -28,7 +28,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - A bus gate narrow enough to kick little lags the ramp by 0.55 LSB at ss/-55 C/1.6 V, and one wide enough to track kicks the bus by 4.5 to 15 LSB.
      - blocking
      - Bus gate sized for lag at ss/-55 C/1.6 V, and a ramp buffer that recovers with a time constant of 15 ns or less into the full bus load.
-     - AMU transfer bench on the 10 mV/us ramp, and a checked frame with codes c and c+1 on neighbouring channels. Not built yet.
+     - The bench linearity (benches/linearity.sp) runs the extracted ramp generator into the extracted row of slices and array. The AMUs convert codes on both capacitors while they track the 10 mV/us ramp through their bus gates, so each channel's transfer from bus level to output carries the tracking lag, and every frame has two neighbouring channels on codes c and c + 1, the second one 1 ns early by the sequencer's skew limit. Its post line, ``panramp linearity``, prints the bus one code after each such sample against a frame without it (kick_lsb): 0.003 to 0.042 LSB at the eight locked corners, against the 0.10 LSB that the DNL budget allots, and the rows dnl (worst +0.042 LSB) and inl (worst +0.324 LSB) hold at every locked corner in ``signoff run signoff/dac10.toml`` (CI; the linearity document). The phases are ideal sources there. The comparison of steps between neighbouring codes with conversions on the analog core, at tt and ss_cold_lv, belongs to the conversion bench (design review R10), which is not built yet.
    * - R4
      - The extracted top is flat, so CI cannot replace its sequencer with d_cosim, and three transistor-level frames take hours.
      - blocking
@@ -64,6 +64,32 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - blocking
      - A switch from OUT to the inverting input, closed while RST_N is low and until the first SOC, with its leakage counted in the droop budget.
      - The AMU's clamp is a T of transmission gates, so it passes an output at either rail, and its inner gate's diffusion on the hold node is in the leakage count. The first-frame bench (benches/first_frame.sp) starts with OUT at VSS and at VDDA and the feedback capacitor charged to match, clamps for 5 us, and compares the first frame with an ordinary one at the same level. The project's row first_frame (at most 0.5 LSB) holds at every locked corner on the extracted slice ("c"), at worst 0.128 LSB at sf_hot_hv, in ``signoff run signoff/dac10.toml`` (CI). The first extracted slice gave 1.10 LSB at ss_hot_lv, from OUT's coupling to the hold node and two differences between the capacitors' paths. Those were mended in the layout, and the project's row ab_match (benches/ab_match.sp) now holds capacitor A against B in steady state within 0.25 LSB at codes 0, 512 and 1023 (at worst 0.105 LSB at sf_hot_hv) in the same run (the analog memory unit's document, section Capacitors A and B after extraction). An NMOS-only clamp took 19 us at fs_cold_lv to bring OUT from VDDA within 0.5 LSB.
+
+   * - R9
+     - The zero-code and glitch benches run at eight corners on the analog core, and no core frame had been timed, so CI could pass 60 minutes.
+     - blocking
+     - Time one core frame at tt and ss_cold_lv before those benches are written, and keep the CI table from measured core-seconds.
+     - Not built yet: the analog core and its benches.
+   * - R10
+     - Two conversions each within 0.25 LSB of the loop can hide a 0.5 LSB error in the step between them, and the loop holds no neighbour's kick.
+     - blocking
+     - Compare the steps between neighbouring codes with the loop within 0.1 LSB, at tt and ss_cold_lv, and give the loop a kick term measured on the core where they differ.
+     - Not built yet: the conversion bench. The linearity bench prints the kick on the bus one code after a sample (kick_lsb, at most 0.042 LSB).
+   * - R11
+     - A phase line swings the full digital supply, so 0.4 fF from a neighbour's phase line to a held node moves its output by 0.5 LSB.
+     - major
+     - Bring each phase line down over its own slice, and run the coupling tool on the core with each net's own swing.
+     - Not built yet: the coupling tool's table on the extracted core.
+   * - R12
+     - The area budget summed to exactly the stretch row and left the routes too little.
+     - stretch
+     - Routes 8,000 um2 with the straps over the array, a total of 57,000 um2, each line held to its drawn figure by compile.
+     - Not built yet: compile's table of budget against drawn area. The top measures 455,991 um2 (the top cell's document).
+   * - R13
+     - The output span misses 0.35 to 1.15 V at five corners, while INL and DNL are normalised to each corner's own span.
+     - blocking
+     - Make the ramp's slope follow a ratio and a reference, and hold the span with a row of the project at every corner.
+     - Not built yet: the span study and its row.
 
 Runs behind the findings
 ------------------------

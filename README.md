@@ -2,7 +2,7 @@
 
 panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits, 0.35 to 1.15 V at 10 kS/s per channel.
 
-This version builds the gm/ID tables, sizes, netlists and draws the ramp generator with the sinks of the AMUs' bias line, the AMU hold-capacitor array and the analog memory unit (AMU), as one slice and as a row of slices, runs the AMU's benches on its extracted slice with a drawn copy of those sinks, hardens and signs off the sequencer, and tiles all of them into the top cell dac10_3ch (doc/top.md), which signoff checks with DRC, LVS and extraction. Everything else of the design is listed as open in signoff/pending.
+This version builds the gm/ID tables, sizes, netlists and draws the ramp generator with the sinks of the AMUs' bias line, the AMU hold-capacitor array and the analog memory unit (AMU), as one slice and as a row of slices, runs the AMU's benches on its extracted slice with a drawn copy of those sinks, judges DNL and INL at every locked corner with a behavioural loop on a bench of the extracted ramp generator, row of slices and array (doc/linearity.md), hardens and signs off the sequencer, and tiles all of them into the top cell dac10_3ch (doc/top.md), which signoff checks with DRC, LVS and extraction. Everything else of the design is listed as open in signoff/pending.
 
 ## Commands
 
@@ -29,6 +29,8 @@ Other targets:
 | `make amu-results` | Runs the AMU benches on the AMU's schematic and writes doc/amu_results.md, the figures at every locked corner of the last `signoff run signoff/dac10.toml` beside the schematic's |
 | `make amu-crossings` | Runs the AMU benches at the same 40 crossings, on the extracted AMU slice and array, and writes doc/reports/amu_crossings.md |
 | `make amu-rc` | Runs the AMU benches at the locked corners on the slice extracted with resistance and writes doc/reports/amu_rc.md |
+| `make linearity-results` | Runs the linearity bench at the locked corners and writes the table doc/linearity_results.md and the plot doc/linearity.svg of INL and DNL against code |
+| `make linearity-check` | Runs the linearity bench at tt with four more frames of conversions and holds each against the loop's output at its code, outside CI |
 | `make mc-long` | Runs the offset bench over 500 mismatch samples at tt (`signoff sim signoff/dac10.toml offset --samples 500`) |
 | `make views` | Copies the built SPICE and LEF views over the committed ones in views/ |
 | `make cases` | Rebuilds the tt, 27 C tables in tests/cases/tables that the tests read |
@@ -50,6 +52,7 @@ The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3, the Ope
     panramp check-layout build/gds/amu_array.gds --ring p:VSS --ring n:VDDA --dummied VREF
     panramp check-layout build/gds/dac10_3ch.gds --cell dac10_3ch --ring p:VSS --enclose ramp --enclose holdcaps --enclose amu_array --outside sequencer
     panramp ramp-line build/signoff/dac10.sim.ramp/spec/ramp/tt/ramp.txt --release 1e-6 --period 78.125e-9 --first-cycle 17 --codes 1024
+    panramp linearity build/signoff/dac10/spec/linearity/tt/linearity.txt --period 78.125e-9 --first-soc 5e-6 --delay 2.15e-9 --skew 0,-1e-9,0 --frame 0,1,255 --frame 0,1,255 --frame 256,511,512 --frame 256,511,512 --frame 767,768,1023 --frame 767,768,1023
 
 `tables` runs one single-threaded ngspice process per corner on the kit's combined model library, up to `-j` processes side by side (default: the cores available), each in its own folder under build/tables-run. The process's control script loops over temperatures, devices, drain voltages and lengths, and sweeps VGS in 25 mV steps with source and body tied. It writes tables/DEVICE/CORNER_TEMP.csv. A device or corner that the kit lacks fails before any process starts, and an ngspice error or a bad row fails the command with no table written.
 
@@ -192,6 +195,21 @@ Eight benches hold the AMU to its rows, and signoff runs them on the extracted s
 | bottom_to_top, bottom_to_top_longest, swap_gap (the project's) | benches/amu_timing.sp | over the need, 18.1 ns, 1 ns | 2.63 ns over (ff_cold_hv), 10.22 ns (ss_cold_lv), 2.90 ns (ff_hot_hv) |
 
 The figures are from `signoff sim signoff/dac10.toml offset supply settling hold amu_loop amu_timing first_frame ab_match -j 2` on this machine, which runs the same benches on the same extracted cells as `signoff run`, and doc/amu_results.md holds every corner beside the schematic's. The 40 offset samples take about 70 s of wall time with `-j 2`. `panramp couplings` lists the couplings of a held capacitor's bottom plate and of the hold node in extracted netlists and predicts the output error that moving nets leave on the sample (doc/amu.md, section Capacitors A and B after extraction). Outside CI, `make amu-crossings` runs the AMU benches at the 40 crossings of process, supply, temperature and passives, without mismatch, and every row holds at every crossing (doc/reports/amu_crossings.md), and `signoff sim` with `-D amu_parasitics=rc` runs them on the slice extracted with resistance (doc/reports/amu_rc.md). Both reports were made with ideal 1 uA sinks on BIAS, before bias_sinks, and were not made again.
+
+## Linearity
+
+The rows dnl and inl are judged at every locked corner by the bench linearity (benches/linearity.sp) and its post line, `panramp linearity`. The bench runs the extracted ramp generator into the extracted row of AMU slices and hold-capacitor array, joined as in the top, with ideal phase sources that follow the sequencer's frame, its 2.15 ns from clock edge to phase pin and, on channel 1, its 1 ns skew limit. In six frames the three channels convert codes 0, 1, 255, 256, 511, 512, 767, 768 and 1023 on capacitor A and again on B, with two neighbouring channels on codes c and c + 1 in every frame (design review R3).
+
+`panramp linearity` reads the bus and the outputs from the waveform that the deck writes, fits each channel's transfer from bus level to output on each capacitor (an offset and a gain of its own and one curvature that the channels share), reads every frame's bus at every code and prints the DNL and the INL against the end points and against the best-fit line, in LSB of each curve's own span, with the channel, capacitor, frame and code of each peak. It writes every curve to linearity_curves.csv beside the waveform. A missing, short or garbled waveform, or a schedule that leaves a transfer undetermined, stops it with exit code 2 and no figure. doc/linearity.md describes the bench, the loop and its checks.
+
+| Row | Limit | Worst of the locked corners |
+|---|---|---|
+| dnl | +-0.5 LSB | +0.042 LSB (sf_hot_hv) |
+| inl, against the end points | +-1 LSB | +0.324 LSB (ss_cold_lv) |
+
+These figures are from `signoff sim signoff/dac10.toml linearity -j 6 --out build/proto/lin5` on this machine, and doc/linearity_results.md holds every corner. The loop is cheap beside the bench. Timed as whole processes on two cores, alternating, three runs each, `panramp linearity` on the eight corners' waveforms of that run took 0.92 s (median wall time), and one transistor-level frame of the same cells at tt (`ngspice -b run.sp` on the deck that `signoff sim signoff/dac10.toml linearity --corner tt --at frames=1` writes) took 67.6 s. `make linearity-check` converts five more codes at tt in four more frames and finds every conversion within 0.090 LSB of the loop's output at its code.
+
+![INL and DNL against code at the locked corners](doc/linearity.svg)
 
 ## Sequencer
 

@@ -107,8 +107,12 @@ cload2 out2 0 10p
 
 * With the trapezoidal rule the step collapsed at a sample or a swap at one corner or another
 * (ff_hot_hv with 100 ps edges, ss_hot_lv with 200 ps), and with gear it held at every corner.
-.options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 klu method = gear
-.tran 1n {tstop} 0 200n
+* A truncation tolerance of 20 takes about a quarter less time than the default of 7 (289 s
+* against 396 s at tt on one core). Against a tolerance of 1 it makes the kick, and the DNL peak
+* that sits on it, up to 0.09 LSB larger (sf_hot_hv), and moves INL by at most 0.02 LSB; the
+* 500 ns step limit changes nothing (the linearity document, section The bench).
+.options reltol = 1e-5 abstol = 1e-14 vntol = 1e-8 klu method = gear trtol = 20
+.tran 1n {tstop} 0 500n
 
 .control
 set wr_singlescale

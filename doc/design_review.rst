@@ -28,7 +28,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - A bus gate narrow enough to kick little lags the ramp by 0.55 LSB at ss/-55 C/1.6 V, and one wide enough to track kicks the bus by 4.5 to 15 LSB.
      - blocking
      - Bus gate sized for lag at ss/-55 C/1.6 V, and a ramp buffer that recovers with a time constant of 15 ns or less into the full bus load.
-     - The bench linearity (benches/linearity.sp) runs the extracted ramp generator into the extracted row of slices and array. The AMUs convert codes on both capacitors while they track the 10 mV/us ramp through their bus gates, so each channel's transfer from bus level to output carries the tracking lag, and every frame has two neighbouring channels on codes c and c + 1, the second one 1 ns early by the sequencer's skew limit. Its post line, ``panramp linearity``, prints the bus one code after each such sample against a frame without it (kick_lsb): 0.003 to 0.042 LSB at the eight locked corners, against the 0.10 LSB that the DNL budget allots, and the rows dnl (worst +0.042 LSB) and inl (worst +0.324 LSB) hold at every locked corner in ``signoff run signoff/dac10.toml`` (CI; the linearity document). The phases are ideal sources there. The comparison of steps between neighbouring codes with conversions on the analog core, at tt and ss_cold_lv, belongs to the conversion bench (design review R10), which is not built yet.
+     - The bench linearity (benches/linearity.sp) runs the extracted ramp generator into the extracted row of slices and array. The AMUs convert codes on both capacitors while they track the 10 mV/us ramp through their bus gates, so each channel's transfer from bus level to output carries the tracking lag, and every frame has two neighbouring channels on codes c and c + 1, the second one 1 ns early by the sequencer's skew limit. Its post line, ``panramp linearity``, prints the bus one code after each such sample against a frame without it (kick_lsb): 0.003 to 0.070 LSB at the eight locked corners, against the 0.10 LSB that the DNL budget allots, and the rows dnl (worst -0.069 LSB) and inl (worst +0.325 LSB) hold at every locked corner in ``signoff run signoff/dac10.toml`` (CI; the linearity document). The phases are ideal sources there. The comparison of steps between neighbouring codes with conversions on the analog core, at tt and ss_cold_lv, belongs to the conversion bench (design review R10), which is not built yet.
    * - R4
      - The extracted top is flat, so CI cannot replace its sequencer with d_cosim, and three transistor-level frames take hours.
      - blocking
@@ -74,7 +74,7 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - Two conversions each within 0.25 LSB of the loop can hide a 0.5 LSB error in the step between them, and the loop holds no neighbour's kick.
      - blocking
      - Compare the steps between neighbouring codes with the loop within 0.1 LSB, at tt and ss_cold_lv, and give the loop a kick term measured on the core where they differ.
-     - Not built yet: the conversion bench. The linearity bench prints the kick on the bus one code after a sample (kick_lsb, at most 0.042 LSB).
+     - Not built yet: the conversion bench. The linearity bench prints the kick on the bus one code after a sample (kick_lsb, at most 0.070 LSB at the deck's truncation tolerance, 0.013 LSB with a tighter one at the same corner).
    * - R11
      - A phase line swings the full digital supply, so 0.4 fF from a neighbour's phase line to a held node moves its output by 0.5 LSB.
      - major

@@ -204,10 +204,10 @@ The rows dnl and inl are judged at every locked corner by the bench linearity (b
 
 | Row | Limit | Worst of the locked corners |
 |---|---|---|
-| dnl | +-0.5 LSB | +0.042 LSB (sf_hot_hv) |
-| inl, against the end points | +-1 LSB | +0.324 LSB (ss_cold_lv) |
+| dnl | +-0.5 LSB | -0.069 LSB (sf_hot_hv) |
+| inl, against the end points | +-1 LSB | +0.325 LSB (ss_cold_lv) |
 
-These figures are from `signoff sim signoff/dac10.toml linearity -j 6 --out build/proto/lin5` on this machine, and doc/linearity_results.md holds every corner. The loop is cheap beside the bench. Timed as whole processes on two cores, alternating, three runs each, `panramp linearity` on the eight corners' waveforms of that run took 0.92 s (median wall time), and one transistor-level frame of the same cells at tt (`ngspice -b run.sp` on the deck that `signoff sim signoff/dac10.toml linearity --corner tt --at frames=1` writes) took 67.6 s. `make linearity-check` converts five more codes at tt in four more frames and finds every conversion within 0.090 LSB of the loop's output at its code.
+These figures are from `signoff sim signoff/dac10.toml linearity -j 4 --out build/sim-linearity` on this machine, and doc/linearity_results.md holds every corner. The DNL figures carry a numerical error of up to 0.09 LSB, upwards in size, from the deck's truncation tolerance, which CI's time asks for: at sf_hot_hv a tolerance of 1 gives +0.019 LSB (doc/linearity.md, section The bench). The loop is cheap beside the bench. Timed as whole processes on two cores, alternating, three runs each, `panramp linearity` on the eight corners' waveforms of that run took 0.68 s (median wall time, `farm-bench -n 3 --pin 6,7`), and one transistor-level frame of the same cells at tt (`ngspice -b run.sp` on the deck that `signoff sim signoff/dac10.toml linearity --corner tt --at frames=1` writes, with signoff's start-up file) took 55.7 s. `make linearity-check` converts five more codes at tt in four more frames and finds eleven of the twelve conversions within 0.1 LSB of the loop's output at its code. Code 1000 on channel 1's capacitor B lies 0.105 LSB under it, a listed miss (doc/linearity.md).
 
 ![INL and DNL against code at the locked corners](doc/linearity.svg)
 

@@ -24,13 +24,28 @@ Each channel samples one code a frame, and each output is read 5 us after the EO
 
 Every code of the set 0, 1, 255, 256, 511, 512, 767, 768 and 1023 is converted on both capacitors. Each frame has two neighbouring channels on codes c and c + 1 (design review R3). In frames 1, 2, 5 and 6 the second of them is channel 1, which is 1 ns early, so the kick of the first one's top switch has 77.1 ns to settle. Each channel's codes span at least 767 codes, so that its transfer is fitted over most of the range. A B frame repeats the codes of the A frame before it, so capacitor B is converted in steady state, with OUT already at the level it will hold. Each A frame follows a B frame of other codes.
 
-The deck uses the gear integration rule. With the trapezoidal rule the time step collapsed at a sample or a swap at one corner or another (ff_hot_hv with 100 ps edges, ss_hot_lv with 200 ps edges), and with gear every corner finished. The two rules, both with 200 ps edges, gave figures at the seven corners that both finished which differ by at most 0.04 LSB in INL and 0.08 LSB in DNL (ff_cold_hv, where the DNL peak sits on a kick). The figures therefore carry a numerical error of that size.
+The deck uses the gear integration rule. With the trapezoidal rule the time step collapsed at a sample or a swap at one corner or another (ff_hot_hv with 100 ps edges, ss_hot_lv with 200 ps edges), and with gear every corner finished. The two rules, both with 200 ps edges, gave figures at the seven corners that both finished which differ by at most 0.04 LSB in INL and 0.08 LSB in DNL (ff_cold_hv, where the DNL peak sits on a kick).
+
+The deck's truncation tolerance is 20 (trtol), with a 500 ns step limit, for CI's time. At tt, alone on one core, the bench took 289 s with it and 396 s with ngspice's default of 7. The error that this leaves was read against runs of the same deck with a tolerance of 1 and a 100 ns step limit (683 s at tt), at tt and at sf_hot_hv, where the two tolerances differ most:
+
+| Corner | Tolerance | DNL (LSB) | INL, end points (LSB) | Kick (LSB) |
+|---|---|---|---|---|
+| tt | 20, 500 ns (the deck) | +0.031 | +0.091 | 0.031 |
+| tt | 7, 500 ns | +0.020 | +0.093 | 0.020 |
+| tt | 1, 100 ns | +0.009 | +0.095 | 0.008 |
+| sf_hot_hv | 20, 500 ns (the deck) | -0.069 | +0.083 | 0.070 |
+| sf_hot_hv | 7, 500 ns | +0.042 | +0.063 | 0.042 |
+| sf_hot_hv | 7, 200 ns | +0.042 | +0.063 | 0.042 |
+| sf_hot_hv | 20, 200 ns | -0.071 | +0.083 | 0.072 |
+| sf_hot_hv | 1, 100 ns | +0.019 | +0.063 | 0.013 |
+
+The step limit changes nothing. The tolerance moves the kick, and with it the DNL peak, which sits on a kick: by up to 0.09 LSB at the deck's tolerance of 20 and 0.02 LSB at 7, both times upwards in size. INL moves by at most 0.02 LSB. The deck's DNL figures therefore carry a numerical error of up to 0.09 LSB, which makes them larger than they are, against the row's 0.5 LSB. These runs were ngspice on the deck that signoff wrote for build/sim-linearity, with only the tolerance and the step limit changed. Those at tt and the one at sf_hot_hv with a tolerance of 1 used signoff's start-up file and one thread, as signoff runs it; the other three at sf_hot_hv used ngspice's own start-up and two threads. They are not in a make target.
 
 ## The loop
 
 `panramp linearity` reads the waveform that the deck writes (the bus and the three outputs) and the schedule on its command line, which repeats the deck's clock, delay, skew, first SOC and codes. The test `bench_deck_and_post_line_agree` holds the deck, the post line and the Makefile's copy of the schedule alike.
 
-For each sample it reads the bus at the channel's sampling instant and the output 5 us after the following EOC. Each channel's transfer on each capacitor is fitted by least squares over its three samples. A channel has an offset and a gain of its own, and the three channels of a capacitor share one curvature, because the slices are drawn alike and the bench has no mismatch. With nine samples against seven unknowns, the fit's residual shows how well this holds (transfer_residual_lsb, at most 0.032 LSB at ss_cold_lv). A parabola through each channel's own three samples was tried first. It takes each sample's few hundredths of an LSB of error as curvature and extrapolates it. With a first schedule in which channel 2 converted codes 255, 256 and 1023, it gave 11.5 LSB of INL at tt. With the schedule above it extrapolated channel 2's transfer from code 255 down to code 0 and gave 0.43 LSB at ss_cold_lv, where the shared curvature gives 0.33 LSB.
+For each sample it reads the bus at the channel's sampling instant and the output 5 us after the following EOC. Each channel's transfer on each capacitor is fitted by least squares over its three samples. A channel has an offset and a gain of its own, and the three channels of a capacitor share one curvature, because the slices are drawn alike and the bench has no mismatch. With nine samples against seven unknowns, the fit's residual shows how well this holds (transfer_residual_lsb, at most 0.033 LSB at ss_cold_lv). A parabola through each channel's own three samples was tried first. It takes each sample's few hundredths of an LSB of error as curvature and extrapolates it. With a first schedule in which channel 2 converted codes 255, 256 and 1023, it gave 11.5 LSB of INL at tt. With the schedule above it extrapolated channel 2's transfer from code 255 down to code 0 and gave 0.43 LSB at ss_cold_lv, where the shared curvature gave 0.33 LSB.
 
 Each frame's bus is then read at every code and passed through the transfer of every channel whose capacitor tracked in that frame, which gives 18 curves of 1024 outputs. A channel's track edge moves the bus within a nanosecond, through its phase lines' coupling. In a run at tt with 100 ps edges, the bus fell by 0.45 LSB within the 100 ps of an edge and by 1.1 LSB 1.3 ns after it, before the channel's top switch kicked it by 17 LSB about 7 ns after the edge. A channel sampling at another clock edge never sees the first part. The loop therefore reads the bus at each clock edge's first phase edge, ahead of every phase that moves there, and takes a later channel's level on the line to the next clock edge. A channel sampling at the same clock edge as another is the skew case of design review S1, which the conversion bench will judge.
 
@@ -55,11 +70,11 @@ The unit tests of src/linearity.rs and src/checks/inl_dnl.rs, and tests/linearit
 
 ## Results
 
-`make linearity-results` runs the bench at the eight locked corners and writes the table doc/linearity_results.md and the plot doc/linearity.svg with scripts/linearity_report.py. Both rows hold at every corner, with the worst INL at ss_cold_lv, +0.324 LSB, and the worst DNL at sf_hot_hv, +0.042 LSB, against +-1 and +-0.5 LSB. The figures of the table come from `signoff sim signoff/dac10.toml linearity -j 6 --out build/proto/lin5`, on the deck and the loop as committed.
+`make linearity-results` runs the bench at the eight locked corners and writes the table doc/linearity_results.md and the plot doc/linearity.svg with scripts/linearity_report.py. Both rows hold at every corner, with the worst INL at ss_cold_lv, +0.325 LSB, and the worst DNL at sf_hot_hv, -0.069 LSB, against +-1 and +-0.5 LSB. The figures of the table come from `signoff sim signoff/dac10.toml linearity -j 4 --out build/sim-linearity`, on the deck and the loop as committed.
 
 ![INL and DNL against code at the locked corners](linearity.svg)
 
-The INL is a bow of the same sign at every corner but ff_hot_hv, largest at ss_cold_lv, fs_cold_lv and ss_hot_lv. The DNL is flat but for spikes of at most 0.04 LSB at codes 1 to 3, 256, 512 and 768, one code after a sample of the same frame, where the kick of that sample's top switch has not quite settled. Their size agrees with kick_lsb, 0.003 to 0.042 LSB, against the 0.10 LSB that the error budget allots to the kick.
+The INL is a bow of the same sign at every corner but ff_hot_hv, largest at ss_cold_lv, fs_cold_lv and ss_hot_lv. The DNL is flat but for spikes of at most 0.07 LSB at codes 1 to 3, 256, 512 and 768, one code after a sample of the same frame, where the kick of that sample's top switch has not quite settled. Their size agrees with kick_lsb, 0.003 to 0.070 LSB, against the 0.10 LSB that the error budget allots to the kick. Most of the largest spikes is numerical: at sf_hot_hv the kick is 0.013 LSB with a truncation tolerance of 1 (section The bench).
 
 ## The loop against more conversions
 
@@ -67,25 +82,27 @@ The INL is a bow of the same sign at every corner but ff_hot_hv, largest at ss_c
 
 | Frame | Capacitor | Channel | Code | Output - loop (LSB) |
 |---|---|---|---|---|
-| 7 | A | 0 | 128 | -0.022 |
-| 7 | A | 1 | 383 | +0.028 |
-| 7 | A | 2 | 640 | -0.015 |
-| 8 | B | 0 | 128 | +0.006 |
-| 8 | B | 1 | 383 | -0.010 |
-| 8 | B | 2 | 640 | -0.012 |
-| 9 | A | 0 | 896 | -0.049 |
-| 9 | A | 1 | 1000 | -0.055 |
-| 9 | A | 2 | 200 | -0.030 |
-| 10 | B | 0 | 896 | -0.043 |
-| 10 | B | 1 | 1000 | -0.090 |
-| 10 | B | 2 | 200 | +0.035 |
+| 7 | A | 0 | 128 | -0.021 |
+| 7 | A | 1 | 383 | +0.030 |
+| 7 | A | 2 | 640 | -0.010 |
+| 8 | B | 0 | 128 | +0.007 |
+| 8 | B | 1 | 383 | -0.011 |
+| 8 | B | 2 | 640 | -0.008 |
+| 9 | A | 0 | 896 | -0.050 |
+| 9 | A | 1 | 1000 | -0.067 |
+| 9 | A | 2 | 200 | -0.032 |
+| 10 | B | 0 | 896 | -0.047 |
+| 10 | B | 1 | 1000 | -0.105 |
+| 10 | B | 2 | 200 | +0.034 |
 
-Every conversion lies within 0.1 LSB of the loop, at most 0.090 LSB at code 1000 on capacitor B (check_lsb). Those figures come from `signoff sim signoff/dac10.toml linearity --corner tt --at frames=10 -j 1 --out build/proto/check2` with the trapezoidal rule, before the deck took the gear rule, and the loop run on its waveform as `make linearity-check` runs it. A factor of 2 in the loop's span, or a sampling instant one clock edge off, would show as tens of LSB here.
+Eleven of the twelve conversions lie within 0.1 LSB of the loop. The conversion of code 1000 on channel 1's capacitor B lies 0.105 LSB under it (check_lsb), just past the 0.1 LSB that the loop is held to, so this stands as a listed miss. These figures come from `signoff sim signoff/dac10.toml linearity --corner tt --at frames=10 -j 1 --out build/linearity-check` on the committed deck and the loop run on its waveform as `make linearity-check` runs it. The same frames gave -0.102 LSB there with the gear rule at the default truncation tolerance, and -0.090 LSB with the trapezoidal rule, with at most 0.064 and 0.055 LSB elsewhere, so about 0.015 LSB of the miss is numerical.
+
+The conversions above code 768 all read low, by 0.05 to 0.10 LSB, on the channels whose transfer has no sample above code 768 (channels 0 and 1). The transfer bends down faster near the top of the range than the shared parabola, which channel 2's sample of code 1023 alone pins there. A shared cubic term, or one gain for all channels, left the miss at 0.097 and 0.094 LSB in a one-off fit of the same samples outside the tool, so the model was kept. A sample near the top of the range on every channel would need more frames at every corner. An error of this size that grows smoothly over the top quarter of the codes can move INL by up to its own size, against the 1 LSB limit and the worst figure of 0.325 LSB, and moves DNL by a few thousandths of an LSB. A sampling instant one clock edge off would move the loop's output by 1 LSB, and a transfer with a gain off by a factor of 2 by hundreds of LSB, so the check would show either.
 
 ### Capacitor B after a rising step
 
-An earlier version of the check frames converted other codes on B than on A in the frame before (`--at frames=8`, the same deck otherwise, trapezoidal rule). There, capacitor B read lower after its output stepped up at the swap than it reads in steady state in frame 10 above: -0.186 against -0.043 LSB on channel 0 at code 896, after a step of +0.60 V from code 128, and -0.132 against -0.090 LSB on channel 1 at code 1000, after +0.48 V. Capacitor A read -0.05 LSB after rising steps of 0.35 to 0.60 V (frame 9) and moved by at most 0.03 LSB after falling steps of 0.3 to 0.5 V (frame 7). `panramp couplings` on the extracted row and array finds no coupling from CB0_BOT, or from the hold node, to OUT0, so the cause is not the wiring between them, and it was not found. The loop is static, so INL and DNL leave this out. How far B reads low after a full-scale rising step was not measured. It stands on signoff/pending as panramp:design:b-after-step, for the conversion bench, which converts changing codes on the analog core.
+An earlier version of the check frames converted other codes on B than on A in the frame before (`--at frames=8`, the same deck otherwise, trapezoidal rule). There, capacitor B read lower after its output stepped up at the swap than it reads in steady state in frame 10 of the trapezoidal run above: -0.186 against -0.043 LSB on channel 0 at code 896, after a step of +0.60 V from code 128, and -0.132 against -0.090 LSB on channel 1 at code 1000, after +0.48 V. Capacitor A read -0.05 LSB after rising steps of 0.35 to 0.60 V (frame 9) and moved by at most 0.03 LSB after falling steps of 0.3 to 0.5 V (frame 7). `panramp couplings` on the extracted row and array finds no coupling from CB0_BOT, or from the hold node, to OUT0, so the cause is not the wiring between them, and it was not found. The loop is static, so INL and DNL leave this out. How far B reads low after a full-scale rising step was not measured. It stands on signoff/pending as panramp:design:b-after-step, for the conversion bench, which converts changing codes on the analog core.
 
 ## Run time
 
-On this machine `signoff sim signoff/dac10.toml linearity -j 6` took 41.5 core-minutes of user time for the eight corners, with another ngspice run beside them, or about 5 core-minutes a corner. The loop takes under a second for all eight corners, against about a minute for one transistor-level frame of the same cells (the README, section Linearity). The README's section on CI gives the bench's share of CI's time.
+A corner takes about 5 core-minutes. At tt, alone on one core, the deck took 289 s (section The bench). The eight corners of `signoff sim signoff/dac10.toml linearity -j 4 --out build/sim-linearity` took 36.7 core-minutes together, counted from each corner's deck to the end of its log, with four corners side by side and the check run beside them. That is about three times the 6 minutes on 2 cores that the architecture document's CI table gives the linearity line: the bench needs six frames a corner, because each channel converts one code a frame on one capacitor and the issue's set has nine codes on two capacitors, at 46 core-seconds a frame against the 37 of the table's estimate. The loop takes under a second for all eight corners, against about a minute for one transistor-level frame of the same cells (the README, section Linearity). The README's section on CI gives the bench's share of CI's time.

@@ -37,7 +37,7 @@ Other targets:
 | `make plots` | Draws doc/holdcaps.png, doc/ramp.png, doc/ramp_rows.png and the top's floorplan doc/top_floorplan.png from the built GDS, and doc/gmid_tt_27.png from the tables (needs matplotlib) |
 | `make review-leakage` | Runs the switch leakage deck behind the reset-drift case of the design review |
 
-The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3, the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow) with Yosys and OpenROAD, OpenSTA, Verilator and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`, which must end within 60 minutes on a 2-core machine. On a clean clone of commit 592c661, pinned to two cores with `taskset -c 6,7` and run with an empty HOME, `.ci/run` took 29.0 minutes (1,738 s, `/usr/bin/time`) on this machine, with another job on two other cores. signoff's benches at the eight locked corners took 665 s, its eight fault runs 485 s and its drawn checks of seven cells 89 s. The top adds to that its own DRC, LVS and extraction inside the drawn checks (89 s for all seven cells against 43 s for five before it), the analog ring check in `make check-layout` (about 2 s) and the two faults top_plate_to_bus and top_ring_side_missing, each of which rebuilds the layouts and runs the top's LVS or the layout check (the eight faults took 485 s, against 366 to 480 s for the six before). The benches also run the drawn bias sinks now. Earlier runs took 24.2 to 29.7 minutes on the same cores (79ec922, 05ee361, d6421f7, c571c85), and 35.6 minutes on 31f178c with helpers' runs beside it, so the time varies by a quarter or more from run to run here. CI sizes once, in `make`: the sizer test reads that sizes.toml, the fault amu_pair_shrunk is planted in it, and only the fault sizer_gds_as_gm sizes again, because its bug lies in the sizer. The tool is built unoptimised (Cargo.toml), so that each fault's copy rebuilds it in about 9 s, and doc/reports/bench_speed.md gives the benches' run times. The benches' time is now mostly ngspice at the AMU's phase edges, and ab_match alone takes almost half of it.
+The build needs Rust (cargo), ngspice, Magic, netgen, KLayout, Python 3, the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow) with Yosys and OpenROAD, OpenSTA, Verilator and the sky130A kit under `PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`, which must end within 60 minutes on a 2-core machine. On a clean clone of commit 9435eb9, pinned to two cores with `taskset -c 6,7` and run with an empty HOME, `.ci/run` took 45.4 minutes (2,723 s, `/usr/bin/time`) on this machine, with nothing heavy beside it. signoff's benches at the eight locked corners took 1,742 s, its eight fault runs 450 s and its drawn checks of seven cells 108 s. The benches took 634 s on e02cecb, before the linearity bench, so that bench takes about 1,100 s, 18 minutes or two fifths of CI, against the 6 minutes that the architecture document's CI table gives it (doc/linearity.md, section Run time). A first run of the linearity bench at ngspice's default truncation tolerance, on cd01dc7, took 58.7 minutes with other jobs on other cores. Earlier runs before the bench took 24.2 to 29.7 minutes on the same cores, and 35.6 minutes with helpers' runs beside them, so the time varies by a quarter or more from run to run here. CI sizes once, in `make`: the sizer test reads that sizes.toml, the fault amu_pair_shrunk is planted in it, and only the fault sizer_gds_as_gm sizes again, because its bug lies in the sizer. The tool is built unoptimised (Cargo.toml), so that each fault's copy rebuilds it in about 9 s, and doc/reports/bench_speed.md gives the benches' run times. Before the linearity bench, the benches' time was mostly ngspice at the AMU's phase edges, and ab_match alone took almost half of it.
 
 ## panramp
 

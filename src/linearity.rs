@@ -2,9 +2,11 @@
 
 use std::fmt::Write as _;
 
+use crate::waveform::Waveform;
+
 /// A sample time may lie this share of a clock period past either end of a waveform, for the
 /// rounding of printed time points. ngspice ends a transient exactly at its stop time.
-const END_TOLERANCE: f64 = 1e-6;
+pub const END_TOLERANCE: f64 = 1e-6;
 
 /// Slope and intercept of the least-squares line through (k, y_k)
 pub fn least_squares(values: &[f64]) -> (f64, f64) {
@@ -57,35 +59,9 @@ impl Grid {
 /// The waveform at every code's sampling instant, interpolated linearly. The times must rise.
 pub fn sample(waveform: &[(f64, f64)], grid: &Grid) -> Result<Vec<f64>, String> {
     grid.check()?;
-    if waveform.len() < 2 {
-        return Err(format!("the waveform holds {} points, too few to interpolate", waveform.len()));
-    }
-    if let Some(k) = (1..waveform.len()).find(|&k| waveform[k].0 <= waveform[k - 1].0) {
-        return Err(format!("the waveform's time does not rise at point {k}, {:e} s", waveform[k].0));
-    }
-    let (start, end) = (waveform[0].0, waveform[waveform.len() - 1].0);
+    let waveform = Waveform::from_pairs(waveform)?;
     let slack = END_TOLERANCE * grid.period;
-    let mut samples = Vec::with_capacity(grid.codes as usize);
-    for code in 0..grid.codes {
-        let time = grid.time(code);
-        if time < start - slack {
-            return Err(format!("the waveform starts at {start:e} s, after the sample of code {code} at {time:e} s"));
-        }
-        if time > end + slack {
-            return Err(format!("the waveform ends at {end:e} s, before the sample of code {code} at {time:e} s"));
-        }
-        let k = waveform.partition_point(|p| p.0 < time);
-        let value = if k == 0 {
-            waveform[0].1
-        } else if k == waveform.len() {
-            waveform[k - 1].1
-        } else {
-            let ((t0, v0), (t1, v1)) = (waveform[k - 1], waveform[k]);
-            v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        };
-        samples.push(value);
-    }
-    Ok(samples)
+    (0..grid.codes).map(|code| waveform.at(0, grid.time(code), slack).map_err(|e| format!("{e}, the sample of code {code}"))).collect()
 }
 
 /// The ramp at every code and its least-squares line

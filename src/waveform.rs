@@ -59,6 +59,17 @@ pub fn read(path: &Path, columns: usize) -> Result<Waveform, String> {
 }
 
 impl Waveform {
+    /// One column from (time, value) pairs, times rising
+    pub fn from_pairs(pairs: &[(f64, f64)]) -> Result<Waveform, String> {
+        if pairs.len() < 2 {
+            return Err(format!("the waveform holds {} points, too few to interpolate", pairs.len()));
+        }
+        if let Some(k) = (1..pairs.len()).find(|&k| !(pairs[k].0 > pairs[k - 1].0)) {
+            return Err(format!("the waveform's time does not rise at point {k}, {:e} s", pairs[k].0));
+        }
+        Ok(Waveform { time: pairs.iter().map(|p| p.0).collect(), columns: vec![pairs.iter().map(|p| p.1).collect()] })
+    }
+
     pub fn start(&self) -> f64 {
         self.time[0]
     }

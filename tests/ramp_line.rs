@@ -76,8 +76,8 @@ fn parabola_gives_its_closed_form_peak() {
 
 #[test]
 fn grid_one_cycle_late_is_refused() {
-    refused(&ramp_line(&case("straight.txt"), RELEASE, "18"), "before the sample of code 1023");
-    refused(&ramp_line(&case("straight.txt"), "1.078125e-6", "17"), "before the sample of code 1023");
+    refused(&ramp_line(&case("straight.txt"), RELEASE, "18"), "the sample of code 1023");
+    refused(&ramp_line(&case("straight.txt"), "1.078125e-6", "17"), "the sample of code 1023");
 }
 
 #[test]
@@ -90,7 +90,7 @@ fn grid_one_cycle_early_moves_code_zero() {
 
 #[test]
 fn waveform_ending_before_the_last_sample_is_refused() {
-    refused(&ramp_line(&case("short.txt"), RELEASE, "17"), "before the sample of code 1001");
+    refused(&ramp_line(&case("short.txt"), RELEASE, "17"), "the sample of code 1001");
 }
 
 #[test]

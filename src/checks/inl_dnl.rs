@@ -5,12 +5,8 @@ use std::fmt::{self, Write as _};
 use std::fs;
 use std::path::Path;
 
-use crate::linearity::{fit_transfers, nonlinearity, peak, Nonlinearity, Transfer};
+use crate::linearity::{fit_transfers, nonlinearity, peak, Nonlinearity, Transfer, END_TOLERANCE};
 use crate::waveform::{self, Waveform};
-
-/// A sample time may lie this share of a clock period past the end of the waveform, for the
-/// rounding of printed time points
-const END_TOLERANCE: f64 = 1e-6;
 
 /// A kick's reference frame must have no sample within this many codes before the kicked one
 const CLEAN_CODES: u32 = 3;
@@ -205,11 +201,12 @@ impl Curve {
 #[derive(Clone, Debug)]
 pub struct Kick {
     pub frame: usize,
-    pub reference: usize,
     pub from: usize,
     pub to: usize,
     pub code: u32,
-    pub lsb: f64,
+    /// The reference frame and the kick in LSB, or None where every other frame of the capacitor
+    /// samples near the code, so that nothing shows the bus undisturbed
+    pub measured: Option<(usize, f64)>,
 }
 
 /// A conversion of a check frame, which the loop leaves out, against the loop's output at its code
@@ -367,6 +364,7 @@ fn kicks(waveform: &Waveform, options: &Options, curves: &[Curve]) -> Result<Vec
                     options.frames[*other].iter().all(|&c| c + CLEAN_CODES < code + 1 || c > code + 1)
                 };
                 let Some(reference) = options.frames_of(Capacitor::of_frame(frame)).filter(|f| *f != frame).find(quiet) else {
+                    kicks.push(Kick { frame, from, to, code, measured: None });
                     continue;
                 };
 
@@ -378,7 +376,7 @@ fn kicks(waveform: &Waveform, options: &Options, curves: &[Curve]) -> Result<Vec
                 let lsb = curves.iter().find(|k| k.frame == frame && k.channel == to).map(|k| k.result.lsb).unwrap_or(f64::NAN);
                 let volts = difference(timing.sample(frame, to, code + 1), timing.sample(reference, to, code + 1))?
                     - difference(timing.first_edge(frame, code), timing.first_edge(reference, code))?;
-                kicks.push(Kick { frame, reference, from, to, code, lsb: volts / lsb });
+                kicks.push(Kick { frame, from, to, code, measured: Some((reference, volts / lsb)) });
             }
         }
     }
@@ -465,17 +463,16 @@ impl Report {
         if !self.kicks.is_empty() {
             writeln!(text, "\nkicks, the bus at a neighbour's sample one code after a sample, against a frame without it:").unwrap();
             for kick in &self.kicks {
-                writeln!(
-                    text,
-                    "  frame {}: channel {} at code {} after channel {} at code {}, against frame {}: {:+.4} LSB",
-                    kick.frame + 1,
-                    kick.to,
-                    kick.code + 1,
-                    kick.from,
-                    kick.code,
-                    kick.reference + 1,
-                    kick.lsb
-                )
+                let what = format!("frame {}: channel {} at code {} after channel {} at code {}", kick.frame + 1, kick.to, kick.code + 1, kick.from, kick.code);
+                match kick.measured {
+                    Some((reference, lsb)) => writeln!(text, "  {what}, against frame {}: {lsb:+.4} LSB", reference + 1),
+                    None => writeln!(
+                        text,
+                        "  {what}: not measured, every other frame of capacitor {} samples within {CLEAN_CODES} codes below code {}",
+                        Capacitor::of_frame(kick.frame),
+                        kick.code + 1
+                    ),
+                }
                 .unwrap();
             }
         }
@@ -512,8 +509,9 @@ impl Report {
         if !held.is_empty() {
             writeln!(text, "held_out_lsb = {:.5}", held.iter().fold(0.0_f64, |a, v| a.max(*v))).unwrap();
         }
-        if !self.kicks.is_empty() {
-            writeln!(text, "kick_lsb = {:.5}", self.kicks.iter().map(|k| k.lsb.abs()).fold(0.0_f64, f64::max)).unwrap();
+        let kicked: Vec<f64> = self.kicks.iter().filter_map(|k| k.measured.map(|(_, lsb)| lsb.abs())).collect();
+        if !kicked.is_empty() {
+            writeln!(text, "kick_lsb = {:.5}", kicked.iter().fold(0.0_f64, |a, v| a.max(*v))).unwrap();
         }
         if !self.checks.is_empty() {
             writeln!(text, "check_lsb = {:.5}", self.checks.iter().map(|c| c.difference_lsb.abs()).fold(0.0_f64, f64::max)).unwrap();
@@ -654,7 +652,7 @@ mod tests {
             assert!((point.output - point.held_out.unwrap()).abs() < 1e-9);
         }
         for kick in &report.kicks {
-            assert!(kick.lsb.abs() < 1e-9, "{kick:?}");
+            assert!(kick.measured.unwrap().1.abs() < 1e-9, "{kick:?}");
         }
     }
 
@@ -771,6 +769,31 @@ mod tests {
 
     // the bus of frame 1 stands 1 mV high at code 1 only, where channel 1 samples after channel 0
     // sampled code 0; frame 3, the next frame on A, has no sample near there
+    // A's curves of channel 0 stand off the straight bus at code 128 by a bump of each frame's
+    // own size: the check takes the curve of largest magnitude whether frame 1 or frame 3 holds
+    // it, and check_lsb the largest over the checks
+    #[test]
+    fn check_takes_the_worst_curve_in_either_order() {
+        for (bumps, expected) in [([0.5e-3, -1e-3], 1e-3), ([-1e-3, 0.5e-3], 1e-3), ([1e-3, -0.5e-3], -1e-3)] {
+            let mut options = options(&FRAMES);
+            options.checks = vec![vec![128, 383, 640]];
+            let ramp = |frame: usize, k: f64| {
+                let bump = match frame {
+                    0 => bumps[0],
+                    2 => bumps[1],
+                    _ => 0.0,
+                };
+                straight(frame, k) + if (k - 128.0).abs() < 0.25 { bump } else { 0.0 }
+            };
+            let report = compute(&bench(&options, ramp, |_, _, v| v), &options).unwrap();
+            let check = &report.checks[0];
+            println!("bumps {bumps:?}: {check:?}");
+            assert!((check.difference_lsb - expected / STEP).abs() < 1e-6, "{check:?}");
+            assert!(report.checks[1..].iter().all(|c| c.difference_lsb.abs() < 1e-6));
+            assert!(report.text().contains(&format!("check_lsb = {:.5}", 1e-3 / STEP)));
+        }
+    }
+
     #[test]
     fn kick_at_the_neighbours_sample_is_measured() {
         let options = options(&FRAMES);
@@ -779,13 +802,32 @@ mod tests {
         let report = compute(&waveform, &options).unwrap();
         let kick = report.kicks.iter().find(|k| k.frame == 0).unwrap();
         println!("{kick:?}");
-        assert_eq!((kick.from, kick.to, kick.code, kick.reference), (0, 1, 0, 2));
-        assert!((kick.lsb - 1e-3 / STEP).abs() < 1e-6, "{kick:?}");
-        assert!(report.kicks.iter().filter(|k| k.frame != 0).all(|k| k.lsb.abs() < 1e-9));
+        let (reference, lsb) = kick.measured.unwrap();
+        assert_eq!((kick.from, kick.to, kick.code, reference), (0, 1, 0, 2));
+        assert!((lsb - 1e-3 / STEP).abs() < 1e-6, "{kick:?}");
+        assert!(report.kicks.iter().filter(|k| k.frame != 0).all(|k| k.measured.unwrap().1.abs() < 1e-9));
     }
 
     // the transfer of one capacitor bows by 2.5 LSB, first B's and then A's: the worst INL
     // must name that capacitor, and its peak is the bow, less than a line through both ends takes
+    // every other A frame samples code 0 or 1, so nothing shows the bus at code 1 undisturbed:
+    // the kick of frame 1 is printed as not measured and left out of kick_lsb, not read as zero
+    #[test]
+    fn kick_without_a_quiet_frame_is_not_measured() {
+        let frames: [&[u32]; 6] = [&[0, 1, 255], &[0, 1, 255], &[1, 512, 256], &[511, 512, 256], &[0, 768, 1023], &[767, 768, 1023]];
+        let options = options(&frames);
+        let ramp = |frame: usize, k: f64| straight(frame, k) + if frame == 1 && (k - 1.0).abs() < 0.25 { 1e-3 } else { 0.0 };
+        let report = compute(&bench(&options, ramp, |_, _, v| v), &options).unwrap();
+        let text = report.text();
+        print!("{text}");
+        let first = report.kicks.iter().find(|k| k.frame == 0).unwrap();
+        assert!(first.measured.is_none(), "{first:?}");
+        assert!(text.contains("frame 1: channel 1 at code 1 after channel 0 at code 0: not measured"));
+        let second = report.kicks.iter().find(|k| k.frame == 1).unwrap();
+        assert!((second.measured.unwrap().1 - 1e-3 / STEP).abs() < 1e-6, "{second:?}");
+        assert!(text.contains(&format!("kick_lsb = {:.5}", 1e-3 / STEP)));
+    }
+
     #[test]
     fn worst_capacitor_is_found_in_either_order() {
         let bow = |v: f64| 4.0 * 2.5 * STEP * (v - 0.35) * (1.15 - v) / (0.8 * 0.8);

@@ -66,7 +66,7 @@ It also prints the transfers, every sample against the loop, every curve's peaks
         --delay 2.15e-9 --skew 0,-1e-9,0 --frame 0,1,255 --frame 0,1,255 --frame 256,511,512 \
         --frame 256,511,512 --frame 767,768,1023 --frame 767,768,1023
 
-The unit tests of src/linearity.rs and src/checks/inl_dnl.rs, and tests/linearity.rs, cover a straight ramp with a linear AMU (zero), a ramp with a known parabola (its closed-form INL), a step missing at one code (-1 LSB of DNL there), a known kick, the worst capacitor and the worst curve in both orders, the sampling and read instants against hand-written times, a bus that dips after an early channel's edge (not seen), a waveform that ends before the last code, garbled lines and schedules.
+The unit tests of src/linearity.rs and src/checks/inl_dnl.rs, and tests/linearity.rs, cover a straight ramp with a linear AMU (zero), a ramp with a known parabola (its closed-form INL), a step missing at one code (-1 LSB of DNL there), a known kick, a kick with no frame free of samples near its code (printed as not measured and left out of kick_lsb), the worst capacitor and the worst curve in both orders, a check frame's worst curve in both orders, the sampling and read instants against hand-written times, a bus that dips after an early channel's edge (not seen), a waveform that ends before the last code, garbled lines and schedules.
 
 ## Results
 

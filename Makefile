@@ -18,14 +18,14 @@ TOP := dac$(BITS)_$(CHANNELS)ch
 TOP_RING := --ring p:VSS --enclose ramp --enclose holdcaps --enclose amu_array --outside sequencer
 VIEWS := spice/holdcaps.spice lef/holdcaps.lef spice/ramp.spice lef/ramp.lef spice/amu.spice lef/amu.lef spice/amu_array.spice lef/amu_array.lef spice/bias_sinks.spice lef/bias_sinks.lef spice/$(TOP).spice lef/$(TOP).lef
 
-.PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta top16 linearity-results linearity-check
+.PHONY: all layouts test early-checks unit-tests check-layout check-mim check-predictions signoff signoff-dac10 signoff-sequencer views plots clean review-leakage cases crossings amu-crossings mc-long amu-results amu-rc check-sta top16 linearity-results linearity-check lef-read macro-example
 
 all: tables/nfet_01v8_lvt/tt_27.csv sizes.toml $(BUILD)/gds/holdcaps.gds
 
 $(PANRAMP): $(SOURCES)
 	cargo build --release --locked
 
-$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/spice/bias_sinks.spice $(BUILD)/gds/bias_sinks.gds $(BUILD)/lef/bias_sinks.lef $(BUILD)/gds/sequencer.gds $(BUILD)/benches/ramp.sp $(BUILD)/gds/$(TOP).gds $(BUILD)/spice/$(TOP).spice $(BUILD)/lef/$(TOP).lef &: $(PANRAMP) sizes.toml benches/ramp.sp $(SEQUENCER_SOURCES)
+$(BUILD)/gds/holdcaps.gds $(BUILD)/spice/holdcaps.spice $(BUILD)/lef/holdcaps.lef $(BUILD)/spice/ramp.spice $(BUILD)/gds/ramp.gds $(BUILD)/lef/ramp.lef $(BUILD)/spice/amu.spice $(BUILD)/gds/amu.gds $(BUILD)/lef/amu.lef $(BUILD)/spice/amu_array.spice $(BUILD)/gds/amu_array.gds $(BUILD)/lef/amu_array.lef $(BUILD)/spice/bias_sinks.spice $(BUILD)/gds/bias_sinks.gds $(BUILD)/lef/bias_sinks.lef $(BUILD)/gds/sequencer.gds $(BUILD)/benches/ramp.sp $(BUILD)/gds/$(TOP).gds $(BUILD)/spice/$(TOP).spice $(BUILD)/lef/$(TOP).lef $(BUILD)/compile.txt &: $(PANRAMP) sizes.toml benches/ramp.sp $(SEQUENCER_SOURCES)
 	$(PANRAMP) compile --channels $(CHANNELS) --bits $(BITS) --out $(BUILD)/ --sizes sizes.toml
 
 # every cell again from the sizes as they are, without sizing again
@@ -68,6 +68,18 @@ check-sta: $(BUILD)/gds/sequencer.gds
 	  sta -no_init -no_splash -exit scripts/sta_phases.tcl || exit 1; \
 	done
 	$(PANRAMP) check-sta $(foreach corner,$(STA_CORNERS),--report $(corner)=$(BUILD)/sta/$(corner)) --channels $(CHANNELS) --period 78.125
+
+# every LEF view read back by OpenROAD after the kit's technology LEF, one run a file, the top
+# held to the size and pin count that compile printed
+lef-read: $(BUILD)/lef/$(TOP).lef $(BUILD)/compile.txt
+	python3 scripts/lef_read.py --tech $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
+	  --summary $(BUILD)/compile.txt --top $(TOP) --work $(BUILD)/lef-read views/lef/*.lef $(BUILD)/lef/*.lef
+
+# the block placed as a fixed macro in an example chip, its digital pins routed to the chip's IO
+# pins by OpenROAD's global router, as a start for your own floorplan (3 channels only)
+macro-example: $(BUILD)/lef/$(TOP).lef
+	MACRO_LEF=$(BUILD)/lef/$(TOP).lef OUT_DIR=$(BUILD)/macro-example PDK_ROOT=$(PDK_ROOT) \
+	  openroad -no_init -no_splash -exit flow/macro_example/macro_example.tcl
 
 # the MIM generator's stated wiring capacitance against signoff's extraction of the ramp and the hold capacitors
 check-mim: $(PANRAMP)
@@ -129,7 +141,7 @@ signoff-sequencer: all
 
 # the unit tests and own checks leave a core idle most of the time, so the sequencer's sign-off
 # runs beside them; they share no output, and each target's output is printed when it ends
-early-checks: unit-tests check-layout check-predictions check-sta signoff-sequencer
+early-checks: unit-tests check-layout check-predictions check-sta lef-read macro-example signoff-sequencer
 
 # ramp bench at every crossing of the specification's ranges, outside CI
 crossings: $(PANRAMP) $(BUILD)/gds/holdcaps.gds $(BUILD)/gds/ramp.gds $(BUILD)/benches/ramp.sp
@@ -182,6 +194,8 @@ plots: all
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/amu.gds -rd png=doc/amu.png
 	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/gds/$(TOP).gds -rd png=doc/top_floorplan.png -rd depth=1
 	python3 scripts/plot_tables.py tables tt 27 0.8 doc/gmid_tt_27.png
+	$(MAKE) --no-print-directory macro-example
+	klayout -zz -r scripts/plot_macro_example.py -rd def_file=$(BUILD)/macro-example/dac_example.def -rd lef=$(BUILD)/lef/$(TOP).lef -rd png=doc/macro_example.png
 
 clean:
 	rm -rf $(BUILD) tables

@@ -1,9 +1,9 @@
 Design review
 =============
 
-Two readings of the plan before design work found R1 to R8, and a second reading of the plan and the specification found S1 and S2. A reading of the analog core, the area plan and the radiation plan found R9 to R13. Each finding below has the case that fails, its severity, the fix that the design follows, and the test or run that covers it. A row whose test or run is not built yet stands on signoff/pending under ``panramp:review``.
+Two readings of the plan before design work found R1 to R8, and a second reading of the plan and the specification found S1 and S2. A reading of the analog core, the area plan and the radiation plan found R9 to R13, and a review of the built project that used it as a new user would found R14 to R21. Each finding below has the case that fails, its severity, the fix that the design follows, and the test or run that covers it. A row whose test or run is not built yet stands on signoff/pending under ``panramp:review``.
 
-Severity is *blocking* where a binding row or CI cannot pass, *major* where a check or a row can fail at some corners, and *stretch* where only a stretch row is at risk.
+Severity is *blocking* where a binding row or CI cannot pass, *major* where a check or a row can fail at some corners, *stretch* where only a stretch row is at risk, and *minor* where only a document, a test or the code's shape is at fault.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +90,47 @@ Severity is *blocking* where a binding row or CI cannot pass, *major* where a ch
      - blocking
      - Make the ramp's slope follow a ratio and a reference, and hold the span with a row of the project at every corner.
      - Not built yet: the span study and its row.
+
+   * - R14
+     - OpenROAD refuses every LEF view that compile writes (``MACRO dac10_3ch ;``, LEFPARS-1) and discards the file (ODB-0292), although signoff's lef check passes them, so the users cannot place the block.
+     - blocking
+     - compile writes the MACRO statement as the LEF reference gives it. The lef21 writer (0.2.0, and 3.0.0-pre.2 alike) puts the semicolon there and has no setting for it, so the project mends that one line after the writer and refuses a file where it finds no single MACRO statement to mend.
+     - The unit test ``the_macro_statement_has_no_semicolon``. ``make lef-read`` (CI) reads the kit's technology LEF and then each of the 13 LEF views in views/lef and build/lef into OpenROAD, fails on any parser error or discarded file, and holds the top to the line that compile printed (703.180 x 651.345 um, 43 pins). Its tests run OpenROAD on a small LEF with and without the semicolon.
+   * - R15
+     - No example showed how the block goes into a chip.
+     - major
+     - ``make macro-example`` places the block as a fixed macro in a Verilog wrapper, places the IO pins, globally routes the 34 digital nets to them and runs OpenROAD's placement check, failing on any overflow.
+     - ``make macro-example`` (CI): 34 nets, 1,407 um, no overflow. Its tests fail a margin 5 nm too small, routing with every track held back (overflow 174), one routing layer, a missing abstract, the semicolon of R14 and a wrong cell name. No case makes the placement check itself fail with the block alone (panramp:check:macro-placement on signoff/pending).
+   * - R16
+     - ``make -j6`` on a fresh checkout failed in the sequencer's flow ("No rule to make target .../2_1_floorplan.sdc"), because compile started the flow's make with three goals and that make inherited the parent's job server.
+     - major
+     - compile starts the flow's make without MAKEFLAGS, MFLAGS and GNUMAKEFLAGS, so its goals run in order. NUM_CORES alone sets the tools' threads.
+     - ``flow_goals_run_in_order_under_make_jobs`` starts the flow command from a ``make -j4`` on a stand-in flow whose first goal is slow, and ``the_flow_command_drops_a_parent_makes_flags`` reads the command's environment. Both failed on the code before the repair. A compile under ``make -j6`` with the real flow gave the same LEF views and top netlist as plain ``make``.
+   * - R17
+     - The sequencer's fit check (too many top-edge pins for the block's width) had no case just past its limit. Reading it showed that the spread of the pins could be refused where a closer one fits (35 pins at 68.3 um).
+     - minor
+     - The pin spread is narrowed to the widest that fits, never below every other track, and the check moved into ``top_pins``. The 3- and 16-channel pins do not move.
+     - ``top_pins_fit_down_to_every_other_track``: 35 pins fit 52.67 um and not 52.66 um, and fit 68.3 um. ``top_pins_sit_on_tracks_in_order`` holds the 3-channel pins where they were.
+   * - R18
+     - The merge of the sequencer's GDS into the top had no tests of its error paths.
+     - minor
+     - None needed in the code.
+     - Tests in the top's module: another database unit (10 nm, 0.5 nm and 0.1% either way), no structure sequencer, a structure named like one of the top's, a missing file and a garbled file.
+   * - R19
+     - Two import circles: the top's layout and schematic took names from each other, and so did the layout geometry and the rules.
+     - minor
+     - The net names and the antenna diode's size are the schematic's, and the layout takes them from it. The unit Nm lies in a module of its own below the rules and the geometry.
+     - ``farm-studio look`` shows no circle.
+   * - R20
+     - The AMU results document said that its schematic column had the extracted hold-capacitor array. signoff's ``--schematic`` takes the array and the bias sinks from their schematics too.
+     - minor
+     - The generator's sentence says what the schematic run holds.
+     - doc/amu_results.md written again from runs of both kinds at the eight corners. Every figure came out as before.
+   * - R21
+     - Other mutant seeds leave a survivor on the hit branch of the phase logic (channel[0].hold_a stuck at 0 for track_a with seed 20261224, channel[2].hold_a stuck at 1 for track_b with seed 3).
+     - minor
+     - No test, because neither changes an output in any frame from reset: the tracking phase of the capacitor in feedback is always low.
+     - The reasoning and the proof it would need are in the sequencer's document, section Mutants that no bench can catch. The default draw catches 30 of 30 and 20 of 20.
 
 Runs behind the findings
 ------------------------

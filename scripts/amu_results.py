@@ -106,7 +106,8 @@ def main():
     ]
     if reference:
         text += [f"Each column marked schematic comes from `{arguments.schematic_run}` for every bench, the same benches "
-                 "on the AMU's schematic with the extracted hold-capacitor array.", ""]
+                 "with every cell that the bench instantiates taken from its schematic (the AMU, the hold-capacitor "
+                 "array and the bias sinks), so the hold capacitors there carry no extracted wiring.", ""]
     missing = []
     for bench, figures in BENCHES:
         print(f"amu_results: {bench}", flush=True)

@@ -61,17 +61,31 @@ pub fn phase_pins(array: &Library, channels: usize) -> Result<Vec<PhasePin>, Str
 /// The other pins on the top edge in a fixed order, the ramp reset first because it turns left,
 /// spread over the width on the met2 tracks. Left to the pin placer, they would move with every
 /// build folder, and the DAC's own pins with them.
-pub fn top_pins(channels: usize, bits: u32, width_um: f64) -> Vec<PhasePin> {
+pub fn top_pins(channels: usize, bits: u32, width_um: f64) -> Result<Vec<PhasePin>, String> {
     let mut ports: Vec<String> = ["ramp_rst", "clk", "rst_n", "soc", "eoc"].map(String::from).to_vec();
     ports.extend((0..channels * bits as usize).map(|k| format!("code[{k}]")));
     let margin = 10.0;
-    let step = ((width_um - 2.0 * margin) / ports.len() as f64 / TRACK_PITCH_UM).floor().max(2.0);
     let first = ((margin - TRACK_OFFSET_UM) / TRACK_PITCH_UM).ceil();
-    ports
+    let last_track = ((top_pin_limit(width_um) - TRACK_OFFSET_UM) / TRACK_PITCH_UM + 1e-9).floor();
+    let spread = ((width_um - 2.0 * margin) / ports.len() as f64 / TRACK_PITCH_UM).floor();
+
+    // keep the spread within the limit, but never closer than every other track
+    let widest = ((last_track - first) / (ports.len() - 1) as f64).floor();
+    let step = spread.min(widest).max(2.0);
+    let pins: Vec<PhasePin> = ports
         .into_iter()
         .enumerate()
         .map(|(k, port)| PhasePin { port, x_um: TRACK_OFFSET_UM + TRACK_PITCH_UM * (first + step * k as f64) })
-        .collect()
+        .collect();
+    if pins.last().is_some_and(|pin| pin.x_um > top_pin_limit(width_um) + 1e-9) {
+        return Err(format!("{} pins do not fit on the top edge of a {width_um:.2} um sequencer", pins.len()));
+    }
+    Ok(pins)
+}
+
+/// The rightmost x that a top-edge pin may take
+fn top_pin_limit(width_um: f64) -> f64 {
+    width_um - 2.0 * CORE_INSET_X_UM
 }
 
 /// place_pin commands that fix the phase outputs on the bottom edge and the rest on the top
@@ -148,10 +162,7 @@ impl Flow {
         }
         let folder = self.folder();
         fs::create_dir_all(&folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-        let top = top_pins(self.channels, self.bits, self.width_um);
-        if top.last().is_some_and(|pin| pin.x_um > self.width_um - 2.0 * CORE_INSET_X_UM) {
-            return Err(format!("{} pins do not fit on the top edge of a {:.2} um sequencer", top.len(), self.width_um));
-        }
+        let top = top_pins(self.channels, self.bits, self.width_um)?;
         let pins_text = pins_tcl(&self.pins, &top);
         let inputs = self.inputs(&pins_text)?;
         let stamp = folder.join("inputs.txt");
@@ -179,23 +190,21 @@ impl Flow {
         let log_path = folder.join("flow.log");
         let mut log = fs::File::create(&log_path).map_err(|e| format!("cannot write {}: {e}", log_path.display()))?;
         println!("{CELL}: running the OpenROAD flow scripts in {}, log in {}", work.display(), log_path.display());
-        let mut child = Command::new("make")
-            .arg("-C")
-            .arg(&flow_home)
-            .arg(format!("DESIGN_CONFIG={}", root.join("flow/config.mk").display()))
-            .arg(format!("WORK_HOME={}", work.display()))
-            .arg(format!("PANRAMP_ROOT={}", root.display()))
-            .arg(format!("PDK_ROOT={pdk_root}"))
-            .arg(format!("SEQUENCER_PINS={}", absolute(&pins_path)?.display()))
-            .arg(format!("SEQUENCER_DIE={die}"))
-            .arg(format!("SEQUENCER_CORE={core}"))
-            .arg(format!("SEQUENCER_CHANNELS={}", self.channels))
-            .arg(format!("SEQUENCER_BITS={}", self.bits))
-            .arg(format!("NUM_CORES={FLOW_THREADS}"))
-            .arg("finish")
-            .arg(results.join("6_final.cdl"))
-            .arg("generate_abstract")
-            .env("FLOW_HOME", &flow_home)
+        let mut child = flow_command(&flow_home, &[
+            format!("DESIGN_CONFIG={}", root.join("flow/config.mk").display()),
+            format!("WORK_HOME={}", work.display()),
+            format!("PANRAMP_ROOT={}", root.display()),
+            format!("PDK_ROOT={pdk_root}"),
+            format!("SEQUENCER_PINS={}", absolute(&pins_path)?.display()),
+            format!("SEQUENCER_DIE={die}"),
+            format!("SEQUENCER_CORE={core}"),
+            format!("SEQUENCER_CHANNELS={}", self.channels),
+            format!("SEQUENCER_BITS={}", self.bits),
+            format!("NUM_CORES={FLOW_THREADS}"),
+            "finish".to_string(),
+            results.join("6_final.cdl").display().to_string(),
+            "generate_abstract".to_string(),
+        ])
             .stdout(Stdio::piped())
             .stderr(Stdio::piped())
             .spawn()
@@ -251,6 +260,18 @@ impl Flow {
     }
 }
 
+/// make in the flow scripts' folder with the goals in order. The flow's goals share
+/// intermediate files and must not run side by side, so a parent make's -j and job server are
+/// kept from it; NUM_CORES alone sets the tools' threads.
+fn flow_command(flow_home: &str, arguments: &[String]) -> Command {
+    let mut command = Command::new("make");
+    command.arg("-C").arg(flow_home).args(arguments).env("FLOW_HOME", flow_home);
+    for variable in ["MAKEFLAGS", "MFLAGS", "GNUMAKEFLAGS"] {
+        command.env_remove(variable);
+    }
+    command
+}
+
 /// The flow step that a line of the flow scripts' output starts ("Running floorplan.tcl, stage 2_1_floorplan")
 fn step_of(line: &str) -> Option<String> {
     let rest = line.strip_prefix("Running ")?;
@@ -301,6 +322,48 @@ mod tests {
     use super::*;
 
     #[test]
+    fn the_flow_command_drops_a_parent_makes_flags() {
+        let command = flow_command("/flow", &["finish".to_string()]);
+        let removed: Vec<String> = command.get_envs().filter(|(_, value)| value.is_none()).map(|(name, _)| name.to_string_lossy().into_owned()).collect();
+        for variable in ["MAKEFLAGS", "MFLAGS"] {
+            assert!(removed.contains(&variable.to_string()), "{variable} is passed on: {removed:?}");
+        }
+        let arguments: Vec<String> = command.get_args().map(|a| a.to_string_lossy().into_owned()).collect();
+        assert_eq!(arguments, ["-C", "/flow", "finish"]);
+    }
+
+    /// Two goals of a stand-in flow, the first slow, logged as they start and end
+    const STAND_IN_FLOW: &str = "first:\n\t@echo start first >> order.txt; sleep 1; echo end first >> order.txt\nsecond:\n\t@echo start second >> order.txt; echo end second >> order.txt\n";
+
+    #[test]
+    fn flow_goals_run_in_order_under_make_jobs() {
+        let folder = std::env::temp_dir().join(format!("panramp-jobs-{}", std::process::id()));
+        let flow = folder.join("flow");
+        fs::create_dir_all(&flow).unwrap();
+        fs::write(flow.join("Makefile"), STAND_IN_FLOW).unwrap();
+        let _ = fs::remove_file(flow.join("order.txt"));
+
+        // start this test binary's inner case from a make with -j4 and its job server
+        let exe = std::env::current_exe().unwrap();
+        let parent = format!("all:\n\t+@\"{}\" sequencer::tests::stand_in_flow_under_a_parent_make --exact --ignored --quiet\n", exe.display());
+        fs::write(folder.join("parent.mk"), parent).unwrap();
+        let status = Command::new("make").arg("-j4").arg("-f").arg(folder.join("parent.mk")).env("PANRAMP_STAND_IN_FLOW", &flow).status().unwrap();
+        assert!(status.success());
+        let order = fs::read_to_string(flow.join("order.txt")).unwrap();
+        fs::remove_dir_all(&folder).unwrap();
+        assert_eq!(order, "start first\nend first\nstart second\nend second\n", "the goals ran side by side");
+    }
+
+    #[test]
+    #[ignore = "started by flow_goals_run_in_order_under_make_jobs from a make with -j"]
+    fn stand_in_flow_under_a_parent_make() {
+        let flow = std::env::var("PANRAMP_STAND_IN_FLOW").expect("run by flow_goals_run_in_order_under_make_jobs");
+        assert!(std::env::var("MAKEFLAGS").is_ok_and(|flags| flags.contains("j4")), "no parent make with -j4");
+        let status = flow_command(&flow, &["first".to_string(), "second".to_string()]).stdout(Stdio::null()).status().unwrap();
+        assert!(status.success());
+    }
+
+    #[test]
     fn pins_go_on_the_bottom_edge_in_tcl() {
         let text = pins_tcl(&[PhasePin { port: port_name("PH_TRACK_A", 2), x_um: 310.825 }], &[PhasePin { port: "clk".into(), x_um: 22.31 }]);
         println!("{text}");
@@ -310,8 +373,9 @@ mod tests {
 
     #[test]
     fn top_pins_sit_on_tracks_in_order() {
-        let pins = top_pins(3, 10, 444.45);
+        let pins = top_pins(3, 10, 444.45).unwrap();
         assert_eq!(pins.len(), 35);
+        assert!((pins[1].x_um - 22.31).abs() < 1e-9 && (pins[34].x_um - 416.99).abs() < 1e-9, "the 3-channel pins moved");
         assert_eq!(pins[0].port, "ramp_rst");
         assert_eq!(pins[5].port, "code[0]");
         assert_eq!(pins[34].port, "code[29]");
@@ -323,9 +387,24 @@ mod tests {
             assert!((tracks - tracks.round()).abs() < 1e-6, "{} off the tracks", pin.port);
             assert!(pin.x_um >= 10.0 && pin.x_um <= 444.45 - 10.0);
         }
-        let sixteen = top_pins(16, 10, 2378.4);
+        let sixteen = top_pins(16, 10, 2378.4).unwrap();
         assert_eq!(sixteen.len(), 165);
         assert!(sixteen.last().unwrap().x_um < 2378.4 - 10.0);
+    }
+
+    #[test]
+    fn top_pins_fit_down_to_every_other_track() {
+        // 35 pins two tracks apart end at 41.63 um, which a 52.67 um block holds and a 52.66 um one does not
+        let narrowest = top_pins(3, 10, 52.67).unwrap();
+        assert!((narrowest[34].x_um - 41.63).abs() < 1e-9, "{}", narrowest[34].x_um);
+        let error = top_pins(3, 10, 52.66).unwrap_err();
+        assert!(error.contains("35 pins do not fit"), "{error}");
+
+        // a spread of three tracks would end 10 nm past the limit at 68.3 um, so two are taken
+        let pins = top_pins(3, 10, 68.3).unwrap();
+        assert!(pins[34].x_um <= 68.3 - 2.0 * CORE_INSET_X_UM);
+        assert!((pins[1].x_um - pins[0].x_um - 2.0 * TRACK_PITCH_UM).abs() < 1e-9);
+        assert!(top_pins(16, 10, 100.0).is_err());
     }
 
     #[test]

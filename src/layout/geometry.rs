@@ -1,9 +1,7 @@
 //! Layout geometry
 
 use super::rules::Layer;
-
-/// Length in nanometres, the database unit of every GDS that panramp writes
-pub type Nm = i64;
+pub use super::units::Nm;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub struct Rect {

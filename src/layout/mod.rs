@@ -9,4 +9,5 @@ pub mod mos;
 pub mod resistor;
 pub mod route;
 pub mod rules;
+pub mod units;
 pub mod vias;

@@ -3,7 +3,7 @@
 //! A rule in brackets is named as in the SkyWater SKY130 design-rule manual. Layer numbers are
 //! those of the sky130A KLayout layer map. Lengths are in nanometres.
 
-use super::geometry::Nm;
+use super::units::Nm;
 
 /// Drawing, pin and label datatypes of a routing layer (sky130A KLayout layer map)
 pub const DATATYPE_DRAWING: i16 = 20;

@@ -1,6 +1,7 @@
 //! Top cell layout
 
 use super::block::Block;
+use super::schematic::{self, BUS, DIODE_SIDE, RAMP_RST};
 use crate::cells::{amu, holdcaps, ramp};
 use crate::layout::geometry::{Cell, Library, Nm, Orient, Pin, Rect, Shape, Transform};
 use crate::layout::guard::{Ring, RingKind, Side, RING_TAP_WIDTH};
@@ -28,8 +29,7 @@ const RAMP_RST_X: Nm = 15_500;
 const RAMP_X: Nm = 18_000;
 const RING_Y0: Nm = 3000;
 
-/// Side of the reset line's antenna diode, and its place below the ramp generator's RAMP_RST pin
-pub const DIODE_SIDE: Nm = 1000;
+/// Place of the reset line's antenna diode below the ramp generator's RAMP_RST pin
 const DIODE_DROP: Nm = 4000;
 
 /// An n+ diffusion diode to the substrate at (x, y), contacted up to met2
@@ -346,7 +346,7 @@ pub fn layout(parts: &Parts) -> Result<(Library, Plan), String> {
     }
     let bus_wire = Rect::new(bus.x0, row_bus.y0, row_bus.x1, row_bus.y1);
     draw.rect(Layer::Met2, bus_wire);
-    top.add_label(super::schematic::BUS, Layer::Met2, Rect::new(gap + 500, bus_wire.y0, gap + 1500, bus_wire.y1));
+    top.add_label(BUS, Layer::Met2, Rect::new(gap + 500, bus_wire.y0, gap + 1500, bus_wire.y1));
 
     // bias line from the ramp generator's sinks to the row, with a jog when they are not level
     let row_bias = array_pin("BIAS")?;
@@ -425,7 +425,7 @@ pub fn layout(parts: &Parts) -> Result<(Library, Plan), String> {
 
     // outputs to the right edge, the first channel's highest so that no route crosses another
     for channel in 0..channels {
-        let name = super::schematic::out_pin(channel);
+        let name = schematic::out_pin(channel);
         let pin = pin_on(parts.array, amu::ARRAY_CELL, &name, Layer::Met1)?.rect.translate(array_x, array_y);
         let (x, y) = (centre(pin.x0, pin.x1), out_y(channel));
         draw.vertical(Layer::Met1, x, pin.y0, y, pin.width());
@@ -436,8 +436,8 @@ pub fn layout(parts: &Parts) -> Result<(Library, Plan), String> {
 
     // sequencer inputs and EOC straight up to the top edge
     let top_pin = |port: &str| -> Result<Option<String>, String> {
-        Ok(match super::schematic::sequencer_net(port, channels, parts.bits)? {
-            net if net == super::schematic::RAMP_RST || net == "VSS" || net == "VDDD" || net.starts_with("PH_") => None,
+        Ok(match schematic::sequencer_net(port, channels, parts.bits)? {
+            net if net == RAMP_RST || net == "VSS" || net == "VDDD" || net.starts_with("PH_") => None,
             net => Some(net),
         })
     };
@@ -591,7 +591,7 @@ mod tests {
         }
         assert_eq!(plan.crossings, 0);
         let top = library.cell("dac10_3ch").unwrap();
-        for port in super::super::schematic::ports(3, 10) {
+        for port in schematic::ports(3, 10) {
             let pin = top.pins.iter().find(|p| p.name == port).unwrap_or_else(|| panic!("no pin {port}"));
             let o = plan.outline;
             assert!(pin.rect.x0 == o.x0 || pin.rect.y0 == o.y0 || pin.rect.x1 == o.x1 || pin.rect.y1 == o.y1, "{port} is not on the edge");

@@ -1,6 +1,7 @@
 //! Top cell schematic
 
 use crate::cells::{amu, holdcaps, ramp};
+use crate::layout::geometry::Nm;
 use crate::netlist::{Device as Card, Subckt};
 
 /// The ramp bus between the ramp generator and the row of slices
@@ -12,6 +13,8 @@ pub const CAPS_INSTANCE: &str = "xcaps";
 pub const ARRAY_INSTANCE: &str = "xamu";
 pub const DIODE_INSTANCE: &str = "XD_RST";
 pub const DIODE_MODEL: &str = "sky130_fd_pr__diode_pw2nd_05v5";
+/// Side of the reset line's square antenna diode, as the layout draws it
+pub const DIODE_SIDE: Nm = 1000;
 
 /// Name of the top for a channel count, as signoff/dac10.toml names the default one
 pub fn name(bits: u32, channels: usize) -> String {
@@ -117,7 +120,7 @@ pub fn schematic(channels: usize, bits: u32, sequencer_ports: &[String]) -> Resu
     top.devices.push(card(SEQUENCER_INSTANCE, nodes, crate::sequencer::CELL));
 
     // the reset line's antenna diode, area in um2 and perimeter in um as Magic extracts them
-    let side_um = super::layout::DIODE_SIDE as f64 / 1000.0;
+    let side_um = DIODE_SIDE as f64 / 1000.0;
     top.devices.push(Card {
         name: DIODE_INSTANCE.to_string(),
         nodes: vec!["VSS".into(), RAMP_RST.into()],

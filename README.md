@@ -9,7 +9,9 @@ This version builds the gm/ID tables, sizes, netlists and draws the ramp generat
 | Command | What it does |
 |---|---|
 | `make` | Builds panramp and the gm/ID tables, sizes the ramp generator and the AMU into sizes.toml, and compiles every built cell of the default 3-channel, 10-bit DAC into build/ |
-| `make test` | Runs the unit tests and the cross-checks, the layout check, the prediction check and the sequencer's STA check beside `signoff run signoff/sequencer.toml` (two at a time, each target's output printed when it ends), then `signoff run signoff/dac10.toml` and the MIM check, and prints signoff/pending. The sizer test reads the sizes that `make` wrote, so CI sizes once |
+| `make test` | Runs the unit tests and the cross-checks, the layout check, the prediction check, the sequencer's STA check, the LEF read-back and the macro example beside `signoff run signoff/sequencer.toml` (two at a time, each target's output printed when it ends), then `signoff run signoff/dac10.toml` and the MIM check, and prints signoff/pending. The sizer test reads the sizes that `make` wrote, so CI sizes once |
+
+`make -jN` runs up to N independent targets at a time. compile starts the OpenROAD flow scripts' make for the sequencer without the parent's -j and job server, because the flow's goals share intermediate files and must run in order, so the flow's tools keep their own two threads (NUM_CORES in src/sequencer.rs) whatever N is. A compile started from a make with -j6 gave the same LEF views and top netlist, byte for byte, as one from plain `make`.
 
 The project needs `signoff`, the sign-off command of this machine, to judge what it builds. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending.
 
@@ -18,6 +20,8 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make check-layout` | Runs the array check on build/gds/holdcaps.gds, the guard-ring check on build/gds/ramp.gds and build/gds/bias_sinks.gds, the guard-ring and dummy checks on build/gds/amu.gds and build/gds/amu_array.gds, and the analog ring check on the top build/gds/dac10_3ch.gds. Every check runs even when an earlier one fails, and the target then fails and names the cells that failed |
+| `make lef-read` | Reads the kit's technology LEF and then each LEF view (views/lef and build/lef) into OpenROAD, one run a file, prints each macro's class, size and pin count, and fails on any parser error or discarded file. It holds the top's size and pin count to the line that compile wrote to build/compile.txt |
+| `make macro-example` | Places dac10_3ch as a fixed macro in the example chip flow/macro_example/wrapper.v and globally routes its digital pins to the chip's IO pins in OpenROAD (section Placing the block in your chip) |
 | `make check-mim` | Compares the wiring capacitance that signoff's extraction finds between the plates of the ramp capacitor and of a hold capacitor (build/signoff/dac10/netlists) with the MIM generator's stated figure, within 10% |
 | `make check-predictions` | Simulates the sized ramp generator and AMU op-amp at tt, 27 C and holds the sizer's predictions to them |
 | `make doc/predictions.md` | Writes the prediction check's table of figures to doc/predictions.md |
@@ -68,7 +72,9 @@ The whole command above took 5.2 s of wall time on this 8-core machine with its 
 
 ![gm/ID and fT at tt, 27 C](doc/gmid_tt_27.png)
 
-`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel, and build/spice/bias_sinks.spice, build/gds/bias_sinks.gds and build/lef/bias_sinks.lef for the bias sinks that the AMU benches use. It also writes build/benches/ramp.sp, the ramp bench with the bus load of its channel count. After the sequencer's flow it writes the top, build/spice/dac10_3ch.spice, build/gds/dac10_3ch.gds and build/lef/dac10_3ch.lef (dacB_Nch for other counts), and prints its size, its area a channel and the number of crossings between different channels' capacitor routes (doc/top.md). The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist. It prints one line on each cell as it is built.
+`compile` takes 1 to 16 channels and 6 to 12 bits, and reads sizes.toml (`--sizes`). It writes build/spice/holdcaps.spice, build/gds/holdcaps.gds and build/lef/holdcaps.lef for the hold-capacitor array, build/spice/ramp.spice, build/gds/ramp.gds and build/lef/ramp.lef for the ramp generator, build/spice/amu.spice, build/gds/amu.gds and build/lef/amu.lef for one AMU slice, build/spice/amu_array.spice, build/gds/amu_array.gds and build/lef/amu_array.lef for the row of one slice a channel, and build/spice/bias_sinks.spice, build/gds/bias_sinks.gds and build/lef/bias_sinks.lef for the bias sinks that the AMU benches use. It also writes build/benches/ramp.sp, the ramp bench with the bus load of its channel count. After the sequencer's flow it writes the top, build/spice/dac10_3ch.spice, build/gds/dac10_3ch.gds and build/lef/dac10_3ch.lef (dacB_Nch for other counts), and prints its size, its pin count, its area a channel and the number of crossings between different channels' capacitor routes (doc/top.md). The lines that compile prints for the cells go to build/compile.txt too. The array takes its hold capacitance from the AMU's sizes. It builds every view in memory first and writes none on an error, and the output folder's parent must exist. It prints one line on each cell as it is built.
+
+The LEF views are written with the lef21 crate, whose writer (0.2.0 and its 3.0 pre-releases) puts a semicolon after the macro's name in the MACRO statement. OpenROAD refuses that line and discards the whole file, so compile writes the statement as the LEF reference gives it, `MACRO dac10_3ch`.
 
 Each cell is built by one function of its module under src/cells, from the sizes, the channel count and the views of the cells built before it (the row of AMU slices tiles the slice, and the sequencer takes the row's pins and width). The list CELLS in src/cells/mod.rs gives the order, so a new cell is one more entry there.
 
@@ -232,3 +238,17 @@ Each channel has two hold capacitors, A and B, of 2 pF, which the AMU's sizer ke
 Each plate is joined by a stub to its slot in the channel left of its column, where the met4 top-plate track runs over the met3 bottom-plate track. VSS shields separate the slots, and met5 and met2 buses above the array join each capacitor's two columns. See doc/design.rst for the figures of the 3-channel array.
 
 ![hold-capacitor array, 3 channels](doc/holdcaps.png)
+
+## Placing the block in your chip
+
+You place the DAC in your own chip as a hard block from its abstract, build/lef/dac10_3ch.lef: a BLOCK of 703.180 x 651.345 um with 43 pins, the digital pins on met2 along the top edge and the outputs on met3 along the right edge. `make macro-example` shows the way in OpenROAD. The wrapper flow/macro_example/wrapper.v instantiates dac10_3ch and connects CLK, RST_N, SOC, EOC and the code buses D0, D1 and D2 to its own ports. The script flow/macro_example/macro_example.tcl reads the kit's technology and cell LEFs and the abstract, places the block as a fixed macro in R0 with its digital pins towards the die's top edge, places the IO pins on that edge, globally routes the 34 digital nets, and runs the placement check. The run fails if any routing overflow is left. It writes the placed design to build/macro-example/dac_example.def and its figures to build/macro-example/report.txt.
+
+| Setting | Default | Meaning |
+|---|---|---|
+| MACRO_MARGIN | 40 | Space around the block in um, at least 11.04 |
+| ROUTING_LAYERS | met1-met4 | Layers of the global route |
+| ROUTING_ADJUSTMENT | 0 | Share of the tracks kept for your own routing, 0 to 1 |
+
+With the defaults the die is 783.840 x 734.400 um, and the 34 nets take 1,407 um of global route with no overflow (`make macro-example` on this version). The references, supplies, bias and outputs (VREF, VRL, VDDA, VDDD, VSS, IBIAS and OUT0 to OUT2) are left open, so you must connect them with your own analog routing and power grid. The target is written for the 3-channel block. OpenROAD warns that dac10_3ch has no Liberty cell (ORD-2011), because the project writes no Liberty view of the block yet.
+
+![The block placed in the example chip, with the chip's IO pins in red](doc/macro_example.png)

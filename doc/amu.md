@@ -256,7 +256,7 @@ The offset samples are not the same draws in the two runs, because the sinks' ow
 
 ## Bench results
 
-doc/amu_results.md holds every bench's figures at each locked corner from `signoff sim signoff/dac10.toml` of the eight benches on this machine, with the slice extracted with capacitance only, beside the same benches on the AMU's schematic (`make amu-results` writes it from a `signoff run` instead). doc/reports/amu_rc.md holds the same benches on the slice extracted with resistance (`make amu-rc`, outside CI), and doc/reports/amu_crossings.md the crossings. Both reports were made with ideal sinks on BIAS and were not made again.
+doc/amu_results.md holds every bench's figures at each locked corner from `signoff sim signoff/dac10.toml` of the eight benches on this machine, with the slice extracted with capacitance only, beside the same benches with the AMU, the hold-capacitor array and the bias sinks all taken from their schematics (`make amu-results` writes it from a `signoff run` instead). doc/reports/amu_rc.md holds the same benches on the slice extracted with resistance (`make amu-rc`, outside CI), and doc/reports/amu_crossings.md the crossings. Both reports were made with ideal sinks on BIAS and were not made again.
 
 | Row | Limit | Extracted, "c" | Schematic |
 |---|---|---|---|

@@ -67,6 +67,19 @@ The testbench (`tb/sequencer_tb.sv`) holds a cycle-exact model of the frame and 
 | test=reset_mid | Reset asserted between clock edges at edges 8, 300, 1041, 1042 and 1100 of a frame |
 | test=random | Random codes, gaps, stray SOCs and resets from fixed seeds 1 and 2 |
 
+### Mutants that no bench can catch
+
+signoff's mutant check draws 30 mutants over the RTL and 20 more in control logic. With its own draw the benches catch all of them (30 of 30 and 20 of 20, two more proved equivalent and replaced). Other seeds draw a mutant on the hit branch of the phase logic (line 96 of rtl/sequencer.sv) that survives, because it changes no output in any frame that starts from reset. Run on this version with `signoff run signoff/sequencer.toml --only mutants --seed N -j 2`, two seeds gave:
+
+| Seed | Caught | Survivor |
+|---|---|---|
+| 20261224 | 29 of 30, 20 of 20 in control logic | channel[0].hold_a stuck at 0 in the logic of channel[0].track_a |
+| 3 | 30 of 30, 19 of 20 in control logic | channel[2].hold_a stuck at 1 in the logic of channel[2].track_b |
+
+The first mutant clears track_a at every hit, also while A is in feedback, where the RTL clears track_b. That write never changes track_a, because track_a is already low whenever hold_a is high. Reset leaves hold_a low. hold_a rises only at a swap from A tracking, and that swap comes at edge 1042 of a frame whose codes were latched at edge 0 and whose counter passed every code between edges 17 and 1040, so the channel's hit has already cleared track_a. track_a rises only at the swap that lowers hold_a. A reset in the middle of a frame returns every flop to its reset state, and a stray SOC is ignored, so no swap can come without a full sweep before it. The second mutant is the mirror case: track_b is low whenever hold_a is low. In words, the PH_TRACK of the capacitor in feedback is always low, so a test that observes either mutant cannot be written, and none is.
+
+signoff replaces a mutant only when its proof, from a start of zeros, shows that the mutant changes no output, and it kept both of these as survivors. A proof from reset needs the invariant above made inductive. The counter must be tied to the frame's cycle (gray is the Gray code of cycle - 16 inside the window), and a channel whose tracking capacitor is still high in a running frame must have its code ahead of the count. Without those two, an induction proof has to unroll a whole frame of 1042 cycles. Such a proof was not run in this project.
+
 ## Layout
 
 `panramp compile` hardens the sequencer with the OpenROAD flow scripts on sky130_fd_sc_hd (flow/config.mk, flow/sequencer.sdc), repairing at the four locked slow and fast Liberty corners. With the slow corner at 100 C alone, two nets broke the slew and capacitance limits at ss_n40C_1v60. The block is as wide as the row of AMU slices (444.45 um for 3 channels) and 70 um high. Its phase outputs lie on the bottom edge on met2, each over the AMU input that it drives. The other ports lie on the top edge at places that compile fixes on the met2 tracks, spread over the width in the order ramp_rst, clk, rst_n, soc, eoc, code[0] and up, so that the DAC's own pins above them do not move when the placement does. compile writes the routed GDS to build/gds/sequencer.gds with every pin shape drawn on its metal, the gate netlist in SPICE to build/spice/sequencer.spice, the LEF to build/lef/sequencer.lef, and the files that signoff reads to build/sequencer/. The flow runs again only when its inputs change (the RTL, the flow files, the channel count, the bits and the pins). It took 90 s on two cores. The flow routes alike from run to run, but the same inputs gave another placement when the flow ran under another Python than CI's (the system's Python 3.13 on PATH=/usr/local/bin:/usr/bin:/bin), so the recorded figures come from a run in CI's environment. The folder of the build matters too: a clone under /tmp and one under /work gave 8% apart in power with the same inputs, probably because Yosys names inner cells after the RTL's path and orders them by name. The recorded figures come from a clean clone under /tmp, as CI's are.

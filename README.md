@@ -1,6 +1,6 @@
 # panramp
 
-panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits, 0.35 to 1.15 V at 10 kS/s per channel.
+panramp sizes, netlists and lays out a shared-ramp multi-channel DAC on SKY130. The channels share one ramp generator and one Gray code counter. Each channel samples the buffered ramp onto a hold capacitor in its analog memory unit (AMU) when the count equals its code, and passes that sample to its output at the end of the conversion. The default build is 3 channels of 10 bits at 10 kS/s per channel, with an output span of 0.35 to 1.15 V at tt. The extracted ramp's span lies within 0.3% of those 0.8 V at the sf and fs corners, but it is about 11% short at the three ff corners and about 12% long at the two ss corners (the ramp generator's document, section Results at the locked corners), so code 1023 falls short of 1.15 V at ff and goes beyond it at ss. This is a listed miss (panramp:review:R13 in signoff/pending).
 
 This version builds the gm/ID tables, sizes, netlists and draws the ramp generator with the sinks of the AMUs' bias line, the AMU hold-capacitor array and the analog memory unit (AMU), as one slice and as a row of slices, runs the AMU's benches on its extracted slice with a drawn copy of those sinks, judges DNL and INL at every locked corner with a behavioural loop on a bench of the extracted ramp generator, row of slices and array (doc/linearity.md), hardens and signs off the sequencer, and tiles all of them into the top cell dac10_3ch (doc/top.md), which signoff checks with DRC, LVS and extraction. Everything else of the design is listed as open in signoff/pending.
 

@@ -105,4 +105,4 @@ An earlier version of the check frames converted other codes on B than on A in t
 
 ## Run time
 
-A corner takes about 5 core-minutes. At tt, alone on one core, the deck took 289 s (section The bench). The eight corners of `signoff sim signoff/dac10.toml linearity -j 4 --out build/sim-linearity` took 36.7 core-minutes together, counted from each corner's deck to the end of its log, with four corners side by side and the check run beside them. That is about three times the 6 minutes on 2 cores that the architecture document's CI table gives the linearity line: the bench needs six frames a corner, because each channel converts one code a frame on one capacitor and the issue's set has nine codes on two capacitors, at 46 core-seconds a frame against the 37 of the table's estimate. The loop takes under a second for all eight corners, against about a minute for one transistor-level frame of the same cells (the README, section Linearity). In CI on 9435eb9 the bench added about 1,100 s of wall time on two cores, two fifths of CI's 45.4 minutes (the README, section on the build). The benches of the conversion, zero-code and glitch rows, still to come, will not fit beside it unless they share its frames or it moves onto theirs; this stands on signoff/pending as panramp:ci:linearity-time.
+A corner takes about 5 core-minutes. At tt, alone on one core, the deck took 289 s (section The bench). The eight corners of `signoff sim signoff/dac10.toml linearity -j 4 --out build/sim-linearity` took 36.7 core-minutes together, counted from each corner's deck to the end of its log, with four corners side by side and the check run beside them. That is about three times the 6 minutes on 2 cores that the architecture document's CI table gives the linearity line: the bench needs six frames a corner, because each channel converts one code a frame on one capacitor and the issue's set has nine codes on two capacitors, at 46 core-seconds a frame against the 37 of the table's estimate. The loop takes under a second for all eight corners, against about a minute for one transistor-level frame of the same cells (the README, section Linearity). In CI on 9435eb9 the bench added about 1,100 s of wall time on two cores, two fifths of CI's 45.4 minutes (the README, section on the build). The benches of the conversion, zero-code and glitch rows, still to come, will not fit beside it unless they share its frames or it moves onto theirs; this stands on signoff/pending as panramp:ci:linearity-time. The built top already fails the glitch row, a stretch row, at tt: a quiet channel's output moves by more than 0.5 LSB when both neighbours step from code 0 to 1023 at one EOC, and by several LSB at every EOC from its own swap (signoff/pending, panramp:spec:glitch).
